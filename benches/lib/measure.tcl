@@ -1,0 +1,260 @@
+# Bench measurements
+package require Tcl 8.6
+package provide measure 1.0
+
+namespace eval measure {}
+
+# Read a table that ngspice wrdata wrote
+#
+# wrdata writes x and y pairs for each vector, so column 2k+1 holds vector k.
+# Returns a dict with time (the first column) and each named vector.
+proc measure::read_wrdata {path names} {
+    if {![file exists $path]} {
+        error "measure: no data file '$path'"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set columns [expr {2*[llength $names]}]
+    set x {}
+    foreach name $names { set data($name) {} }
+    set rows 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "measure: line with [llength $fields] fields, expected $columns: '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "measure: field that is not a number: '$field'"
+            }
+        }
+        lappend x [lindex $fields 0]
+        set index 1
+        foreach name $names {
+            lappend data($name) [lindex $fields $index]
+            incr index 2
+        }
+        incr rows
+    }
+    if {$rows < 2} {
+        error "measure: '$path' holds fewer than two rows"
+    }
+    set result [dict create x $x]
+    foreach name $names { dict set result $name $data($name) }
+    return $result
+}
+
+# Value of a sampled signal at a time, linearly interpolated
+proc measure::at {times values t} {
+    set n [llength $times]
+    if {$n < 2 || $n != [llength $values]} {
+        error "measure: at needs two equal lists of two samples or more"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "measure: time $t lies outside the record"
+    }
+    set low 0
+    set high [expr {$n - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high)/2}]
+        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} { return $v0 }
+    expr {$v0 + ($v1 - $v0)*($t - $t0)/($t1 - $t0)}
+}
+
+# Mean of a signal over a time interval, from its samples
+proc measure::mean {times values from to} {
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "measure: no samples between $from and $to"
+    }
+    expr {$sum/$count}
+}
+
+# Peak of a positive pulse above a baseline
+#
+# Returns the peak height over the baseline and its time.
+proc measure::peak {times values baseline from to} {
+    set best -1e300
+    set when {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to && $v - $baseline > $best} {
+            set best [expr {$v - $baseline}]
+            set when $t
+        }
+    }
+    if {$when eq ""} {
+        error "measure: no samples between $from and $to"
+    }
+    if {$best <= 0} {
+        error "measure: the pulse never rises above its baseline"
+    }
+    list $best $when
+}
+
+# Largest excursion from the baseline in a window after the peak, in percent
+#
+# The baseline is the mean over the given interval before the event.
+proc measure::residual {times values baseline_from baseline_to event_time window} {
+    set baseline [mean $times $values $baseline_from $baseline_to]
+    lassign [peak $times $values $baseline $event_time [lindex $times end]] height tpeak
+    lassign $window from to
+    if {$tpeak + $to > [lindex $times end]} {
+        error "measure: the record ends before the window does"
+    }
+    set worst 0.0
+    set seen 0
+    foreach t $times v $values {
+        if {$t >= $tpeak + $from && $t <= $tpeak + $to} {
+            incr seen
+            set excursion [expr {abs($v - $baseline)}]
+            if {$excursion > $worst} { set worst $excursion }
+        }
+    }
+    if {$seen == 0} {
+        error "measure: no samples in the window"
+    }
+    list [expr {100.0*$worst/$height}] $height $tpeak $baseline
+}
+
+# Integral nonlinearity against the best-fit line, in percent of full scale
+#
+# Returns the largest deviation, the slope and the intercept.
+proc measure::inl {inputs outputs full_scale} {
+    set n [llength $inputs]
+    if {$n < 3 || $n != [llength $outputs]} {
+        error "measure: inl needs three points or more, in equal lists"
+    }
+    if {$full_scale <= 0} {
+        error "measure: inl needs a positive full scale"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $inputs y $outputs {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "measure: inl got a value that is not a number"
+        }
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x*$x}]
+        set sxy [expr {$sxy + $x*$y}]
+    }
+    set denominator [expr {$n*$sxx - $sx*$sx}]
+    if {$denominator == 0} {
+        error "measure: inl needs more than one input value"
+    }
+    set slope [expr {($n*$sxy - $sx*$sy)/$denominator}]
+    set intercept [expr {($sy - $slope*$sx)/$n}]
+    set worst 0.0
+    foreach x $inputs y $outputs {
+        set deviation [expr {abs($y - ($slope*$x + $intercept))}]
+        if {$deviation > $worst} { set worst $deviation }
+    }
+    list [expr {100.0*$worst/$full_scale}] $slope $intercept
+}
+
+# The value farthest from a target, with its position
+proc measure::farthest {values target} {
+    if {[llength $values] == 0} {
+        error "measure: farthest needs at least one value"
+    }
+    set best {}
+    set index -1
+    set position 0
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            error "measure: farthest got a value that is not a number: '$v'"
+        }
+        if {$best eq "" || abs($v - $target) > abs($best - $target)} {
+            set best $v
+            set index $position
+        }
+        incr position
+    }
+    list $best $index
+}
+
+# Phase margin from a loop-gain record
+#
+# Takes frequencies, magnitudes (linear) and phases (degrees) of the loop
+# gain T, written so that T is positive at low frequency (phase near 0 below
+# the first pole). Returns the margin and the unity-gain frequency.
+proc measure::phase_margin {frequencies magnitudes phases} {
+    set n [llength $frequencies]
+    if {$n < 2 || $n != [llength $magnitudes] || $n != [llength $phases]} {
+        error "measure: phase_margin needs equal lists of two points or more"
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "measure: the loop gain starts below one"
+    }
+    set unwrapped {}
+    set previous {}
+    foreach p $phases {
+        if {$previous eq ""} {
+            while {$p > 180.0} { set p [expr {$p - 360.0}] }
+            while {$p <= -180.0} { set p [expr {$p + 360.0}] }
+        } else {
+            while {$p - $previous > 180.0} { set p [expr {$p - 360.0}] }
+            while {$p - $previous < -180.0} { set p [expr {$p + 360.0}] }
+        }
+        lappend unwrapped $p
+        set previous $p
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set m0 [lindex $magnitudes [expr {$i - 1}]]
+        set m1 [lindex $magnitudes $i]
+        if {$m0 >= 1.0 && $m1 < 1.0} {
+            set f0 [lindex $frequencies [expr {$i - 1}]]
+            set f1 [lindex $frequencies $i]
+            set share [expr {log($m0)/(log($m0) - log($m1))}]
+            set crossing [expr {exp(log($f0) + $share*(log($f1) - log($f0)))}]
+            set p0 [lindex $unwrapped [expr {$i - 1}]]
+            set p1 [lindex $unwrapped $i]
+            set phase [expr {$p0 + $share*($p1 - $p0)}]
+            return [list [expr {180.0 + $phase}] $crossing]
+        }
+    }
+    error "measure: the loop gain never falls through one"
+}
+
+# Root of the integral of a noise density squared over frequency
+proc measure::integrate_rms {frequencies densities} {
+    set n [llength $frequencies]
+    if {$n < 2 || $n != [llength $densities]} {
+        error "measure: integrate_rms needs equal lists of two points or more"
+    }
+    set sum 0.0
+    for {set i 1} {$i < $n} {incr i} {
+        set f0 [lindex $frequencies [expr {$i - 1}]]
+        set f1 [lindex $frequencies $i]
+        if {$f1 <= $f0} {
+            error "measure: frequencies must rise"
+        }
+        set d0 [lindex $densities [expr {$i - 1}]]
+        set d1 [lindex $densities $i]
+        set sum [expr {$sum + 0.5*($d0*$d0 + $d1*$d1)*($f1 - $f0)}]
+    }
+    expr {sqrt($sum)}
+}
+
+# Print one figure as a signoff line
+proc measure::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "measure: figure $name is not a number: '$value'"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,127 @@
+// Wake-up sequencer
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int BIAS_CYCLES   = 40,
+    parameter int CSA_CYCLES    = 20,
+    parameter int SETTLE_CYCLES = 40,
+    parameter int RANGE_CYCLES  = 10
+) (
+    input  logic clk,
+    input  logic en,
+    input  logic range,
+    output logic bias_en,
+    output logic reset,
+    output logic clamp,
+    output logic range_q,
+    output logic ready
+);
+
+    typedef enum logic [2:0] {
+        OFF    = 3'd0,
+        BIAS   = 3'd1,
+        CSA    = 3'd2,
+        SETTLE = 3'd3,
+        READY  = 3'd4,
+        RANGE  = 3'd5
+    } state_t;
+
+    localparam int COUNT_BITS = 6;
+
+    state_t state;
+    logic [COUNT_BITS-1:0] count;
+    logic [1:0] en_sync;
+    logic [1:0] range_sync;
+    logic range_changed;
+    logic count_done;
+
+    // Synchronise en release and range
+    // en low clears every flop at once, so power-down needs no clock edge.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            en_sync <= 2'b00;
+            range_sync <= 2'b00;
+        end else begin
+            en_sync <= {en_sync[0], 1'b1};
+            range_sync <= {range_sync[0], range};
+        end
+    end
+
+    assign range_changed = range_sync[1] != range_q;
+    assign count_done = count == '0;
+
+    // Step the state machine
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            state <= OFF;
+            count <= '0;
+            range_q <= 1'b0;
+            reset <= 1'b1;
+            clamp <= 1'b1;
+        end else begin
+            case (state)
+                OFF: begin
+                    if (en_sync[1]) begin
+                        state <= BIAS;
+                        count <= COUNT_BITS'(BIAS_CYCLES - 1);
+                        range_q <= range_sync[1];
+                    end
+                end
+                BIAS: begin
+                    // Restart the whole bias interval on a range change
+                    if (range_changed) begin
+                        count <= COUNT_BITS'(BIAS_CYCLES - 1);
+                        range_q <= range_sync[1];
+                    end else if (count_done) begin
+                        state <= CSA;
+                        count <= COUNT_BITS'(CSA_CYCLES - 1);
+                        reset <= 1'b0;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
+                CSA, SETTLE, READY: begin
+                    if (range_changed) begin
+                        state <= RANGE;
+                        count <= COUNT_BITS'(RANGE_CYCLES - 1);
+                        range_q <= range_sync[1];
+                        reset <= 1'b1;
+                        clamp <= 1'b1;
+                    end else if (state == CSA && count_done) begin
+                        state <= SETTLE;
+                        count <= COUNT_BITS'(SETTLE_CYCLES - 1);
+                        clamp <= 1'b0;
+                    end else if (state == SETTLE && count_done) begin
+                        state <= READY;
+                    end else if (state != READY) begin
+                        count <= count - 1'b1;
+                    end
+                end
+                RANGE: begin
+                    if (range_changed) begin
+                        count <= COUNT_BITS'(RANGE_CYCLES - 1);
+                        range_q <= range_sync[1];
+                    end else if (count_done) begin
+                        state <= CSA;
+                        count <= COUNT_BITS'(CSA_CYCLES - 1);
+                        reset <= 1'b0;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
+                default: begin
+                    state <= OFF;
+                    count <= '0;
+                    reset <= 1'b1;
+                    clamp <= 1'b1;
+                end
+            endcase
+        end
+    end
+
+    // Gate outputs with en and the live range input
+    // ready falls at once when range moves away from range_q, with no clock.
+    assign bias_en = en && state != OFF;
+    assign ready = en && state == READY && range == range_q;
+
+endmodule

@@ -1,0 +1,120 @@
+# Tests of the bench measurements
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Build a pulse on a baseline with two late excursions
+proc pulse {first second} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1400} {incr i} {
+        set t [expr {$i*10e-9}]
+        set v 0.5
+        if {$t >= 1e-6} {
+            set x [expr {($t - 1e-6)/100e-9}]
+            set v [expr {$v + 0.25*($x*$x/2.0)*exp(-$x)/(2.0*exp(-2.0))}]
+        }
+        if {abs($t - 3e-6) < 1e-12} { set v [expr {$v + $first}] }
+        if {abs($t - 6e-6) < 1e-12} { set v [expr {$v + $second}] }
+        lappend times $t
+        lappend values $v
+    }
+    list $times $values
+}
+
+test residual-known {a 5 mV step 2 us after a 250 mV peak is 2 percent} -body {
+    lassign [pulse 0.005 0.0] times values
+    lassign [measure::residual $times $values 0 0.9e-6 1e-6 {1e-6 10e-6}] percent height tpeak baseline
+    list [near $percent 2.0 0.01] [near $height 0.25 1e-4] [near $tpeak 1.2e-6 11e-9] [near $baseline 0.5 1e-9]
+} -result {1 1 1 1}
+
+test residual-order {the worst of a rise and a dip, in both orders} -body {
+    lassign [pulse 0.005 -0.0075] times values
+    set first [lindex [measure::residual $times $values 0 0.9e-6 1e-6 {1e-6 10e-6}] 0]
+    lassign [pulse -0.0075 0.005] times values
+    set second [lindex [measure::residual $times $values 0 0.9e-6 1e-6 {1e-6 10e-6}] 0]
+    list [near $first 3.0 0.01] [near $second 3.0 0.01]
+} -result {1 1}
+
+test residual-short {a record that ends inside the window fails} -body {
+    lassign [pulse 0.0 0.0] times values
+    measure::residual $times $values 0 0.9e-6 1e-6 {1e-6 20e-6}
+} -returnCodes error -match glob -result {*ends before the window*}
+
+test inl-known {a parabola on three points has a known deviation} -body {
+    lassign [measure::inl {-1 0 1} {1 0 1} 2.0] percent slope intercept
+    list [near $percent [expr {100.0/3.0}] 1e-9] [near $slope 0.0 1e-12] [near $intercept [expr {2.0/3.0}] 1e-12]
+} -result {1 1 1}
+
+test inl-line {a straight line with gain 5 has no deviation} -body {
+    lassign [measure::inl {0 25 50 75 100} {0.1 0.225 0.35 0.475 0.6} 0.5] percent slope
+    list [near $percent 0.0 1e-9] [near $slope 0.005 1e-12]
+} -result {1 1}
+
+test inl-garbled {too few points or a word among them fail} -body {
+    list [catch {measure::inl {0 1} {0 1} 1}] [catch {measure::inl {0 1 2} {0 x 2} 1}] \
+        [catch {measure::inl {1 1 1} {0 1 2} 1}]
+} -result {1 1 1}
+
+test farthest-order {one high and one low ratio, in both orders} -body {
+    list [lindex [measure::farthest {1.30 0.75 1.0} 1.0] 0] [lindex [measure::farthest {0.75 1.30 1.0} 1.0] 0] \
+        [lindex [measure::farthest {1.02 0.90} 1.0] 0] [lindex [measure::farthest {0.90 1.02} 1.0] 0]
+} -result {1.30 1.30 0.90 0.90}
+
+test farthest-garbled {an empty or garbled list fails} -body {
+    list [catch {measure::farthest {} 1.0}] [catch {measure::farthest {1.0 nan?} 1.0}]
+} -result {1 1}
+
+# Loop gain of an integrator with a second pole, T = w1/(s (1 + s/w2))
+proc loop {unity second} {
+    set frequencies {}; set magnitudes {}; set phases {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {1e3*10**($i/50.0)}]
+        set magnitude [expr {$unity/($f*sqrt(1.0 + ($f/$second)**2))}]
+        set phase [expr {-90.0 - atan($f/$second)*180.0/acos(-1)}]
+        lappend frequencies $f; lappend magnitudes $magnitude; lappend phases $phase
+    }
+    list $frequencies $magnitudes $phases
+}
+
+test margin-known {an integrator with its second pole at the crossing has 51.8 degrees} -body {
+    lassign [loop 1e6 1e6] f m p
+    lassign [measure::phase_margin $f $m $p] margin crossing
+    list [near $margin 51.83 0.2] [near $crossing 0.786e6 0.01e6]
+} -result {1 1}
+
+test margin-second-pole {halving the second pole lowers the margin to 38.7 degrees} -body {
+    lassign [loop 1e6 0.5e6] f m p
+    near [lindex [measure::phase_margin $f $m $p] 0] 38.67 0.3
+} -result 1
+
+test margin-garbled {a loop gain below one, or lists of unequal length, fail} -body {
+    list [catch {measure::phase_margin {1 2} {0.5 0.1} {0 -10}}] [catch {measure::phase_margin {1 2 3} {5 0.1} {0 -10 -20}}]
+} -result {1 1}
+
+test rms-known {a flat 1 nV/rtHz over 100 Hz gives 10 nV} -body {
+    near [measure::integrate_rms {0 50 100} {1e-9 1e-9 1e-9}] 1e-8 1e-15
+} -result 1
+
+test rms-garbled {falling frequencies fail} -body {
+    measure::integrate_rms {100 50} {1e-9 1e-9}
+} -returnCodes error -match glob -result {*must rise*}
+
+test wrdata-read {two vectors are read from their columns} -body {
+    set path [makeFile "0 1 0 2\n1e-9 1.5 1e-9 2.5\n" data.txt]
+    set data [measure::read_wrdata $path {a b}]
+    list [dict get $data x] [dict get $data a] [dict get $data b]
+} -result {{0 1e-9} {1 1.5} {2 2.5}}
+
+test wrdata-garbled {a short line, a word or a missing file fail} -body {
+    set short [makeFile "0 1 0\n1 2 1\n" short.txt]
+    set word [makeFile "0 1 0 x\n1 2 1 3\n" word.txt]
+    list [catch {measure::read_wrdata $short {a b}}] [catch {measure::read_wrdata $word {a b}}] \
+        [catch {measure::read_wrdata /nonexistent/file {a}}]
+} -result {1 1 1}
+
+cleanupTests
