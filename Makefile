@@ -1,0 +1,66 @@
+# laidecon build and benches
+
+PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/laidecon.toml
+CELLS := bias csa deconv shaper trackhold
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BENCHES := event baseline bypass noise inl_gas inl_si wake power stability startup pz
+GAS_BENCHES := event baseline noise inl_gas wake
+SI_BENCHES := event bypass inl_si
+MODE ?= gas
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all netlists rtl detector typ corners wake test layout pex model-check datasheet clean
+
+all: netlists rtl
+
+# Netlist the schematics
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
+
+# Compile the sequencer for d_cosim
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Regenerate the detector tables
+detector:
+	tclsh benches/include/make_detector.tcl
+
+# Run every bench at the typical corner
+typ: all
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at tt"; \
+		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# Run the benches of one range at every corner
+corners: all
+	@case "$(MODE)" in gas) benches="$(GAS_BENCHES)";; si) benches="$(SI_BENCHES)";; \
+		*) echo "MODE must be gas or si"; exit 1;; esac; \
+	for bench in $$benches; do for corner in $(CORNERS); do \
+		echo "== $$bench at $$corner ($(MODE) range)"; \
+		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	done; done
+
+# Wake from power-down to ready
+wake: all
+	signoff sim $(CONFIG) wake --corner tt
+
+# Run the Tcl tests
+test:
+	tclsh tests/all.tcl
+
+# Parts that are not built yet fail rather than pass
+layout pex model-check datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build spec

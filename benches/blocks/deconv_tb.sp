@@ -1,0 +1,122 @@
+deconv block testbench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/xschem/deconv.spice
+.option num_threads=1 gmin=1e-15
+
+* supplies, bias and reference
+vdd vdd 0 1.8
+vss vss 0 0
+vref vref_dec 0 0.7
+iib ib_dec 0 5u
+
+* CSA stand-in: 1.3 V DC, a -250 mV step at 10 us, 1 kOhm source
+vsrc src 0 dc 1.3 ac 0 pulse(1.3 1.05 10u 5n 5n 1 2)
+rsrc src in 1k
+
+* clamp falls at 2 us, bypass held low
+vclamp clamp 0 pwl(0 1.8 2u 1.8 2.002u 0)
+vbypass bypass 0 0
+
+xdut in out clamp bypass ib_dec vref_dec vdd vss deconv
+cload out 0 2p
+
+* The pseudo-resistor conducts less than SPICE's gmin, so 10 GOhm across it
+* (10 ms with the feedback capacitors) gives the unclamped operating point.
+rleak out xdut.sum 10G
+
+* probe current into out for the feedback factor
+iprobe 0 out dc 0 ac 0
+
+.control
+set num_threads=1
+echo "deconv_tb: transient, clamp release and -250 mV step"
+tran 2n 12u
+meas tran out_ref find v(out) at=1.9u
+meas tran idd_avg avg i(vdd) from=4u to=9u
+meas tran out_hi max v(out) from=4u to=9.9u
+meas tran out_lo min v(out) from=4u to=9.9u
+meas tran out_pre find v(out) at=9.99u
+meas tran out_step find v(out) at=11u
+let clamp_dev = max(abs(out_hi - out_ref), abs(out_lo - out_ref))
+let clamp_err_mv = 1000 * clamp_dev
+let step_out_mv = 1000 * (out_step - out_pre)
+let idd_ua = -1e6 * idd_avg
+
+echo "deconv_tb: operating point, normal mode"
+alter vclamp pwl = [ 0 0 1 0 ]
+op
+let out_dc = v(out)
+
+echo "deconv_tb: closed-loop and lowpass response"
+alter vsrc acmag = 1
+ac dec 40 100 100meg
+meas ac gain_hf find mag(v(out)) at=20meg
+meas ac gain_dc find mag(v(out)) at=1k
+let lp1_db = vdb(xdut.lp1) - vdb(out)
+let lp2_db = vdb(xdut.lp2) - vdb(out)
+meas ac f1 when lp1_db=-3.0103 fall=1
+meas ac f2 when lp2_db=-3.0103 fall=1
+let t1_us = 1e6 / (2 * pi * f1)
+let t2_us = 1e6 / (2 * pi * f2)
+let loop1 = v(xdut.lp1) / (v(out) - v(xdut.lp1))
+let loop2 = v(xdut.lp2) / (v(out) - v(xdut.lp2))
+let loop1_mag = mag(loop1)
+let loop2_mag = mag(loop2)
+let loop1_deg = 180 / pi * cph(loop1)
+let loop2_deg = 180 / pi * cph(loop2)
+meas ac fu1 when loop1_mag=1 fall=1
+meas ac fu2 when loop2_mag=1 fall=1
+meas ac ph1 find loop1_deg at=fu1
+meas ac ph2 find loop2_deg at=fu2
+let pm_ota1_deg = 180 + ph1
+let pm_ota2_deg = 180 + ph2
+let gain_ota = -v(out) / v(xdut.sum)
+alter vsrc acmag = 0
+alter iprobe acmag = 1e-6
+ac dec 40 100 100meg
+let loop_sum = gain_ota * v(xdut.sum) / v(out)
+let loop_mag = mag(loop_sum)
+let loop_deg = 180 / pi * cph(loop_sum)
+meas ac fu when loop_mag=1 fall=1
+meas ac ph find loop_deg at=fu
+let pm_sum_deg = 180 + ph
+alter iprobe acmag = 0
+
+echo "deconv_tb: bypass"
+alter vbypass dc = 1.8
+alter vsrc acmag = 1
+ac dec 40 100 100meg
+meas ac gain_bypass find mag(v(out)) at=100k
+let gain_ota = -v(out) / v(xdut.sum)
+alter vsrc acmag = 0
+alter iprobe acmag = 1e-6
+ac dec 40 100 100meg
+let loop_sum = gain_ota * v(xdut.sum) / v(out)
+let loop_mag = mag(loop_sum)
+let loop_deg = 180 / pi * cph(loop_sum)
+meas ac fu when loop_mag=1 fall=1
+meas ac ph find loop_deg at=fu
+let pm_bypass_deg = 180 + ph
+alter iprobe acmag = 0
+alter vbypass dc = 0
+
+echo "deconv_tb: clamp"
+alter vclamp pwl = [ 0 1.8 1 1.8 ]
+alter vsrc acmag = 1
+ac dec 40 100 100meg
+let gain_ota = -v(out) / v(xdut.sum)
+alter vsrc acmag = 0
+alter iprobe acmag = 1e-6
+ac dec 40 100 100meg
+let loop_sum = gain_ota * v(xdut.sum) / v(out)
+let loop_mag = mag(loop_sum)
+let loop_deg = 180 / pi * cph(loop_sum)
+meas ac fu when loop_mag=1 fall=1
+meas ac ph find loop_deg at=fu
+let pm_clamp_deg = 180 + ph
+
+echo "deconv_tb: results"
+print out_dc idd_ua gain_hf gain_dc t1_us t2_us gain_bypass clamp_err_mv
+print pm_sum_deg pm_bypass_deg pm_clamp_deg pm_ota1_deg pm_ota2_deg step_out_mv
+.endc
+.end
