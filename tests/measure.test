@@ -117,4 +117,22 @@ test wrdata-garbled {a short line, a word or a missing file fail} -body {
         [catch {measure::read_wrdata /nonexistent/file {a}}]
 } -result {1 1 1}
 
+test first-rise {the first rising crossing, not a later one or a fall} -body {
+    measure::first_rise {0 1 2 3 4 5} {1.8 0 0 1.8 0 1.8} 0.9
+} -result 3
+
+test first-rise-never {a signal that never rises fails} -body {
+    measure::first_rise {0 1 2} {0 0.1 0.2} 0.9
+} -returnCodes error -match glob -result {*never rises*}
+
+test worst-difference {the largest gap of either sign inside the interval} -body {
+    set times {0 1 2 3 4}
+    list [measure::worst_difference $times {0 0.5 0.1 -0.3 9} {0 0 0 0 0} 1 3] \
+        [measure::worst_difference $times {0 -0.3 0.1 0.5 9} {0 0 0 0 0} 1 3]
+} -result {0.5 0.5}
+
+test worst-difference-short {an interval past the record fails} -body {
+    measure::worst_difference {0 1 2} {0 0 0} {0 0 0} 1 5
+} -returnCodes error -match glob -result {*record ends*}
+
 cleanupTests

@@ -50,8 +50,9 @@ let out_dc = v(out)
 echo "deconv_tb: closed-loop and lowpass response"
 alter vsrc acmag = 1
 ac dec 40 100 100meg
-meas ac gain_hf find mag(v(out)) at=20meg
-meas ac gain_dc find mag(v(out)) at=1k
+let gain_out = mag(v(out))
+meas ac gain_hf find gain_out at=20meg
+meas ac gain_dc find gain_out at=1k
 let lp1_db = vdb(xdut.lp1) - vdb(out)
 let lp2_db = vdb(xdut.lp2) - vdb(out)
 meas ac f1 when lp1_db=-3.0103 fall=1
@@ -74,7 +75,7 @@ let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
 ac dec 40 100 100meg
-let loop_sum = gain_ota * v(xdut.sum) / v(out)
+let loop_sum = ac1.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
 meas ac fu when loop_mag=1 fall=1
@@ -86,12 +87,13 @@ echo "deconv_tb: bypass"
 alter vbypass dc = 1.8
 alter vsrc acmag = 1
 ac dec 40 100 100meg
-meas ac gain_bypass find mag(v(out)) at=100k
+let gain_out = mag(v(out))
+meas ac gain_bypass find gain_out at=100k
 let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
 ac dec 40 100 100meg
-let loop_sum = gain_ota * v(xdut.sum) / v(out)
+let loop_sum = ac3.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
 meas ac fu when loop_mag=1 fall=1
@@ -108,7 +110,7 @@ let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
 ac dec 40 100 100meg
-let loop_sum = gain_ota * v(xdut.sum) / v(out)
+let loop_sum = ac5.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
 meas ac fu when loop_mag=1 fall=1
@@ -116,6 +118,21 @@ meas ac ph find loop_deg at=fu
 let pm_clamp_deg = 180 + ph
 
 echo "deconv_tb: results"
+setplot new
+let out_dc = op1.out_dc
+let idd_ua = tran1.idd_ua
+let gain_hf = ac1.gain_hf
+let gain_dc = ac1.gain_dc
+let t1_us = ac1.t1_us
+let t2_us = ac1.t2_us
+let gain_bypass = ac3.gain_bypass
+let clamp_err_mv = tran1.clamp_err_mv
+let pm_sum_deg = ac2.pm_sum_deg
+let pm_bypass_deg = ac4.pm_bypass_deg
+let pm_clamp_deg = ac6.pm_clamp_deg
+let pm_ota1_deg = ac1.pm_ota1_deg
+let pm_ota2_deg = ac1.pm_ota2_deg
+let step_out_mv = tran1.step_out_mv
 print out_dc idd_ua gain_hf gain_dc t1_us t2_us gain_bypass clamp_err_mv
 print pm_sum_deg pm_bypass_deg pm_clamp_deg pm_ota1_deg pm_ota2_deg step_out_mv
 .endc

@@ -258,3 +258,34 @@ proc measure::figure {name value} {
     }
     puts [format "%s = %.6g" $name $value]
 }
+
+# First time a signal rises through a level
+proc measure::first_rise {times values level} {
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne "" && $previous <= $level && $v > $level} {
+            return $t
+        }
+        set previous $v
+    }
+    error "measure: the signal never rises through $level"
+}
+
+# Largest difference between two signals over a time interval
+proc measure::worst_difference {times first second from to} {
+    if {$to > [lindex $times end]} {
+        error "measure: the record ends before $to"
+    }
+    set worst 0.0
+    set seen 0
+    foreach t $times a $first b $second {
+        if {$t >= $from && $t <= $to} {
+            incr seen
+            if {abs($a - $b) > $worst} { set worst [expr {abs($a - $b)}] }
+        }
+    }
+    if {$seen == 0} {
+        error "measure: no samples between $from and $to"
+    }
+    return $worst
+}

@@ -1,0 +1,34 @@
+* laidecon baseline recovery, gas range
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/bias.spice
+.include ../build/xschem/csa.spice
+.include ../build/xschem/deconv.spice
+.include ../build/xschem/shaper.spice
+.include ../build/xschem/trackhold.spice
+.include $ROOT/netlist/laidecon.spice
+.include $ROOT/netlist/wireload.spice
+.include $ROOT/benches/include/detector.spice
+.include $ROOT/benches/include/controls.spice
+
+vdd vdd 0 {vdd}
+
+* Gas event of 50 fC at 1 us, tracking throughout
+xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
+xdetector in 0 gas_detector q=50f
+cload out 0 2p
+
+* Controls: active, tracking, gas range
+xbias_en bias_en vdd 0 control_level level={vdd}
+xreset reset vdd 0 control_level level=0
+xclamp clamp vdd 0 control_level level=0
+xhold hold vdd 0 control_level level=0
+xrange range_q vdd 0 control_level level=0
+
+.control
+set num_threads=1
+save v(out)
+tran 5n 12.5u
+linearize v(out)
+wrdata baseline_out.txt v(out)
+.endc
+.end

@@ -1,0 +1,57 @@
+* laidecon noise, gas range, track mode
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/bias.spice
+.include ../build/xschem/csa.spice
+.include ../build/xschem/deconv.spice
+.include ../build/xschem/shaper.spice
+.include ../build/xschem/trackhold.spice
+.include $ROOT/netlist/laidecon.spice
+.include $ROOT/netlist/wireload.spice
+.include $ROOT/benches/include/detector.spice
+.include $ROOT/benches/include/controls.spice
+
+vdd vdd 0 {vdd}
+
+* Gas event of 50 fC at 1 us, and a fast 20 fC charge on a second channel
+xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
+xdetector in 0 gas_detector q=50f
+cload out 0 2p
+inoise 0 in dc 0 ac 1
+xfast in_fast out_fast hold bias_en reset clamp range_q vdd 0 laidecon_core
+xdetector_fast in_fast 0 fast_detector q=20f
+cload_fast out_fast 0 2p
+
+* Controls: active, tracking, gas range
+xbias_en bias_en vdd 0 control_level level={vdd}
+xreset reset vdd 0 control_level level=0
+xclamp clamp vdd 0 control_level level=0
+xhold hold vdd 0 control_level level=0
+xrange range_q vdd 0 control_level level=0
+
+.control
+set num_threads=1
+noise v(out) inoise dec 20 1k 100meg
+setplot noise2
+let out_noise_uv = 1e6*onoise_total
+echo "out_noise_uv = $&out_noise_uv"
+let noise_total = onoise_total
+setplot const
+
+* Event peaks in track mode
+tran 1n 2u
+meas tran base avg v(out) from=0.5u to=0.99u
+meas tran top max v(out) from=1u to=2u
+meas tran base_fast avg v(out_fast) from=0.5u to=0.99u
+meas tran top_fast max v(out_fast) from=1u to=2u
+
+* Refer the output noise to the event's charge
+let electrons = 50e-15/1.602177e-19
+let electrons_fast = 20e-15/1.602177e-19
+let enc_e = noise2.noise_total*electrons/(top - base)
+let enc_fast_e = noise2.noise_total*electrons_fast/(top_fast - base_fast)
+let peak_mv = 1e3*(top - base)
+echo "peak_mv = $&peak_mv"
+echo "enc_e = $&enc_e"
+echo "enc_fast_e = $&enc_fast_e"
+.endc
+.end

@@ -1,0 +1,37 @@
+# Wake-up figures
+#
+# Usage: wake.tcl gas|si. In the gas run the event comes after the window,
+# so the window compares the woken output with the active channel's DC. In
+# the solid-state run both channels get a full-scale charge inside the
+# window, and the figure is the woken output's error against the active one.
+source [file join [file dirname [info script]] .. lib measure.tcl]
+
+set mode [lindex $argv 0]
+if {$mode ni {gas si}} {
+    error "wake: give gas or si, got '$mode'"
+}
+set data [measure::read_wrdata [file join $env(SIGNOFF_DIR) wake_out.txt] {out reference ready}]
+set times [dict get $data x]
+set out [dict get $data out]
+set reference [dict get $data reference]
+set ready [dict get $data ready]
+
+# Time ready from en
+set ready_time [measure::first_rise $times $ready 0.9]
+set enable_time 1e-6
+measure::figure ready_us [expr {($ready_time - $enable_time)*1e6}]
+
+# Compare the woken output with the active channel over 20 us
+set window_end [expr {$ready_time + 20e-6}]
+set worst [measure::worst_difference $times $out $reference $ready_time $window_end]
+set full_scale 0.5
+if {$mode eq "gas"} {
+    measure::figure baseline_pct [expr {100.0*$worst/$full_scale}]
+    set dc [measure::mean $times $reference [expr {$window_end - 1e-6}] $window_end]
+    lassign [measure::peak $times $out $dc 32e-6 [lindex $times end]] step
+    lassign [measure::peak $times $reference $dc 32e-6 [lindex $times end]] reference_step
+    measure::figure event_step_mv [expr {1e3*$step}]
+    measure::figure event_error_pct [expr {100.0*($step - $reference_step)/$reference_step}]
+} else {
+    measure::figure tracking_pct [expr {100.0*$worst/$full_scale}]
+}

@@ -1,0 +1,41 @@
+* laidecon supply power
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/bias.spice
+.include ../build/xschem/csa.spice
+.include ../build/xschem/deconv.spice
+.include ../build/xschem/shaper.spice
+.include ../build/xschem/trackhold.spice
+.include $ROOT/netlist/laidecon.spice
+.include $ROOT/netlist/wireload.spice
+.include $ROOT/benches/include/detector.spice
+.include $ROOT/benches/include/controls.spice
+
+vdd vdd 0 {vdd}
+
+* System inputs: en at 1 us, gas event at 13 us, hold at 13.22 us
+* The clock stops after its edge at 17 us and en falls at 17.5 us with no
+* clock edge after it, as a system that stops the clock first would do.
+vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 170)
+ven en 0 pwl(0 0 1u 0 1.001u {vdd} 17.5u {vdd} 17.501u 0)
+vrange range 0 0
+vhold hold_level 0 pwl(0 0 13.22u 0 13.221u {vdd} 15u {vdd} 15.001u 0)
+xhold hold_level hold vdd 0 control_buffer
+
+xchannel in out hold clk en range ready vdd 0 laidecon
+xdetector in 0 gas_detector q=50f start=13u
+cload out 0 2p
+
+.control
+set num_threads=1
+save i(vdd) v(ready) v(vdd)
+tran 10n 20u
+meas tran ready_at when v(ready)=0.9 rise=1
+meas tran active_current avg i(vdd) from=12u to=17u
+meas tran down_current avg i(vdd) from=19u to=20u
+meas tran supply avg v(vdd) from=12u to=17u
+let active_mw = -1e3*active_current*supply
+let pd_ua = -1e6*down_current
+echo "active_mw = $&active_mw"
+echo "pd_ua = $&pd_ua"
+.endc
+.end

@@ -1,0 +1,43 @@
+* laidecon wake-up, gas range
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/bias.spice
+.include ../build/xschem/csa.spice
+.include ../build/xschem/deconv.spice
+.include ../build/xschem/shaper.spice
+.include ../build/xschem/trackhold.spice
+.include $ROOT/netlist/laidecon.spice
+.include $ROOT/netlist/wireload.spice
+.include $ROOT/benches/include/detector.spice
+.include $ROOT/benches/include/controls.spice
+
+vdd vdd 0 {vdd}
+
+* System inputs: 10 MHz clock, en rises at 1 us, gas range
+vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+ven en 0 pwl(0 0 1u 0 1.001u {vdd})
+vrange range 0 0
+
+* Channel waking from power-down, tracking
+xwake in out hold clk en range ready vdd 0 laidecon
+xdetector in 0 gas_detector q=100f start=32u
+cload out 0 2p
+xhold hold vdd 0 control_level level=0
+
+* Active channel from the start, for the DC operating point and the same event
+xactive in_ref out_ref hold_ref bias_ref reset_ref clamp_ref range_ref vdd 0 laidecon_core
+xdetector_ref in_ref 0 gas_detector q=100f start=32u
+cload_ref out_ref 0 2p
+xhold_ref hold_ref vdd 0 control_level level=0
+xbias_ref bias_ref vdd 0 control_level level={vdd}
+xreset_ref reset_ref vdd 0 control_level level=0
+xclamp_ref clamp_ref vdd 0 control_level level=0
+xrange_ref range_ref vdd 0 control_level level=0
+
+.control
+set num_threads=1
+save v(out) v(out_ref) v(ready)
+tran 10n 34u
+linearize v(out) v(out_ref) v(ready)
+wrdata wake_out.txt v(out) v(out_ref) v(ready)
+.endc
+.end

@@ -1,0 +1,267 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Charge-sensitive amplifier} -400 -400 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
+C {opin.sym} -400 -260 0 0 {name=p2 lab=out}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=reset}
+C {ipin.sym} -400 -180 0 0 {name=p4 lab=range_q}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=ib_csa}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=ib_fb}
+C {iopin.sym} -400 -60 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=1000 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {input: 250 uA moderate inversion, Cgs near 3 pF, L 1 um for 1/f} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=1 W=4 nf=1 mult=53 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fold}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=sink_bias}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
+T {folding sink: 53 units of 5 uA, 265 uA} 440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cascode_bias}
+C {lab_pin.sym} 820 30 0 0 {name=l11 lab=fold}
+C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
+T {cascode: 15 uA} 840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=4 W=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=out}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib_csa}
+C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
+T {load: 3 units, 15 uA, no cascode so out can sit high} 1240 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 0 {name=l17 lab=ib_csa}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ib_csa}
+C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
+T {ib_csa termination, 2 units} 1640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=sink_bias}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ib_csa}
+C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
+T {5 uA to sink mirror} 2040 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l25 lab=sink_bias}
+C {lab_pin.sym} -20 260 0 0 {name=l26 lab=sink_bias}
+C {lab_pin.sym} 20 290 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
+T {sink mirror diode, 1 unit} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M8 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 290 0 0 {name=l29 lab=cascode_bias}
+C {lab_pin.sym} 380 260 0 0 {name=l30 lab=ib_csa}
+C {lab_pin.sym} 420 230 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 420 260 0 0 {name=l32 lab=vdd}
+T {5 uA to cascode bias} 440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 230 0 0 {name=l33 lab=cascode_bias}
+C {lab_pin.sym} 780 260 0 0 {name=l34 lab=cascode_bias}
+C {lab_pin.sym} 820 290 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 820 260 0 0 {name=l36 lab=vss}
+T {long diode puts fold near 0.3 V} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M10 L=4 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 0 {name=l37 lab=ib_fb}
+C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=ib_fb}
+C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 1220 260 0 0 {name=l40 lab=vdd}
+T {ib_fb termination, 4 units of 0.5 uA} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 0 {name=M11 L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 290 0 0 {name=l41 lab=divider}
+C {lab_pin.sym} 1580 260 0 0 {name=l42 lab=ib_fb}
+C {lab_pin.sym} 1620 230 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 1620 260 0 0 {name=l44 lab=vdd}
+T {divider bias Ib = 1 uA, 20 nA a unit} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 260 0 0 {name=M12 L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 290 0 0 {name=l45 lab=cancel_bias}
+C {lab_pin.sym} 1980 260 0 0 {name=l46 lab=ib_fb}
+C {lab_pin.sym} 2020 230 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 2020 260 0 0 {name=l48 lab=vdd}
+T {1 uA to cancel mirror, same units as M11} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M13 L=16 W=0.5 nf=1 mult=50 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l49 lab=cancel_bias}
+C {lab_pin.sym} -20 520 0 0 {name=l50 lab=cancel_bias}
+C {lab_pin.sym} 20 550 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
+T {cancel diode, 50 units} 40 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 550 0 0 {name=l53 lab=divider_ref}
+C {lab_pin.sym} 380 520 0 0 {name=l54 lab=divider_ref}
+C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdd}
+T {sits about 0.2 V under the input DC drop} 440 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=8 W=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 550 0 0 {name=l57 lab=divider_gate}
+C {lab_pin.sym} 780 520 0 0 {name=l58 lab=divider_gate}
+C {lab_pin.sym} 820 490 0 0 {name=l59 lab=divider_ref}
+C {lab_pin.sym} 820 520 0 0 {name=l60 lab=vdd}
+T {divider units at unit density} 840 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M16 L=16 W=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 490 0 0 {name=l61 lab=divider_gate}
+C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=cancel_bias}
+C {lab_pin.sym} 1220 550 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1220 520 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 520 0 0 {name=M17 L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 550 0 0 {name=l65 lab=replica}
+C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=replica}
+C {lab_pin.sym} 1620 490 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1620 520 0 0 {name=l68 lab=vdd}
+T {input replica at input density} 1640 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M18 L=16 W=0.5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 490 0 0 {name=l69 lab=replica}
+C {lab_pin.sym} 1980 520 0 0 {name=l70 lab=cancel_bias}
+C {lab_pin.sym} 2020 550 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 2020 520 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 810 0 0 {name=l73 lab=in}
+C {lab_pin.sym} -20 780 0 0 {name=l74 lab=divider_gate}
+C {lab_pin.sym} 20 750 0 0 {name=l75 lab=divider}
+C {lab_pin.sym} 20 780 0 0 {name=l76 lab=vdd}
+T {pair 1: always feeds in} 40 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M20 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 750 0 0 {name=l77 lab=in}
+C {lab_pin.sym} 380 780 0 0 {name=l78 lab=cancel_bias}
+C {lab_pin.sym} 420 810 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 420 780 0 0 {name=l80 lab=vss}
+T {cancels the 20 nA of M19} 440 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=M21 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 810 0 0 {name=l81 lab=pair2}
+C {lab_pin.sym} 780 780 0 0 {name=l82 lab=divider_gate}
+C {lab_pin.sym} 820 750 0 0 {name=l83 lab=divider}
+C {lab_pin.sym} 820 780 0 0 {name=l84 lab=vdd}
+T {pair 2: joins in for solid-state or reset} 840 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M22 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 750 0 0 {name=l85 lab=pair2}
+C {lab_pin.sym} 1180 780 0 0 {name=l86 lab=cancel_bias}
+C {lab_pin.sym} 1220 810 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=M23 L=8 W=0.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 810 0 0 {name=l89 lab=pairs}
+C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=divider_gate}
+C {lab_pin.sym} 1620 750 0 0 {name=l91 lab=divider}
+C {lab_pin.sym} 1620 780 0 0 {name=l92 lab=vdd}
+T {other pairs: join in only during reset} 1640 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 780 0 0 {name=M24 L=16 W=0.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 750 0 0 {name=l93 lab=pairs}
+C {lab_pin.sym} 1980 780 0 0 {name=l94 lab=cancel_bias}
+C {lab_pin.sym} 2020 810 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 2020 780 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l97 lab=in}
+C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=pair2_b}
+C {lab_pin.sym} 20 1010 0 0 {name=l99 lab=pair2}
+C {lab_pin.sym} 20 1040 0 0 {name=l100 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1040 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 0 {name=l101 lab=replica}
+C {lab_pin.sym} 380 1040 0 0 {name=l102 lab=pair2_on}
+C {lab_pin.sym} 420 1010 0 0 {name=l103 lab=pair2}
+C {lab_pin.sym} 420 1040 0 0 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1040 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1070 0 0 {name=l105 lab=in}
+C {lab_pin.sym} 780 1040 0 0 {name=l106 lab=reset_b}
+C {lab_pin.sym} 820 1010 0 0 {name=l107 lab=pairs}
+C {lab_pin.sym} 820 1040 0 0 {name=l108 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 0 {name=l109 lab=replica}
+C {lab_pin.sym} 1180 1040 0 0 {name=l110 lab=reset}
+C {lab_pin.sym} 1220 1010 0 0 {name=l111 lab=pairs}
+C {lab_pin.sym} 1220 1040 0 0 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=M42 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1070 0 0 {name=l113 lab=in}
+C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=reset}
+C {lab_pin.sym} 1620 1010 0 0 {name=l115 lab=in}
+C {lab_pin.sym} 1620 1040 0 0 {name=l116 lab=vdd}
+T {half-size dummy absorbs the charge M27 injects into in} 1640 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1040 0 0 {name=M43 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1070 0 0 {name=l117 lab=in}
+C {lab_pin.sym} 1980 1040 0 0 {name=l118 lab=pair2_on}
+C {lab_pin.sym} 2020 1010 0 0 {name=l119 lab=in}
+C {lab_pin.sym} 2020 1040 0 0 {name=l120 lab=vdd}
+T {dummy for M25} 2040 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R1 L=950 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1270 0 0 {name=l121 lab=out}
+C {lab_pin.sym} 0 1330 0 0 {name=l122 lab=divider}
+C {lab_pin.sym} -20 1300 0 0 {name=l123 lab=vss}
+T {Rf: tau_f = R N Cf = 10 us, N = 50 gas, 25 solid-state (pair 2 on)} 40 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1270 0 0 {name=l124 lab=in}
+C {lab_pin.sym} 400 1330 0 0 {name=l125 lab=out}
+T {Cf 0.2 pF} 440 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1300 0 0 {name=C2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1270 0 0 {name=l126 lab=in}
+C {lab_pin.sym} 800 1330 0 0 {name=l127 lab=cf2}
+T {second 0.2 pF for solid-state} 840 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 0 {name=l128 lab=out}
+C {lab_pin.sym} 1180 1300 0 0 {name=l129 lab=range_q}
+C {lab_pin.sym} 1220 1330 0 0 {name=l130 lab=cf2}
+C {lab_pin.sym} 1220 1300 0 0 {name=l131 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1300 0 0 {name=M30 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1330 0 0 {name=l132 lab=out}
+C {lab_pin.sym} 1580 1300 0 0 {name=l133 lab=range_b}
+C {lab_pin.sym} 1620 1270 0 0 {name=l134 lab=cf2}
+C {lab_pin.sym} 1620 1300 0 0 {name=l135 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1300 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1270 0 0 {name=l136 lab=cf2}
+C {lab_pin.sym} 1980 1300 0 0 {name=l137 lab=range_b}
+C {lab_pin.sym} 2020 1330 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 2020 1300 0 0 {name=l139 lab=vss}
+T {grounds C2 in the gas range} 2040 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 0 {name=l140 lab=reset_b}
+C {lab_pin.sym} -20 1560 0 0 {name=l141 lab=reset}
+C {lab_pin.sym} 20 1530 0 0 {name=l142 lab=vdd}
+C {lab_pin.sym} 20 1560 0 0 {name=l143 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=M33 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 0 {name=l144 lab=reset_b}
+C {lab_pin.sym} 380 1560 0 0 {name=l145 lab=reset}
+C {lab_pin.sym} 420 1590 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 420 1560 0 0 {name=l147 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1560 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1590 0 0 {name=l148 lab=range_b}
+C {lab_pin.sym} 780 1560 0 0 {name=l149 lab=range_q}
+C {lab_pin.sym} 820 1530 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 820 1560 0 0 {name=l151 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1560 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 0 {name=l152 lab=range_b}
+C {lab_pin.sym} 1180 1560 0 0 {name=l153 lab=range_q}
+C {lab_pin.sym} 1220 1590 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 1220 1560 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1560 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1590 0 0 {name=l156 lab=pair2_on}
+C {lab_pin.sym} 1580 1560 0 0 {name=l157 lab=pair2_b}
+C {lab_pin.sym} 1620 1530 0 0 {name=l158 lab=vdd}
+C {lab_pin.sym} 1620 1560 0 0 {name=l159 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1560 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1530 0 0 {name=l160 lab=pair2_on}
+C {lab_pin.sym} 1980 1560 0 0 {name=l161 lab=pair2_b}
+C {lab_pin.sym} 2020 1590 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 2020 1560 0 0 {name=l163 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1850 0 0 {name=l164 lab=nor_mid}
+C {lab_pin.sym} -20 1820 0 0 {name=l165 lab=reset}
+C {lab_pin.sym} 20 1790 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} 20 1820 0 0 {name=l167 lab=vdd}
+T {pair2_b = NOR(range_q, reset)} 40 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1820 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1850 0 0 {name=l168 lab=pair2_b}
+C {lab_pin.sym} 380 1820 0 0 {name=l169 lab=range_q}
+C {lab_pin.sym} 420 1790 0 0 {name=l170 lab=nor_mid}
+C {lab_pin.sym} 420 1820 0 0 {name=l171 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1820 0 0 {name=M40 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1790 0 0 {name=l172 lab=pair2_b}
+C {lab_pin.sym} 780 1820 0 0 {name=l173 lab=reset}
+C {lab_pin.sym} 820 1850 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 820 1820 0 0 {name=l175 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1790 0 0 {name=l176 lab=pair2_b}
+C {lab_pin.sym} 1180 1820 0 0 {name=l177 lab=range_q}
+C {lab_pin.sym} 1220 1850 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 1220 1820 0 0 {name=l179 lab=vss}
