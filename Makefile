@@ -11,9 +11,20 @@ SI_BENCHES := event bypass inl_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl detector typ corners wake test layout pex model-check datasheet clean
+.PHONY: all setup netlists rtl detector typ corners wake test layout pex model-check datasheet clean
 
-all: netlists rtl
+# Install the Debian packages and check the machine's tools
+setup:
+	@missing=""; \
+	command -v tclsh > /dev/null || missing="$$missing tcl"; \
+	command -v git > /dev/null || missing="$$missing git"; \
+	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
+	@for tool in signoff ngspice xschem iverilog tclsh; do \
+		command -v $$tool > /dev/null || { echo "setup: $$tool is missing"; exit 1; }; \
+	done
+	@echo "setup: every tool is present"
+
+all: setup netlists rtl
 
 # Netlist the schematics
 netlists: $(NETLISTS)
@@ -55,7 +66,7 @@ wake: all
 	signoff sim $(CONFIG) wake --corner tt
 
 # Run the Tcl tests
-test:
+test: setup
 	tclsh tests/all.tcl
 
 # Parts that are not built yet fail rather than pass

@@ -12,22 +12,24 @@
 
 vdd vdd 0 {vdd}
 
-* Gas event of 50 fC at 1 us, tracking throughout
+* Gas event of 50 fC at 4 us, tracking throughout
 xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
-xdetector in 0 gas_detector q=50f
+xdetector in 0 gas_detector q=50f start=4u
 cload out 0 2p
 
-* Controls: active, tracking, solid-state range
+* Controls: reset opens at 4 us and clamp at 2 us, active, tracking, solid-state range
 xbias_en bias_en vdd 0 control_level level={vdd}
-xreset reset vdd 0 control_level level=0
-xclamp clamp vdd 0 control_level level=0
+vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+xreset reset_level reset vdd 0 control_buffer
+vclamp clamp_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xclamp clamp_level clamp vdd 0 control_buffer
 xhold hold vdd 0 control_level level=0
 xrange range_q vdd 0 control_level level={vdd}
 
 .control
 set num_threads=1
 save v(out)
-tran 5n 12.5u
+tran 5n 15.5u
 linearize v(out)
 wrdata baseline_out.txt v(out)
 .endc

@@ -12,34 +12,36 @@
 
 vdd vdd 0 {vdd}
 
-* Gas range, 50 fC gas event at 1 us, hold at 220 ns after its start
+* Gas range, 50 fC gas event at 4 us, hold at 220 ns after its start
 xgas in_gas out_gas hold_gas bias_en reset clamp range_gas vdd 0 laidecon_core
-xdet_gas in_gas 0 gas_detector q=50f
+xdet_gas in_gas 0 gas_detector q=50f start=4u
 cload_gas out_gas 0 2p
-vhold_gas hold_gas_level 0 pwl(0 0 1.22u 0 1.221u {vdd})
+vhold_gas hold_gas_level 0 pwl(0 0 4.22u 0 4.221u {vdd})
 xhold_gas hold_gas_level hold_gas vdd 0 control_buffer
 xrange_gas range_gas vdd 0 control_level level=0
 
-* Solid-state range, 100 fC fast charge at 1 us, hold at 200 ns
+* Solid-state range, 100 fC fast charge at 4 us, hold at 200 ns
 xsi in_si out_si hold_si bias_en reset clamp range_si vdd 0 laidecon_core
-xdet_si in_si 0 fast_detector q=100f
+xdet_si in_si 0 fast_detector q=100f start=4u
 cload_si out_si 0 2p
-vhold_si hold_si_level 0 pwl(0 0 1.2u 0 1.201u {vdd})
+vhold_si hold_si_level 0 pwl(0 0 4.2u 0 4.201u {vdd})
 xhold_si hold_si_level hold_si vdd 0 control_buffer
 xrange_si range_si vdd 0 control_level level={vdd}
 
-* Shared controls: active, reset and clamp open
+* Shared controls: active, reset opens at 4 us and clamp at 2 us
 xbias_en bias_en vdd 0 control_level level={vdd}
-xreset reset vdd 0 control_level level=0
-xclamp clamp vdd 0 control_level level=0
+vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+xreset reset_level reset vdd 0 control_buffer
+vclamp clamp_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xclamp clamp_level clamp vdd 0 control_buffer
 
 .control
 set num_threads=1
-tran 1n 1.7u
-meas tran base_gas avg v(out_gas) from=0.5u to=0.99u
-meas tran held_gas avg v(out_gas) from=1.4u to=1.6u
-meas tran base_si avg v(out_si) from=0.5u to=0.99u
-meas tran held_si avg v(out_si) from=1.4u to=1.6u
+tran 1n 4.7u
+meas tran base_gas avg v(out_gas) from=3.5u to=3.99u
+meas tran held_gas avg v(out_gas) from=4.4u to=4.6u
+meas tran base_si avg v(out_si) from=3.5u to=3.99u
+meas tran held_si avg v(out_si) from=4.4u to=4.6u
 let gain_mv_fc = (held_gas - base_gas)*1e3/50
 let si_gain_mv_fc = (held_si - base_si)*1e3/100
 let gain_ratio = gain_mv_fc/si_gain_mv_fc

@@ -12,40 +12,42 @@
 
 vdd vdd 0 {vdd}
 
-* Five gas events from 0 to 100 fC at 1 us, hold 220 ns after their start
+* Five gas events from 0 to 100 fC at 4 us, hold 220 ns after their start
 xchannel0 in0 out0 hold bias_en reset clamp range_q vdd 0 laidecon_core
-xdetector0 in0 0 gas_detector q=0
+xdetector0 in0 0 gas_detector q=0 start=4u
 xchannel1 in1 out1 hold bias_en reset clamp range_q vdd 0 laidecon_core
-xdetector1 in1 0 gas_detector q=25f
+xdetector1 in1 0 gas_detector q=25f start=4u
 xchannel2 in2 out2 hold bias_en reset clamp range_q vdd 0 laidecon_core
-xdetector2 in2 0 gas_detector q=50f
+xdetector2 in2 0 gas_detector q=50f start=4u
 xchannel3 in3 out3 hold bias_en reset clamp range_q vdd 0 laidecon_core
-xdetector3 in3 0 gas_detector q=75f
+xdetector3 in3 0 gas_detector q=75f start=4u
 xchannel4 in4 out4 hold bias_en reset clamp range_q vdd 0 laidecon_core
-xdetector4 in4 0 gas_detector q=100f
+xdetector4 in4 0 gas_detector q=100f start=4u
 cload0 out0 0 2p
 cload1 out1 0 2p
 cload2 out2 0 2p
 cload3 out3 0 2p
 cload4 out4 0 2p
 
-* Controls: active, gas range, hold at 1.22 us
+* Controls: reset opens at 4 us and clamp at 2 us, active, gas range, hold at 4.22 us
 xbias_en bias_en vdd 0 control_level level={vdd}
-xreset reset vdd 0 control_level level=0
-xclamp clamp vdd 0 control_level level=0
+vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+xreset reset_level reset vdd 0 control_buffer
+vclamp clamp_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xclamp clamp_level clamp vdd 0 control_buffer
 xrange range_q vdd 0 control_level level=0
-vhold hold_level 0 pwl(0 0 1.22u 0 1.221u {vdd})
+vhold hold_level 0 pwl(0 0 4.22u 0 4.221u {vdd})
 xhold hold_level hold vdd 0 control_buffer
 
 .control
 set num_threads=1
 save v(out0) v(out1) v(out2) v(out3) v(out4)
-tran 2n 1.7u
-meas tran held0 avg v(out0) from=1.4u to=1.6u
-meas tran held1 avg v(out1) from=1.4u to=1.6u
-meas tran held2 avg v(out2) from=1.4u to=1.6u
-meas tran held3 avg v(out3) from=1.4u to=1.6u
-meas tran held4 avg v(out4) from=1.4u to=1.6u
+tran 2n 4.7u
+meas tran held0 avg v(out0) from=4.4u to=4.6u
+meas tran held1 avg v(out1) from=4.4u to=4.6u
+meas tran held2 avg v(out2) from=4.4u to=4.6u
+meas tran held3 avg v(out3) from=4.4u to=4.6u
+meas tran held4 avg v(out4) from=4.4u to=4.6u
 echo "0 25 50 75 100" > inl_charges.txt
 echo "$&held0 $&held1 $&held2 $&held3 $&held4" > inl_held.txt
 .endc

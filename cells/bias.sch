@@ -125,15 +125,15 @@ C {lab_pin.sym} 20 750 0 0 {name=l76 lab=string_top}
 C {lab_pin.sym} -20 720 0 0 {name=l77 lab=enable_b}
 C {lab_pin.sym} 20 690 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 20 720 0 0 {name=l79 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 150 720 0 0 {name=RTOP L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 150 720 0 0 {name=RTOP L=361 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 150 690 0 0 {name=l80 lab=string_top}
 C {lab_pin.sym} 150 750 0 0 {name=l81 lab=vref_sh}
 C {lab_pin.sym} 130 720 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 720 0 0 {name=RMID L=33 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 720 0 0 {name=RMID L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 690 0 0 {name=l83 lab=vref_sh}
 C {lab_pin.sym} 300 750 0 0 {name=l84 lab=vref_dec}
 C {lab_pin.sym} 280 720 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 450 720 0 0 {name=RBOT L=267 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 720 0 0 {name=RBOT L=234 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 450 690 0 0 {name=l86 lab=vref_dec}
 C {lab_pin.sym} 450 750 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 430 720 0 0 {name=l88 lab=vss}

@@ -1,6 +1,8 @@
 deconv block testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/deconv.spice
+
+* Lower gmin so that junction shunts do not pull the floating summing node.
 .option num_threads=1 gmin=1e-15
 
 * supplies, bias and reference

@@ -4,7 +4,7 @@ shaper block testbench
 .include ../../build/xschem/trackhold.spice
 .temp 27
 
-* supplies, bias sinks and reference
+* set supplies, bias sinks and reference
 vdd vdd 0 1.8
 vss vss 0 0
 vddth vddth 0 1.8
@@ -13,7 +13,7 @@ ipz ib_pz 0 2u
 ith ib_th 0 5u
 vref vref_sh 0 0.70
 
-* filter output: a 5 ns step that decays with the 10 us tail, through 1 kOhm
+* drive a 5 ns step that decays with the 10 us tail, through 1 kOhm
 .param amp=0.25 vin_dc=0.8
 bsrc src 0 v = vin_dc + amp*min(max((time-1u)/5n,0),1)*exp(-max(time-1u,0)/10u)
 rsrc src in 1k
@@ -26,7 +26,7 @@ cload held 0 2p
 set num_threads=1
 save v(out) i(vdd)
 
-* small step
+* run the 0.25 V step
 echo "progress: 0.25 V step"
 tran 1n 12.5u
 meas tran out_dc avg v(out) from=0.5u to=0.99u
@@ -48,7 +48,7 @@ end
 let undershoot_pct = 100*excursion/(vpeak-out_dc)
 print out_dc peak_mv peak_ns undershoot_pct gain idd_ua
 
-* large step
+* run the 0.5 V step
 echo "progress: 0.5 V step"
 alterparam amp=0.5
 reset

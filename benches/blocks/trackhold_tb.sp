@@ -3,13 +3,13 @@ trackhold block testbench
 .include ../../build/xschem/trackhold.spice
 .temp 27
 
-* supplies, bias and the shaper baseline
+* set supplies, bias and the shaper baseline
 vdd vdd 0 1.8
 vss vss 0 0
 ith ib_th 0 5u
 .param base=0.70
 
-* ramp over 0.6 V in track mode, then a held level
+* ramp over 0.6 V in track mode, then hold a level
 vsrc src 0 pwl(0 {base} 2u {base} 32u {base+0.6} 34u {base+0.3} 40u {base+0.3})
 rsrc src in 1k
 vhold hold 0 pwl(0 0 37u 0 37.002u 1.8)
@@ -21,19 +21,19 @@ set num_threads=1
 save v(in) v(out) i(vdd)
 tran 2n 39u
 
-* operating point at the baseline
+* measure the operating point at the baseline
 meas tran out_dc avg v(out) from=1u to=1.9u
 meas tran idd_a avg i(vdd) from=1u to=1.9u
 let idd_ua = -idd_a*1e6
 
-* pedestal at the hold edge and droop over the next microsecond
+* measure the pedestal and the droop over the next microsecond
 meas tran vtrack find v(out) at=36.99u
 meas tran vheld find v(out) at=37.2u
 meas tran vlate find v(out) at=38.2u
 let pedestal_mv = (vheld-vtrack)*1000
 let droop_mv_us = (vlate-vheld)*1000
 
-* best-fit line over the ramp
+* fit a line over the ramp
 linearize v(in) v(out)
 let vin = v(in)[1500,15500]
 let vout = v(out)[1500,15500]

@@ -5,8 +5,8 @@ set data [measure::read_wrdata [file join $env(SIGNOFF_DIR) baseline_out.txt] {o
 set times [dict get $data x]
 set values [dict get $data out]
 
-# Measure against the microsecond before the event at 1 us
-lassign [measure::residual $times $values 0 0.99e-6 1e-6 {1e-6 10e-6}] percent height tpeak baseline
+# Measure against the microsecond before the event at 4 us
+lassign [measure::residual $times $values 3e-6 3.99e-6 4e-6 {1e-6 10e-6}] percent height tpeak baseline
 measure::figure residual_pct $percent
 set late [measure::at $times $values [expr {$tpeak + 1e-6}]]
 measure::figure at1us_pct [expr {100.0*($late - $baseline)/$height}]

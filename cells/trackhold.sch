@@ -1,0 +1,72 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Track-and-hold with source-follower buffer} 0 -200 0 0 0.5 0.5 {}
+C {ipin.sym} 0 -100 0 0 {name=p1 lab=in}
+C {opin.sym} 0 -60 0 0 {name=p2 lab=out}
+C {ipin.sym} 0 -20 0 0 {name=p3 lab=hold}
+C {ipin.sym} 0 20 0 0 {name=p4 lab=ib_th}
+C {iopin.sym} 0 60 0 0 {name=p5 lab=vdd}
+C {iopin.sym} 0 100 0 0 {name=p6 lab=vss}
+T {MF1 sits in its own p-well over deep n-well with its body tied to out, because body effect would bend the transfer.} 0 -280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MI1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l1 lab=holdb}
+C {lab_pin.sym} 380 0 0 0 {name=l2 lab=hold}
+C {lab_pin.sym} 420 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 420 0 0 0 {name=l4 lab=vdd}
+T {hold inverter} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MI2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l5 lab=holdb}
+C {lab_pin.sym} 700 0 0 0 {name=l6 lab=hold}
+C {lab_pin.sym} 740 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 740 0 0 0 {name=l8 lab=vss}
+T {hold inverter} 760 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MSN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=in}
+C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=holdb}
+C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=ch}
+C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
+T {lvt switch, no dead zone at 1.7 V} 1080 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MSP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 30 0 0 {name=l13 lab=ch}
+C {lab_pin.sym} 1340 0 0 0 {name=l14 lab=hold}
+C {lab_pin.sym} 1380 -30 0 0 {name=l15 lab=in}
+C {lab_pin.sym} 1380 0 0 0 {name=l16 lab=vdd}
+T {channel charge near that of MSN} 1400 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=CH model=cap_mim_m3_1 W=10 L=10 MF=6 spiceprefix=X}
+C {lab_pin.sym} 1680 -30 0 0 {name=l17 lab=ch}
+C {lab_pin.sym} 1680 30 0 0 {name=l18 lab=vss}
+T {hold capacitor, 6 units, kT/C about 60 uV} 1700 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MQ0 L=1 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 230 0 0 {name=l19 lab=ib_th}
+C {lab_pin.sym} 380 200 0 0 {name=l20 lab=ib_th}
+C {lab_pin.sym} 420 170 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 420 200 0 0 {name=l22 lab=vdd}
+T {ib_th termination, 5 uA} 440 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MQ1 L=1 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 230 0 0 {name=l23 lab=nb}
+C {lab_pin.sym} 700 200 0 0 {name=l24 lab=ib_th}
+C {lab_pin.sym} 740 170 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 740 200 0 0 {name=l26 lab=vdd}
+T {copy into the NMOS diode} 760 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MQ2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 170 0 0 {name=l27 lab=nb}
+C {lab_pin.sym} 1020 200 0 0 {name=l28 lab=nb}
+C {lab_pin.sym} 1060 230 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 1060 200 0 0 {name=l30 lab=vss}
+T {sink reference, 5 uA} 1080 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 200 0 0 {name=MQ3 L=1 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 170 0 0 {name=l31 lab=out}
+C {lab_pin.sym} 1340 200 0 0 {name=l32 lab=nb}
+C {lab_pin.sym} 1380 230 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 1380 200 0 0 {name=l34 lab=vss}
+T {follower sink, 4 x 5 uA} 1400 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 200 0 0 {name=MF1 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 170 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 1660 200 0 0 {name=l36 lab=ch}
+C {lab_pin.sym} 1700 230 0 0 {name=l37 lab=out}
+C {lab_pin.sym} 1700 200 0 0 {name=l38 lab=out}
+T {follower, weak inversion for the lowest Vgs} 1720 140 0 0 0.2 0.2 {}
