@@ -23,14 +23,16 @@ xdetector in 0 gas_detector q=100f start=32u
 cload out 0 2p
 xhold hold vdd 0 control_level level=0
 
-* Active channel from the start, for the DC operating point and the same event
+* Channel active from 2 us, after a short reset and clamp, for the DC operating point and the same event
 xactive in_ref out_ref hold_ref bias_ref reset_ref clamp_ref range_ref vdd 0 laidecon_core
 xdetector_ref in_ref 0 gas_detector q=100f start=32u
 cload_ref out_ref 0 2p
 xhold_ref hold_ref vdd 0 control_level level=0
 xbias_ref bias_ref vdd 0 control_level level={vdd}
-xreset_ref reset_ref vdd 0 control_level level=0
-xclamp_ref clamp_ref vdd 0 control_level level=0
+vreset_ref reset_ref_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+xreset_ref reset_ref_level reset_ref vdd 0 control_buffer
+vclamp_ref clamp_ref_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xclamp_ref clamp_ref_level clamp_ref vdd 0 control_buffer
 xrange_ref range_ref vdd 0 control_level level=0
 
 .control
