@@ -13,90 +13,90 @@ C {iopin.sym} -400 -140 0 0 {name=p5 lab=ib_csa}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=ib_fb}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=1000 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1.5 W=450 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {input: 250 uA moderate inversion, Cgs near 3 pF, L 1 um for 1/f} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=1 W=4 nf=1 mult=53 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input: 250 uA, W/L 300 keeps Vsg 0.47 V at ff 85 C, Cgs near 2.7 pF} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=6 W=2 nf=1 mult=53 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fold}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=sink_bias}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {folding sink: 53 units of 5 uA, 265 uA} 440 -20 0 0 0.2 0.2 {}
+T {folding sink: 53 units of 5 uA, long units keep its gm and noise below the input} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cascode_bias}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=fold}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
 T {cascode: 15 uA} 840 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=4 W=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib_csa}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {load: 3 units, 15 uA, no cascode so out can sit high} 1240 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {load: 3 units, 15 uA, no cascode so out can sit 0.3 V under vdd} 1240 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=2 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l17 lab=ib_csa}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ib_csa}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
 T {ib_csa termination, 2 units} 1640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=sink_bias}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=sink_diode}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ib_csa}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
 T {5 uA to sink mirror} 2040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=sink_bias}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=sink_bias}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l25 lab=sink_diode}
+C {lab_pin.sym} -20 260 0 0 {name=l26 lab=sink_diode}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {sink mirror diode, 1 unit} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M8 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sink mirror diode, same unit as M2} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M8 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l29 lab=cascode_bias}
 C {lab_pin.sym} 380 260 0 0 {name=l30 lab=ib_csa}
 C {lab_pin.sym} 420 230 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 420 260 0 0 {name=l32 lab=vdd}
 T {5 uA to cascode bias} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l33 lab=cascode_bias}
 C {lab_pin.sym} 780 260 0 0 {name=l34 lab=cascode_bias}
 C {lab_pin.sym} 820 290 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 820 260 0 0 {name=l36 lab=vss}
-T {long diode puts fold near 0.3 V} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M10 L=4 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long diode puts fold near 0.45 V} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M10 L=4 W=2 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l37 lab=ib_fb}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=ib_fb}
 C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1220 260 0 0 {name=l40 lab=vdd}
-T {ib_fb termination, 4 units of 0.5 uA} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 0 {name=M11 L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {ib_fb termination, 7 units of 0.29 uA} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 0 {name=M11 L=4 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 0 {name=l41 lab=divider}
 C {lab_pin.sym} 1580 260 0 0 {name=l42 lab=ib_fb}
 C {lab_pin.sym} 1620 230 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1620 260 0 0 {name=l44 lab=vdd}
-T {divider bias Ib = 1 uA, 20 nA a unit} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 260 0 0 {name=M12 L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {divider bias 0.86 uA, 17 nA a unit, 1.3x the full-swing signal at 0.83x bias} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 260 0 0 {name=M12 L=4 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 290 0 0 {name=l45 lab=cancel_bias}
 C {lab_pin.sym} 1980 260 0 0 {name=l46 lab=ib_fb}
 C {lab_pin.sym} 2020 230 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2020 260 0 0 {name=l48 lab=vdd}
-T {1 uA to cancel mirror, same units as M11} 2040 240 0 0 0.2 0.2 {}
+T {0.86 uA to cancel mirror, same units as M11} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M13 L=16 W=0.5 nf=1 mult=50 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l49 lab=cancel_bias}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=cancel_bias}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
 T {cancel diode, 50 units} 40 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 550 0 0 {name=l53 lab=divider_ref}
 C {lab_pin.sym} 380 520 0 0 {name=l54 lab=divider_ref}
 C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdd}
-T {sits about 0.2 V under the input DC drop} 440 500 0 0 0.2 0.2 {}
+T {sets the divider node and out DC about 0.4 V under vdd} 440 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=8 W=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 550 0 0 {name=l57 lab=divider_gate}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=divider_gate}
@@ -113,8 +113,8 @@ C {lab_pin.sym} 1620 550 0 0 {name=l65 lab=replica}
 C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=replica}
 C {lab_pin.sym} 1620 490 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1620 520 0 0 {name=l68 lab=vdd}
-T {input replica at input density} 1640 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M18 L=16 W=0.5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds the idle pair drains near the input DC} 1640 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M18 L=16 W=0.5 nf=1 mult=42 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 0 {name=l69 lab=replica}
 C {lab_pin.sym} 1980 520 0 0 {name=l70 lab=cancel_bias}
 C {lab_pin.sym} 2020 550 0 0 {name=l71 lab=vss}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 420 750 0 0 {name=l77 lab=in}
 C {lab_pin.sym} 380 780 0 0 {name=l78 lab=cancel_bias}
 C {lab_pin.sym} 420 810 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 420 780 0 0 {name=l80 lab=vss}
-T {cancels the 20 nA of M19} 440 760 0 0 0.2 0.2 {}
+T {cancels the 17 nA of M19} 440 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=M21 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 810 0 0 {name=l81 lab=pair2}
 C {lab_pin.sym} 780 780 0 0 {name=l82 lab=divider_gate}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1980 1040 0 0 {name=l118 lab=pair2_on}
 C {lab_pin.sym} 2020 1010 0 0 {name=l119 lab=in}
 C {lab_pin.sym} 2020 1040 0 0 {name=l120 lab=vdd}
 T {dummy for M25} 2040 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R1 L=950 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R1 L=910 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1270 0 0 {name=l121 lab=out}
 C {lab_pin.sym} 0 1330 0 0 {name=l122 lab=divider}
 C {lab_pin.sym} -20 1300 0 0 {name=l123 lab=vss}
@@ -265,3 +265,11 @@ C {lab_pin.sym} 1220 1790 0 0 {name=l176 lab=pair2_b}
 C {lab_pin.sym} 1180 1820 0 0 {name=l177 lab=range_q}
 C {lab_pin.sym} 1220 1850 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1220 1820 0 0 {name=l179 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2080 0 0 {name=R2 L=4000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2050 0 0 {name=l180 lab=sink_diode}
+C {lab_pin.sym} 0 2110 0 0 {name=l181 lab=sink_bias}
+C {lab_pin.sym} -20 2080 0 0 {name=l182 lab=vss}
+T {Filters the mirror noise of M5 to M7, which M2 repeats 53 times. About 5 kHz with the sink gates, so the bias settles in about 30 us.} 40 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2080 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 2050 0 0 {name=l183 lab=sink_bias}
+C {lab_pin.sym} 400 2110 0 0 {name=l184 lab=vss}

@@ -135,4 +135,23 @@ test worst-difference-short {an interval past the record fails} -body {
     measure::worst_difference {0 1 2} {0 0 0} {0 0 0} 1 5
 } -returnCodes error -match glob -result {*record ends*}
 
+# Figures of a known loop, gm 1 mS into 1 MOhm and 1 pF, fed back through
+# 90 kOhm over 10 kOhm. Its loop gain at the sensing node is gm Z Rn/(Rf+Rn):
+# 9.0909 - 0.0052j at 1 kHz and 2.786e-5 - 0.015915j at 1 GHz.
+test injection-known {double injection gives the loop gain at 1 kHz and 1 GHz} -body {
+    set low [measure::double_injection {-0.990991 5.60953e-5} {0.00900901 5.60953e-5} {-0.0900900898 5.09957e-6}]
+    set high [measure::double_injection {-3.09186e-4 1.75016e-2} {0.999691 1.75016e-2} {-2.81079e-5 1.59105e-3}]
+    list [near [lindex $low 0] 9.0909 0.002] [near [lindex $low 1] -0.0052 0.0005] \
+        [near [lindex $high 0] 2.786e-5 0.2e-5] [near [lindex $high 1] -0.015915 0.0002]
+} -result {1 1 1 1}
+
+test injection-swapped {a current of the wrong sign does not give the loop gain} -body {
+    set low [measure::double_injection {-0.990991 5.60953e-5} {0.00900901 5.60953e-5} {0.0900900898 -5.09957e-6}]
+    near [lindex $low 0] 9.0909 1.0
+} -result 0
+
+test injection-garbled {a zero voltage on the loaded side fails} -body {
+    measure::double_injection {1 0} {0 0} {0.1 0}
+} -returnCodes error -match glob -result {*complex zero*}
+
 cleanupTests

@@ -16,15 +16,27 @@ vrng range_q 0 0
 
 * detector and loads
 cdet in 0 10p
-iq 0 in pwl(0 0 10u 0 10.001u 0 10.002u 1 10.004u 1 10.005u 0)
+iq 0 in dc 0 ac 1 pwl(0 0 10u 0 10.001u 0 10.002u 1 10.004u 1 10.005u 0)
 idc 0 in 0
 cout out 0 2p
 
 xcsa in out reset range_q ib_csa ib_fb vdd vss csa
 
+* weight the output with an ideal CR-RC2, tau 100 ns
+* Keep these resistors noiseless so that only the amplifier's noise is weighed.
+eweight1 weight1 0 out 0 1
+cdiff weight1 diff 1p
+rdiff diff 0 100k noisy=0
+eweight2 weight2 0 diff 0 1
+rint1 weight2 int1 100k noisy=0
+cint1 int1 0 1p
+eweight3 weight3 0 int1 0 1
+rint2 weight3 wout 100k noisy=0
+cint2 wout 0 1p
+
 .control
 set num_threads=1
-save v(in) v(out) i(vdd)
+save v(in) v(out) v(wout) i(vdd)
 
 echo "running operating point"
 op
@@ -71,6 +83,10 @@ meas tran base_gas find v(out) at=9.9u
 meas tran peak_gas find v(out) at=10.3u
 meas tran tail1_gas find v(out) at=11u
 meas tran tail2_gas find v(out) at=21u
+meas tran wbase find v(wout) at=9.9u
+meas tran wpeak min v(wout) from=10u to=11u
+let weight_peak = wbase - wpeak
+set weight_peak = "$&weight_peak"
 let idd_ua = -idd_a * 1e6
 set idd_ua = "$&idd_ua"
 
@@ -96,19 +112,66 @@ meas tran tail2_si find v(out) at=21u
 let step_si_mv = (base_si - peak_si) * 1000
 let tau_si_us = 10 / ln((base_si - tail1_si) / (base_si - tail2_si))
 let reset_err_si_mv = (reset_out_si - base_si) * 1000
+set step_si_mv = "$&step_si_mv"
+set tau_si_us = "$&tau_si_us"
+set reset_err_si_mv = "$&reset_err_si_mv"
+
+* integrate the weighted noise, gas range
+echo "running noise"
+alter vrng dc = 0
+alter vrst dc = 0
+alter @iq[pwl] = [ 0 0 1 0 ]
+* Clear the save list first, because ngspice keeps no noise data under it.
+delete all
+noise v(wout) iq dec 20 1k 100meg 1
+let electrons = 50f / 1.602e-19
+let peak_per_e = $weight_peak / electrons
+let enc_e = onoise_total / peak_per_e
+* sum the feedback network, R1 and M10 to M28
+let divider_sq = onoise_total_r.xcsa.xr1.x0.rbody^2 + onoise_total_r.xcsa.xr1.x0.rhead^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm10.msky130_fd_pr__pfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm11.msky130_fd_pr__pfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm12.msky130_fd_pr__pfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm25.msky130_fd_pr__pfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm26.msky130_fd_pr__pfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm27.msky130_fd_pr__pfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm28.msky130_fd_pr__pfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm14.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm15.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm17.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm19.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm21.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm23.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm13.msky130_fd_pr__nfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm16.msky130_fd_pr__nfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm18.msky130_fd_pr__nfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm20.msky130_fd_pr__nfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm22.msky130_fd_pr__nfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm24.msky130_fd_pr__nfet_01v8^2
+let enc_divider_e = sqrt(divider_sq) / peak_per_e
+let enc_input_e = onoise_total.m.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt / peak_per_e
+set enc_e = "$&enc_e"
+set enc_divider_e = "$&enc_divider_e"
+set enc_input_e = "$&enc_input_e"
+let weight_peak_mv = $weight_peak * 1000
+set weight_peak_mv = "$&weight_peak_mv"
 
 echo "results"
 echo "in_dc = $in_dc"
 echo "out_dc = $out_dc"
 echo "idd_ua = $idd_ua"
 echo "step_gas_mv = $step_gas_mv"
-print step_si_mv
+echo "step_si_mv = $step_si_mv"
 echo "tau_gas_us = $tau_gas_us"
-print tau_si_us
+echo "tau_si_us = $tau_si_us"
 echo "reset_err_mv = $reset_err_mv"
-print reset_err_si_mv
+echo "reset_err_si_mv = $reset_err_si_mv"
 echo "headroom_mv = $headroom_mv"
 echo "headroom_swing_mv = $swing_mv"
+echo "weight_peak_mv = $weight_peak_mv"
+echo "enc_e = $enc_e"
+echo "enc_divider_e = $enc_divider_e"
+echo "enc_input_e = $enc_input_e"
 
 .endc
 .end

@@ -11,9 +11,9 @@ vss vss 0 0
 vref vref_dec 0 0.7
 iib ib_dec 0 5u
 
-* CSA stand-in: 1.3 V DC, a -250 mV step at 10 us, 1 kOhm source
+* CSA stand-in: 1.3 V DC, 3 kOhm output impedance, 5 ns edges
 vsrc src 0 dc 1.3 ac 0 pulse(1.3 1.05 10u 5n 5n 1 2)
-rsrc src in 1k
+rsrc src in 3k
 
 * clamp falls at 2 us, bypass held low
 vclamp clamp 0 pwl(0 1.8 2u 1.8 2.002u 0)
@@ -32,7 +32,7 @@ iprobe 0 out dc 0 ac 0
 .control
 set num_threads=1
 echo "deconv_tb: transient, clamp release and -250 mV step"
-tran 2n 12u
+tran 1n 12u
 meas tran out_ref find v(out) at=1.9u
 meas tran idd_avg avg i(vdd) from=4u to=9u
 meas tran out_hi max v(out) from=4u to=9.9u
@@ -44,6 +44,22 @@ let clamp_err_mv = 1000 * clamp_dev
 let step_out_mv = 1000 * (out_step - out_pre)
 let idd_ua = -1e6 * idd_avg
 
+echo "deconv_tb: transient, -500 mV step in bypass"
+alter vbypass dc = 1.8
+alter vclamp pwl = [ 0 1.8 1u 1.8 1.002u 0 ]
+alter vsrc pulse = [ 1.3 0.8 3u 5n 5n 1 2 ]
+tran 0.2n 3.4u
+meas tran byp_pre find v(out) at=2.99u
+meas tran byp_end find v(out) at=3.4u
+meas tran byp_min min v(out) from=3u to=3.1u
+let byp_tol = 0.01 * abs(byp_end - byp_pre)
+let byp_err = abs(v(out) - byp_end)
+meas tran byp_settle when byp_err=byp_tol cross=last from=3u to=3.4u
+let step_bypass_ns = 1e9 * (byp_settle - 3u)
+let kick_mv = 1000 * (byp_pre - byp_min)
+alter vsrc pulse = [ 1.3 1.05 10u 5n 5n 1 2 ]
+alter vbypass dc = 0
+
 echo "deconv_tb: operating point, normal mode"
 alter vclamp pwl = [ 0 0 1 0 ]
 op
@@ -51,10 +67,14 @@ let out_dc = v(out)
 
 echo "deconv_tb: closed-loop and lowpass response"
 alter vsrc acmag = 1
-ac dec 40 100 100meg
+ac dec 40 100 200meg
 let gain_out = mag(v(out))
 meas ac gain_hf find gain_out at=20meg
 meas ac gain_dc find gain_out at=1k
+let out_ideal = -(26 * v(in) + 5 * v(xdut.k1) + 9 * v(xdut.k2)) / 12
+let closed_err = mag(v(out) / out_ideal)
+meas ac f3db when closed_err=0.7071 fall=1
+let bw_mhz = f3db / 1e6
 let lp1_db = vdb(xdut.lp1) - vdb(out)
 let lp2_db = vdb(xdut.lp2) - vdb(out)
 meas ac f1 when lp1_db=-3.0103 fall=1
@@ -76,7 +96,7 @@ let pm_ota2_deg = 180 + ph2
 let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
-ac dec 40 100 100meg
+ac dec 40 100 200meg
 let loop_sum = ac1.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
@@ -88,13 +108,17 @@ alter iprobe acmag = 0
 echo "deconv_tb: bypass"
 alter vbypass dc = 1.8
 alter vsrc acmag = 1
-ac dec 40 100 100meg
+ac dec 40 100 200meg
 let gain_out = mag(v(out))
 meas ac gain_bypass find gain_out at=100k
+let out_ideal = -v(in)
+let closed_err = mag(v(out) / out_ideal)
+meas ac f3db when closed_err=0.7071 fall=1
+let bw_bypass_mhz = f3db / 1e6
 let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
-ac dec 40 100 100meg
+ac dec 40 100 200meg
 let loop_sum = ac3.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
@@ -107,11 +131,11 @@ alter vbypass dc = 0
 echo "deconv_tb: clamp"
 alter vclamp pwl = [ 0 1.8 1 1.8 ]
 alter vsrc acmag = 1
-ac dec 40 100 100meg
+ac dec 40 100 200meg
 let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
-ac dec 40 100 100meg
+ac dec 40 100 200meg
 let loop_sum = ac5.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
@@ -125,9 +149,11 @@ let out_dc = op1.out_dc
 let idd_ua = tran1.idd_ua
 let gain_hf = ac1.gain_hf
 let gain_dc = ac1.gain_dc
+let bw_mhz = ac1.bw_mhz
 let t1_us = ac1.t1_us
 let t2_us = ac1.t2_us
 let gain_bypass = ac3.gain_bypass
+let bw_bypass_mhz = ac3.bw_bypass_mhz
 let clamp_err_mv = tran1.clamp_err_mv
 let pm_sum_deg = ac2.pm_sum_deg
 let pm_bypass_deg = ac4.pm_bypass_deg
@@ -135,7 +161,10 @@ let pm_clamp_deg = ac6.pm_clamp_deg
 let pm_ota1_deg = ac1.pm_ota1_deg
 let pm_ota2_deg = ac1.pm_ota2_deg
 let step_out_mv = tran1.step_out_mv
-print out_dc idd_ua gain_hf gain_dc t1_us t2_us gain_bypass clamp_err_mv
-print pm_sum_deg pm_bypass_deg pm_clamp_deg pm_ota1_deg pm_ota2_deg step_out_mv
+let step_bypass_ns = tran2.step_bypass_ns
+let kick_mv = tran2.kick_mv
+print out_dc idd_ua gain_hf gain_dc bw_mhz t1_us t2_us gain_bypass bw_bypass_mhz
+print clamp_err_mv pm_sum_deg pm_bypass_deg pm_clamp_deg pm_ota1_deg pm_ota2_deg
+print step_out_mv step_bypass_ns kick_mv
 .endc
 .end

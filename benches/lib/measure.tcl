@@ -289,3 +289,41 @@ proc measure::worst_difference {times first second from to} {
     }
     return $worst
 }
+
+# Complex arithmetic on {real imaginary} pairs
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br*$br + $bi*$bi}]
+    if {$denominator == 0} {
+        error "measure: division by a complex zero"
+    }
+    list [expr {($ar*$br + $ai*$bi)/$denominator}] [expr {($ai*$br - $ar*$bi)/$denominator}]
+}
+
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+# Loop gain from a voltage and a current injection at one break
+#
+# The break is a series source from the driving side (node a) to the loaded
+# side (node b), with V(b) - V(a) = 1 in the first run, and a unit current
+# into node a in the second run, where source_current is the source's branch
+# current (from b through the source into a). Middlebrook's double injection
+# then gives T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -V(a)/V(b) and Ti the
+# ratio of the currents into the driving and the loaded side.
+proc measure::double_injection {voltage_a voltage_b source_current} {
+    set tv [measure::complex_divide $voltage_a $voltage_b]
+    set tv [list [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}]]
+    lassign $source_current ir ii
+    set into_driver [list [expr {1.0 + $ir}] $ii]
+    set into_load [list [expr {-$ir}] [expr {-$ii}]]
+    set ti [measure::complex_divide $into_driver $into_load]
+    set product [measure::complex_multiply $tv $ti]
+    set numerator [list [expr {[lindex $product 0] - 1.0}] [lindex $product 1]]
+    set denominator [list [expr {[lindex $tv 0] + [lindex $ti 0] + 2.0}] [expr {[lindex $tv 1] + [lindex $ti 1]}]]
+    measure::complex_divide $numerator $denominator
+}

@@ -1,0 +1,229 @@
+# Loop stability of every feedback amplifier
+#
+# Each loop is broken inside a copy of its cell, at the output net of its
+# amplifier: the named driving terminals move to NET__drive and a probe joins
+# the two sides. Two AC runs, a series voltage and a shunt current, give the
+# loop gain by double injection, in the whole channel with its real loads.
+source [file join [file dirname [info script]] lib measure.tcl]
+
+set root [pwd]
+set run_dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set cells {bias csa deconv shaper trackhold}
+
+# Loops: name, cell, net, driving terminals (instance or instance:pin), mode
+set loops {
+    {shaper_first shaper st1 {XMS1:d XMA5:d XRZ1:2} gas}
+    {shaper_second shaper out {XMS2:d XMB5:d XRZ2:2} gas}
+}
+
+# Control levels of each mode: reset clamp range
+set modes {
+    gas {0 0 0}
+    si {0 0 1}
+    reset_gas {1 1 0}
+    reset_si {1 1 1}
+    clamp_gas {0 1 0}
+    clamp_si {0 1 1}
+}
+
+# Read a netlist with continuation lines joined
+proc read_lines {path} {
+    set handle [open $path r]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return $lines
+}
+
+# Pick one subcircuit out of a netlist
+proc subcircuit {lines name} {
+    set inside 0
+    set body {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+        }
+        if {$inside} { lappend body $line }
+        if {$inside && [string tolower [lindex $words 0]] eq ".ends"} {
+            return $body
+        }
+    }
+    error "stability: no subcircuit $name"
+}
+
+# Map a pin name to its place among an instance's nodes
+proc pin_index {pin} {
+    switch -- $pin {
+        d { return 0 }
+        g { return 1 }
+        s { return 2 }
+        b { return 3 }
+        default {
+            if {[string is integer -strict $pin] && $pin >= 1} { return [expr {$pin - 1}] }
+            error "stability: unknown pin '$pin'"
+        }
+    }
+}
+
+# Copy a cell with one net split between driving and loaded terminals
+proc break_cell {body cell net drivers} {
+    set copy {}
+    set moved 0
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            lset words 1 ${cell}_break
+            lappend copy [join $words " "]
+            continue
+        }
+        if {$first eq ".ends"} {
+            lappend copy "vloop_probe $net ${net}__drive dc 0 ac {loop_voltage}"
+            lappend copy "iloop_probe 0 ${net}__drive dc 0 ac {loop_current}"
+            lappend copy $line
+            continue
+        }
+        foreach driver $drivers {
+            lassign [split $driver :] instance pin
+            if {$pin eq ""} { set pin d }
+            if {[string equal -nocase [lindex $words 0] $instance]} {
+                set index [expr {1 + [pin_index $pin]}]
+                if {[lindex $words $index] ne $net} {
+                    error "stability: $instance pin $pin is on [lindex $words $index], not $net"
+                }
+                lset words $index ${net}__drive
+                incr moved
+            }
+        }
+        lappend copy [join $words " "]
+    }
+    if {$moved != [llength $drivers]} {
+        error "stability: found $moved of the driving terminals [join $drivers]"
+    }
+    return $copy
+}
+
+# Take each cell from signoff's netlist where it holds it, else from the build
+set given [read_lines $env(SIGNOFF_NETLIST)]
+proc cell_source {cell} {
+    global given root
+    foreach line $given {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return $::env(SIGNOFF_NETLIST)
+        }
+    }
+    return [file join $root build xschem $cell.spice]
+}
+
+# Write and run the deck of one loop
+proc run_loop {name cell net drivers mode} {
+    global root run_dir header cells modes
+    set lines [read_lines [cell_source $cell]]
+    set broken [break_cell [subcircuit $lines $cell] $cell $net $drivers]
+    set channel [read_lines [file join $root netlist laidecon.spice]]
+    set core {}
+    set probe_b xchannel.x$cell.$net
+    set ports [lrange [regexp -all -inline {\S+} [lindex $broken 0]] 2 end]
+    foreach line [subcircuit $channel laidecon_core] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words end] eq $cell && [string match -nocase x* [lindex $words 0]]} {
+            lset words end ${cell}_break
+            set line [join $words " "]
+            # Name a port net as the channel does
+            set index [lsearch -exact $ports $net]
+            if {$index >= 0} {
+                set probe_b xchannel.[lindex $words [expr {$index + 1}]]
+            }
+        }
+        lappend core $line
+    }
+    lassign [dict get $modes $mode] reset clamp range
+    set deck [file join $run_dir $name.sp]
+    set handle [open $deck w]
+    puts $handle "* loop $name"
+    puts $handle ".include $header"
+    foreach other $cells {
+        puts $handle ".include [cell_source $other]"
+    }
+    puts $handle [join $broken \n]
+    puts $handle [join [subcircuit $channel control_buffer] \n]
+    puts $handle ".include [file join $root netlist wireload.spice]"
+    puts $handle [join $core \n]
+    puts $handle ".param loop_voltage=1 loop_current=0"
+    puts $handle "vdd vdd 0 {vdd}"
+    puts $handle "xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core"
+    puts $handle "cdetector in 0 10p"
+    puts $handle "cload out 0 2p"
+    foreach {control level} [list bias_en 1 reset $reset clamp $clamp range_q $range hold 0] {
+        puts $handle "vlevel_$control level_$control 0 [expr {$level ? {{vdd}} : 0}]"
+        puts $handle "xbuffer_$control level_$control $control vdd 0 control_buffer"
+    }
+    if {!$clamp} {
+        # Stand in for the charge that the clamp leaves on the summing node
+        puts $handle "rhold xchannel.deconv_out xchannel.xdeconv.sum 10g"
+    }
+    set probe xchannel.x$cell
+    puts $handle ".control"
+    puts $handle "set num_threads=1"
+    puts $handle "ac dec 20 100 1g"
+    puts $handle "let va = v($probe.${net}__drive)"
+    puts $handle "let vb = v($probe_b)"
+    puts $handle "alterparam loop_voltage=0"
+    puts $handle "alterparam loop_current=1"
+    puts $handle "reset"
+    puts $handle "ac dec 20 100 1g"
+    puts $handle "let ib = i(v.$probe.vloop_probe)"
+    puts $handle "let ar = real(ac1.va)"
+    puts $handle "let ai = imag(ac1.va)"
+    puts $handle "let br = real(ac1.vb)"
+    puts $handle "let bi = imag(ac1.vb)"
+    puts $handle "let cr = real(ib)"
+    puts $handle "let ci = imag(ib)"
+    puts $handle "wrdata [file join $run_dir $name.txt] ar ai br bi cr ci"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    set log [file join $run_dir $name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "stability: ngspice failed on $name: $message"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^Error.*$} $text line]} {
+        error "stability: ngspice reported on $name: $line"
+    }
+    set data [measure::read_wrdata [file join $run_dir $name.txt] {ar ai br bi cr ci}]
+    set frequencies {}
+    set magnitudes {}
+    set phases {}
+    foreach f [dict get $data x] ar [dict get $data ar] ai [dict get $data ai] \
+            br [dict get $data br] bi [dict get $data bi] cr [dict get $data cr] ci [dict get $data ci] {
+        lassign [measure::double_injection [list $ar $ai] [list $br $bi] [list $cr $ci]] tr ti
+        lappend frequencies $f
+        lappend magnitudes [expr {hypot($tr, $ti)}]
+        lappend phases [expr {atan2($ti, $tr)*180.0/acos(-1)}]
+    }
+    measure::phase_margin $frequencies $magnitudes $phases
+}
+
+# Run every loop and report the smallest margin
+set smallest {}
+foreach loop $loops {
+    lassign $loop name cell net drivers mode
+    puts "stability: loop $name ($cell, $net, $mode)"
+    lassign [run_loop $name $cell $net $drivers $mode] margin crossing
+    measure::figure pm_${name}_deg $margin
+    measure::figure ugf_${name}_mhz [expr {$crossing/1e6}]
+    if {$smallest eq "" || $margin < $smallest} { set smallest $margin }
+}
+measure::figure pm_min_deg $smallest
