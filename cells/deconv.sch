@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MB0 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MB0 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {ib_dec diode, 5 uA} 440 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 230 0 0 {name=l1 lab=ib_dec}
 C {lab_pin.sym} 380 200 0 0 {name=l2 lab=ib_dec}
 C {lab_pin.sym} 420 170 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 420 200 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MB1 L=2 W=9.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MB1 L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {summing OTA tail, 10 uA} 840 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 230 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 780 200 0 0 {name=l6 lab=ib_dec}
 C {lab_pin.sym} 820 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 820 200 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MB2 L=2 W=11.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MB2 L=1 W=5.76 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {output stage source, 10 uA} 1240 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 230 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 1180 200 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 1220 170 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1220 200 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MB3 L=2 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MB3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {NMOS bias branch, 1 uA} 1640 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 230 0 0 {name=l13 lab=nbias}
 C {lab_pin.sym} 1580 200 0 0 {name=l14 lab=ib_dec}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 420 2970 0 0 {name=l206 lab=bypass_b}
 C {lab_pin.sym} 380 3000 0 0 {name=l207 lab=bypass}
 C {lab_pin.sym} 420 3030 0 0 {name=l208 lab=vss}
 C {lab_pin.sym} 420 3000 0 0 {name=l209 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3000 0 0 {name=CQ model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3000 0 0 {name=CQ model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {couples stage1 onto the pull-up gate for class-AB drive} 840 2920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2970 0 0 {name=l210 lab=stage1}
 C {lab_pin.sym} 800 3030 0 0 {name=l211 lab=pg}

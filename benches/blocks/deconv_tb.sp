@@ -33,6 +33,7 @@ iprobe 0 out dc 0 ac 0
 set num_threads=1
 echo "deconv_tb: transient, clamp release and -250 mV step"
 tran 1n 12u
+set plot_clamp = $curplot
 meas tran out_ref find v(out) at=1.9u
 meas tran idd_avg avg i(vdd) from=4u to=9u
 meas tran out_hi max v(out) from=4u to=9.9u
@@ -49,6 +50,7 @@ alter vbypass dc = 1.8
 alter vclamp pwl = [ 0 1.8 1u 1.8 1.002u 0 ]
 alter vsrc pulse = [ 1.3 0.8 3u 5n 5n 1 2 ]
 tran 0.2n 3.4u
+set plot_step = $curplot
 meas tran byp_pre find v(out) at=2.99u
 meas tran byp_end find v(out) at=3.4u
 meas tran byp_min min v(out) from=3u to=3.1u
@@ -63,11 +65,13 @@ alter vbypass dc = 0
 echo "deconv_tb: operating point, normal mode"
 alter vclamp pwl = [ 0 0 1 0 ]
 op
+set plot_op = $curplot
 let out_dc = v(out)
 
 echo "deconv_tb: closed-loop and lowpass response"
 alter vsrc acmag = 1
 ac dec 40 100 200meg
+set plot_ac_norm = $curplot
 let gain_out = mag(v(out))
 meas ac gain_hf find gain_out at=20meg
 meas ac gain_dc find gain_out at=1k
@@ -97,7 +101,8 @@ let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
 ac dec 40 100 200meg
-let loop_sum = ac1.gain_ota * v(xdut.sum) / v(out)
+set plot_loop_norm = $curplot
+let loop_sum = {$plot_ac_norm}.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
 meas ac fu when loop_mag=1 fall=1
@@ -109,6 +114,7 @@ echo "deconv_tb: bypass"
 alter vbypass dc = 1.8
 alter vsrc acmag = 1
 ac dec 40 100 200meg
+set plot_ac_bypass = $curplot
 let gain_out = mag(v(out))
 meas ac gain_bypass find gain_out at=100k
 let out_ideal = -v(in)
@@ -119,7 +125,8 @@ let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
 ac dec 40 100 200meg
-let loop_sum = ac3.gain_ota * v(xdut.sum) / v(out)
+set plot_loop_bypass = $curplot
+let loop_sum = {$plot_ac_bypass}.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
 meas ac fu when loop_mag=1 fall=1
@@ -132,11 +139,13 @@ echo "deconv_tb: clamp"
 alter vclamp pwl = [ 0 1.8 1 1.8 ]
 alter vsrc acmag = 1
 ac dec 40 100 200meg
+set plot_ac_clamp = $curplot
 let gain_ota = -v(out) / v(xdut.sum)
 alter vsrc acmag = 0
 alter iprobe acmag = 1e-6
 ac dec 40 100 200meg
-let loop_sum = ac5.gain_ota * v(xdut.sum) / v(out)
+set plot_loop_clamp = $curplot
+let loop_sum = {$plot_ac_clamp}.gain_ota * v(xdut.sum) / v(out)
 let loop_mag = mag(loop_sum)
 let loop_deg = 180 / pi * cph(loop_sum)
 meas ac fu when loop_mag=1 fall=1
@@ -145,24 +154,24 @@ let pm_clamp_deg = 180 + ph
 
 echo "deconv_tb: results"
 setplot new
-let out_dc = op1.out_dc
-let idd_ua = tran1.idd_ua
-let gain_hf = ac1.gain_hf
-let gain_dc = ac1.gain_dc
-let bw_mhz = ac1.bw_mhz
-let t1_us = ac1.t1_us
-let t2_us = ac1.t2_us
-let gain_bypass = ac3.gain_bypass
-let bw_bypass_mhz = ac3.bw_bypass_mhz
-let clamp_err_mv = tran1.clamp_err_mv
-let pm_sum_deg = ac2.pm_sum_deg
-let pm_bypass_deg = ac4.pm_bypass_deg
-let pm_clamp_deg = ac6.pm_clamp_deg
-let pm_ota1_deg = ac1.pm_ota1_deg
-let pm_ota2_deg = ac1.pm_ota2_deg
-let step_out_mv = tran1.step_out_mv
-let step_bypass_ns = tran2.step_bypass_ns
-let kick_mv = tran2.kick_mv
+let out_dc = {$plot_op}.out_dc
+let idd_ua = {$plot_clamp}.idd_ua
+let gain_hf = {$plot_ac_norm}.gain_hf
+let gain_dc = {$plot_ac_norm}.gain_dc
+let bw_mhz = {$plot_ac_norm}.bw_mhz
+let t1_us = {$plot_ac_norm}.t1_us
+let t2_us = {$plot_ac_norm}.t2_us
+let gain_bypass = {$plot_ac_bypass}.gain_bypass
+let bw_bypass_mhz = {$plot_ac_bypass}.bw_bypass_mhz
+let clamp_err_mv = {$plot_clamp}.clamp_err_mv
+let pm_sum_deg = {$plot_loop_norm}.pm_sum_deg
+let pm_bypass_deg = {$plot_loop_bypass}.pm_bypass_deg
+let pm_clamp_deg = {$plot_loop_clamp}.pm_clamp_deg
+let pm_ota1_deg = {$plot_ac_norm}.pm_ota1_deg
+let pm_ota2_deg = {$plot_ac_norm}.pm_ota2_deg
+let step_out_mv = {$plot_clamp}.step_out_mv
+let step_bypass_ns = {$plot_step}.step_bypass_ns
+let kick_mv = {$plot_step}.kick_mv
 print out_dc idd_ua gain_hf gain_dc bw_mhz t1_us t2_us gain_bypass bw_bypass_mhz
 print clamp_err_mv pm_sum_deg pm_bypass_deg pm_clamp_deg pm_ota1_deg pm_ota2_deg
 print step_out_mv step_bypass_ns kick_mv

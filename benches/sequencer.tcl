@@ -1,0 +1,17 @@
+# Sequencer testbench in Icarus
+set root [pwd]
+set build [file join $root build rtl]
+file mkdir $build
+
+# Compile the sequencer with its testbench
+puts "sequencer: compiling"
+set image [file join $build sequencer_tb.vvp]
+exec iverilog -g2012 -o $image [file join $root rtl sequencer.sv] [file join $root benches sequencer_tb.sv] 2>@1
+
+# Run it and pass its failure count on
+puts "sequencer: running"
+set output [exec vvp -n $image 2>@1]
+puts $output
+if {![regexp {failures = (\d+)} $output -> failures]} {
+    error "sequencer: the testbench printed no failure count"
+}
