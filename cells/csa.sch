@@ -273,3 +273,9 @@ T {Filters the mirror noise of M5 to M7, which M2 repeats 53 times. About 5 kHz 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2080 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 2050 0 0 {name=l183 lab=sink_bias}
 C {lab_pin.sym} 400 2110 0 0 {name=l184 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2080 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shorts R2 during reset so the sink bias settles in the wake count, not in R2 C3} 840 2070 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2050 0 0 {name=l_m43d lab=sink_bias}
+C {lab_pin.sym} 780 2080 0 0 {name=l_m43g lab=reset}
+C {lab_pin.sym} 820 2110 0 0 {name=l_m43s lab=sink_diode}
+C {lab_pin.sym} 820 2080 0 0 {name=l_m43b lab=vss}

@@ -10,14 +10,14 @@ C {lab_pin.sym} 420 230 0 0 {name=l1 lab=ib_dec}
 C {lab_pin.sym} 380 200 0 0 {name=l2 lab=ib_dec}
 C {lab_pin.sym} 420 170 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 420 200 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MB1 L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {summing OTA tail, 10 uA} 840 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MB1 L=1 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {summing OTA tail, 16 uA} 840 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 230 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 780 200 0 0 {name=l6 lab=ib_dec}
 C {lab_pin.sym} 820 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 820 200 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MB2 L=1 W=5.76 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {output stage source, 10 uA} 1240 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MB2 L=1 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {class-AB pull-up, 16 uA quiescent} 1240 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 230 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 1180 200 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 1220 170 0 0 {name=l11 lab=vdd}
@@ -34,24 +34,24 @@ C {lab_pin.sym} 2020 170 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 1980 200 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 2020 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 2020 200 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=M1 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {input pair in weak inversion for gm and low noise} 2440 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=M1 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair near strong inversion, wider range before slewing} 2440 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 230 0 0 {name=l21 lab=dm}
 C {lab_pin.sym} 2380 200 0 0 {name=l22 lab=sum}
 C {lab_pin.sym} 2420 170 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 2420 200 0 0 {name=l24 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 200 0 0 {name=M2 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 200 0 0 {name=M2 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 230 0 0 {name=l25 lab=stage1}
 C {lab_pin.sym} 2780 200 0 0 {name=l26 lab=vref_dec}
 C {lab_pin.sym} 2820 170 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 2820 200 0 0 {name=l28 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M3 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M3 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {mirror load} 3240 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3220 170 0 0 {name=l29 lab=dm}
 C {lab_pin.sym} 3180 200 0 0 {name=l30 lab=dm}
 C {lab_pin.sym} 3220 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 3220 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M4 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M4 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l33 lab=stage1}
 C {lab_pin.sym} 380 600 0 0 {name=l34 lab=dm}
 C {lab_pin.sym} 420 630 0 0 {name=l35 lab=vss}
@@ -62,16 +62,16 @@ C {lab_pin.sym} 820 570 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 780 600 0 0 {name=l38 lab=stage1}
 C {lab_pin.sym} 820 630 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CC model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 T {Miller capacitor} 1240 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 0 {name=l41 lab=stage1}
 C {lab_pin.sym} 1200 630 0 0 {name=l42 lab=cz}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {nulling resistor, about 1/gm of M5} 1640 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=32 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {zero below crossover, sets bypass phase margin and overshoot} 1640 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 570 0 0 {name=l43 lab=cz}
 C {lab_pin.sym} 1600 630 0 0 {name=l44 lab=out}
 C {lab_pin.sym} 1580 600 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=CCB model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=CCB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {added in bypass, where the loop has 2.6 times the feedback} 2040 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 570 0 0 {name=l46 lab=stage1}
 C {lab_pin.sym} 2000 630 0 0 {name=l47 lab=cb}
@@ -312,7 +312,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3000 0 0 {name=CQ model=cap_mim_m3_1 W=20 
 T {couples stage1 onto the pull-up gate for class-AB drive} 840 2920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2970 0 0 {name=l210 lab=stage1}
 C {lab_pin.sym} 800 3030 0 0 {name=l211 lab=pg}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MRQ L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MRQ L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {about 1.5 MOhm, pull-up gate returns to its bias in about 1 us} 1240 2920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2970 0 0 {name=l212 lab=ib_dec}
 C {lab_pin.sym} 1180 3000 0 0 {name=l213 lab=vss}

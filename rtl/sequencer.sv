@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BIAS_CYCLES   = 40,
+    parameter int BIAS_CYCLES   = 60,
     parameter int CSA_CYCLES    = 20,
     parameter int SETTLE_CYCLES = 40,
     parameter int RANGE_CYCLES  = 10
