@@ -72,7 +72,7 @@ C {lab_pin.sym} 1600 570 0 0 {name=l43 lab=cz}
 C {lab_pin.sym} 1600 630 0 0 {name=l44 lab=out}
 C {lab_pin.sym} 1580 600 0 0 {name=l45 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=CCB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {added in bypass, where the loop has 2.6 times the feedback} 2040 520 0 0 0.2 0.2 {}
+T {added in bypass, where the loop has 2.2 times the feedback} 2040 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 570 0 0 {name=l46 lab=stage1}
 C {lab_pin.sym} 2000 630 0 0 {name=l47 lab=cb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=SCBN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -313,7 +313,7 @@ T {couples stage1 onto the pull-up gate for class-AB drive} 840 2920 0 0 0.2 0.2
 C {lab_pin.sym} 800 2970 0 0 {name=l210 lab=stage1}
 C {lab_pin.sym} 800 3030 0 0 {name=l211 lab=pg}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MRQ L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {about 1.5 MOhm, pull-up gate returns to its bias in about 1 us} 1240 2920 0 0 0.2 0.2 {}
+T {about 1 MOhm, pull-up gate returns to its bias in about 1 us} 1240 2920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2970 0 0 {name=l212 lab=ib_dec}
 C {lab_pin.sym} 1180 3000 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 1220 3030 0 0 {name=l214 lab=pg}

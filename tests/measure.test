@@ -154,4 +154,12 @@ test injection-garbled {a zero voltage on the loaded side fails} -body {
     measure::double_injection {1 0} {0 0} {0.1 0}
 } -returnCodes error -match glob -result {*complex zero*}
 
+test largest-known {the largest sample inside the interval only} -body {
+    list [measure::largest {0 1 2 3} {5 -1 2 9} 1 2] [measure::largest {0 1 2 3} {5 2 -1 9} 1 2]
+} -result {2 2}
+
+test largest-empty {an interval with no samples fails} -body {
+    measure::largest {0 1} {0 1} 5 6
+} -returnCodes error -match glob -result {*no samples*}
+
 cleanupTests

@@ -327,3 +327,15 @@ proc measure::double_injection {voltage_a voltage_b source_current} {
     set denominator [list [expr {[lindex $tv 0] + [lindex $ti 0] + 2.0}] [expr {[lindex $tv 1] + [lindex $ti 1]}]]
     measure::complex_divide $numerator $denominator
 }
+
+# Largest sample of a signal over a time interval
+proc measure::largest {times values from to} {
+    set best {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to && ($best eq "" || $v > $best)} { set best $v }
+    }
+    if {$best eq ""} {
+        error "measure: no samples between $from and $to"
+    }
+    return $best
+}
