@@ -17,7 +17,7 @@ xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
 xdetector in 0 gas_detector q=50f start=4u
 cload out 0 2p
 
-* Controls: reset opens at 4 us and clamp at 2 us, active, tracking, gas range
+* Controls: reset opens at 1 us and clamp at 2 us, active, tracking, gas range
 xbias_en bias_en vdd 0 control_level level={vdd}
 vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xreset reset_level reset vdd 0 control_buffer

@@ -12,11 +12,11 @@
 
 vdd vdd 0 {vdd}
 
-* Gas range, 50 fC gas event at 4 us, hold at 220 ns after its start
+* Gas range, 50 fC gas event at 4 us, hold at 260 ns after its start
 xgas in_gas out_gas hold_gas bias_en reset clamp range_gas vdd 0 laidecon_core
 xdet_gas in_gas 0 gas_detector q=50f start=4u
 cload_gas out_gas 0 2p
-vhold_gas hold_gas_level 0 pwl(0 0 4.22u 0 4.221u {vdd})
+vhold_gas hold_gas_level 0 pwl(0 0 4.26u 0 4.261u {vdd})
 xhold_gas hold_gas_level hold_gas vdd 0 control_buffer
 xrange_gas range_gas vdd 0 control_level level=0
 
@@ -28,7 +28,7 @@ vhold_si hold_si_level 0 pwl(0 0 4.2u 0 4.201u {vdd})
 xhold_si hold_si_level hold_si vdd 0 control_buffer
 xrange_si range_si vdd 0 control_level level={vdd}
 
-* Shared controls: active, reset opens at 4 us and clamp at 2 us
+* Shared controls: active, reset opens at 1 us and clamp at 2 us
 xbias_en bias_en vdd 0 control_level level={vdd}
 vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xreset reset_level reset vdd 0 control_buffer
@@ -37,7 +37,7 @@ xclamp clamp_level clamp vdd 0 control_buffer
 
 .control
 set num_threads=1
-tran 1n 4.7u
+tran 1n 4.8u
 meas tran base_gas avg v(out_gas) from=3.5u to=3.99u
 meas tran held_gas avg v(out_gas) from=4.4u to=4.6u
 meas tran base_si avg v(out_si) from=3.5u to=3.99u
@@ -48,7 +48,7 @@ let gain_ratio = gain_mv_fc/si_gain_mv_fc
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "si_gain_mv_fc = $&si_gain_mv_fc"
 echo "gain_ratio = $&gain_ratio"
-linearize v(xgas.shaper_out)
-wrdata event_shaper.txt v(xgas.shaper_out)
+linearize v(xgas.shaper_out) v(xsi.shaper_out)
+wrdata event_shaper.txt v(xgas.shaper_out) v(xsi.shaper_out)
 .endc
 .end

@@ -12,7 +12,7 @@
 
 vdd vdd 0 {vdd}
 
-* Five gas events from 0 to 100 fC at 4 us, hold 220 ns after their start
+* Five gas events from 0 to 100 fC at 4 us, hold 260 ns after their start
 xchannel0 in0 out0 hold bias_en reset clamp range_q vdd 0 laidecon_core
 xdetector0 in0 0 gas_detector q=0 start=4u
 xchannel1 in1 out1 hold bias_en reset clamp range_q vdd 0 laidecon_core
@@ -29,14 +29,14 @@ cload2 out2 0 2p
 cload3 out3 0 2p
 cload4 out4 0 2p
 
-* Controls: reset opens at 4 us and clamp at 2 us, active, gas range, hold at 4.22 us
+* Controls: reset opens at 1 us and clamp at 2 us, active, gas range, hold at 4.26 us
 xbias_en bias_en vdd 0 control_level level={vdd}
 vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xreset reset_level reset vdd 0 control_buffer
 vclamp clamp_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 xclamp clamp_level clamp vdd 0 control_buffer
 xrange range_q vdd 0 control_level level=0
-vhold hold_level 0 pwl(0 0 4.22u 0 4.221u {vdd})
+vhold hold_level 0 pwl(0 0 4.26u 0 4.261u {vdd})
 xhold hold_level hold vdd 0 control_buffer
 
 .control

@@ -29,7 +29,7 @@ cload2 out2 0 2p
 cload3 out3 0 2p
 cload4 out4 0 2p
 
-* Controls: reset opens at 4 us and clamp at 2 us, active, solid-state range, hold at 4.2 us
+* Controls: reset opens at 1 us and clamp at 2 us, active, solid-state range, hold at 4.2 us
 xbias_en bias_en vdd 0 control_level level={vdd}
 vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xreset reset_level reset vdd 0 control_buffer

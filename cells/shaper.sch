@@ -87,12 +87,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CD model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 400 370 0 0 {name=l46 lab=in}
 C {lab_pin.sym} 400 430 0 0 {name=l47 lab=p}
 T {Cd, 5 units} 420 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 400 0 0 {name=RS L=77.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 400 0 0 {name=RS L=63.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 370 0 0 {name=l48 lab=p}
 C {lab_pin.sym} 720 430 0 0 {name=l49 lab=vg1}
 C {lab_pin.sym} 700 400 0 0 {name=l50 lab=vss}
 T {Rs, Rs Cd = 100 ns} 740 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R1 L=128.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R1 L=112.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 370 0 0 {name=l51 lab=vg1}
 C {lab_pin.sym} 1040 430 0 0 {name=l52 lab=st1}
 C {lab_pin.sym} 1020 400 0 0 {name=l53 lab=vss}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 700 800 0 0 {name=l92 lab=xr}
 C {lab_pin.sym} 740 830 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 740 800 0 0 {name=l94 lab=vss}
 T {removes the bias share Ib/N} 760 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=R2 L=117.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=R2 L=102.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 970 0 0 {name=l95 lab=st1}
 C {lab_pin.sym} 400 1030 0 0 {name=l96 lab=vg2}
 C {lab_pin.sym} 380 1000 0 0 {name=l97 lab=vss}
 T {R2 sets the gain R3/R2} 420 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=R3 L=386.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=R3 L=336.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 970 0 0 {name=l98 lab=vg2}
 C {lab_pin.sym} 720 1030 0 0 {name=l99 lab=out}
 C {lab_pin.sym} 700 1000 0 0 {name=l100 lab=vss}
