@@ -21,7 +21,7 @@ xfast in_fast out_fast hold bias_en reset clamp range_q vdd 0 laidecon_core
 xdetector_fast in_fast 0 fast_detector q=20f start=4u
 cload_fast out_fast 0 2p
 
-* Controls: reset opens at 1 us and clamp at 2 us, active, tracking, gas range
+* Controls: active, tracking, gas range
 xbias_en bias_en vdd 0 control_level level={vdd}
 xreset reset vdd 0 control_level level=0
 xclamp clamp vdd 0 control_level level=0

@@ -13,6 +13,11 @@ set cells {bias csa deconv shaper trackhold}
 
 # Loops: name, cell, net, driving terminals (instance or instance:pin), mode
 set loops {
+    {deconv_gas deconv out {XMB2:d XM5:d XRZ:1} gas}
+    {deconv_bypass deconv out {XMB2:d XM5:d XRZ:1} si}
+    {deconv_clamp deconv out {XMB2:d XM5:d XRZ:1} clamp_gas}
+    {lowpass_first deconv lp1 {XMP1B:d XMI1B:d} gas}
+    {lowpass_second deconv lp2 {XMP2B:d XMI2B:d} gas}
     {shaper_first shaper st1 {XMS1:d XMA5:d XRZ1:2} gas}
     {shaper_second shaper out {XMS2:d XMB5:d XRZ2:2} gas}
 }
