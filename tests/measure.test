@@ -162,4 +162,20 @@ test largest-empty {an interval with no samples fails} -body {
     measure::largest {0 1} {0 1} 5 6
 } -returnCodes error -match glob -result {*no samples*}
 
+test decay-known {a 10 us decay of either sign is recovered} -body {
+    set times {}; set falling {}; set rising {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set t [expr {$i*0.1e-6}]
+        lappend times $t
+        lappend falling [expr {1.4 - 0.25*exp(-$t/10e-6)}]
+        lappend rising [expr {0.7 + 0.5*exp(-$t/5e-6)}]
+    }
+    list [near [measure::decay_time $times $falling 1.4 1e-6 6e-6] 10e-6 0.01e-6] \
+        [near [measure::decay_time $times $rising 0.7 1e-6 6e-6] 5e-6 0.01e-6]
+} -result {1 1}
+
+test decay-garbled {a signal that grows or crosses its baseline fails} -body {
+    list [catch {measure::decay_time {0 1 2} {0.1 0.2 0.3} 0 0 2}] [catch {measure::decay_time {0 1 2} {0.1 0 -0.1} 0 0 2}]
+} -result {1 1}
+
 cleanupTests

@@ -339,3 +339,13 @@ proc measure::largest {times values from to} {
     }
     return $best
 }
+
+# Time constant of an exponential decay toward a baseline
+proc measure::decay_time {times values baseline from to} {
+    set first [expr {[measure::at $times $values $from] - $baseline}]
+    set second [expr {[measure::at $times $values $to] - $baseline}]
+    if {$first == 0 || $second == 0 || ($first > 0) != ($second > 0) || abs($second) >= abs($first)} {
+        error "measure: no decay between $from and $to"
+    }
+    expr {($to - $from)/log($first/$second)}
+}

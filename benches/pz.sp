@@ -1,0 +1,49 @@
+* laidecon pole-zero tracking, CSA and shaper
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/bias.spice
+.include ../build/xschem/csa.spice
+.include ../build/xschem/deconv.spice
+.include ../build/xschem/shaper.spice
+.include ../build/xschem/trackhold.spice
+.include $ROOT/netlist/laidecon.spice
+.include $ROOT/benches/include/detector.spice
+.include $ROOT/benches/include/controls.spice
+
+vdd vdd 0 {vdd}
+
+* One chain a charge: gas-range CSA, bypassed filter, shaper
+* The filter is bypassed so the shaper sees the CSA's own decay with a flat
+* gain, and the CSA runs in the gas range for the full 500 mV swing.
+.subckt pz_chain in shaper_out csa_out vdd vss
+xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd vss bias
+xcsa in csa_out reset gas ib_csa ib_fb vdd vss csa
+xdeconv csa_out deconv_out clamp bypass ib_dec vref_dec vdd vss deconv
+xshaper deconv_out shaper_out ib_sh ib_pz vref_sh vdd vss shaper
+xtrackhold shaper_out out hold ib_th vdd vss trackhold
+cload out vss 2p
+xbias_en bias_en vdd vss control_level level={vdd}
+xgas gas vdd vss control_level level=0
+xbypass bypass vdd vss control_level level={vdd}
+xhold hold vdd vss control_level level=0
+vreset reset_level vss pwl(0 {vdd} 1u {vdd} 1.001u 0)
+xreset reset_level reset vdd vss control_buffer
+vclamp clamp_level vss pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xclamp clamp_level clamp vdd vss control_buffer
+.ends
+
+* Fast charges of 10, 50 and 100 fC at 4 us
+xchain10 in10 out10 csa10 vdd 0 pz_chain
+xdetector10 in10 0 fast_detector q=10f start=4u
+xchain50 in50 out50 csa50 vdd 0 pz_chain
+xdetector50 in50 0 fast_detector q=50f start=4u
+xchain100 in100 out100 csa100 vdd 0 pz_chain
+xdetector100 in100 0 fast_detector q=100f start=4u
+
+.control
+set num_threads=1
+save v(out10) v(out50) v(out100) v(csa10) v(csa50) v(csa100)
+tran 5n 14u
+linearize v(out10) v(out50) v(out100) v(csa10) v(csa50) v(csa100)
+wrdata pz_out.txt v(out10) v(out50) v(out100) v(csa10) v(csa50) v(csa100)
+.endc
+.end
