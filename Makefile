@@ -18,6 +18,7 @@ setup:
 	@missing=""; \
 	command -v tclsh > /dev/null || missing="$$missing tcl"; \
 	command -v git > /dev/null || missing="$$missing git"; \
+	echo 'package require json; package require tcltest' | tclsh > /dev/null 2>&1 || missing="$$missing tcllib"; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
 	@for tool in signoff ngspice xschem iverilog tclsh; do \
 		command -v $$tool > /dev/null || { echo "setup: $$tool is missing"; exit 1; }; \

@@ -5,6 +5,7 @@
 # the two sides. Two AC runs, a series voltage and a shunt current, give the
 # loop gain by double injection, in the whole channel with its real loads.
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib loopbreak.tcl]
 
 set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
@@ -30,90 +31,6 @@ set modes {
     reset_si {1 1 1}
     clamp_gas {0 1 0}
     clamp_si {0 1 1}
-}
-
-# Read a netlist with continuation lines joined
-proc read_lines {path} {
-    set handle [open $path r]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $handle
-    return $lines
-}
-
-# Pick one subcircuit out of a netlist
-proc subcircuit {lines name} {
-    set inside 0
-    set body {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
-            set inside 1
-        }
-        if {$inside} { lappend body $line }
-        if {$inside && [string tolower [lindex $words 0]] eq ".ends"} {
-            return $body
-        }
-    }
-    error "stability: no subcircuit $name"
-}
-
-# Map a pin name to its place among an instance's nodes
-proc pin_index {pin} {
-    switch -- $pin {
-        d { return 0 }
-        g { return 1 }
-        s { return 2 }
-        b { return 3 }
-        default {
-            if {[string is integer -strict $pin] && $pin >= 1} { return [expr {$pin - 1}] }
-            error "stability: unknown pin '$pin'"
-        }
-    }
-}
-
-# Copy a cell with one net split between driving and loaded terminals
-proc break_cell {body cell net drivers} {
-    set copy {}
-    set moved 0
-    foreach line $body {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            lset words 1 ${cell}_break
-            lappend copy [join $words " "]
-            continue
-        }
-        if {$first eq ".ends"} {
-            lappend copy "vloop_probe $net ${net}__drive dc 0 ac {loop_voltage}"
-            lappend copy "iloop_probe 0 ${net}__drive dc 0 ac {loop_current}"
-            lappend copy $line
-            continue
-        }
-        foreach driver $drivers {
-            lassign [split $driver :] instance pin
-            if {$pin eq ""} { set pin d }
-            if {[string equal -nocase [lindex $words 0] $instance]} {
-                set index [expr {1 + [pin_index $pin]}]
-                if {[lindex $words $index] ne $net} {
-                    error "stability: $instance pin $pin is on [lindex $words $index], not $net"
-                }
-                lset words $index ${net}__drive
-                incr moved
-            }
-        }
-        lappend copy [join $words " "]
-    }
-    if {$moved != [llength $drivers]} {
-        error "stability: found $moved of the driving terminals [join $drivers]"
-    }
-    return $copy
 }
 
 # Take each cell from signoff's netlist where it holds it, else from the build

@@ -1,0 +1,78 @@
+# laidecon
+
+laidecon is one charge-readout channel on SKY130 1.8 V devices for the front end of a duty-cycled radiation monitor. A charge-sensitive amplifier (CSA) integrates the detector's charge, a deconvolution filter cancels the slow ion tail of a gas proportional counter, a CR-RC2 shaper with pole-zero cancellation forms a 200 ns semi-Gaussian pulse, and a track-and-hold keeps its peak for the system to read. A beta-multiplier reference biases every block, and a small SystemVerilog sequencer wakes the channel from power-down. In the gas range the filter brings the baseline back within 2% of the peak from 1 to 10 us after the peak. In the solid-state range the filter is bypassed and the feedback capacitor doubles.
+
+```
+        det 10 pF                                                        2 pF
+ in ──┬───── csa ───────── deconv ─────────── shaper ─────── trackhold ──── out
+      │      Cf 0.2/0.4 pF  summing OTA         CR-RC2, tp 200 ns  switch, 1.2 pF,
+      │      Rf: R + divider  K0 + K1/(1+sT1)   Rpz: R + divider   follower
+      │       ^ reset          + K2/(1+sT2)
+      │                        ^ clamp ^ bypass                      ^ hold
+  sequencer (clk, en, range) ── bias_en, reset, clamp, range_q, ready
+  bias: beta multiplier, start-up, ib_* sinks, vref_dec, vref_sh
+```
+
+## Results
+
+Every figure below comes from transistor-level simulation of the schematics in ngspice (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low), with 30 fixed-seed mismatch samples for the baseline at tt. ENC is an estimate from `.noise`, because ngspice's devices are silent in transient. The table is written by `tools/results_table.tcl` from the report of the run it names.
+
+<!-- results begin: written by tools/results_table.tcl -->
+<!-- results end -->
+
+## Set-up
+
+You need the SKY130 kit under `PDK_ROOT`, and ngspice, xschem, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff` on the `PATH`. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make typ     # netlists, the sequencer, then every bench at the typical corner
+make test    # the Tcl tests of the fit routine and the bench measurements
+```
+
+CI runs `bash .ci/run`, which installs what is missing, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| in | analog in | detector input, DC about 1.2 V, positive charge |
+| out | analog out | tracked or held output, for a 2 pF load |
+| hold | in | 1 holds the output, at the event's peaking time |
+| clk | in | 10 MHz, needed only while waking or changing range |
+| en | in | 1 active, 0 power-down; must be 0 while vdd rises |
+| range | in | 0 gas (filter on, 0.2 pF), 1 solid-state (bypassed, 0.4 pF) |
+| ready | out | 1 once the channel has settled in the current range |
+| vdd, vss | supply | 1.7 to 1.9 V |
+
+Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge in the solid-state range; these are the channel's typical peaking times. `ready` falls as soon as `range` differs from the range in use, without waiting for a clock edge.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make typ` | every bench at tt |
+| `make corners MODE=gas` or `MODE=si` | the benches of one range at every corner |
+| `make wake` | power-down to ready at tt |
+| `make test` | the Tcl tests |
+| `make netlists`, `make rtl` | xschem netlists of the cells, the sequencer for d_cosim |
+| `make layout`, `make pex`, `make model-check`, `make datasheet` | not built yet, and they fail saying so |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | the five leaf cells as xschem schematics |
+| netlist/ | the channel above the cells, its control buffers and estimated wire loads |
+| rtl/ | the wake-up sequencer |
+| benches/ | ngspice decks, their Tcl measurements (`benches/post`, `benches/lib`), the stability bench and the sequencer testbench |
+| benches/blocks/ | block benches used while designing each cell |
+| model/ | the ion-tail fit routine |
+| tests/ | Tcl tests |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design notes |
+
+## The filter fit
+
+`tclsh model/fit_tail.tcl` returns the direct weight K0 and the two lowpass terms (K1, T1, K2, T2) of the deconvolution filter for the detector's t0 (option `-t0`, default 2 ns). It minimises the worst baseline excursion from 1 to 10 us after the peak, through an ideal CR-RC2 shaper, over a list of R C scales (`-scales`, default 0.75 to 1.3), because the filter's time constants and the shaper's move together over corners. `-k0min` and `-noise_weight` trade residual for a larger K0, which lowers the filter's noise gain. The cell uses K0 12/26, K1 5/26, K2 9/26 with T1 about 0.43 us and T2 about 4.3 us, from the default fit (worst ideal residual 0.30%).
