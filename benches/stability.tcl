@@ -14,6 +14,10 @@ set cells {bias csa deconv shaper trackhold}
 
 # Loops: name, cell, net, driving terminals (instance or instance:pin), mode
 set loops {
+    {csa_gas csa out {XM3:d XM4:d} gas}
+    {csa_si csa out {XM3:d XM4:d} si}
+    {csa_reset_gas csa out {XM3:d XM4:d} reset_gas}
+    {csa_reset_si csa out {XM3:d XM4:d} reset_si}
     {deconv_gas deconv out {XMB2:d XM5:d XRZ:1} gas}
     {deconv_bypass deconv out {XMB2:d XM5:d XRZ:1} si}
     {deconv_clamp deconv out {XMB2:d XM5:d XRZ:1} clamp_gas}
