@@ -91,19 +91,19 @@ C {lab_pin.sym} -20 520 0 0 {name=l50 lab=cancel_bias}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
 T {cancel diode, 50 units} 40 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1.5 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 550 0 0 {name=l53 lab=divider_ref}
 C {lab_pin.sym} 380 520 0 0 {name=l54 lab=divider_ref}
 C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdd}
 T {sets the divider node and out DC about 0.4 V under vdd} 440 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=8 W=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=4 W=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 550 0 0 {name=l57 lab=divider_gate}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=divider_gate}
 C {lab_pin.sym} 820 490 0 0 {name=l59 lab=divider_ref}
 C {lab_pin.sym} 820 520 0 0 {name=l60 lab=vdd}
 T {divider units at unit density} 840 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M16 L=16 W=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M16 L=16 W=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l61 lab=divider_gate}
 C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=cancel_bias}
 C {lab_pin.sym} 1220 550 0 0 {name=l63 lab=vss}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 2020 490 0 0 {name=l69 lab=replica}
 C {lab_pin.sym} 1980 520 0 0 {name=l70 lab=cancel_bias}
 C {lab_pin.sym} 2020 550 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2020 520 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l73 lab=in}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=divider_gate}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=divider}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 380 780 0 0 {name=l78 lab=cancel_bias}
 C {lab_pin.sym} 420 810 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 420 780 0 0 {name=l80 lab=vss}
 T {cancels the 17 nA of M19} 440 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=M21 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=M21 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 810 0 0 {name=l81 lab=pair2}
 C {lab_pin.sym} 780 780 0 0 {name=l82 lab=divider_gate}
 C {lab_pin.sym} 820 750 0 0 {name=l83 lab=divider}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1220 750 0 0 {name=l85 lab=pair2}
 C {lab_pin.sym} 1180 780 0 0 {name=l86 lab=cancel_bias}
 C {lab_pin.sym} 1220 810 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=M23 L=8 W=0.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=M23 L=4 W=0.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 0 {name=l89 lab=pairs}
 C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=divider_gate}
 C {lab_pin.sym} 1620 750 0 0 {name=l91 lab=divider}
@@ -279,3 +279,31 @@ C {lab_pin.sym} 820 2050 0 0 {name=l_m43d lab=sink_bias}
 C {lab_pin.sym} 780 2080 0 0 {name=l_m43g lab=reset}
 C {lab_pin.sym} 820 2110 0 0 {name=l_m43s lab=sink_diode}
 C {lab_pin.sym} 820 2080 0 0 {name=l_m43b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=M51 L=6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 0 {name=l_m51_d lab=clamp_sink}
+C {lab_pin.sym} -20 2340 0 0 {name=l_m51_g lab=sink_diode}
+C {lab_pin.sym} 20 2370 0 0 {name=l_m51_s lab=vss}
+C {lab_pin.sym} 20 2340 0 0 {name=l_m51_b lab=vss}
+T {limits the down clamp to 5 uA} 40 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2340 0 0 {name=M53 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2310 0 0 {name=l_m53_d lab=clamp_down}
+C {lab_pin.sym} 380 2340 0 0 {name=l_m53_g lab=reset}
+C {lab_pin.sym} 420 2370 0 0 {name=l_m53_s lab=clamp_sink}
+C {lab_pin.sym} 420 2340 0 0 {name=l_m53_b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2340 0 0 {name=M44 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 0 {name=l_m44_d lab=clamp_down}
+C {lab_pin.sym} 780 2340 0 0 {name=l_m44_g lab=out}
+C {lab_pin.sym} 820 2310 0 0 {name=l_m44_s lab=in}
+C {lab_pin.sym} 820 2340 0 0 {name=l_m44_b lab=vdd}
+T {on only while out sits a threshold under in, so in is too high} 840 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2340 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l_m54_d lab=clamp_up}
+C {lab_pin.sym} 1180 2340 0 0 {name=l_m54_g lab=reset_b}
+C {lab_pin.sym} 1220 2310 0 0 {name=l_m54_s lab=fold}
+C {lab_pin.sym} 1220 2340 0 0 {name=l_m54_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2340 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 0 {name=l_m46_d lab=in}
+C {lab_pin.sym} 1580 2340 0 0 {name=l_m46_g lab=in}
+C {lab_pin.sym} 1620 2310 0 0 {name=l_m46_s lab=clamp_up}
+C {lab_pin.sym} 1620 2340 0 0 {name=l_m46_b lab=vdd}
+T {conducts from fold into in only while fold sits a threshold over in, so in is too low} 1640 2320 0 0 0.2 0.2 {}

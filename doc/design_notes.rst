@@ -76,3 +76,13 @@ pulse). A switch that joined the CSA output to its input while the bias was
 off, released 1 to 3 us after the bias came up, was tried and removed: the
 diode-connected amplifier settled too slowly with 14 pF on the joined node
 and latched again at release.
+
+Headroom at ss_cold
+-------------------
+
+The low-Vt input device and the divider's reference keep the CSA's output
+DC apart from its input DC. With 200 fC in the solid-state range at ss
+1.7 V -20 C the CSA block bench gives an input DC of 0.917 V, an output DC
+of 1.109 V, a 513 mV swing and 68 mV as the smallest Vds over Vdsat of the
+signal path at the bottom of the swing (csa_tb, second cut). The channel's
+inl_si at ss_cold is 0.40% of full scale (signoff run, all corners).

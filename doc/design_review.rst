@@ -55,8 +55,8 @@ now in the design and the bench or test that covers it.
      - serious
      - Rf and Rpz are both a res_high_po resistor followed by a current
        divider, so each stays linear for either sign of swing.
-     - inl_gas, baseline, and the CSA and shaper block benches (tau at 50
-       and 200 fC). The pz bench is not built yet.
+     - pz: the CSA's decay time and the shaper's tail at 10, 50 and 100 fC
+       (rows pz_tail_10, pz_tail_50, pz_tail_100). inl_gas and baseline.
    * - With one shaper gain the ranges reach full scale at different output
        levels, and a fixed Rf misses the pole-zero when Cf doubles.
      - minor
