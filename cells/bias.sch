@@ -137,10 +137,10 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 450 720 0 0 {name=RBOT L=234 model=res_hig
 C {lab_pin.sym} 450 690 0 0 {name=l86 lab=vref_dec}
 C {lab_pin.sym} 450 750 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 430 720 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 720 0 0 {name=CDEC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-T {10 pF each: holds the references against switch kick and rolls off the string noise near 100 kHz} 640 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 720 0 0 {name=CDEC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {0.8 pF holds the references against switch kick; more slows the wake} 640 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 690 0 0 {name=l89 lab=vref_dec}
 C {lab_pin.sym} 600 750 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 720 0 0 {name=CSH model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 720 0 0 {name=CSH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 690 0 0 {name=l91 lab=vref_sh}
 C {lab_pin.sym} 750 750 0 0 {name=l92 lab=vss}

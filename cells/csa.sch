@@ -13,18 +13,18 @@ C {iopin.sym} -400 -140 0 0 {name=p5 lab=ib_csa}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=ib_fb}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1.5 W=450 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1.2 W=450 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {input: 250 uA, W/L 300 keeps Vsg 0.47 V at ff 85 C, Cgs near 2.7 pF} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=6 W=2 nf=1 mult=53 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input: 250 uA in moderate inversion, Cgs near 2.2 pF} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=12 W=2 nf=1 mult=46 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fold}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=sink_bias}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {folding sink: 53 units of 5 uA, long units keep its gm and noise below the input} 440 -20 0 0 0.2 0.2 {}
+T {folding sink: 46 units of 5 uA, 230 uA, the most the 0.8 mW budget leaves; long units keep its gm and noise below the input} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cascode_bias}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ib_csa}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
 T {5 uA to sink mirror} 2040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=12 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=sink_diode}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=sink_diode}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=vss}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 820 230 0 0 {name=l33 lab=cascode_bias}
 C {lab_pin.sym} 780 260 0 0 {name=l34 lab=cascode_bias}
 C {lab_pin.sym} 820 290 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 820 260 0 0 {name=l36 lab=vss}
-T {long diode puts fold near 0.45 V} 840 240 0 0 0.2 0.2 {}
+T {long diode puts fold near 0.5 V} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M10 L=4 W=2 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l37 lab=ib_fb}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=ib_fb}
@@ -85,36 +85,37 @@ C {lab_pin.sym} 1980 260 0 0 {name=l46 lab=ib_fb}
 C {lab_pin.sym} 2020 230 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2020 260 0 0 {name=l48 lab=vdd}
 T {0.86 uA to cancel mirror, same units as M11} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M13 L=16 W=0.5 nf=1 mult=50 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M13 L=8 W=0.5 nf=1 mult=50 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l49 lab=cancel_bias}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=cancel_bias}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
 T {cancel diode, 50 units} 40 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1.5 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20 units, so divider_gate settles within the reset} 1240 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 550 0 0 {name=l53 lab=divider_ref}
 C {lab_pin.sym} 380 520 0 0 {name=l54 lab=divider_ref}
 C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdd}
 T {sets the divider node and out DC about 0.4 V under vdd} 440 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=4 W=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=4 W=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 550 0 0 {name=l57 lab=divider_gate}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=divider_gate}
 C {lab_pin.sym} 820 490 0 0 {name=l59 lab=divider_ref}
 C {lab_pin.sym} 820 520 0 0 {name=l60 lab=vdd}
 T {divider units at unit density} 840 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M16 L=16 W=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M16 L=8 W=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l61 lab=divider_gate}
 C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=cancel_bias}
 C {lab_pin.sym} 1220 550 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 520 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 520 0 0 {name=M17 L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 520 0 0 {name=M17 L=1.5 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 550 0 0 {name=l65 lab=replica}
 C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=replica}
 C {lab_pin.sym} 1620 490 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1620 520 0 0 {name=l68 lab=vdd}
-T {holds the idle pair drains near the input DC} 1640 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M18 L=16 W=0.5 nf=1 mult=42 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds the idle pair drains near the input DC, sized so reset and active DC agree} 1640 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M18 L=8 W=0.5 nf=1 mult=42 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 0 {name=l69 lab=replica}
 C {lab_pin.sym} 1980 520 0 0 {name=l70 lab=cancel_bias}
 C {lab_pin.sym} 2020 550 0 0 {name=l71 lab=vss}
@@ -125,7 +126,7 @@ C {lab_pin.sym} -20 780 0 0 {name=l74 lab=divider_gate}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=divider}
 C {lab_pin.sym} 20 780 0 0 {name=l76 lab=vdd}
 T {pair 1: always feeds in} 40 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M20 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M20 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l77 lab=in}
 C {lab_pin.sym} 380 780 0 0 {name=l78 lab=cancel_bias}
 C {lab_pin.sym} 420 810 0 0 {name=l79 lab=vss}
@@ -137,7 +138,7 @@ C {lab_pin.sym} 780 780 0 0 {name=l82 lab=divider_gate}
 C {lab_pin.sym} 820 750 0 0 {name=l83 lab=divider}
 C {lab_pin.sym} 820 780 0 0 {name=l84 lab=vdd}
 T {pair 2: joins in for solid-state or reset} 840 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M22 L=16 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M22 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 0 {name=l85 lab=pair2}
 C {lab_pin.sym} 1180 780 0 0 {name=l86 lab=cancel_bias}
 C {lab_pin.sym} 1220 810 0 0 {name=l87 lab=vss}
@@ -148,38 +149,39 @@ C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=divider_gate}
 C {lab_pin.sym} 1620 750 0 0 {name=l91 lab=divider}
 C {lab_pin.sym} 1620 780 0 0 {name=l92 lab=vdd}
 T {other pairs: join in only during reset} 1640 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 780 0 0 {name=M24 L=16 W=0.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 780 0 0 {name=M24 L=8 W=0.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 750 0 0 {name=l93 lab=pairs}
 C {lab_pin.sym} 1980 780 0 0 {name=l94 lab=cancel_bias}
 C {lab_pin.sym} 2020 810 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2020 780 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=M25 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l97 lab=in}
 C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=pair2_b}
 C {lab_pin.sym} 20 1010 0 0 {name=l99 lab=pair2}
 C {lab_pin.sym} 20 1040 0 0 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1040 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1040 0 0 {name=M26 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 0 {name=l101 lab=replica}
 C {lab_pin.sym} 380 1040 0 0 {name=l102 lab=pair2_on}
 C {lab_pin.sym} 420 1010 0 0 {name=l103 lab=pair2}
 C {lab_pin.sym} 420 1040 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1040 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1040 0 0 {name=M27 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1070 0 0 {name=l105 lab=in}
 C {lab_pin.sym} 780 1040 0 0 {name=l106 lab=reset_b}
 C {lab_pin.sym} 820 1010 0 0 {name=l107 lab=pairs}
 C {lab_pin.sym} 820 1040 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1040 0 0 {name=M28 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l109 lab=replica}
 C {lab_pin.sym} 1180 1040 0 0 {name=l110 lab=reset}
 C {lab_pin.sym} 1220 1010 0 0 {name=l111 lab=pairs}
 C {lab_pin.sym} 1220 1040 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=M42 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1040 0 0 {name=M42 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1070 0 0 {name=l113 lab=in}
 C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=reset}
 C {lab_pin.sym} 1620 1010 0 0 {name=l115 lab=in}
 C {lab_pin.sym} 1620 1040 0 0 {name=l116 lab=vdd}
 T {half-size dummy absorbs the charge M27 injects into in} 1640 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1040 0 0 {name=M43 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low-Vt switches stay on at ss 1.7 V, so the idle pairs keep their share} 40 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1040 0 0 {name=M43 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 0 {name=l117 lab=in}
 C {lab_pin.sym} 1980 1040 0 0 {name=l118 lab=pair2_on}
 C {lab_pin.sym} 2020 1010 0 0 {name=l119 lab=in}
@@ -269,11 +271,11 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 2080 0 0 {name=R2 L=4000 model=res_high_
 C {lab_pin.sym} 0 2050 0 0 {name=l180 lab=sink_diode}
 C {lab_pin.sym} 0 2110 0 0 {name=l181 lab=sink_bias}
 C {lab_pin.sym} -20 2080 0 0 {name=l182 lab=vss}
-T {Filters the mirror noise of M5 to M7, which M2 repeats 53 times. About 5 kHz with the sink gates, so the bias settles in about 30 us.} 40 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2080 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {Filters the mirror noise of M5 to M7, which M2 repeats 53 times. About 2 kHz with C3 and the sink gates, so the bias is settled during reset instead.} 40 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2080 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=3 spiceprefix=X}
 C {lab_pin.sym} 400 2050 0 0 {name=l183 lab=sink_bias}
 C {lab_pin.sym} 400 2110 0 0 {name=l184 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2080 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2080 0 0 {name=M50 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {shorts R2 during reset so the sink bias settles in the wake count, not in R2 C3} 840 2070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2050 0 0 {name=l_m43d lab=sink_bias}
 C {lab_pin.sym} 780 2080 0 0 {name=l_m43g lab=reset}
@@ -290,7 +292,7 @@ C {lab_pin.sym} 420 2310 0 0 {name=l_m53_d lab=clamp_down}
 C {lab_pin.sym} 380 2340 0 0 {name=l_m53_g lab=reset}
 C {lab_pin.sym} 420 2370 0 0 {name=l_m53_s lab=clamp_sink}
 C {lab_pin.sym} 420 2340 0 0 {name=l_m53_b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2340 0 0 {name=M44 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2340 0 0 {name=M44 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l_m44_d lab=clamp_down}
 C {lab_pin.sym} 780 2340 0 0 {name=l_m44_g lab=out}
 C {lab_pin.sym} 820 2310 0 0 {name=l_m44_s lab=in}
@@ -301,9 +303,36 @@ C {lab_pin.sym} 1220 2370 0 0 {name=l_m54_d lab=clamp_up}
 C {lab_pin.sym} 1180 2340 0 0 {name=l_m54_g lab=reset_b}
 C {lab_pin.sym} 1220 2310 0 0 {name=l_m54_s lab=fold}
 C {lab_pin.sym} 1220 2340 0 0 {name=l_m54_b lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2340 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2340 0 0 {name=M46 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2370 0 0 {name=l_m46_d lab=in}
 C {lab_pin.sym} 1580 2340 0 0 {name=l_m46_g lab=in}
 C {lab_pin.sym} 1620 2310 0 0 {name=l_m46_s lab=clamp_up}
 C {lab_pin.sym} 1620 2340 0 0 {name=l_m46_b lab=vdd}
 T {conducts from fold into in only while fold sits a threshold over in, so in is too low} 1640 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2340 0 0 {name=M60 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 0 {name=l_m60_d lab=sink_bias}
+C {lab_pin.sym} 1980 2340 0 0 {name=l_m60_g lab=reset_b}
+C {lab_pin.sym} 2020 2310 0 0 {name=l_m60_s lab=sink_diode}
+C {lab_pin.sym} 2020 2340 0 0 {name=l_m60_b lab=vdd}
+T {joins M50 so R2 is shorted at ss 1.7 V too} 2040 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=M65 L=2 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 0 {name=l_m65_d lab=boost_source}
+C {lab_pin.sym} -20 2600 0 0 {name=l_m65_g lab=ib_csa}
+C {lab_pin.sym} 20 2570 0 0 {name=l_m65_s lab=vdd}
+C {lab_pin.sym} 20 2600 0 0 {name=l_m65_b lab=vdd}
+T {Four more sink mirror units join during reset at the same density, so the large sink_bias node charges 5 times faster and lands on the same voltage.} 40 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2600 0 0 {name=M66 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2630 0 0 {name=l_m66_d lab=sink_diode}
+C {lab_pin.sym} 380 2600 0 0 {name=l_m66_g lab=reset_b}
+C {lab_pin.sym} 420 2570 0 0 {name=l_m66_s lab=boost_source}
+C {lab_pin.sym} 420 2600 0 0 {name=l_m66_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=M67 L=12 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 0 {name=l_m67_d lab=boost_sink}
+C {lab_pin.sym} 780 2600 0 0 {name=l_m67_g lab=sink_diode}
+C {lab_pin.sym} 820 2630 0 0 {name=l_m67_s lab=vss}
+C {lab_pin.sym} 820 2600 0 0 {name=l_m67_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=M68 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 0 {name=l_m68_d lab=sink_diode}
+C {lab_pin.sym} 1180 2600 0 0 {name=l_m68_g lab=reset}
+C {lab_pin.sym} 1220 2630 0 0 {name=l_m68_s lab=boost_sink}
+C {lab_pin.sym} 1220 2600 0 0 {name=l_m68_b lab=vss}

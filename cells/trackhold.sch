@@ -11,6 +11,7 @@ C {ipin.sym} 0 -20 0 0 {name=p3 lab=hold}
 C {ipin.sym} 0 20 0 0 {name=p4 lab=ib_th}
 C {iopin.sym} 0 60 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 100 0 0 {name=p6 lab=vss}
+T {The sink gate is filtered by RFT and CFT, because the 1:4 mirror would put the noise of its reference and of ib_th straight onto out.} 0 -320 0 0 0.3 0.3 {}
 T {MF1 sits in its own p-well over deep n-well with its body tied to out, because body effect would bend the transfer.} 0 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MI1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l1 lab=holdb}
@@ -60,7 +61,7 @@ C {lab_pin.sym} 1060 200 0 0 {name=l30 lab=vss}
 T {sink reference, 5 uA} 1080 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 200 0 0 {name=MQ3 L=1 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 170 0 0 {name=l31 lab=out}
-C {lab_pin.sym} 1340 200 0 0 {name=l32 lab=nb}
+C {lab_pin.sym} 1340 200 0 0 {name=l32 lab=nbf}
 C {lab_pin.sym} 1380 230 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 1380 200 0 0 {name=l34 lab=vss}
 T {follower sink, 4 x 5 uA} 1400 140 0 0 0.2 0.2 {}
@@ -70,3 +71,12 @@ C {lab_pin.sym} 1660 200 0 0 {name=l36 lab=ch}
 C {lab_pin.sym} 1700 230 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 1700 200 0 0 {name=l38 lab=out}
 T {follower, weak inversion for the lowest Vgs} 1720 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 200 0 0 {name=RFT L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 170 0 0 {name=l45 lab=nb}
+C {lab_pin.sym} 2000 230 0 0 {name=l46 lab=nbf}
+C {lab_pin.sym} 1980 200 0 0 {name=l47 lab=vss}
+T {sink gate filter, 100 kOhm} 2020 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 200 0 0 {name=CFT model=cap_mim_m3_1 W=10 L=10 MF=10 spiceprefix=X}
+C {lab_pin.sym} 2320 170 0 0 {name=l48 lab=nbf}
+C {lab_pin.sym} 2320 230 0 0 {name=l49 lab=vss}
+T {10 units, corner near 0.8 MHz} 2340 140 0 0 0.2 0.2 {}
