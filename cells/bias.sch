@@ -71,7 +71,7 @@ C {lab_pin.sym} 620 190 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 580 220 0 0 {name=l37 lab=kick}
 C {lab_pin.sym} 620 250 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 620 220 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 750 100 0 0 {name=MSENSEP L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 100 0 0 {name=MSENSEP L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {L = 20 holds the running draw to tens of nA} 790 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 770 130 0 0 {name=l40 lab=kick}
 C {lab_pin.sym} 730 100 0 0 {name=l41 lab=enable_b}

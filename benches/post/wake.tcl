@@ -29,8 +29,8 @@ if {$mode eq "gas"} {
     measure::figure baseline_pct [expr {100.0*$worst/$full_scale}]
     set dc [measure::mean $times $reference [expr {$window_end - 1e-6}] $window_end]
     # A woken channel that gives no pulse reads as a step of zero or less
-    set step [expr {[measure::largest $times $out 32e-6 [lindex $times end]] - $dc}]
-    lassign [measure::peak $times $reference $dc 32e-6 [lindex $times end]] reference_step
+    set step [expr {[measure::largest $times $out 34e-6 [lindex $times end]] - $dc}]
+    lassign [measure::peak $times $reference $dc 34e-6 [lindex $times end]] reference_step
     measure::figure event_step_mv [expr {1e3*$step}]
     measure::figure event_error_pct [expr {100.0*($step - $reference_step)/$reference_step}]
 } else {
