@@ -67,15 +67,40 @@ en falls.
 Wake-up from power-down
 -----------------------
 
-This failure is open. In power-down the CSA's input node drifts to about
-1.6 V. When the bias comes up the input device is off, the folding sink
-pulls the CSA output to about 20 mV, and the reset-mode feedback can move
-the 10 pF input by only about 1 uA, so the woken channel does not settle
-within the wake count (wake, tt: the 100 fC event after ready gives no
-pulse). A switch that joined the CSA output to its input while the bias was
-off, released 1 to 3 us after the bias came up, was tried and removed: the
-diode-connected amplifier settled too slowly with 14 pF on the joined node
-and latched again at release.
+In power-down the CSA's input node drifted to about 1.6 V. When the bias came
+up the input device was off, the folding sink pulled the CSA output to about
+20 mV, and the reset-mode feedback could move the 10 pF input by only about
+1 uA, so the woken channel never settled (wake, tt: the 100 fC event after
+ready gave no pulse). A switch that joined the CSA output to its input while
+the bias was off was tried first and removed: the diode-connected amplifier
+settled too slowly with 14 pF on the joined node and latched again at
+release. The CSA now has two clamps that act only while reset is high, one
+pulling the input down by up to 5 uA while the output sits a threshold below
+it and one feeding it from the fold node when it is too low, and four extra
+sink units that speed up the sink bias during reset. The woken CSA reaches
+its active operating point about 5 us after en, and the gas-range wake
+figures are 0.05% (baseline) and 0.06% (event step) at tt.
+
+The ss_cold wake run first failed to start: the bias block's start-up sensor
+(a pfet_01v8 of W 0.42 um and L 20 um) has a negative Pclm in the kit's ss
+model, which ngspice refuses. It is now 0.5 um wide.
+
+The first wake bench put its 100 fC event at 32 us, inside the 20 us window
+after ready once the bias interval grew to 60 cycles, and the window then
+measured the event itself. The event now comes at 34 us.
+
+In the solid-state range a full-scale charge 1 us after ready gives the same
+peak as an active channel, but about 10 ns later at ss_cold, so the
+point-by-point tracking figure of wake_si reads 12% there on the pulse's
+edges. That row stays open.
+
+Power
+-----
+
+With the CSA waking properly the power bench read 0.844 mW at tt against
+0.8 mW (the earlier 0.47 mW came from a CSA that had never woken). The
+folding sink went from 53 to 46 units of 5 uA, which gives 0.766 mW and
+raises the CSA's white noise by about 7%.
 
 Headroom at ss_cold
 -------------------
@@ -86,3 +111,22 @@ DC apart from its input DC. With 200 fC in the solid-state range at ss
 of 1.109 V, a 513 mV swing and 68 mV as the smallest Vds over Vdsat of the
 signal path at the bottom of the swing (csa_tb, second cut). The channel's
 inl_si at ss_cold is 0.40% of full scale (signoff run, all corners).
+
+Noise
+-----
+
+This failure is open. The channel's ENC against the 50 fC gas event is
+about 1850 to 2700 e- over the corners (noise), against 1200 e-. Per-device
+contributions at tt (ngspice's noise contributions, with the third-cut CSA,
+before the sink went to 46 units) were, in e-: CSA input device 1049,
+folding sink 886, CSA cascode bias 710 and 506, bias core 702, the filter's
+summing OTA input stage 552 and 533, the divider's cancel unit 461. The
+shaper and track-and-hold together give about 590 uV of the 1.8 mV at
+`out`. The plan's budget of 850 e- took the later stages at 150 e- and the
+CSA's bias network as silent. The filter passes the CSA's low-frequency
+noise that an ideal CR-RC2 would reject, so the channel-to-block ratio is
+about 3.6 rather than the 2.2 to 2.75 of the plan's noise gains. A larger
+K0 lowers the filter's noise gain: the fit gives a worst ideal residual of
+0.65% at K0 0.55 and 0.99% at K0 0.6, against 0.30% at the K0 of 0.46 in
+use. That trade, a quieter cascode and sink bias, and lower-noise summing
+and shaper amplifiers are the next steps.
