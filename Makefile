@@ -5,9 +5,9 @@ CONFIG := signoff/laidecon.toml
 CELLS := bias csa deconv shaper trackhold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES := event baseline bypass noise inl_gas inl_si wake power stability startup pz
+BENCHES := event baseline bypass noise inl_gas inl_si wake wake_si power stability startup pz sequencer
 GAS_BENCHES := event baseline noise inl_gas wake
-SI_BENCHES := event bypass inl_si
+SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
