@@ -26,6 +26,22 @@ foreach item [dict get $report checks spec items] {
     set text [string map {| /} [dict get $item text]]
     lappend lines "| [dict get $item name] | [dict get $item status] | $text |"
 }
+
+# Add the stretch and reported rows, which gate nothing
+set stretch {}
+if {[dict exists $report checks spec notes]} {
+    foreach note [dict get $report checks spec notes] {
+        if {[regexp {^stretch row (\S+), (.*)$} $note -> name text]} {
+            lappend stretch "| $name | [string map {| /} $text] |"
+        }
+    }
+}
+if {[llength $stretch] > 0} {
+    lappend lines ""
+    lappend lines "| Stretch or reported row | Figure |"
+    lappend lines "|---|---|"
+    lappend lines {*}$stretch
+}
 lappend lines ""
 lappend lines "Verdict of that run: [dict get $report verdict]."
 if {$note ne ""} {

@@ -18,6 +18,43 @@ laidecon is one charge-readout channel on SKY130 1.8 V devices for the front end
 Every figure below comes from transistor-level simulation of the schematics in ngspice (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low), with 30 fixed-seed mismatch samples for the baseline at tt. ENC is an estimate from `.noise`, because ngspice's devices are silent in transient. The table is written by `tools/results_table.tcl` from the report of the run it names.
 
 <!-- results begin: written by tools/results_table.tcl -->
+| Row | Status | Figure |
+|---|---|---|
+| function_typical | pass | 4.75355 mV/fC (at least 4.5, at most 5.5) at tt |
+| function | pass | 4.13721 mV/fC (at least 3.75, at most 6.25) at ss_cold; 3 values from 4.1372 to 4.7535 |
+| enc | fail | 2686.06 e- rms (at most 1200) at ff_hot; 3 values from 1854.1 to 2686.1, 3 outside |
+| baseline | pass | 1.13794 % of peak (at most 2) at ss_cold; 3 values from 0.31772 to 1.1379 |
+| baseline_mismatch | pass | 1.89709 % of peak (at most 2) at tt sample 18; 30 values from 0.35616 to 1.8971 |
+| inl_gas | pass | 0.872661 % of full scale (at most 1) at ff_hot; 3 values from 0.041704 to 0.87266 |
+| inl_si | pass | 0.38113 % of full scale (at most 1) at ff_hot; 3 values from 0.075546 to 0.38113 |
+| wake | pass | 12.26 us (at most 25) at ss_cold; 3 values from 12.16 to 12.26 |
+| wake_baseline | pass | 0.0487524 % of full scale (at most 1) at tt; 3 values from 0.020257 to 0.048752 |
+| active_power | pass | 0.766203 mW (at most 0.8) at tt |
+| powerdown | pass | 0.960537 uA (at most 1) at tt |
+| stability | pass | 49.3859 deg (at least 45) at tt; 3 values from 49.386 to 54.709 |
+| startup | pass | 1 (at least 0.95, at most 1.05) at tt; 3 values from 1 to 1 |
+| model | fail | there is no [[bench]] named model yet |
+| logic_bench | pass | 0 (at most 0) at tt |
+| logic_slack | fail | there is no [[bench]] named flow yet |
+| logic_violations | fail | there is no [[bench]] named flow yet |
+| wake_si | pass | 12.26 us (at most 25) at tt; 3 values from 12.26 to 12.26 |
+| wake_si_tracking | fail | 12.1781 % of full scale (at most 1) at ss_cold; 3 values from 0.056219 to 12.178, 2 outside |
+| wake_event | pass | -0.180607 % (at least -2, at most 2) at ss_cold; 3 values from -0.18061 to 0.058733 |
+| pz_tail_10 | pass | -0.162877 % of peak (at least -0.5, at most 0.5) at ss_cold; 3 values from -0.16288 to 0.062161 |
+| pz_tail_50 | pass | -0.0807843 % of peak (at least -0.5, at most 0.5) at ss_cold; 3 values from -0.080784 to 0.043886 |
+| pz_tail_100 | pass | 0.0475507 % of peak (at least -0.5, at most 0.5) at ff_hot; 3 values from -0.022522 to 0.047551 |
+
+| Stretch or reported row | Figure |
+|---|---|
+| enc_stretch | missed on the schematic: 2686.06 e- rms (at most 800) at ff_hot; 3 values from 1854.1 to 2686.1, 3 outside |
+| baseline_stretch | met on the schematic: 0.554978 % of peak (at most 1) at tt |
+| baseline_bypass | measured on the schematic: 7.25208 % of peak (no limit) at tt; 3 values from 6.1308 to 8.6506 |
+| gain_ratio | measured on the schematic: 1.56059 (no limit) at tt; 3 values from 1.3619 to 1.6426 |
+| powerdown_hot | measured on the schematic: 1.16631 uA (no limit) at tt temp=85 |
+
+Verdict of that run: OPEN.
+
+the project's own commands, whose figures are taken as printed: stability, sequencer
 <!-- results end -->
 
 ## Set-up
