@@ -26,6 +26,9 @@ set window_end [expr {$ready_time + 20e-6}]
 set worst [measure::worst_difference $times $out $reference $ready_time $window_end]
 set full_scale 0.5
 if {$mode eq "gas"} {
+    if {$window_end >= 34e-6} {
+        error "wake: the 20 us window after ready reaches the event at 34 us"
+    }
     measure::figure baseline_pct [expr {100.0*$worst/$full_scale}]
     set dc [measure::mean $times $reference [expr {$window_end - 1e-6}] $window_end]
     # A woken channel that gives no pulse reads as a step of zero or less
