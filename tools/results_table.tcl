@@ -30,8 +30,8 @@ foreach item [dict get $report checks spec items] {
 # Add the stretch and reported rows, which gate nothing
 set stretch {}
 if {[dict exists $report checks spec notes]} {
-    foreach note [dict get $report checks spec notes] {
-        if {[regexp {^stretch row (\S+), (.*)$} $note -> name text]} {
+    foreach item_note [dict get $report checks spec notes] {
+        if {[regexp {^stretch row (\S+), (.*)$} $item_note -> name text]} {
             lappend stretch "| $name | [string map {| /} $text] |"
         }
     }
