@@ -51,6 +51,15 @@ module sequencer_tb;
         end
     endtask
 
+    // Power down at once, then wake in the given range
+    task automatic restart(input logic level);
+        en = 1'b0;
+        #1;
+        check_off("en low");
+        range = level;
+        en = 1'b1;
+    endtask
+
     int count;
 
     initial begin
@@ -107,21 +116,14 @@ module sequencer_tb;
 
         // Range change in each state goes through RANGE or restarts BIAS
         $display("range change in every state");
-        en = 1'b0;
-        #1;
-        check_off("en low");
-        range = 1'b0;
-        en = 1'b1;
+        restart(1'b0);
         cycles(10);
         range = 1'b1;
         cycles(4);
         check("range change in BIAS takes range_q", range_q === 1'b1 && reset === 1'b1);
         time_ready(count);
         check("range change in BIAS restarts the whole bias count", count >= BIAS + CSA + SETTLE - 4);
-        en = 1'b0;
-        #1;
-        range = 1'b0;
-        en = 1'b1;
+        restart(1'b0);
         cycles(2 + BIAS + 5);
         check("in CSA state", reset === 1'b0 && clamp === 1'b1);
         range = 1'b1;
@@ -129,10 +131,7 @@ module sequencer_tb;
         check("range change in CSA asserts reset", reset === 1'b1 && clamp === 1'b1 && range_q === 1'b1);
         time_ready(count);
         check("ready after a range change in CSA", ready === 1'b1);
-        en = 1'b0;
-        #1;
-        range = 1'b0;
-        en = 1'b1;
+        restart(1'b0);
         cycles(2 + BIAS + CSA + 5);
         check("in SETTLE state", reset === 1'b0 && clamp === 1'b0 && ready === 1'b0);
         range = 1'b1;

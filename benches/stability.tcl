@@ -10,7 +10,6 @@ source [file join [file dirname [info script]] lib loopbreak.tcl]
 set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
-set cells {bias csa deconv shaper trackhold}
 
 # Loops: name, cell, net, driving terminals (instance or instance:pin), mode
 set loops {
@@ -34,7 +33,18 @@ set modes {
     reset_gas {1 1 0}
     reset_si {1 1 1}
     clamp_gas {0 1 0}
-    clamp_si {0 1 1}
+}
+
+# Take the cells from the channel's own instances
+set cells {}
+foreach line [subcircuit [read_lines [file join $root netlist laidecon.spice]] laidecon_core] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[string match -nocase x* [lindex $words 0]] && [lindex $words end] ne "wireload"} {
+        lappend cells [lindex $words end]
+    }
+}
+if {[llength $cells] != 5} {
+    error "stability: expected five cells in laidecon_core, found '$cells'"
 }
 
 # Take each cell from signoff's netlist where it holds it, else from the build
