@@ -54,7 +54,7 @@ Every figure below comes from transistor-level simulation of the schematics in n
 
 Verdict of that run: OPEN.
 
-Run: `bash .ci/run` on a clean clone of commit ec92a8a on 2026-12-22, with `signoff run signoff/laidecon.toml` at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch), from the schematics. The whole CI run took 138 s of wall time and 11 min 14 s of CPU time (10 min 54 s user, 20 s system) on 8 cores. Rows marked fail are listed in signoff/pending with their reasons.
+Run: `bash .ci/run` on a clean clone of commit 436d31b on 2026-12-22, with `signoff run signoff/laidecon.toml` at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch), from the schematics. The whole CI run took 128 s of wall time and 10 min 15 s of CPU time (9 min 57 s user, 18 s system) on 8 cores. Rows marked fail are listed in signoff/pending with their reasons.
 <!-- results end -->
 
 ## Set-up
