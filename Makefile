@@ -48,19 +48,13 @@ detector:
 
 # Run every bench at the typical corner
 typ: all
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	tclsh tools/sim_rows.tcl $(CONFIG) signoff/pending tt "$(BENCHES)"
 
 # Run the benches of one range at every corner
 corners: all
 	@case "$(MODE)" in gas) benches="$(GAS_BENCHES)";; si) benches="$(SI_BENCHES)";; \
 		*) echo "MODE must be gas or si"; exit 1;; esac; \
-	for bench in $$benches; do for corner in $(CORNERS); do \
-		echo "== $$bench at $$corner ($(MODE) range)"; \
-		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	done; done
+	tclsh tools/sim_rows.tcl $(CONFIG) signoff/pending "$(CORNERS)" "$$benches"
 
 # Wake from power-down to ready
 wake: all

@@ -69,13 +69,15 @@ test farthest-garbled {an empty or garbled list fails} -body {
     list [catch {measure::farthest {} 1.0}] [catch {measure::farthest {1.0 nan?} 1.0}]
 } -result {1 1}
 
-# Loop gain of an integrator with a second pole, T = w1/(s (1 + s/w2))
-proc loop {unity second} {
+# Loop gain with a dominant pole at 100 Hz and a second pole, T = A0/((1 + s/w1)(1 + s/w2))
+proc loop {unity second {sign 1}} {
     set frequencies {}; set magnitudes {}; set phases {}
+    set first 100.0
     for {set i 0} {$i <= 400} {incr i} {
         set f [expr {1e3*10**($i/50.0)}]
-        set magnitude [expr {$unity/($f*sqrt(1.0 + ($f/$second)**2))}]
-        set phase [expr {-90.0 - atan($f/$second)*180.0/acos(-1)}]
+        set magnitude [expr {($unity/$first)/(sqrt(1.0 + ($f/$first)**2)*sqrt(1.0 + ($f/$second)**2))}]
+        set phase [expr {-(atan($f/$first) + atan($f/$second))*180.0/acos(-1)}]
+        if {$sign < 0} { set phase [expr {$phase + 180.0}] }
         lappend frequencies $f; lappend magnitudes $magnitude; lappend phases $phase
     }
     list $frequencies $magnitudes $phases
@@ -91,6 +93,24 @@ test margin-second-pole {halving the second pole lowers the margin to 38.7 degre
     lassign [loop 1e6 0.5e6] f m p
     near [lindex [measure::phase_margin $f $m $p] 0] 38.67 0.3
 } -result 1
+
+test margin-positive {a positive-feedback loop, -100/((1 + jf/1 kHz)(1 + jf/1 MHz)), fails} -body {
+    set frequencies {}; set magnitudes {}; set phases {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set f [expr {10.0*10**($i/50.0)}]
+        lappend frequencies $f
+        lappend magnitudes [expr {100.0/(sqrt(1.0 + ($f/1e3)**2)*sqrt(1.0 + ($f/1e6)**2))}]
+        lappend phases [expr {180.0 - (atan($f/1e3) + atan($f/1e6))*180.0/acos(-1)}]
+    }
+    measure::phase_margin $frequencies $magnitudes $phases
+} -returnCodes error -match glob -result {*positive feedback*}
+
+test margin-sign {the same loop with its sign flipped fails, unflipped passes} -body {
+    lassign [loop 1e6 1e6 -1] f m p
+    set flipped [catch {measure::phase_margin $f $m $p}]
+    lassign [loop 1e6 1e6] f m p
+    list $flipped [catch {measure::phase_margin $f $m $p}]
+} -result {1 0}
 
 test margin-garbled {a loop gain below one, or lists of unequal length, fail} -body {
     list [catch {measure::phase_margin {1 2} {0.5 0.1} {0 -10}}] [catch {measure::phase_margin {1 2 3} {5 0.1} {0 -10 -20}}]

@@ -214,6 +214,11 @@ proc measure::phase_margin {frequencies magnitudes phases} {
         lappend unwrapped $p
         set previous $p
     }
+
+    # Refuse a loop whose low-frequency phase says positive feedback
+    if {abs([lindex $unwrapped 0]) > 90.0} {
+        error "measure: the loop phase starts at [lindex $unwrapped 0] degrees, which is positive feedback"
+    }
     for {set i 1} {$i < $n} {incr i} {
         set m0 [lindex $magnitudes [expr {$i - 1}]]
         set m1 [lindex $magnitudes $i]

@@ -1,0 +1,72 @@
+# Run benches one corner at a time and sum up the rows
+#
+# Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES
+# Every bench runs at every corner, whatever an earlier one gave. The exit
+# status follows signoff's rule: 0 when every missed row stands in PENDING,
+# 1 when a missed row is not listed or a bench could not run.
+source [file join [file dirname [info script]] rows.tcl]
+
+lassign $argv config pending corners benches
+if {[llength $argv] != 4 || $corners eq "" || $benches eq ""} {
+    puts stderr "usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES"
+    exit 2
+}
+set design [file rootname [file tail $config]]
+set stretch [rows::stretch_names $config]
+set keys [rows::pending_keys $pending]
+
+set missed {}
+set unlisted {}
+set broken {}
+foreach bench $benches {
+    foreach corner $corners {
+        puts "== $bench at $corner"
+        flush stdout
+        set status [catch {exec signoff sim $config $bench --corner $corner 2>@1} output options]
+        puts $output
+        set code 0
+        if {$status} {
+            set code 1
+            set error_code [dict get $options -errorcode]
+            if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+                set code [lindex $error_code 2]
+            }
+        }
+
+        # Gather the rows that gate
+        set gating 0
+        foreach row [rows::parse $output] {
+            lassign $row name verdict text
+            if {$verdict ne "missed" || $name in $stretch} {
+                continue
+            }
+            incr gating
+            lappend missed "$name at $corner: $text"
+            if {![rows::listed $design $name $keys]} {
+                lappend unlisted "$name at $corner"
+            }
+        }
+
+        # Count a run that failed without a missed row as one that could not run
+        if {$code != 0 && $gating == 0} {
+            lappend broken "$bench at $corner (exit $code)"
+        }
+    }
+}
+
+puts "== summary"
+puts "missed rows: [llength $missed]"
+foreach line $missed {
+    puts "  $line"
+}
+foreach line $unlisted {
+    puts "not in $pending: $line"
+}
+foreach line $broken {
+    puts "could not run: $line"
+}
+if {[llength $unlisted] > 0 || [llength $broken] > 0} {
+    puts "rows: FAIL"
+    exit 1
+}
+puts "rows: every missed row stands in $pending"
