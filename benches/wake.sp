@@ -17,17 +17,18 @@ vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 vrange range 0 0
 
-* Channel waking from power-down, tracking
+* Channel waking from power-down, holding 260 ns after the event
 xwake in out hold clk en range ready vdd 0 laidecon
 xdetector in 0 gas_detector q=100f start=34u
 cload out 0 2p
-xhold hold vdd 0 control_level level=0
+vhold hold_level 0 pwl(0 0 34.26u 0 34.261u {vdd} 35.26u {vdd} 35.261u 0)
+xhold hold_level hold vdd 0 control_buffer
 
-* Channel active from 2 us, after a short reset and clamp, for the DC operating point and the same event
+* Channel active from 2 us, after a short reset and clamp, for the DC operating point and the same event and hold
 xactive in_ref out_ref hold_ref bias_ref reset_ref clamp_ref range_ref vdd 0 laidecon_core
 xdetector_ref in_ref 0 gas_detector q=100f start=34u
 cload_ref out_ref 0 2p
-xhold_ref hold_ref vdd 0 control_level level=0
+xhold_ref hold_level hold_ref vdd 0 control_buffer
 xbias_ref bias_ref vdd 0 control_level level={vdd}
 vreset_ref reset_ref_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xreset_ref reset_ref_level reset_ref vdd 0 control_buffer

@@ -3,7 +3,8 @@
 # Writes detector.spice beside this script: the gas counter's hyperbola
 # i(t) = I0/(1+t/t0), cut at tcut, as a PWL whose values scale with the
 # subcircuit's charge q and which starts at its parameter start, and a
-# fast charge of 5 ns.
+# fast charge of 5 ns. Each detector holds its 10 pF and a current
+# subcircuit, which a bench can also place alone for a second event.
 
 set t0 2e-9
 set tcut 50e-6
@@ -29,6 +30,11 @@ puts $handle ""
 puts $handle "* Gas counter: hyperbolic ion tail, t0 = 2 ns, cut at 50 us, charge q within the cut"
 puts $handle ".subckt gas_detector det vss q=50f start=1u"
 puts $handle "cdet det vss 10p"
+puts $handle "xcharge det vss gas_charge q={q} start={start}"
+puts $handle ".ends"
+puts $handle ""
+puts $handle "* Gas counter's current alone, for a second event on one detector"
+puts $handle ".subckt gas_charge det vss q=50f start=1u"
 set line "idet vss det pwl(0 0 {start} 0"
 foreach {time current} $points {
     append line [format " {start+%.4g} {q*%.6g}" $time $current]
@@ -43,6 +49,11 @@ puts $handle ""
 puts $handle "* Fast charge: q spread evenly over 5 ns with 1 ns edges"
 puts $handle ".subckt fast_detector det vss q=100f start=1u"
 puts $handle "cdet det vss 10p"
+puts $handle "xcharge det vss fast_charge q={q} start={start}"
+puts $handle ".ends"
+puts $handle ""
+puts $handle "* Fast charge's current alone"
+puts $handle ".subckt fast_charge det vss q=100f start=1u"
 puts $handle "idet vss det pwl(0 0 {start} 0 {start+1n} {q/5n} {start+5n} {q/5n} {start+6n} 0)"
 puts $handle ".ends"
 close $handle

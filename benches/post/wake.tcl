@@ -1,7 +1,8 @@
 # Wake-up figures
 #
 # Usage: wake.tcl gas|si. In the gas run the event comes after the window,
-# so the window compares the woken output with the active channel's DC. In
+# so the window compares the woken output with the active channel's DC, and
+# both channels hold 260 ns after the event for its step. In
 # the solid-state run both channels get a full-scale charge inside the
 # window, and the figure is the woken output's error against the active one.
 source [file join [file dirname [info script]] .. lib measure.tcl]
@@ -30,10 +31,16 @@ if {$mode eq "gas"} {
         error "wake: the 20 us window after ready reaches the event at 34 us"
     }
     measure::figure baseline_pct [expr {100.0*$worst/$full_scale}]
-    set dc [measure::mean $times $reference [expr {$window_end - 1e-6}] $window_end]
-    # A woken channel that gives no pulse reads as a step of zero or less
-    set step [expr {[measure::largest $times $out 34e-6 [lindex $times end]] - $dc}]
-    lassign [measure::peak $times $reference $dc 34e-6 [lindex $times end]] reference_step
+    # Compare the held steps, so that a late pulse reads low
+    set before_from [expr {34e-6 - 0.5e-6}]
+    set before_to [expr {34e-6 - 0.01e-6}]
+    set held_from 34.5e-6
+    set held_to 35.0e-6
+    set step [expr {[measure::mean $times $out $held_from $held_to] - [measure::mean $times $out $before_from $before_to]}]
+    set reference_step [expr {[measure::mean $times $reference $held_from $held_to] - [measure::mean $times $reference $before_from $before_to]}]
+    if {$reference_step <= 0.0} {
+        error "wake: the active channel holds no step"
+    }
     measure::figure event_step_mv [expr {1e3*$step}]
     measure::figure event_error_pct [expr {100.0*($step - $reference_step)/$reference_step}]
 } else {
