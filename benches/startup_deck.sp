@@ -1,6 +1,9 @@
 * laidecon reference start-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/bias.spice
+.include @HEADER@
+.include @NETLIST@
+
+* Bias cell without its kick device
+@COPY@
 
 * Load each bias output as the blocks do
 .subckt bias_load ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vdd
@@ -19,6 +22,13 @@ vsense ib_csa sense 0
 xload sense ib_fb ib_pz ib_dec ib_sh ib_th vdd bias_load
 .ends
 
+* The same without a start-up path, for the settled value
+.subckt reference_without_start vdd bias_en sense
+xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd 0 bias_without_start
+vsense ib_csa sense 0
+xload sense ib_fb ib_pz ib_dec ib_sh ib_th vdd bias_load
+.ends
+
 * Ramp vdd in 1 us and in 1 ms with bias_en tied to vdd
 vfast vdd_fast 0 pwl(0 0 1u {vdd})
 xfast vdd_fast vdd_fast sense_fast reference_case
@@ -32,21 +42,22 @@ xtoggle vdd_toggle en_toggle sense_toggle reference_case
 
 * Force the started state for the settled value
 vforced vdd_forced 0 {vdd}
-xforced vdd_forced vdd_forced sense_forced reference_case
+xforced vdd_forced vdd_forced sense_forced reference_without_start
 .ic v(xforced.xbias.nbias)=0.6 v(xforced.xbias.pbias)=1.2
 
 .control
 set num_threads=1
+save i(v.xfast.vsense) i(v.xslow.vsense) i(v.xtoggle.vsense) i(v.xforced.vsense)
+save @m.xfast.xbias.xmkick.msky130_fd_pr__nfet_01v8[id]
+save @m.xslow.xbias.xmkick.msky130_fd_pr__nfet_01v8[id]
+save @m.xtoggle.xbias.xmkick.msky130_fd_pr__nfet_01v8[id]
 tran 0.5u 1.1m
 meas tran i_fast find i(v.xfast.vsense) at=1.09m
 meas tran i_slow find i(v.xslow.vsense) at=1.09m
 meas tran i_toggle find i(v.xtoggle.vsense) at=1.09m
 meas tran i_forced find i(v.xforced.vsense) at=1.09m
-let ratio_fast = i_fast/i_forced
-let ratio_slow = i_slow/i_forced
-let ratio_toggle = i_toggle/i_forced
-let iref_ua = -1e6*i_forced
-echo "iref_ua = $&iref_ua"
-echo "$&ratio_fast $&ratio_slow $&ratio_toggle" > startup_ratios.txt
+meas tran kick_fast find @m.xfast.xbias.xmkick.msky130_fd_pr__nfet_01v8[id] at=1.09m
+meas tran kick_slow find @m.xslow.xbias.xmkick.msky130_fd_pr__nfet_01v8[id] at=1.09m
+meas tran kick_toggle find @m.xtoggle.xbias.xmkick.msky130_fd_pr__nfet_01v8[id] at=1.09m
 .endc
 .end
