@@ -15,8 +15,9 @@ vdd vdd 0 {vdd}
 * System inputs: en at 1 us, gas event at 13 us, hold at 13.22 us
 * The clock stops after its edge at 17 us and en falls at 17.5 us with no
 * clock edge after it, as a system that stops the clock first would do.
-* Mirror gates drift off slowly, so the power-down current is read 10 us
-* after en falls.
+* Every filtered gate is pulled to its off rail in power-down. The current is
+* read 20 us after en falls, and its drift over the 10 us before is reported
+* to show that it has settled.
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 170)
 ven en 0 pwl(0 0 1u 0 1.001u {vdd} 17.5u {vdd} 17.501u 0)
 vrange range 0 0
@@ -30,14 +31,17 @@ cload out 0 2p
 .control
 set num_threads=1
 save i(vdd) v(ready) v(vdd)
-tran 10n 30u
+tran 10n 40u
 meas tran ready_at when v(ready)=0.9 rise=1
 meas tran active_current avg i(vdd) from=12u to=17u
-meas tran down_current avg i(vdd) from=28u to=30u
+meas tran early_current avg i(vdd) from=28u to=30u
+meas tran down_current avg i(vdd) from=38u to=40u
 meas tran supply avg v(vdd) from=12u to=17u
 let active_mw = -1e3*active_current*supply
 let pd_ua = -1e6*down_current
+let pd_drift_na = 1e9*(down_current - early_current)
 echo "active_mw = $&active_mw"
 echo "pd_ua = $&pd_ua"
+echo "pd_drift_na = $&pd_drift_na"
 .endc
 .end

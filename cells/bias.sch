@@ -144,3 +144,35 @@ C {lab_pin.sym} 600 750 0 0 {name=l90 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 720 0 0 {name=CSH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 690 0 0 {name=l91 lab=vref_sh}
 C {lab_pin.sym} 750 750 0 0 {name=l92 lab=vss}
+T {power-down: every output to vdd, so no mirror gate in a block floats} 0 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MUPCSA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 0 {name=l300 lab=ib_csa}
+C {lab_pin.sym} -20 1000 0 0 {name=l301 lab=bias_en}
+C {lab_pin.sym} 20 970 0 0 {name=l302 lab=vdd}
+C {lab_pin.sym} 20 1000 0 0 {name=l303 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MUPFB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1030 0 0 {name=l304 lab=ib_fb}
+C {lab_pin.sym} 180 1000 0 0 {name=l305 lab=bias_en}
+C {lab_pin.sym} 220 970 0 0 {name=l306 lab=vdd}
+C {lab_pin.sym} 220 1000 0 0 {name=l307 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MUPPZ L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 0 {name=l308 lab=ib_pz}
+C {lab_pin.sym} 380 1000 0 0 {name=l309 lab=bias_en}
+C {lab_pin.sym} 420 970 0 0 {name=l310 lab=vdd}
+C {lab_pin.sym} 420 1000 0 0 {name=l311 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MUPDEC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 0 {name=l312 lab=ib_dec}
+C {lab_pin.sym} 580 1000 0 0 {name=l313 lab=bias_en}
+C {lab_pin.sym} 620 970 0 0 {name=l314 lab=vdd}
+C {lab_pin.sym} 620 1000 0 0 {name=l315 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MUPSH L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1030 0 0 {name=l316 lab=ib_sh}
+C {lab_pin.sym} 780 1000 0 0 {name=l317 lab=bias_en}
+C {lab_pin.sym} 820 970 0 0 {name=l318 lab=vdd}
+C {lab_pin.sym} 820 1000 0 0 {name=l319 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MUPTH L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1030 0 0 {name=l320 lab=ib_th}
+C {lab_pin.sym} 980 1000 0 0 {name=l321 lab=bias_en}
+C {lab_pin.sym} 1020 970 0 0 {name=l322 lab=vdd}
+C {lab_pin.sym} 1020 1000 0 0 {name=l323 lab=vdd}
+T {minimum switches, off while active} 0 1060 0 0 0.2 0.2 {}

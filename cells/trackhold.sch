@@ -8,6 +8,7 @@ T {Track-and-hold with source-follower buffer} 0 -200 0 0 0.5 0.5 {}
 C {ipin.sym} 0 -100 0 0 {name=p1 lab=in}
 C {opin.sym} 0 -60 0 0 {name=p2 lab=out}
 C {ipin.sym} 0 -20 0 0 {name=p3 lab=hold}
+C {ipin.sym} 0 0 0 0 {name=p7 lab=bias_en}
 C {ipin.sym} 0 20 0 0 {name=p4 lab=ib_th}
 C {iopin.sym} 0 60 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 100 0 0 {name=p6 lab=vss}
@@ -80,3 +81,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 200 0 0 {name=CFT model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 2320 170 0 0 {name=l48 lab=nbf}
 C {lab_pin.sym} 2320 230 0 0 {name=l49 lab=vss}
 T {10 units, corner near 0.8 MHz} 2340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MEN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l201 lab=bias_en}
+C {lab_pin.sym} 420 430 0 0 {name=l202 lab=bias_en_b}
+C {lab_pin.sym} 420 400 0 0 {name=l203 lab=vdd}
+T {bias_en inverter, minimum} 440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=MEN2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 370 0 0 {name=l204 lab=bias_en_b}
+C {lab_pin.sym} 700 400 0 0 {name=l205 lab=bias_en}
+C {lab_pin.sym} 740 430 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 740 400 0 0 {name=l207 lab=vss}
+T {bias_en inverter, minimum} 760 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 370 0 0 {name=l208 lab=nbf}
+C {lab_pin.sym} 1020 400 0 0 {name=l209 lab=bias_en_b}
+C {lab_pin.sym} 1060 430 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 1060 400 0 0 {name=l211 lab=vss}
+T {sink gate to vss in power-down} 1080 340 0 0 0.2 0.2 {}

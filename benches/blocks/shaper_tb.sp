@@ -19,7 +19,7 @@ bsrc src 0 v = vin_dc + amp*min(max((time-1u)/5n,0),1)*exp(-max(time-1u,0)/10u)
 rsrc src in 1k
 
 xdut in out ib_sh ib_pz vref_sh vdd vss shaper
-xth out held vss ib_th vddth vss trackhold
+xth out held vss vddth ib_th vddth vss trackhold
 cload held 0 2p
 
 .control

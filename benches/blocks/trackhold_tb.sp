@@ -13,7 +13,7 @@ ith ib_th 0 5u
 vsrc src 0 pwl(0 {base} 2u {base} 32u {base+0.6} 34u {base+0.3} 40u {base+0.3})
 rsrc src in 1k
 vhold hold 0 pwl(0 0 37u 0 37.002u 1.8)
-xdut in out hold ib_th vdd vss trackhold
+xdut in out hold vdd ib_th vdd vss trackhold
 cload out 0 2p
 
 .control
