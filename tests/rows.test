@@ -20,12 +20,18 @@ test parse-garbled {lines that are not verdicts give no row} -body {
     rows::parse "row enc missed 2231\nrows enc, met: 1\nenc, missed: 3"
 } -result {}
 
-test stretch-include {stretch rows are read through the include} -body {
-    rows::stretch_names tests/cases/rows_config.toml
-} -result {enc_stretch}
+test rows-include {rows are read through the include, with stretch and corners} -body {
+    set rows [rows::spec_rows tests/cases/rows_config.toml]
+    list [dict get $rows own_row] [dict get $rows enc] [dict get $rows enc_stretch] [dict get $rows power] [dict exists $rows tt]
+} -result {{0 {}} {0 {}} {1 {}} {0 tt} 0}
 
-test stretch-missing {a missing configuration fails} -body {
-    rows::stretch_names tests/cases/nokit.toml
+test gates-corner {a row gates only at its corners, and a stretch row never} -body {
+    set rows [rows::spec_rows tests/cases/rows_config.toml]
+    list [rows::gates $rows power tt] [rows::gates $rows power ss_cold] [rows::gates $rows enc ss_cold] [rows::gates $rows enc_stretch tt] [rows::gates $rows unknown tt]
+} -result {1 0 1 0 1}
+
+test rows-missing {a missing configuration fails} -body {
+    rows::spec_rows tests/cases/nokit.toml
 } -returnCodes error -match glob -result {*no such file*}
 
 test listed-exact {a row is listed by its full key and not by another design's} -body {

@@ -13,9 +13,10 @@ proc rows::parse {output} {
     return $found
 }
 
-# Collect the names of stretch rows from a configuration and its includes
-proc rows::stretch_names {config} {
-    set names {}
+# Read the rows of a configuration and its includes as name -> {stretch corners}
+# An empty corner list means every corner.
+proc rows::spec_rows {config} {
+    set rows [dict create]
     set files [list $config]
     set handle [open $config r]
     set text [read $handle]
@@ -26,18 +27,38 @@ proc rows::stretch_names {config} {
     foreach path $files {
         set handle [open $path r]
         set name ""
+        set in_spec 0
         foreach line [split [read $handle] \n] {
-            if {[regexp {^\s*\[\[} $line]} {
+            if {[regexp {^\s*\[} $line]} {
                 set name ""
-            } elseif {[regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
+                set in_spec [regexp {^\s*\[\[spec\]\]} $line]
+            } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
-            } elseif {$name ne "" && [regexp {^\s*stretch\s*=\s*true} $line]} {
-                lappend names $name
+                dict set rows $name {0 {}}
+            } elseif {$name eq ""} {
+                continue
+            } elseif {[regexp {^\s*stretch\s*=\s*true} $line]} {
+                dict set rows $name [lreplace [dict get $rows $name] 0 0 1]
+            } elseif {[regexp {^\s*corners\s*=\s*\[(.*)\]} $line -> list]} {
+                set corners [regexp -all -inline {[^",\s]+} $list]
+                dict set rows $name [lreplace [dict get $rows $name] 1 1 $corners]
             }
         }
         close $handle
     }
-    return $names
+    return $rows
+}
+
+# Tell whether a row gates at a corner: not a stretch row, and judged there
+proc rows::gates {rows name corner} {
+    if {![dict exists $rows $name]} {
+        return 1
+    }
+    lassign [dict get $rows $name] stretch corners
+    if {$stretch} {
+        return 0
+    }
+    expr {[llength $corners] == 0 || $corner in $corners}
 }
 
 # Read the pending keys, one per non-blank line

@@ -12,7 +12,7 @@ if {[llength $argv] != 4 || $corners eq "" || $benches eq ""} {
     exit 2
 }
 set design [file rootname [file tail $config]]
-set stretch [rows::stretch_names $config]
+set rows [rows::spec_rows $config]
 set keys [rows::pending_keys $pending]
 
 set missed {}
@@ -37,7 +37,7 @@ foreach bench $benches {
         set gating 0
         foreach row [rows::parse $output] {
             lassign $row name verdict text
-            if {$verdict ne "missed" || $name in $stretch} {
+            if {$verdict ne "missed" || ![rows::gates $rows $name $corner]} {
                 continue
             }
             incr gating
