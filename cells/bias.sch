@@ -120,16 +120,17 @@ C {lab_pin.sym} 730 520 0 0 {name=l73 lab=nbias}
 C {lab_pin.sym} 770 550 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 770 520 0 0 {name=l75 lab=vss}
 T {reference string from vdd, 3 uA, off in power-down} 0 660 0 0 0.3 0.3 {}
+T {vref_sh 0.80 V keeps the follower sink 50 mV out of triode at ss_cold; vref_dec 0.70 V} 0 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MREFON L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l76 lab=string_top}
 C {lab_pin.sym} -20 720 0 0 {name=l77 lab=enable_b}
 C {lab_pin.sym} 20 690 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 20 720 0 0 {name=l79 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 150 720 0 0 {name=RTOP L=361 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 150 720 0 0 {name=RTOP L=333 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 150 690 0 0 {name=l80 lab=string_top}
 C {lab_pin.sym} 150 750 0 0 {name=l81 lab=vref_sh}
 C {lab_pin.sym} 130 720 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 720 0 0 {name=RMID L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 720 0 0 {name=RMID L=33 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 690 0 0 {name=l83 lab=vref_sh}
 C {lab_pin.sym} 300 750 0 0 {name=l84 lab=vref_dec}
 C {lab_pin.sym} 280 720 0 0 {name=l85 lab=vss}
