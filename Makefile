@@ -11,7 +11,7 @@ SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists rtl detector typ corners wake test layout pex model-check datasheet clean
+.PHONY: all setup netlists rtl detector typ corners noise-breakdown wake test layout pex model-check datasheet clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -55,6 +55,11 @@ corners: all
 	@case "$(MODE)" in gas) benches="$(GAS_BENCHES)";; si) benches="$(SI_BENCHES)";; \
 		*) echo "MODE must be gas or si"; exit 1;; esac; \
 	tclsh tools/sim_rows.tcl $(CONFIG) signoff/pending "$(CORNERS)" "$$benches"
+
+# Print the noise contributions by block and by device at one corner
+CORNER ?= tt
+noise-breakdown: all
+	tclsh tools/noise_breakdown.tcl $(CONFIG) $(CORNER)
 
 # Wake from power-down to ready
 wake: all
