@@ -11,7 +11,7 @@ SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists rtl detector typ corners noise-breakdown wake test layout pex model-check datasheet clean
+.PHONY: all setup netlists rtl detector typ corners noise-breakdown crossings wake test layout pex model-check datasheet clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -60,6 +60,12 @@ corners: all
 CORNER ?= tt
 noise-breakdown: all
 	tclsh tools/noise_breakdown.tcl $(CONFIG) $(CORNER)
+
+# Run the short benches at the crossing corners, outside CI
+CROSSING_BENCHES := event baseline pz inl_gas inl_si startup stability
+crossings: all
+	@corners="$$(tclsh tools/crossings.tcl $(CONFIG) build/crossings/laidecon.toml | tail -n 1)"; \
+	tclsh tools/sim_rows.tcl build/crossings/laidecon.toml signoff/pending "$$corners" "$(CROSSING_BENCHES)" "--samples 0 --out build/crossings/run"
 
 # Wake from power-down to ready
 wake: all

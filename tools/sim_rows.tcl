@@ -1,14 +1,15 @@
 # Run benches one corner at a time and sum up the rows
 #
-# Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES
-# Every bench runs at every corner, whatever an earlier one gave. The exit
+# Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES [OPTIONS]
+# Every bench runs at every corner, whatever an earlier one gave. OPTIONS go
+# to signoff sim as they are. The exit
 # status follows signoff's rule: 0 when every missed row stands in PENDING,
 # 1 when a missed row is not listed or a bench could not run.
 source [file join [file dirname [info script]] rows.tcl]
 
-lassign $argv config pending corners benches
-if {[llength $argv] != 4 || $corners eq "" || $benches eq ""} {
-    puts stderr "usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES"
+lassign $argv config pending corners benches options
+if {[llength $argv] ni {4 5} || $corners eq "" || $benches eq ""} {
+    puts stderr "usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES ?OPTIONS?"
     exit 2
 }
 set design [file rootname [file tail $config]]
@@ -22,7 +23,7 @@ foreach bench $benches {
     foreach corner $corners {
         puts "== $bench at $corner"
         flush stdout
-        set status [catch {exec signoff sim $config $bench --corner $corner 2>@1} output options]
+        set status [catch {exec signoff sim $config $bench --corner $corner {*}$options 2>@1} output options]
         puts $output
         set code 0
         if {$status} {
