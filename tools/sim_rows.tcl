@@ -7,7 +7,7 @@
 # 1 when a missed row is not listed or a bench could not run.
 source [file join [file dirname [info script]] rows.tcl]
 
-lassign $argv config pending corners benches options
+lassign $argv config pending corners benches sim_options
 if {[llength $argv] ni {4 5} || $corners eq "" || $benches eq ""} {
     puts stderr "usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES ?OPTIONS?"
     exit 2
@@ -23,7 +23,7 @@ foreach bench $benches {
     foreach corner $corners {
         puts "== $bench at $corner"
         flush stdout
-        set status [catch {exec signoff sim $config $bench --corner $corner {*}$options 2>@1} output options]
+        set status [catch {exec signoff sim $config $bench --corner $corner {*}$sim_options 2>@1} output options]
         puts $output
         set code 0
         if {$status} {
