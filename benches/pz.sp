@@ -19,7 +19,7 @@ xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd vss bia
 xcsa in csa_out reset gas ib_csa ib_fb vdd vss csa
 xdeconv csa_out deconv_out clamp bypass ib_dec vref_dec vdd vss deconv
 xshaper deconv_out shaper_out ib_sh ib_pz vref_sh vdd vss shaper
-xtrackhold shaper_out out hold ib_th vdd vss trackhold
+xtrackhold shaper_out out hold bias_en ib_th vdd vss trackhold
 cload out vss 2p
 xbias_en bias_en vdd vss control_level level={vdd}
 xgas gas vdd vss control_level level=0
