@@ -36,8 +36,12 @@ foreach bench $benches {
 
         # Gather the rows that gate
         set gating 0
+        set reported 0
         foreach row [rows::parse $output] {
             lassign $row name verdict text
+            if {$verdict eq "missed"} {
+                incr reported
+            }
             if {$verdict ne "missed" || ![rows::gates $rows $name $corner]} {
                 continue
             }
@@ -49,7 +53,7 @@ foreach bench $benches {
         }
 
         # Count a run that failed without a missed row as one that could not run
-        if {$code != 0 && $gating == 0} {
+        if {$code != 0 && $reported == 0} {
             lappend broken "$bench at $corner (exit $code)"
         }
     }
