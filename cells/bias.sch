@@ -119,30 +119,30 @@ C {lab_pin.sym} 770 490 0 0 {name=l72 lab=ib_th}
 C {lab_pin.sym} 730 520 0 0 {name=l73 lab=nbias}
 C {lab_pin.sym} 770 550 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 770 520 0 0 {name=l75 lab=vss}
-T {reference string from vdd, 3 uA, off in power-down} 0 660 0 0 0.3 0.3 {}
-T {vref_sh 0.80 V keeps the follower sink 50 mV out of triode at ss_cold; vref_dec 0.70 V} 0 790 0 0 0.2 0.2 {}
+T {reference strings from vdd, 3 uA each, off in power-down} 0 660 0 0 0.3 0.3 {}
+T {two strings, so no resistor sits between the references and carries its noise into both; vref_sh 0.80 V keeps the follower sink out of triode at ss_cold, vref_dec 0.70 V} 0 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MREFON L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l76 lab=string_top}
 C {lab_pin.sym} -20 720 0 0 {name=l77 lab=enable_b}
 C {lab_pin.sym} 20 690 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 20 720 0 0 {name=l79 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 150 720 0 0 {name=RTOP L=333 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 150 720 0 0 {name=RTOPSH L=333 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 150 690 0 0 {name=l80 lab=string_top}
 C {lab_pin.sym} 150 750 0 0 {name=l81 lab=vref_sh}
 C {lab_pin.sym} 130 720 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 720 0 0 {name=RMID L=33 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 720 0 0 {name=RBOTSH L=267 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 690 0 0 {name=l83 lab=vref_sh}
-C {lab_pin.sym} 300 750 0 0 {name=l84 lab=vref_dec}
+C {lab_pin.sym} 300 750 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 280 720 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 450 720 0 0 {name=RBOT L=234 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 720 0 0 {name=RBOTDEC L=234 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 450 690 0 0 {name=l86 lab=vref_dec}
 C {lab_pin.sym} 450 750 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 430 720 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 720 0 0 {name=CDEC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {0.8 pF holds the references against switch kick; more slows the wake} 640 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 720 0 0 {name=CDEC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {5 pF with about 150 kOhm keeps the string noise below the shaping band and settles in 0.75 us} 640 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 690 0 0 {name=l89 lab=vref_dec}
 C {lab_pin.sym} 600 750 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 720 0 0 {name=CSH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 720 0 0 {name=CSH model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 690 0 0 {name=l91 lab=vref_sh}
 C {lab_pin.sym} 750 750 0 0 {name=l92 lab=vss}
 T {power-down: every output to vdd, so no mirror gate in a block floats} 0 900 0 0 0.3 0.3 {}
@@ -177,3 +177,7 @@ C {lab_pin.sym} 980 1000 0 0 {name=l321 lab=bias_en}
 C {lab_pin.sym} 1020 970 0 0 {name=l322 lab=vdd}
 C {lab_pin.sym} 1020 1000 0 0 {name=l323 lab=vdd}
 T {minimum switches, off while active} 0 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 720 0 0 {name=RTOPDEC L=366 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 690 0 0 {name=l500 lab=string_top}
+C {lab_pin.sym} 900 750 0 0 {name=l501 lab=vref_dec}
+C {lab_pin.sym} 880 720 0 0 {name=l502 lab=vss}

@@ -56,13 +56,13 @@ C {lab_pin.sym} 700 200 0 0 {name=l26 lab=vref_sh}
 C {lab_pin.sym} 740 170 0 0 {name=l27 lab=tail1}
 C {lab_pin.sym} 740 200 0 0 {name=l28 lab=tail1}
 T {lvt pair} 760 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MA3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MA3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l29 lab=m1}
 C {lab_pin.sym} 1020 200 0 0 {name=l30 lab=m1}
 C {lab_pin.sym} 1060 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1060 200 0 0 {name=l32 lab=vss}
 T {mirror load} 1080 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 200 0 0 {name=MA4 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 200 0 0 {name=MA4 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 170 0 0 {name=l33 lab=o1}
 C {lab_pin.sym} 1340 200 0 0 {name=l34 lab=m1}
 C {lab_pin.sym} 1380 230 0 0 {name=l35 lab=vss}
@@ -186,13 +186,13 @@ C {lab_pin.sym} 1660 1000 0 0 {name=l108 lab=vref_sh}
 C {lab_pin.sym} 1700 970 0 0 {name=l109 lab=tail2}
 C {lab_pin.sym} 1700 1000 0 0 {name=l110 lab=tail2}
 T {lvt pair} 1720 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MB3 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MB3 L=8 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 0 {name=l111 lab=m2}
 C {lab_pin.sym} 1980 1000 0 0 {name=l112 lab=m2}
 C {lab_pin.sym} 2020 1030 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l114 lab=vss}
 T {mirror load} 2040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 1000 0 0 {name=MB4 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 1000 0 0 {name=MB4 L=8 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2340 970 0 0 {name=l115 lab=o2}
 C {lab_pin.sym} 2300 1000 0 0 {name=l116 lab=m2}
 C {lab_pin.sym} 2340 1030 0 0 {name=l117 lab=vss}
