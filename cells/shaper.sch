@@ -61,13 +61,13 @@ C {lab_pin.sym} 1060 170 0 0 {name=l29 lab=m1}
 C {lab_pin.sym} 1020 200 0 0 {name=l30 lab=m1}
 C {lab_pin.sym} 1060 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1060 200 0 0 {name=l32 lab=vss}
-T {mirror load} 1080 140 0 0 0.2 0.2 {}
+T {mirror load, L 8 keeps its gm near a third of the pair's} 1080 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 200 0 0 {name=MA4 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 170 0 0 {name=l33 lab=o1}
 C {lab_pin.sym} 1340 200 0 0 {name=l34 lab=m1}
 C {lab_pin.sym} 1380 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1380 200 0 0 {name=l36 lab=vss}
-T {mirror load} 1400 140 0 0 0.2 0.2 {}
+T {mirror load, L 8 keeps its gm near a third of the pair's} 1400 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MA5 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 0 {name=l37 lab=st1}
 C {lab_pin.sym} 1660 200 0 0 {name=l38 lab=o1}
@@ -191,13 +191,13 @@ C {lab_pin.sym} 2020 970 0 0 {name=l111 lab=m2}
 C {lab_pin.sym} 1980 1000 0 0 {name=l112 lab=m2}
 C {lab_pin.sym} 2020 1030 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l114 lab=vss}
-T {mirror load} 2040 940 0 0 0.2 0.2 {}
+T {mirror load, L 8 keeps its gm near a third of the pair's} 2040 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2320 1000 0 0 {name=MB4 L=8 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2340 970 0 0 {name=l115 lab=o2}
 C {lab_pin.sym} 2300 1000 0 0 {name=l116 lab=m2}
 C {lab_pin.sym} 2340 1030 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 2340 1000 0 0 {name=l118 lab=vss}
-T {mirror load} 2360 940 0 0 0.2 0.2 {}
+T {mirror load, L 8 keeps its gm near a third of the pair's} 2360 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 1000 0 0 {name=MB5 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2660 970 0 0 {name=l119 lab=out}
 C {lab_pin.sym} 2620 1000 0 0 {name=l120 lab=o2}
