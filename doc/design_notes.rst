@@ -130,3 +130,57 @@ K0 lowers the filter's noise gain: the fit gives a worst ideal residual of
 0.65% at K0 0.55 and 0.99% at K0 0.6, against 0.30% at the K0 of 0.46 in
 use. That trade, a quieter cascode and sink bias, and lower-noise summing
 and shaper amplifiers are the next steps.
+
+Reference strings and shaper loads
+----------------------------------
+
+A per-device noise summary at tt (`make noise-breakdown`) showed the
+reference string as the largest noise source outside the amplifiers: the
+resistor between vref_sh and vref_dec (RMID) gave 0.16 mV at `out`, and its
+noise reaches both references in opposite sense whatever their
+capacitors. Larger capacitors alone (0.8 pF to 2.5 pF, then 5 pF) moved the
+channel's output noise only from 1716 to 1700 uV. The references now come
+from two strings of 3 uA each, with 5 pF on each node (about 150 kOhm, so
+they settle in under 1 us), and the bias block fell from 0.51 to 0.44 mV.
+The shaper's mirror loads went from L 2 to L 8, which brings their gm to
+about a third of the lvt pair's, and the shaper fell from 0.65 to 0.53 mV.
+Together the channel went from 1716 to 1671 uV (enc_e 2248 to 2176 e- at
+tt, noise). The shaper's smallest phase margin is 64 deg at tt and 74 deg
+at ff_hot (stability).
+
+A filter of 600 kOhm (two long triode devices) and 4 pF on the bias sinks'
+gates was also tried. It took 54 uV off the output noise, but the slower
+bias outputs broke the wake-up: wake at tt read a baseline error of 39.9%
+and no event step. It was removed. The CSA filters its own bias lines
+where they enter it instead.
+
+Output baseline at ss_cold
+--------------------------
+
+The track-and-hold's follower sink (XMQ3) had 143 mV of Vds against a Vdsat
+of 61 mV at ss_cold, with the output baseline at 138 mV (event, ss_cold),
+and one mismatch sample took the baseline down to 61 mV. vref_sh went from
+0.717 to 0.80 V, which raises the shaper's and the output's baseline by
+80 mV. The output baseline is now 215 mV at ss_cold and the solid-state
+range still reaches full scale there (inl_si 0.46% at ss_cold).
+
+Power-down current
+------------------
+
+With en low, the power bench read 0.96 uA at tt, still falling. The bias
+outputs ib_* were left floating, and the PMOS mirror diodes that they feed
+in every block drift towards their threshold, so each mirror conducts
+again. Every ib_* is now pulled to vdd and the track-and-hold's filtered
+sink gate to vss while bias_en is low, and the CSA pulls its own filtered
+gates off. The bench reads the current 20 us after en falls and reports
+its drift over the 10 us before.
+
+Start-up reference
+------------------
+
+The start-up bench took its settled reference from a copy that still had
+the kick device, so a kick that stayed on after start-up would have moved
+the reference and the ratios alike, and iref_ratio read exactly 1 at every
+corner. The reference now comes from a copy of the bias cell without
+XMKICK, and the bench reports the kick device's current after start-up
+(kick_na, 70 fA at tt, 3.4 pA at ff with high passives at 85 C).
