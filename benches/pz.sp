@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 * gain, and the CSA runs in the gas range for the full 500 mV swing.
 .subckt pz_chain in shaper_out csa_out vdd vss
 xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd vss bias
-xcsa in csa_out reset gas ib_csa ib_fb vdd vss csa
+xcsa in csa_out reset gas bias_en ib_csa ib_fb vdd vss csa
 xdeconv csa_out deconv_out clamp bypass ib_dec vref_dec vdd vss deconv
 xshaper deconv_out shaper_out ib_sh ib_pz vref_sh vdd vss shaper
 xtrackhold shaper_out out hold ib_th vdd vss trackhold

@@ -9,6 +9,7 @@ C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=reset}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=range_q}
+C {ipin.sym} -400 -160 0 0 {name=p9 lab=bias_en}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=ib_csa}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=ib_fb}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vdd}
@@ -27,13 +28,13 @@ C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
 T {folding sink: 46 units of 5 uA, 230 uA, the most the 0.8 mW budget leaves; long units keep its gm and noise below the input} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cascode_bias}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cascode_gate}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=fold}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
 T {cascode: 15 uA} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=out}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib_csa}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=load_gate}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
 T {load: 3 units, 15 uA, no cascode so out can sit 0.3 V under vdd} 1240 -20 0 0 0.2 0.2 {}
@@ -287,15 +288,16 @@ C {lab_pin.sym} -20 2340 0 0 {name=l_m51_g lab=sink_diode}
 C {lab_pin.sym} 20 2370 0 0 {name=l_m51_s lab=vss}
 C {lab_pin.sym} 20 2340 0 0 {name=l_m51_b lab=vss}
 T {limits the down clamp to 5 uA} 40 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2340 0 0 {name=M53 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2310 0 0 {name=l_m53_d lab=clamp_down}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2340 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2310 0 0 {name=l_m53_d lab=in}
+T {Reset switch on the source side of M44, so the clamp takes no signal charge once reset falls. Low-Vt for ss 1.7 V.} 440 2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 2340 0 0 {name=l_m53_g lab=reset}
-C {lab_pin.sym} 420 2370 0 0 {name=l_m53_s lab=clamp_sink}
+C {lab_pin.sym} 420 2370 0 0 {name=l_m53_s lab=clamp_source}
 C {lab_pin.sym} 420 2340 0 0 {name=l_m53_b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2340 0 0 {name=M44 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 0 {name=l_m44_d lab=clamp_down}
+C {lab_pin.sym} 820 2370 0 0 {name=l_m44_d lab=clamp_sink}
 C {lab_pin.sym} 780 2340 0 0 {name=l_m44_g lab=out}
-C {lab_pin.sym} 820 2310 0 0 {name=l_m44_s lab=in}
+C {lab_pin.sym} 820 2310 0 0 {name=l_m44_s lab=clamp_source}
 C {lab_pin.sym} 820 2340 0 0 {name=l_m44_b lab=vdd}
 T {on only while out sits a threshold under in, so in is too high} 840 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2340 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -336,3 +338,68 @@ C {lab_pin.sym} 1220 2570 0 0 {name=l_m68_d lab=sink_diode}
 C {lab_pin.sym} 1180 2600 0 0 {name=l_m68_g lab=reset}
 C {lab_pin.sym} 1220 2630 0 0 {name=l_m68_s lab=boost_sink}
 C {lab_pin.sym} 1220 2600 0 0 {name=l_m68_b lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2860 0 0 {name=R3 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2830 0 0 {name=l_r3_p lab=ib_csa}
+C {lab_pin.sym} 0 2890 0 0 {name=l_r3_m lab=load_gate}
+C {lab_pin.sym} -20 2860 0 0 {name=l_r3_b lab=vss}
+T {load gate filter, 2 MOhm with C4 puts the pole near 20 kHz} 40 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2860 0 0 {name=C4 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 2830 0 0 {name=l_c4_t lab=vdd}
+C {lab_pin.sym} 400 2890 0 0 {name=l_c4_b lab=load_gate}
+T {about 3.2 pF} 440 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 2860 0 0 {name=R4 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2830 0 0 {name=l_r4_p lab=cascode_bias}
+C {lab_pin.sym} 800 2890 0 0 {name=l_r4_m lab=cascode_gate}
+C {lab_pin.sym} 780 2860 0 0 {name=l_r4_b lab=vss}
+T {cascode gate filter, same pole as the load gate so the bias core noise stays matched on both} 840 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2860 0 0 {name=C5 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2830 0 0 {name=l_c5_t lab=cascode_gate}
+C {lab_pin.sym} 1200 2890 0 0 {name=l_c5_b lab=vss}
+T {about 3.2 pF} 1240 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2860 0 0 {name=M74 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 2830 0 0 {name=l_m74_d lab=load_gate}
+C {lab_pin.sym} 1580 2860 0 0 {name=l_m74_g lab=reset_b}
+C {lab_pin.sym} 1620 2890 0 0 {name=l_m74_s lab=ib_csa}
+C {lab_pin.sym} 1620 2860 0 0 {name=l_m74_b lab=vdd}
+T {shorts R3 during reset} 1640 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2860 0 0 {name=M76 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2830 0 0 {name=l_m76_d lab=cascode_gate}
+C {lab_pin.sym} 1980 2860 0 0 {name=l_m76_g lab=reset}
+C {lab_pin.sym} 2020 2890 0 0 {name=l_m76_s lab=cascode_bias}
+C {lab_pin.sym} 2020 2860 0 0 {name=l_m76_b lab=vss}
+T {shorts R4 during reset} 2040 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3120 0 0 {name=M77 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l_m77_d lab=cascode_gate}
+C {lab_pin.sym} -20 3120 0 0 {name=l_m77_g lab=reset_b}
+C {lab_pin.sym} 20 3150 0 0 {name=l_m77_s lab=cascode_bias}
+C {lab_pin.sym} 20 3120 0 0 {name=l_m77_b lab=vdd}
+T {joins M76 at ss 1.7 V} 40 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=M78 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3090 0 0 {name=l_m78_d lab=bias_en_b}
+C {lab_pin.sym} 380 3120 0 0 {name=l_m78_g lab=bias_en}
+C {lab_pin.sym} 420 3150 0 0 {name=l_m78_s lab=vdd}
+C {lab_pin.sym} 420 3120 0 0 {name=l_m78_b lab=vdd}
+T {bias_en inverter} 440 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3120 0 0 {name=M79 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3090 0 0 {name=l_m79_d lab=bias_en_b}
+C {lab_pin.sym} 780 3120 0 0 {name=l_m79_g lab=bias_en}
+C {lab_pin.sym} 820 3150 0 0 {name=l_m79_s lab=vss}
+C {lab_pin.sym} 820 3120 0 0 {name=l_m79_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3120 0 0 {name=M80 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3090 0 0 {name=l_m80_d lab=sink_bias}
+C {lab_pin.sym} 1180 3120 0 0 {name=l_m80_g lab=bias_en_b}
+C {lab_pin.sym} 1220 3150 0 0 {name=l_m80_s lab=vss}
+C {lab_pin.sym} 1220 3120 0 0 {name=l_m80_b lab=vss}
+T {Empties C3 at power-down. The gate sits behind R2 and would otherwise drift down for tens of microseconds.} 1240 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3120 0 0 {name=M81 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3090 0 0 {name=l_m81_d lab=cascode_gate}
+C {lab_pin.sym} 1580 3120 0 0 {name=l_m81_g lab=bias_en_b}
+C {lab_pin.sym} 1620 3150 0 0 {name=l_m81_s lab=vss}
+C {lab_pin.sym} 1620 3120 0 0 {name=l_m81_b lab=vss}
+T {empties C5 at power-down} 1640 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3120 0 0 {name=M82 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3090 0 0 {name=l_m82_d lab=load_gate}
+C {lab_pin.sym} 1980 3120 0 0 {name=l_m82_g lab=bias_en}
+C {lab_pin.sym} 2020 3150 0 0 {name=l_m82_s lab=vdd}
+C {lab_pin.sym} 2020 3120 0 0 {name=l_m82_b lab=vdd}
+T {lifts C4 to vdd at power-down} 2040 3100 0 0 0.2 0.2 {}

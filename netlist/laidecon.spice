@@ -3,7 +3,7 @@
 * Analog channel with its control inputs
 .subckt laidecon_core in out hold bias_en reset clamp range_q vdd vss
 xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd vss bias
-xcsa in csa_out reset range_q ib_csa ib_fb vdd vss csa
+xcsa in csa_out reset range_q bias_en ib_csa ib_fb vdd vss csa
 xdeconv csa_out deconv_out clamp range_q ib_dec vref_dec vdd vss deconv
 xshaper deconv_out shaper_out ib_sh ib_pz vref_sh vdd vss shaper
 xtrackhold shaper_out out hold ib_th vdd vss trackhold

@@ -13,18 +13,19 @@ ics2 ib_csa2 0 10u
 ifb2 ib_fb2 0 2u
 vrst reset 0 0
 vrng range_q 0 0
+ven bias_en 0 {supply}
 
 * The feedback network lives inside the cell, so the loop is opened across two copies. xforward is
 * the amplifier with its input driven, xreturn has its output forced to the forward output and gives
 * the feedback response into 10 pF. The 1 GH and 1 F pair closes the loop at DC only.
-xforward in1 out1 reset range_q ib_csa1 ib_fb1 vdd vss csa
+xforward in1 out1 reset range_q bias_en ib_csa1 ib_fb1 vdd vss csa
 cout1 out1 0 2p
 vtest in1 hold dc 0 ac 1
 ehold hold 0 held 0 1
 lbreak in2 held 1g
 cbreak held 0 1
 
-xreturn in2 out2 reset range_q ib_csa2 ib_fb2 vdd vss csa
+xreturn in2 out2 reset range_q bias_en ib_csa2 ib_fb2 vdd vss csa
 eforce out2 0 out1 0 1
 cdet in2 0 10p
 

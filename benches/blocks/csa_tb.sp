@@ -13,6 +13,7 @@ ifb ib_fb 0 2u
 * controls with 2 ns edges
 vrst reset 0 pulse(0 {supply} 1u 2n 2n 2u 1)
 vrng range_q 0 0
+ven bias_en 0 {supply}
 
 * detector and loads
 cdet in 0 10p
@@ -20,7 +21,7 @@ iq 0 in dc 0 ac 1 pwl(0 0 10u 0 10.001u 0 10.002u 1 10.004u 1 10.005u 0)
 idc 0 in 0
 cout out 0 2p
 
-xcsa in out reset range_q ib_csa ib_fb vdd vss csa
+xcsa in out reset range_q bias_en ib_csa ib_fb vdd vss csa
 
 * weight the output with an ideal CR-RC2, tau 100 ns
 * Keep these resistors noiseless so that only the amplifier's noise is weighed.
