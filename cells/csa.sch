@@ -14,12 +14,12 @@ C {iopin.sym} -400 -140 0 0 {name=p5 lab=ib_csa}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=ib_fb}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1.2 W=450 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=1000 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {input: 250 uA in moderate inversion, Cgs near 2.2 pF} 40 -20 0 0 0.2 0.2 {}
+T {input: 240 uA near weak inversion at short L (gm/Id 17, Cgg 2.1 pF). Standard Vt keeps the input DC 0.8 V under vdd at ff_hot.} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=12 W=2 nf=1 mult=46 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fold}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=sink_bias}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1220 490 0 0 {name=l61 lab=divider_gate}
 C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=cancel_bias}
 C {lab_pin.sym} 1220 550 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 520 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 520 0 0 {name=M17 L=1.5 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 520 0 0 {name=M17 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 550 0 0 {name=l65 lab=replica}
 C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=replica}
 C {lab_pin.sym} 1620 490 0 0 {name=l67 lab=vdd}

@@ -37,23 +37,27 @@ cint2 wout 0 1p
 
 .control
 set num_threads=1
-save v(in) v(out) v(wout) i(vdd)
+save v(in) v(out) v(wout) v(vdd) i(vdd)
 
 echo "running operating point"
 op
 let in_dc = v(in)
 let out_dc = v(out)
+let supply_v = v(vdd)
+set supply_v = "$&supply_v"
 set in_dc = "$&in_dc"
 set out_dc = "$&out_dc"
 
 
-* Headroom is taken at a DC input current that lowers out by 500 mV, so every signal-path device
-* sits where the bottom of a full-scale gas swing puts it. It is the smallest Vds - Vdsat in mV.
+* Headroom is taken in the solid-state range at a DC input current that lowers out by 500 mV, so
+* every signal-path device sits where the bottom of a 200 fC swing puts it. It is the smallest
+* Vds - Vdsat in mV.
 echo "running headroom point"
-let iswing = 0.5/50e6
+alter vrng dc = $supply_v
+let iswing = 0.5/25e6
 alter idc dc = $&iswing
 op
-let m1 = abs(@m.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m1 = abs(@m.xcsa.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xm1.msky130_fd_pr__pfet_01v8[vdsat])
 let m2 = abs(@m.xcsa.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xm2.msky130_fd_pr__nfet_01v8[vdsat])
 let m3 = abs(@m.xcsa.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 let m4 = abs(@m.xcsa.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xm4.msky130_fd_pr__pfet_01v8[vdsat])
@@ -70,8 +74,21 @@ let margins[5] = m20
 let headroom = 1000 * vecmin(margins)
 set headroom_mv = "$&headroom"
 set swing_mv = "$&swing_mv"
+let margin_m1_mv = 1000 * m1
+let margin_m2_mv = 1000 * m2
+let margin_m3_mv = 1000 * m3
+let margin_m4_mv = 1000 * m4
+let margin_m19_mv = 1000 * m19
+let margin_m20_mv = 1000 * m20
+set margin_m1_mv = "$&margin_m1_mv"
+set margin_m2_mv = "$&margin_m2_mv"
+set margin_m3_mv = "$&margin_m3_mv"
+set margin_m4_mv = "$&margin_m4_mv"
+set margin_m19_mv = "$&margin_m19_mv"
+set margin_m20_mv = "$&margin_m20_mv"
 
 alter idc dc = 0
+alter vrng dc = 0
 
 * gas range
 echo "running gas transient"
@@ -101,7 +118,7 @@ set reset_err_mv = "$&reset_err_mv"
 
 * solid-state range
 echo "running solid-state transient"
-alter vrng dc = 1.8
+alter vrng dc = $supply_v
 let ipk = 100f / 4n
 alter @iq[pwl] = [ 0 0 10u 0 10.001u $&ipk 10.004u $&ipk 10.005u 0 ]
 tran 2n 22u 0 20n
@@ -150,7 +167,7 @@ let divider_sq = divider_sq + onoise_total.m.xcsa.xm20.msky130_fd_pr__nfet_01v8^
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm22.msky130_fd_pr__nfet_01v8^2
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm24.msky130_fd_pr__nfet_01v8^2
 let enc_divider_e = sqrt(divider_sq) / peak_per_e
-let enc_input_e = onoise_total.m.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt / peak_per_e
+let enc_input_e = onoise_total.m.xcsa.xm1.msky130_fd_pr__pfet_01v8 / peak_per_e
 set enc_e = "$&enc_e"
 set enc_divider_e = "$&enc_divider_e"
 set enc_input_e = "$&enc_input_e"
@@ -169,6 +186,12 @@ echo "reset_err_mv = $reset_err_mv"
 echo "reset_err_si_mv = $reset_err_si_mv"
 echo "headroom_mv = $headroom_mv"
 echo "headroom_swing_mv = $swing_mv"
+echo "margin_m1_mv = $margin_m1_mv"
+echo "margin_m2_mv = $margin_m2_mv"
+echo "margin_m3_mv = $margin_m3_mv"
+echo "margin_m4_mv = $margin_m4_mv"
+echo "margin_m19_mv = $margin_m19_mv"
+echo "margin_m20_mv = $margin_m20_mv"
 echo "weight_peak_mv = $weight_peak_mv"
 echo "enc_e = $enc_e"
 echo "enc_divider_e = $enc_divider_e"
