@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {input: 240 uA near weak inversion at short L (gm/Id 17, Cgg 2.1 pF). Standard Vt keeps the input DC 0.8 V under vdd at ff_hot.} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=12 W=2 nf=1 mult=46 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=12 W=2.5 nf=1 mult=46 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fold}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=sink_bias}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ib_csa}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
 T {5 uA to sink mirror} 2040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=12 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=12 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=sink_diode}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=sink_diode}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=vss}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 380 260 0 0 {name=l30 lab=ib_csa}
 C {lab_pin.sym} 420 230 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 420 260 0 0 {name=l32 lab=vdd}
 T {5 uA to cascode bias} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 L=10 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l33 lab=cascode_bias}
 C {lab_pin.sym} 780 260 0 0 {name=l34 lab=cascode_bias}
 C {lab_pin.sym} 820 290 0 0 {name=l35 lab=vss}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 420 2630 0 0 {name=l_m66_d lab=sink_diode}
 C {lab_pin.sym} 380 2600 0 0 {name=l_m66_g lab=reset_b}
 C {lab_pin.sym} 420 2570 0 0 {name=l_m66_s lab=boost_source}
 C {lab_pin.sym} 420 2600 0 0 {name=l_m66_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=M67 L=12 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=M67 L=12 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2570 0 0 {name=l_m67_d lab=boost_sink}
 C {lab_pin.sym} 780 2600 0 0 {name=l_m67_g lab=sink_diode}
 C {lab_pin.sym} 820 2630 0 0 {name=l_m67_s lab=vss}
