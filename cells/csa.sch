@@ -290,7 +290,7 @@ C {lab_pin.sym} 20 2340 0 0 {name=l_m51_b lab=vss}
 T {limits the down clamp to 5 uA} 40 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2340 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2310 0 0 {name=l_m53_d lab=in}
-T {Reset switch on the source side of M44, so the clamp takes no signal charge once reset falls. Low-Vt for ss 1.7 V.} 440 2320 0 0 0.2 0.2 {}
+T {Reset switch on the source side of M44, so the clamp takes no signal charge once reset falls} 440 2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 2340 0 0 {name=l_m53_g lab=reset}
 C {lab_pin.sym} 420 2370 0 0 {name=l_m53_s lab=clamp_source}
 C {lab_pin.sym} 420 2340 0 0 {name=l_m53_b lab=vss}
@@ -298,8 +298,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2340 0 0 {name=M44 L=0.5 W=4 nf=1 mult=1 
 C {lab_pin.sym} 820 2370 0 0 {name=l_m44_d lab=clamp_sink}
 C {lab_pin.sym} 780 2340 0 0 {name=l_m44_g lab=out}
 C {lab_pin.sym} 820 2310 0 0 {name=l_m44_s lab=clamp_source}
-C {lab_pin.sym} 820 2340 0 0 {name=l_m44_b lab=vdd}
-T {on only while out sits a threshold under in, so in is too high} 840 2320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2340 0 0 {name=l_m44_b lab=clamp_source}
+T {On only while out sits a threshold under in, so in is too high. Its own n-well on its source keeps the threshold free of body effect, as the input DC sits 1.1 V under vdd at ss_cold.} 840 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2340 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l_m54_d lab=clamp_up}
 C {lab_pin.sym} 1180 2340 0 0 {name=l_m54_g lab=reset_b}
@@ -403,3 +403,9 @@ C {lab_pin.sym} 1980 3120 0 0 {name=l_m82_g lab=bias_en}
 C {lab_pin.sym} 2020 3150 0 0 {name=l_m82_s lab=vdd}
 C {lab_pin.sym} 2020 3120 0 0 {name=l_m82_b lab=vdd}
 T {lifts C4 to vdd at power-down} 2040 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3380 0 0 {name=M83 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 3350 0 0 {name=l_m83_d lab=clamp_source}
+C {lab_pin.sym} 380 3380 0 0 {name=l_m83_g lab=reset_b}
+C {lab_pin.sym} 420 3410 0 0 {name=l_m83_s lab=in}
+C {lab_pin.sym} 420 3380 0 0 {name=l_m83_b lab=vdd}
+T {joins M53 while the powered-down input sits near vdd} 440 3360 0 0 0.2 0.2 {}
