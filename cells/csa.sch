@@ -25,7 +25,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fold}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=sink_bias}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {folding sink: 46 units of 5 uA, 230 uA, the most the 0.8 mW budget leaves; long units keep its gm and noise below the input} 440 -20 0 0 0.2 0.2 {}
+T {folding sink: 46 units, 258 uA, the most the 0.8 mW budget leaves. Long units keep its gm and noise below the input, and W 2.5 keeps 50 mV over Vdsat at ss_cold.} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cascode_gate}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 820 230 0 0 {name=l33 lab=cascode_bias}
 C {lab_pin.sym} 780 260 0 0 {name=l34 lab=cascode_bias}
 C {lab_pin.sym} 820 290 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 820 260 0 0 {name=l36 lab=vss}
-T {long diode puts fold near 0.5 V} 840 240 0 0 0.2 0.2 {}
+T {long diode puts fold near 0.47 V at ss_cold, between the margins of M2 and M3} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M10 L=4 W=2 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l37 lab=ib_fb}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=ib_fb}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 1620 550 0 0 {name=l65 lab=replica}
 C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=replica}
 C {lab_pin.sym} 1620 490 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1620 520 0 0 {name=l68 lab=vdd}
-T {holds the idle pair drains near the input DC, sized so reset and active DC agree} 1640 500 0 0 0.2 0.2 {}
+T {holds the idle pair drains at the input DC, same type and current density as M1 so it tracks over corners} 1640 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M18 L=8 W=0.5 nf=1 mult=42 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 0 {name=l69 lab=replica}
 C {lab_pin.sym} 1980 520 0 0 {name=l70 lab=cancel_bias}
@@ -272,7 +272,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 2080 0 0 {name=R2 L=4000 model=res_high_
 C {lab_pin.sym} 0 2050 0 0 {name=l180 lab=sink_diode}
 C {lab_pin.sym} 0 2110 0 0 {name=l181 lab=sink_bias}
 C {lab_pin.sym} -20 2080 0 0 {name=l182 lab=vss}
-T {Filters the mirror noise of M5 to M7, which M2 repeats 53 times. About 2 kHz with C3 and the sink gates, so the bias is settled during reset instead.} 40 2060 0 0 0.2 0.2 {}
+T {Filters the mirror noise of M5 to M7, which M2 repeats 46 times. About 2 kHz with C3 and the sink gates, so the bias is settled during reset instead.} 40 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2080 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=3 spiceprefix=X}
 C {lab_pin.sym} 400 2050 0 0 {name=l183 lab=sink_bias}
 C {lab_pin.sym} 400 2110 0 0 {name=l184 lab=vss}
@@ -342,7 +342,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 2860 0 0 {name=R3 L=2000 model=res_high_
 C {lab_pin.sym} 0 2830 0 0 {name=l_r3_p lab=ib_csa}
 C {lab_pin.sym} 0 2890 0 0 {name=l_r3_m lab=load_gate}
 C {lab_pin.sym} -20 2860 0 0 {name=l_r3_b lab=vss}
-T {load gate filter, 2 MOhm with C4 puts the pole near 20 kHz} 40 2840 0 0 0.2 0.2 {}
+T {Load gate filter, about 20 kHz with C4. It must be filtered together with the cascode gate, because the bias core noise reaching the two partly cancels.} 40 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2860 0 0 {name=C4 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 2830 0 0 {name=l_c4_t lab=vdd}
 C {lab_pin.sym} 400 2890 0 0 {name=l_c4_b lab=load_gate}
@@ -351,7 +351,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 2860 0 0 {name=R4 L=2000 model=res_hig
 C {lab_pin.sym} 800 2830 0 0 {name=l_r4_p lab=cascode_bias}
 C {lab_pin.sym} 800 2890 0 0 {name=l_r4_m lab=cascode_gate}
 C {lab_pin.sym} 780 2860 0 0 {name=l_r4_b lab=vss}
-T {cascode gate filter, same pole as the load gate so the bias core noise stays matched on both} 840 2840 0 0 0.2 0.2 {}
+T {cascode gate filter, about 20 kHz with C5} 840 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2860 0 0 {name=C5 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2830 0 0 {name=l_c5_t lab=cascode_gate}
 C {lab_pin.sym} 1200 2890 0 0 {name=l_c5_b lab=vss}
@@ -385,6 +385,7 @@ C {lab_pin.sym} 820 3090 0 0 {name=l_m79_d lab=bias_en_b}
 C {lab_pin.sym} 780 3120 0 0 {name=l_m79_g lab=bias_en}
 C {lab_pin.sym} 820 3150 0 0 {name=l_m79_s lab=vss}
 C {lab_pin.sym} 820 3120 0 0 {name=l_m79_b lab=vss}
+T {with M78} 840 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3120 0 0 {name=M80 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 3090 0 0 {name=l_m80_d lab=sink_bias}
 C {lab_pin.sym} 1180 3120 0 0 {name=l_m80_g lab=bias_en_b}

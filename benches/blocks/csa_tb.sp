@@ -57,6 +57,11 @@ alter vrng dc = $supply_v
 let iswing = 0.5/25e6
 alter idc dc = $&iswing
 op
+
+* scale the current once, so the swing is 500 mV whatever the corner's feedback resistance
+let iswing = 0.5 / 25e6 * 0.5 / ($out_dc - v(out))
+alter idc dc = $&iswing
+op
 let m1 = abs(@m.xcsa.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xm1.msky130_fd_pr__pfet_01v8[vdsat])
 let m2 = abs(@m.xcsa.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xm2.msky130_fd_pr__nfet_01v8[vdsat])
 let m3 = abs(@m.xcsa.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcsa.xm3.msky130_fd_pr__nfet_01v8[vdsat])
@@ -150,13 +155,13 @@ let divider_sq = onoise_total_r.xcsa.xr1.x0.rbody^2 + onoise_total_r.xcsa.xr1.x0
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm10.msky130_fd_pr__pfet_01v8^2
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm11.msky130_fd_pr__pfet_01v8^2
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm12.msky130_fd_pr__pfet_01v8^2
-let divider_sq = divider_sq + onoise_total.m.xcsa.xm25.msky130_fd_pr__pfet_01v8^2
-let divider_sq = divider_sq + onoise_total.m.xcsa.xm26.msky130_fd_pr__pfet_01v8^2
-let divider_sq = divider_sq + onoise_total.m.xcsa.xm27.msky130_fd_pr__pfet_01v8^2
-let divider_sq = divider_sq + onoise_total.m.xcsa.xm28.msky130_fd_pr__pfet_01v8^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm25.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm26.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm27.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm28.msky130_fd_pr__pfet_01v8_lvt^2
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm14.msky130_fd_pr__pfet_01v8_lvt^2
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm15.msky130_fd_pr__pfet_01v8_lvt^2
-let divider_sq = divider_sq + onoise_total.m.xcsa.xm17.msky130_fd_pr__pfet_01v8_lvt^2
+let divider_sq = divider_sq + onoise_total.m.xcsa.xm17.msky130_fd_pr__pfet_01v8^2
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm19.msky130_fd_pr__pfet_01v8_lvt^2
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm21.msky130_fd_pr__pfet_01v8_lvt^2
 let divider_sq = divider_sq + onoise_total.m.xcsa.xm23.msky130_fd_pr__pfet_01v8_lvt^2
