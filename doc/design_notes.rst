@@ -35,7 +35,9 @@ The first CSA railed at ff 1.9 V 85 C: its input device in weak inversion
 (W/L 1000) left the input DC at 1.57 V, and the feedback divider's node had
 to sit 0.2 V above it. The input device is now W/L 300 and the divider node
 is referenced to vdd, so the output DC sits 0.3 to 0.4 V below vdd at every
-corner.
+corner. The later input device is a standard-Vt pfet_01v8 of W/L 2000, whose
+threshold holds the input DC at 1.05 V at ff_hot and 0.62 V at ss_cold
+(csa_headroom and csa_tb).
 
 Filter speed
 ------------
@@ -105,12 +107,42 @@ raises the CSA's white noise by about 7%.
 Headroom at ss_cold
 -------------------
 
-The low-Vt input device and the divider's reference keep the CSA's output
-DC apart from its input DC. With 200 fC in the solid-state range at ss
-1.7 V -20 C the CSA block bench gives an input DC of 0.917 V, an output DC
-of 1.109 V, a 513 mV swing and 68 mV as the smallest Vds over Vdsat of the
-signal path at the bottom of the swing (csa_tb, second cut). The channel's
-inl_si at ss_cold is 0.40% of full scale (signoff run, all corners).
+The divider's reference keeps the CSA's output DC apart from its input DC.
+The block bench csa_tb uses ideal bias currents, so the headroom is taken
+in the channel with its own bias by benches/blocks/csa_headroom.sp, at the
+ss_cold corner (ss devices, high resistors and capacitors, 1.7 V, -20 C).
+A DC input current holds the output 500 mV under its DC in the solid-state
+range, which is where the bottom of a 200 fC swing puts every device. The
+bench prints Vds over Vdsat for each signal-path device.
+
+.. list-table:: Vds over Vdsat at the bottom of the swing, ss_cold, mV
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+   * - XM1 input
+     - 1130
+     - 1211
+   * - XM2 folding sink
+     - 83
+     - 96
+   * - XM3 cascode
+     - 124
+     - 145
+   * - XM4 load
+     - 956
+     - 966
+   * - XM19 divider unit
+     - 62
+     - 388
+   * - XM20 cancel unit
+     - 904
+     - 573
+
+The sink units went from W 2 to W 2.5 (L 12), which lowers their Vdsat, and
+the cascode bias diode XM9 from W 1 to W 1.1, which lowers the fold node to
+0.42 V. The channel's inl_si at ss_cold is 0.40% of full scale (inl_si).
 
 Noise
 -----
@@ -130,3 +162,178 @@ K0 lowers the filter's noise gain: the fit gives a worst ideal residual of
 0.65% at K0 0.55 and 0.99% at K0 0.6, against 0.30% at the K0 of 0.46 in
 use. That trade, a quieter cascode and sink bias, and lower-noise summing
 and shaper amplifiers are the next steps.
+
+CSA noise, second pass
+----------------------
+
+Three changes to the CSA were tried in turn against the noise bench. Each
+row gives enc_e and enc_fast_e in e- rms, and each change is kept in the
+rows below it unless the row says otherwise. The first row is the CSA before
+these changes, at ss_cold and ff_hot from the last CI run, which keeps
+enc_e only.
+
+.. list-table:: ENC of the channel (noise bench), e- rms, enc_e / enc_fast_e
+   :header-rows: 1
+
+   * - CSA
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Before
+     - 2232 / 907
+     - 1854
+     - 2686
+   * - 1: load and cascode gates filtered
+     - 2025 / 823
+     - 1694 / 717
+     - 2421 / 938
+   * - 2: input device near weak inversion
+     - 1734 / 699
+     - 1512 / 636
+     - 2001 / 767
+   * - 3: complementary current reuse (not kept)
+     - 1858 / 745
+     - 1600 / 671
+     - 2162 / 824
+   * - Kept: 2 with the headroom and clamp repairs
+     - 1747 / 704
+     - 1523 / 641
+     - 2013 / 771
+
+1. The load XM4 and the cascode XM3 now take their gates through their own
+   2 MOhm and 3.2 pF filters (R3 C4, R4 C5), about 20 kHz each, and switches
+   short both resistors during reset as on the sink filter. A capacitor on
+   the cascode bias alone had made the channel worse (3286 e- at tt),
+   because the bias core's noise reaches the load and the cascode in step
+   and the two paths partly cancel. Filtering both takes XM8 and XM9 off
+   the list and brings the bias core's share from 0.31 to 0.14 mV.
+2. The input device is a standard-Vt pfet_01v8 of W 1000 and L 0.5 (40
+   fingers) in place of the low-Vt W 450 L 1.2. At 241 uA its gm goes from
+   2.6 to 4.0 mS (gm/Id 17) with Cgg 2.1 pF. The sink and the load are
+   referred to the input through that gm, so their shares fall too (the
+   sink's from 0.68 to 0.49 mV). The
+   low-Vt device at L 0.5 would have put the input DC at 1.70 V at ff_hot,
+   so the standard threshold is used and the input sits at 0.62 to 1.05 V
+   over the corners. The replica diode XM17 that sets the idle divider
+   pairs' drains is now the same device type at the same current density.
+3. The folding sink was made an AC-coupled NMOS input (W 200 L 1, then W 270
+   L 2), its gate fed from the input through 10 pF and biased through R2.
+   The coupled gm works as intended (the PMOS input's share fell from 0.65
+   to 0.37 mV), but the kit's nfet_01v8 gives two to two and a half times
+   the thermal noise of the pfet for the same gm, plus a 1/f term of its
+   own, and R2's current noise lands on the input. The sink alone then gave
+   0.86 mV, so this change was removed.
+
+A per-device .noise of the kept design at tt gives 1.374 mV rms at `out`,
+of which the CSA gives 0.956 mV. One millivolt is about 512 e- of
+enc_fast_e.
+
+.. list-table:: Largest CSA contributions at tt, mV rms at out
+   :header-rows: 1
+
+   * - Device
+     - mV
+   * - XM1 input
+     - 0.647
+   * - XM2 folding sink
+     - 0.518
+   * - XM20 cancel unit
+     - 0.359
+   * - XM19 divider unit
+     - 0.205
+   * - XM4 load
+     - 0.193
+   * - XM3 cascode
+     - 0.092
+   * - R3 load gate filter
+     - 0.070
+
+The feedback units cannot be cut by a larger resistor with fewer units. The
+divider bias must cover the full-swing signal current, which is the swing
+over R times N, so the current of one unit is set by the swing, Cf and
+tau_f alone, and stays near 17 nA for any R and N that keep tau_f.
+
+Reset clamp charge
+------------------
+
+The down clamp XM44 had its reset switch at its drain. Once reset fell the
+drain node floated, and in use the clamp took signal charge from the input
+until that node had charged up. The bench benches/blocks/csa_clamp.sp gives
+two 200 fC charges in the solid-state range 20 us apart at ff_hot. It
+carries each baseline to its peak along the slope of the tail before it,
+and integrates the current through the clamp switch.
+
+.. list-table:: csa_clamp at ff_hot
+   :header-rows: 1
+
+   * - Figure
+     - Drain switch
+     - Source switch
+   * - First step, mV
+     - 465.7
+     - 479.9
+   * - Second step, mV
+     - 475.6
+     - 482.1
+   * - Second against first, %
+     - 2.07
+     - 0.46
+   * - Charge through the clamp, fC
+     - 4.97
+     - 0.00
+
+The reset switch now sits between the input and the source of XM44, so the
+clamp is cut off from the input whenever reset is low. The 0.46% that
+remains is the same when the first charge comes 27 us after reset, so it is
+the CSA's gain at the lower starting level of the second charge, not the
+clamp.
+
+The first cut used a low-Vt NMOS switch alone. At ss_cold the woken channel
+then failed (wake, event_error_pct -89.7%). The new input device puts the
+input DC at 0.62 V there, and with its body at vdd XM44 had a threshold that
+left it nearly off before the input had come down, so the input was still
+high when reset fell. XM44 now sits in its own n-well tied to its source. A
+PMOS (XM83) joins the switch for the powered-down input, which sits near
+vdd, where the NMOS conducts poorly. The wake bench at ss_cold then gives
+0.37% (baseline) and 0.04% (event step), against 0.43% and 0.16% without
+XM83. The baseline figure was 0.05% or less with the earlier input device.
+
+CSA power-down
+--------------
+
+The CSA has a bias_en input as its fifth port, driven by the channel's
+bias_en net. While bias_en is low, XM80 and XM81 empty the sink and cascode
+gate filters to vss and XM82 lifts the load gate filter to vdd, so no
+filtered gate drifts down through its resistor after the bias stops. The
+power bench reads 0.204 uA in power-down and 0.766 mW active at tt.
+
+.. list-table:: CSA ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - in
+     - detector input
+   * - out
+     - out
+     - CSA output to the filter
+   * - reset
+     - in
+     - 1 closes every reset switch and the wake clamps
+   * - range_q
+     - in
+     - 1 selects the solid-state range
+   * - bias_en
+     - in
+     - 0 pulls the filtered bias gates to their off rails
+   * - ib_csa
+     - inout
+     - bias current of the amplifier
+   * - ib_fb
+     - inout
+     - bias current of the feedback divider
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
