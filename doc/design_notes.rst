@@ -211,10 +211,9 @@ enc_e only.
    fingers) in place of the low-Vt W 450 L 1.2. At 241 uA its gm goes from
    2.6 to 4.0 mS (gm/Id 17) with Cgg 2.1 pF. The sink and the load are
    referred to the input through that gm, so their shares fall too (the
-   sink's from 0.68 to 0.49 mV). The
-   low-Vt device at L 0.5 would have put the input DC at 1.70 V at ff_hot,
-   so the standard threshold is used and the input sits at 0.62 to 1.05 V
-   over the corners. The replica diode XM17 that sets the idle divider
+   sink's from 0.68 to 0.49 mV). The low-Vt device at L 0.5 would have put
+   the input DC at 1.70 V at ff_hot, so the standard threshold is used and
+   the input sits at 0.62 to 1.05 V over the corners. The replica diode XM17 that sets the idle divider
    pairs' drains is now the same device type at the same current density.
 3. The folding sink was made an AC-coupled NMOS input (W 200 L 1, then W 270
    L 2), its gate fed from the input through 10 pF and biased through R2.
