@@ -357,9 +357,9 @@ C {lab_pin.sym} 1200 2830 0 0 {name=l_c5_t lab=cascode_gate}
 C {lab_pin.sym} 1200 2890 0 0 {name=l_c5_b lab=vss}
 T {about 3.2 pF} 1240 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2860 0 0 {name=M74 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 2830 0 0 {name=l_m74_d lab=load_gate}
+C {lab_pin.sym} 1620 2890 0 0 {name=l_m74_d lab=load_gate}
 C {lab_pin.sym} 1580 2860 0 0 {name=l_m74_g lab=reset_b}
-C {lab_pin.sym} 1620 2890 0 0 {name=l_m74_s lab=ib_csa}
+C {lab_pin.sym} 1620 2830 0 0 {name=l_m74_s lab=ib_csa}
 C {lab_pin.sym} 1620 2860 0 0 {name=l_m74_b lab=vdd}
 T {shorts R3 during reset} 1640 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2860 0 0 {name=M76 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -369,15 +369,15 @@ C {lab_pin.sym} 2020 2890 0 0 {name=l_m76_s lab=cascode_bias}
 C {lab_pin.sym} 2020 2860 0 0 {name=l_m76_b lab=vss}
 T {shorts R4 during reset} 2040 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3120 0 0 {name=M77 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 3090 0 0 {name=l_m77_d lab=cascode_gate}
+C {lab_pin.sym} 20 3150 0 0 {name=l_m77_d lab=cascode_gate}
 C {lab_pin.sym} -20 3120 0 0 {name=l_m77_g lab=reset_b}
-C {lab_pin.sym} 20 3150 0 0 {name=l_m77_s lab=cascode_bias}
+C {lab_pin.sym} 20 3090 0 0 {name=l_m77_s lab=cascode_bias}
 C {lab_pin.sym} 20 3120 0 0 {name=l_m77_b lab=vdd}
 T {joins M76 at ss 1.7 V} 40 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=M78 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3090 0 0 {name=l_m78_d lab=bias_en_b}
+C {lab_pin.sym} 420 3150 0 0 {name=l_m78_d lab=bias_en_b}
 C {lab_pin.sym} 380 3120 0 0 {name=l_m78_g lab=bias_en}
-C {lab_pin.sym} 420 3150 0 0 {name=l_m78_s lab=vdd}
+C {lab_pin.sym} 420 3090 0 0 {name=l_m78_s lab=vdd}
 C {lab_pin.sym} 420 3120 0 0 {name=l_m78_b lab=vdd}
 T {bias_en inverter} 440 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 3120 0 0 {name=M79 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -399,14 +399,14 @@ C {lab_pin.sym} 1620 3150 0 0 {name=l_m81_s lab=vss}
 C {lab_pin.sym} 1620 3120 0 0 {name=l_m81_b lab=vss}
 T {empties C5 at power-down} 1640 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 3120 0 0 {name=M82 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3090 0 0 {name=l_m82_d lab=load_gate}
+C {lab_pin.sym} 2020 3150 0 0 {name=l_m82_d lab=load_gate}
 C {lab_pin.sym} 1980 3120 0 0 {name=l_m82_g lab=bias_en}
-C {lab_pin.sym} 2020 3150 0 0 {name=l_m82_s lab=vdd}
+C {lab_pin.sym} 2020 3090 0 0 {name=l_m82_s lab=vdd}
 C {lab_pin.sym} 2020 3120 0 0 {name=l_m82_b lab=vdd}
 T {lifts C4 to vdd at power-down} 2040 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3380 0 0 {name=M83 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 3350 0 0 {name=l_m83_d lab=clamp_source}
+C {lab_pin.sym} 420 3410 0 0 {name=l_m83_d lab=clamp_source}
 C {lab_pin.sym} 380 3380 0 0 {name=l_m83_g lab=reset_b}
-C {lab_pin.sym} 420 3410 0 0 {name=l_m83_s lab=in}
+C {lab_pin.sym} 420 3350 0 0 {name=l_m83_s lab=in}
 C {lab_pin.sym} 420 3380 0 0 {name=l_m83_b lab=vdd}
 T {joins M53 while the powered-down input sits near vdd} 440 3360 0 0 0.2 0.2 {}
