@@ -297,6 +297,18 @@ vdd, where the NMOS conducts poorly. The wake bench at ss_cold then gives
 0.37% (baseline) and 0.04% (event step), against 0.43% and 0.16% without
 XM83. The baseline figure was 0.05% or less with the earlier input device.
 
+The lower input DC also slows the woken CSA in the solid-state range at
+ss_cold. In power-down the input drifts to about 1.4 V, and during reset the
+clamp must bring it down to 0.62 V instead of 0.96 V. The input reaches its
+operating point about 5.5 us after en, and reset falls before the output
+has recovered, so the output is still 0.39 V under its DC when ready rises
+and recovers with tau_f afterwards. The 200 fC charge of wake_si then gives
+a CSA step of 367 mV against 428 mV in the active channel, and
+wake_si.tracking_pct reads 19.3% at ss_cold (12.2% before), 2.6% at tt
+(2.1% before) and 0.05% at ff_hot. A stronger clamp (XM44 W 40, XM51 W 12)
+gives 15.8% but raises the gas-range wake baseline at ss_cold from 0.37% to
+0.72%, so it was not kept. That row stays open.
+
 CSA power-down
 --------------
 
