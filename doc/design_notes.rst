@@ -300,7 +300,7 @@ XM83. The baseline figure was 0.05% or less with the earlier input device.
 The lower input DC also slows the woken CSA in the solid-state range at
 ss_cold. In power-down the input drifts to about 1.4 V, and during reset the
 clamp must bring it down to 0.62 V instead of 0.96 V. The input reaches its
-operating point about 5.5 us after en, and reset falls before the output
+operating point about 4.5 us after en, and reset falls before the output
 has recovered, so the output is still 0.39 V under its DC when ready rises
 and recovers with tau_f afterwards. The 200 fC charge of wake_si then gives
 a CSA step of 367 mV against 428 mV in the active channel, and
