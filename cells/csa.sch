@@ -9,31 +9,32 @@ C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=reset}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=range_q}
+C {ipin.sym} -400 -160 0 0 {name=p9 lab=bias_en}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=ib_csa}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=ib_fb}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1.2 W=450 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=1000 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {input: 250 uA in moderate inversion, Cgs near 2.2 pF} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=12 W=2 nf=1 mult=46 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input: 240 uA near weak inversion at short L (gm/Id 17, Cgg 2.1 pF). Standard Vt keeps the input DC 0.8 V under vdd at ff_hot.} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=12 W=2.5 nf=1 mult=46 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fold}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=sink_bias}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {folding sink: 46 units of 5 uA, 230 uA, the most the 0.8 mW budget leaves; long units keep its gm and noise below the input} 440 -20 0 0 0.2 0.2 {}
+T {folding sink: 46 units, 258 uA, the most the 0.8 mW budget leaves. Long units keep its gm and noise below the input, and W 2.5 keeps 50 mV over Vdsat at ss_cold.} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cascode_bias}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cascode_gate}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=fold}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
 T {cascode: 15 uA} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=out}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib_csa}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=load_gate}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
 T {load: 3 units, 15 uA, no cascode so out can sit 0.3 V under vdd} 1240 -20 0 0 0.2 0.2 {}
@@ -49,7 +50,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ib_csa}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
 T {5 uA to sink mirror} 2040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=12 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7 L=12 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=sink_diode}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=sink_diode}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=vss}
@@ -61,12 +62,12 @@ C {lab_pin.sym} 380 260 0 0 {name=l30 lab=ib_csa}
 C {lab_pin.sym} 420 230 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 420 260 0 0 {name=l32 lab=vdd}
 T {5 uA to cascode bias} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 L=10 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l33 lab=cascode_bias}
 C {lab_pin.sym} 780 260 0 0 {name=l34 lab=cascode_bias}
 C {lab_pin.sym} 820 290 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 820 260 0 0 {name=l36 lab=vss}
-T {long diode puts fold near 0.5 V} 840 240 0 0 0.2 0.2 {}
+T {long diode puts fold near 0.47 V at ss_cold, between the margins of M2 and M3} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M10 L=4 W=2 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l37 lab=ib_fb}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=ib_fb}
@@ -109,12 +110,12 @@ C {lab_pin.sym} 1220 490 0 0 {name=l61 lab=divider_gate}
 C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=cancel_bias}
 C {lab_pin.sym} 1220 550 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 520 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 520 0 0 {name=M17 L=1.5 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 520 0 0 {name=M17 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 550 0 0 {name=l65 lab=replica}
 C {lab_pin.sym} 1580 520 0 0 {name=l66 lab=replica}
 C {lab_pin.sym} 1620 490 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1620 520 0 0 {name=l68 lab=vdd}
-T {holds the idle pair drains near the input DC, sized so reset and active DC agree} 1640 500 0 0 0.2 0.2 {}
+T {holds the idle pair drains at the input DC, same type and current density as M1 so it tracks over corners} 1640 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=M18 L=8 W=0.5 nf=1 mult=42 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 0 {name=l69 lab=replica}
 C {lab_pin.sym} 1980 520 0 0 {name=l70 lab=cancel_bias}
@@ -271,7 +272,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 2080 0 0 {name=R2 L=4000 model=res_high_
 C {lab_pin.sym} 0 2050 0 0 {name=l180 lab=sink_diode}
 C {lab_pin.sym} 0 2110 0 0 {name=l181 lab=sink_bias}
 C {lab_pin.sym} -20 2080 0 0 {name=l182 lab=vss}
-T {Filters the mirror noise of M5 to M7, which M2 repeats 53 times. About 2 kHz with C3 and the sink gates, so the bias is settled during reset instead.} 40 2060 0 0 0.2 0.2 {}
+T {Filters the mirror noise of M5 to M7, which M2 repeats 46 times. About 2 kHz with C3 and the sink gates, so the bias is settled during reset instead.} 40 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2080 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=3 spiceprefix=X}
 C {lab_pin.sym} 400 2050 0 0 {name=l183 lab=sink_bias}
 C {lab_pin.sym} 400 2110 0 0 {name=l184 lab=vss}
@@ -287,17 +288,18 @@ C {lab_pin.sym} -20 2340 0 0 {name=l_m51_g lab=sink_diode}
 C {lab_pin.sym} 20 2370 0 0 {name=l_m51_s lab=vss}
 C {lab_pin.sym} 20 2340 0 0 {name=l_m51_b lab=vss}
 T {limits the down clamp to 5 uA} 40 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2340 0 0 {name=M53 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2310 0 0 {name=l_m53_d lab=clamp_down}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2340 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2310 0 0 {name=l_m53_d lab=in}
+T {Reset switch on the source side of M44, so the clamp takes no signal charge once reset falls} 440 2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 2340 0 0 {name=l_m53_g lab=reset}
-C {lab_pin.sym} 420 2370 0 0 {name=l_m53_s lab=clamp_sink}
+C {lab_pin.sym} 420 2370 0 0 {name=l_m53_s lab=clamp_source}
 C {lab_pin.sym} 420 2340 0 0 {name=l_m53_b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2340 0 0 {name=M44 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 0 {name=l_m44_d lab=clamp_down}
+C {lab_pin.sym} 820 2370 0 0 {name=l_m44_d lab=clamp_sink}
 C {lab_pin.sym} 780 2340 0 0 {name=l_m44_g lab=out}
-C {lab_pin.sym} 820 2310 0 0 {name=l_m44_s lab=in}
-C {lab_pin.sym} 820 2340 0 0 {name=l_m44_b lab=vdd}
-T {on only while out sits a threshold under in, so in is too high} 840 2320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2310 0 0 {name=l_m44_s lab=clamp_source}
+C {lab_pin.sym} 820 2340 0 0 {name=l_m44_b lab=clamp_source}
+T {On only while out sits a threshold under in, so in is too high. Its own n-well on its source keeps the threshold free of body effect, as the input DC sits 1.1 V under vdd at ss_cold.} 840 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2340 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l_m54_d lab=clamp_up}
 C {lab_pin.sym} 1180 2340 0 0 {name=l_m54_g lab=reset_b}
@@ -326,7 +328,7 @@ C {lab_pin.sym} 420 2630 0 0 {name=l_m66_d lab=sink_diode}
 C {lab_pin.sym} 380 2600 0 0 {name=l_m66_g lab=reset_b}
 C {lab_pin.sym} 420 2570 0 0 {name=l_m66_s lab=boost_source}
 C {lab_pin.sym} 420 2600 0 0 {name=l_m66_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=M67 L=12 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=M67 L=12 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2570 0 0 {name=l_m67_d lab=boost_sink}
 C {lab_pin.sym} 780 2600 0 0 {name=l_m67_g lab=sink_diode}
 C {lab_pin.sym} 820 2630 0 0 {name=l_m67_s lab=vss}
@@ -336,3 +338,75 @@ C {lab_pin.sym} 1220 2570 0 0 {name=l_m68_d lab=sink_diode}
 C {lab_pin.sym} 1180 2600 0 0 {name=l_m68_g lab=reset}
 C {lab_pin.sym} 1220 2630 0 0 {name=l_m68_s lab=boost_sink}
 C {lab_pin.sym} 1220 2600 0 0 {name=l_m68_b lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2860 0 0 {name=R3 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2830 0 0 {name=l_r3_p lab=ib_csa}
+C {lab_pin.sym} 0 2890 0 0 {name=l_r3_m lab=load_gate}
+C {lab_pin.sym} -20 2860 0 0 {name=l_r3_b lab=vss}
+T {Load gate filter, about 20 kHz with C4. It must be filtered together with the cascode gate, because the bias core noise reaching the two partly cancels.} 40 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2860 0 0 {name=C4 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 2830 0 0 {name=l_c4_t lab=vdd}
+C {lab_pin.sym} 400 2890 0 0 {name=l_c4_b lab=load_gate}
+T {about 3.2 pF} 440 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 2860 0 0 {name=R4 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2830 0 0 {name=l_r4_p lab=cascode_bias}
+C {lab_pin.sym} 800 2890 0 0 {name=l_r4_m lab=cascode_gate}
+C {lab_pin.sym} 780 2860 0 0 {name=l_r4_b lab=vss}
+T {cascode gate filter, about 20 kHz with C5} 840 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2860 0 0 {name=C5 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2830 0 0 {name=l_c5_t lab=cascode_gate}
+C {lab_pin.sym} 1200 2890 0 0 {name=l_c5_b lab=vss}
+T {about 3.2 pF} 1240 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2860 0 0 {name=M74 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 2890 0 0 {name=l_m74_d lab=load_gate}
+C {lab_pin.sym} 1580 2860 0 0 {name=l_m74_g lab=reset_b}
+C {lab_pin.sym} 1620 2830 0 0 {name=l_m74_s lab=ib_csa}
+C {lab_pin.sym} 1620 2860 0 0 {name=l_m74_b lab=vdd}
+T {shorts R3 during reset} 1640 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2860 0 0 {name=M76 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2830 0 0 {name=l_m76_d lab=cascode_gate}
+C {lab_pin.sym} 1980 2860 0 0 {name=l_m76_g lab=reset}
+C {lab_pin.sym} 2020 2890 0 0 {name=l_m76_s lab=cascode_bias}
+C {lab_pin.sym} 2020 2860 0 0 {name=l_m76_b lab=vss}
+T {shorts R4 during reset} 2040 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3120 0 0 {name=M77 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3150 0 0 {name=l_m77_d lab=cascode_gate}
+C {lab_pin.sym} -20 3120 0 0 {name=l_m77_g lab=reset_b}
+C {lab_pin.sym} 20 3090 0 0 {name=l_m77_s lab=cascode_bias}
+C {lab_pin.sym} 20 3120 0 0 {name=l_m77_b lab=vdd}
+T {joins M76 at ss 1.7 V} 40 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=M78 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3150 0 0 {name=l_m78_d lab=bias_en_b}
+C {lab_pin.sym} 380 3120 0 0 {name=l_m78_g lab=bias_en}
+C {lab_pin.sym} 420 3090 0 0 {name=l_m78_s lab=vdd}
+C {lab_pin.sym} 420 3120 0 0 {name=l_m78_b lab=vdd}
+T {bias_en inverter} 440 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3120 0 0 {name=M79 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3090 0 0 {name=l_m79_d lab=bias_en_b}
+C {lab_pin.sym} 780 3120 0 0 {name=l_m79_g lab=bias_en}
+C {lab_pin.sym} 820 3150 0 0 {name=l_m79_s lab=vss}
+C {lab_pin.sym} 820 3120 0 0 {name=l_m79_b lab=vss}
+T {with M78} 840 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3120 0 0 {name=M80 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3090 0 0 {name=l_m80_d lab=sink_bias}
+C {lab_pin.sym} 1180 3120 0 0 {name=l_m80_g lab=bias_en_b}
+C {lab_pin.sym} 1220 3150 0 0 {name=l_m80_s lab=vss}
+C {lab_pin.sym} 1220 3120 0 0 {name=l_m80_b lab=vss}
+T {Empties C3 at power-down. The gate sits behind R2 and would otherwise drift down for tens of microseconds.} 1240 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3120 0 0 {name=M81 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3090 0 0 {name=l_m81_d lab=cascode_gate}
+C {lab_pin.sym} 1580 3120 0 0 {name=l_m81_g lab=bias_en_b}
+C {lab_pin.sym} 1620 3150 0 0 {name=l_m81_s lab=vss}
+C {lab_pin.sym} 1620 3120 0 0 {name=l_m81_b lab=vss}
+T {empties C5 at power-down} 1640 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3120 0 0 {name=M82 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3150 0 0 {name=l_m82_d lab=load_gate}
+C {lab_pin.sym} 1980 3120 0 0 {name=l_m82_g lab=bias_en}
+C {lab_pin.sym} 2020 3090 0 0 {name=l_m82_s lab=vdd}
+C {lab_pin.sym} 2020 3120 0 0 {name=l_m82_b lab=vdd}
+T {lifts C4 to vdd at power-down} 2040 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3380 0 0 {name=M83 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 3410 0 0 {name=l_m83_d lab=clamp_source}
+C {lab_pin.sym} 380 3380 0 0 {name=l_m83_g lab=reset_b}
+C {lab_pin.sym} 420 3350 0 0 {name=l_m83_s lab=in}
+C {lab_pin.sym} 420 3380 0 0 {name=l_m83_b lab=vdd}
+T {joins M53 while the powered-down input sits near vdd} 440 3360 0 0 0.2 0.2 {}
