@@ -11,7 +11,7 @@ SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists rtl detector typ corners wake test layout pex model-check datasheet clean
+.PHONY: all setup netlists rtl detector typ corners wake test layout pex layout-plot model-check datasheet clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -70,8 +70,34 @@ wake: all
 test: setup
 	tclsh tests/all.tcl
 
+# Draw the filter's core in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: build/layout/deconv.gds
+
+build/layout/deconv.gds: layout/deconv.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/deconv.tcl < /dev/null > build/layout/deconv.log 2>&1
+	@grep -E '^layout: (size|Magic|wrote)' build/layout/deconv.log
+	@grep -q '^layout: Magic DRC count 0$$' build/layout/deconv.log || (echo "layout: Magic DRC errors, see build/layout/deconv.log"; exit 1)
+
+# Extract the filter and rerun its baseline row at every corner
+pex: all layout
+	signoff extract signoff/deconv.toml deconv
+	@for corner in $(CORNERS); do \
+		echo "== baseline at $$corner, filter extracted"; \
+		signoff sim signoff/deconv.toml baseline --corner $$corner || exit 1; \
+	done
+
+# Plot the drawn filter
+layout-plot: doc/deconv_layout.png
+
+doc/deconv_layout.png: build/layout/deconv.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/deconv.gds $@
+
 # Parts that are not built yet fail rather than pass
-layout pex model-check datasheet:
+model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

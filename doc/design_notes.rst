@@ -130,3 +130,87 @@ K0 lowers the filter's noise gain: the fit gives a worst ideal residual of
 0.65% at K0 0.55 and 0.99% at K0 0.6, against 0.30% at the K0 of 0.46 in
 use. That trade, a quieter cascode and sink bias, and lower-noise summing
 and shaper amplifiers are the next steps.
+
+Filter layout
+-------------
+
+The filter's core is drawn by a Magic script, layout/deconv.tcl, from the
+kit's own device generators. `make layout` writes build/layout/deconv.gds
+(about 1000 um by 94 um), `make pex` extracts it and reruns the baseline
+row at every corner, and `make layout-plot` draws doc/deconv_layout.png.
+`signoff run signoff/deconv.toml` runs DRC, LVS, extraction and the
+baseline row with the filter extracted and the other blocks as schematics.
+
+Every device sits in one row above a channel of metal 3 tracks, one track
+for each net. Each terminal drops to its track on metal 2 (metal 4 for
+capacitor plates), so no two stubs share an x position. Gates leave on
+the left of their cell and guard rings on the right. The device sizes are
+in one table at the top of the script, and a second table gives the order
+of the row, in which a name given k times is split into k equal units.
+The input pair and the mirror loads are placed ABBA, the section inputs
+ABBA and the section mirrors ABAB BABA, each unit in its own guard ring.
+
+The summing capacitors are 52 units of 4.3 um in a 13 by 4 map where every
+unit of Cin, CK0, CK1 and CK2 has a twin mirrored through the centre,
+except the odd CK1 and CK2 units, which share the middle column. A ring of
+dummies, shorted and tied to vss, and a substrate ring surround it. Top
+plates join on metal 4 buses above each row, and the bottom plates of each
+net on metal 2 tracks below it. CT1 (33 units) and CT2 (147 units) are
+generator arrays with their bottom plates in one metal 3 sheet. The poly
+resistors are drawn as equal segments in series (RZ 2 x 16 um, RT1 20 x
+25.8 um, RT2 50 x 23.9 um), and LVS merges them back into one device.
+
+The ports are labelled on their tracks at the left end:
+
+=========  ===========================================
+Port       Signal
+=========  ===========================================
+in         CSA output, bottom plates of Cin
+out        filter output
+clamp      clamp control
+bypass     bypass control (range_q in the channel)
+ib_dec     bias current
+vref_dec   reference of the summing OTA
+vdd, vss   supplies
+=========  ===========================================
+
+Results of `signoff run signoff/deconv.toml`:
+
+===================================  ===============  ===============
+Check                                Extracted        Schematic
+===================================  ===============  ===============
+DRC (KLayout deck and Magic)         0 errors
+LVS                                  59 devices and 8 ports match
+Wiring capacitance                   2933 fF
+Baseline residual, tt                1.12%            0.55%
+Baseline residual, ss_cold           1.45%            1.14%
+Baseline residual, ff_hot            0.97%            0.32%
+===================================  ===============  ===============
+
+The row's limit is 2% of peak. The residual roughly doubles at tt because
+Magic extracts about 2.5 fF of plate wiring for each 4.3 um unit, in
+parallel with the unit, so the summing ratios move together by 6 to 8% and
+CT1 and CT2 grow by about 10% (lp1 to vss 146 fF, lp2 to vss 495 fF).
+Larger units, or fewer metal 4 straps over the bottom plates, would lower
+that share.
+
+The estimated wire loads in netlist/wireload.spice are all on nets between
+blocks, so none was inside the filter and all stay. The filter's own
+wiring comes from its extraction.
+
+Short CT arrays on the first LVS
+--------------------------------
+
+The first extraction found lp1 and lp2 shorted to vss. The kit's MIM array
+generator runs both the top-plate straps and the bottom-plate via columns
+to the edge of the array, and the metal 4 bus below the array joined both.
+The script now keeps only the wide metal 4 groups, which hold the top
+plates, and drops a strap from each of them to a bus 0.5 um below the
+array.
+
+Capacitor spacing in the summing array
+--------------------------------------
+
+With 0.7 um between the bottom plates, Magic reported 375 errors of capm.11
+(capm to unrelated metal 3 at least 1.34 um), since a neighbour's bottom
+plate is another net. The column gap is now 1.3 um.

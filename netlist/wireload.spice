@@ -5,6 +5,7 @@
 * About 0.1 fF per um of minimum-width metal 2 over substrate, for the
 * route lengths of a channel about 400 um long. The signal nets between
 * blocks get their route, bias and control nets a share of the floor plan.
+* The deconvolution filter's own wiring comes from its extracted layout.
 .subckt wireload in csa_out deconv_out shaper_out out ib_csa ib_fb ib_pz ib_dec ib_sh ib_th
 + vref_dec vref_sh hold bias_en reset clamp range_q vss
 cin in vss 20f
