@@ -136,7 +136,7 @@ Filter layout
 
 The filter's core is drawn by a Magic script, layout/deconv.tcl, from the
 kit's own device generators. `make layout` writes build/layout/deconv.gds
-(about 1000 um by 94 um), `make pex` extracts it and reruns the baseline
+(about 1030 um by 100 um), `make pex` extracts it and reruns the baseline
 row at every corner, and `make layout-plot` draws doc/deconv_layout.png.
 `signoff run signoff/deconv.toml` runs DRC, LVS, extraction and the
 baseline row with the filter extracted and the other blocks as schematics.
@@ -147,8 +147,11 @@ capacitor plates), so no two stubs share an x position. Gates leave on
 the left of their cell and guard rings on the right. The device sizes are
 in one table at the top of the script, and a second table gives the order
 of the row, in which a name given k times is split into k equal units.
-The input pair and the mirror loads are placed ABBA, the section inputs
-ABBA and the section mirrors ABAB BABA, each unit in its own guard ring.
+The input pair, the mirror loads, the section inputs and the section tails
+are placed ABBA and the section mirrors ABAB BABA, each unit in its own
+guard ring. The section switches sit on either side of the summing array,
+and the channel's tracks put a quiet control or bias net between the
+high-impedance nets (sum, k1, lp1, k2, lp2).
 
 The summing capacitors are 52 units of 4.3 um in a 13 by 4 map where every
 unit of Cin, CK0, CK1 and CK2 has a twin mirrored through the centre,
@@ -181,22 +184,34 @@ Check                                Extracted        Schematic
 ===================================  ===============  ===============
 DRC (KLayout deck and Magic)         0 errors
 LVS                                  59 devices and 8 ports match
-Wiring capacitance                   2933 fF
-Baseline residual, tt                1.12%            0.55%
-Baseline residual, ss_cold           1.45%            1.14%
-Baseline residual, ff_hot            0.97%            0.32%
+Wiring capacitance                   2850 fF
+Area                                 102,355 um2
+Baseline residual, tt                0.96%            0.55%
+Baseline residual, ss_cold           1.21%            1.14%
+Baseline residual, ff_hot            0.86%            0.32%
+Gas gain (event, tt)                 4.64 mV/fC       4.75 mV/fC
 ===================================  ===============  ===============
 
-The row's limit is 2% of peak. The residual roughly doubles at tt because
-Magic extracts about 2.5 fF of plate wiring for each 4.3 um unit, in
-parallel with the unit, so the summing ratios move together by 6 to 8% and
-CT1 and CT2 grow by about 10% (lp1 to vss 146 fF, lp2 to vss 495 fF).
-Larger units, or fewer metal 4 straps over the bottom plates, would lower
-that share.
+The row's limit is 2% of peak. Most of the change comes from the plates.
+Magic extracts 2.0 fF between the plates of the kit's 4.3 um unit on its
+own, and the array wiring adds about 0.5 fF, so the summing ratios move
+together by 6 to 8% while CT1 and CT2 grow by about 10% (lp1 to vss
+123 fF, lp2 to vss 485 fF).
 
 The estimated wire loads in netlist/wireload.spice are all on nets between
 blocks, so none was inside the filter and all stay. The filter's own
 wiring comes from its extraction.
+
+Section coupling in the first layout
+------------------------------------
+
+The first layout placed the section switches at the far end of each
+section, so k1 and k2 ran side by side for about 400 um of the channel.
+The extraction gave 82 fF from k1 to k2 and 57 fF from k1 to out, and the
+gas gain fell from 4.75 to 4.59 mV/fC against a limit of 4.5 (event, tt),
+with a baseline residual of 1.12% (tt). The switches now flank the summing
+array and the tracks are ordered as above, which gives 2 fF from k1 to k2,
+4.64 mV/fC and 0.96%.
 
 Short CT arrays on the first LVS
 --------------------------------

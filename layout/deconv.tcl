@@ -70,16 +70,26 @@ set device_table {
 # Matched groups and their order along the row
 #
 # A name that appears k times in a group is split into k equal units.
+#
+# The section switches sit next to the summing array, so that k1 and k2
+# stay short.
 set row_order {
     {MB0 MB3 MB1 MB2} {MB4} {M1 M2 M2 M1} {M3 M4 M4 M3} {M5}
     {MIC1} {MIC2} {MIB1} {MIB2} {SCBN} {SCBP} {ML1} {ML2} {SCSN} {SCSP}
-    {MRC1} {MRC2} {MRQ} {CC} {CCB} {CQ} {RZ} {input_array}
-    {MI1A MI1B MI1B MI1A} {MT1A MT1B}
+    {MRC1} {MRC2} {MRQ} {CC} {CCB} {CQ} {RZ}
+    {MI1A MI1B MI1B MI1A} {MT1A MT1B MT1B MT1A}
     {MP1A MP1B MP1A MP1B MP1B MP1A MP1B MP1A} {RT1} {CT1}
-    {SL1N} {SL1P} {SO1N} {SO1P} {SC1N} {SC1P}
-    {MI2A MI2B MI2B MI2A} {MT2A MT2B}
-    {MP2A MP2B MP2A MP2B MP2B MP2A MP2B MP2A} {RT2} {CT2}
+    {SC1N} {SC1P} {SO1N} {SO1P} {SL1N} {SL1P}
+    {input_array}
     {SL2N} {SL2P} {SO2N} {SO2P} {SC2N} {SC2P}
+    {CT2} {RT2} {MP2A MP2B MP2A MP2B MP2B MP2A MP2B MP2A}
+    {MT2A MT2B MT2B MT2A} {MI2A MI2B MI2B MI2A}
+}
+
+# Channel tracks from the top, high-impedance nets between quiet ones
+set track_order {
+    vdd vss sum bypass k1 clamp lp1 bypass_b k2 clamp_b lp2 ib_dec
+    in vref_dec out nbias stage1 leak mid rcm
 }
 
 # Summing array of 4.3 um units, top plates on sum
@@ -97,6 +107,9 @@ set array_map {
 set array_nets {A in B out C k1 D k2}
 set unit_side 4.3
 
+# Rows of the CT1 and CT2 arrays
+set array_rows {CT1 3 CT2 7}
+
 set ports {in out clamp bypass ib_dec vref_dec vdd vss}
 set top deconv
 
@@ -108,7 +121,7 @@ file mkdir $cell_dir
 
 # Grid and rules in um
 set grid 0.005
-set track_pitch 1.0
+set track_pitch 1.2
 set track_width 0.4
 set element_gap 1.6
 
@@ -160,26 +173,34 @@ proc via {kind x y} {
 }
 
 # Read the rectangles of some layers from a saved cell, in um
+#
+# The kit's generators label no terminals, so their metal is read back from
+# the saved cell, whose coordinates are in grid steps of 5 nm.
 proc cell_rects {cell layers} {
-    global cell_dir
+    global cell_dir grid
     set file [open [file join $cell_dir $cell.mag]]
     set layer ""
     set rects {}
     while {[gets $file line] >= 0} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[lsearch $layers $layer] >= 0 && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            lappend rects [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+            lappend rects [list [expr {$a*$grid}] [expr {$b*$grid}] [expr {$c*$grid}] [expr {$d*$grid}]]
         }
     }
     close $file
     return $rects
 }
 
+proc find_root {i} {
+    upvar parent parent
+    while {$parent($i) != $i} {set i $parent($i)}
+    return $i
+}
+
 # Merge touching rectangles into groups, as bounding boxes
 proc rect_groups {rects} {
     set count [llength $rects]
     for {set i 0} {$i < $count} {incr i} {set parent($i) $i}
-    proc find_root {i} {upvar parent parent; while {$parent($i) != $i} {set i $parent($i)}; return $i}
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $rects $i] a1 b1 c1 d1
         for {set j [expr {$i+1}]} {$j < $count} {incr j} {
@@ -407,8 +428,8 @@ proc guard_ring {x1 y1 x2 y2} {
 
 # Array of equal units from one generator call, every top on one net
 proc draw_unit_array {name count nets x} {
-    global cell_bbox unit_side
-    set rows [expr {$count > 60 ? 7 : 3}]
+    global cell_bbox unit_side array_rows
+    set rows [dict get $array_rows $name]
     set columns [expr {$count / $rows}]
     set cell "cap_mim_m3_1_array_${columns}x$rows"
     make_cell $cell cap_mim_m3_1 [list w $unit_side l $unit_side nx $columns ny $rows]
@@ -471,7 +492,7 @@ proc draw_input_array {x} {
     set pitch_x [expr {$bx2-$bx1+1.3}]
     set gap 4.6
     set pitch_y [expr {$by2-$by1+$gap}]
-    set bottom_nets {in out k1 k2 vss}
+    set bottom_nets {k1 vss k2 in out}
 
     # Collectors left of the units, one per bottom net, and one for sum
     set left [expr {$x + 1.5}]
@@ -514,9 +535,10 @@ proc draw_input_array {x} {
         }
 
         # Bottom-plate tracks of this row
+        set k 0
         foreach net $bottom_nets xc $collector_x {
-            set k [lsearch $bottom_nets $net]
             set ty [expr {$track_top - 0.6*$k}]
+            incr k
             rect m2 [expr {$xc-0.1}] [expr {$ty-0.1}] [expr {$x0+($columns-1)*$pitch_x+$bx2}] [expr {$ty+0.1}]
             via via1 $xc $ty
         }
@@ -597,7 +619,7 @@ foreach group $row_order {
 
 # Channel of metal 3 tracks below the row, one per net
 load $top
-set nets {vdd vss}
+set nets $track_order
 foreach t $terminals {
     if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}
 }
