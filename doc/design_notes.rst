@@ -136,7 +136,7 @@ Filter layout
 
 The filter's core is drawn by a Magic script, layout/deconv.tcl, from the
 kit's own device generators. `make layout` writes build/layout/deconv.gds
-(about 1030 um by 100 um), `make pex` extracts it and reruns the baseline
+(about 1030 um by 107 um), `make pex` extracts it and reruns the baseline
 row at every corner, and `make layout-plot` draws doc/deconv_layout.png.
 `signoff run signoff/deconv.toml` runs DRC, LVS, extraction and the
 baseline row with the filter extracted and the other blocks as schematics.
@@ -158,8 +158,9 @@ unit of Cin, CK0, CK1 and CK2 has a twin mirrored through the centre,
 except the odd CK1 and CK2 units, which share the middle column. A ring of
 dummies, shorted and tied to vss, and a substrate ring surround it. Top
 plates join on metal 4 buses above each row, and the bottom plates of each
-net on metal 2 tracks below it. CT1 (33 units) and CT2 (147 units) are
-generator arrays with their bottom plates in one metal 3 sheet. The poly
+net on metal 2 tracks below it, each track only as long as its last unit
+in that row. CT1 (33 units) and CT2 (147 units) are generator arrays whose
+bottom plates are joined by short metal 3 bridges. The poly
 resistors are drawn as equal segments in series (RZ 2 x 16 um, RT1 20 x
 25.8 um, RT2 50 x 23.9 um), and LVS merges them back into one device.
 
@@ -184,19 +185,18 @@ Check                                Extracted        Schematic
 ===================================  ===============  ===============
 DRC (KLayout deck and Magic)         0 errors
 LVS                                  59 devices and 8 ports match
-Wiring capacitance                   2850 fF
-Area                                 102,355 um2
-Baseline residual, tt                0.96%            0.55%
-Baseline residual, ss_cold           1.21%            1.14%
-Baseline residual, ff_hot            0.86%            0.32%
-Gas gain (event, tt)                 4.64 mV/fC       4.75 mV/fC
+Wiring capacitance                   2613 fF
+Area                                 109,752 um2
+Baseline residual, tt                0.82%            0.55%
+Baseline residual, ss_cold           1.12%            1.14%
+Baseline residual, ff_hot            0.68%            0.32%
+Gas gain (event, tt)                 4.69 mV/fC       4.75 mV/fC
 ===================================  ===============  ===============
 
-The row's limit is 2% of peak. Most of the change comes from the plates.
-Magic extracts 2.0 fF between the plates of the kit's 4.3 um unit on its
-own, and the array wiring adds about 0.5 fF, so the summing ratios move
-together by 6 to 8% while CT1 and CT2 grow by about 10% (lp1 to vss
-123 fF, lp2 to vss 485 fF).
+The row's limit is 2% of peak. Magic extracts 2.0 fF between the plates of
+the kit's 4.3 um unit on its own, and the array wiring adds about 0.5 fF,
+so the summing ratios move together by 6 to 8% while CT1 and CT2 grow by
+about 8% (lp1 to vss 109 fF, lp2 to vss 425 fF).
 
 The estimated wire loads in netlist/wireload.spice are all on nets between
 blocks, so none was inside the filter and all stay. The filter's own
@@ -212,6 +212,29 @@ gas gain fell from 4.75 to 4.59 mV/fC against a limit of 4.5 (event, tt),
 with a baseline residual of 1.12% (tt). The switches now flank the summing
 array and the tracks are ordered as above, which gives 2 fF from k1 to k2,
 4.64 mV/fC and 0.96%.
+
+Baseline under mismatch with the filter drawn
+---------------------------------------------
+
+This failure is open. With the extracted filter in the channel, the
+baseline residual of the worst of the 30 mismatch samples is 2.01% at tt
+(sample 18, against 1.90% on the schematic and a limit of 2%). The nominal
+residual at tt went from 0.55% to 0.82%. Simulating parts of the
+extraction (baseline, tt) gives 0.69% for the extracted devices with no
+wiring, 0.73% for the schematic's devices with the extracted wiring, and
+1.33% for the wiring on lp1, lp2, k1 and k2 alone. The sections' own
+capacitance is the main cause, because k1 and k2 join lp1 and lp2 through
+the closed switches and add to CT1 and CT2.
+
+Three layout changes were kept. Trimming the summing array's bottom-plate
+tracks to their last unit took k1 to vss from 95 to 36 fF and k2 to vss
+from 74 to 40 fF (0.96% to 0.82%). Bridges in place of a metal 3 sheet
+under CT2 took lp2 to vss from 485 to 425 fF. Two were tried and dropped:
+a channel pitch of 1.8 um lengthened the stubs and gave 0.87%, and drawing
+RT1 and RT2 as 6 and 10 segments rather than 20 and 50 left the residual at
+0.82%. Most of what remains is the kit unit's own 2.0 fF, so the next step
+is in the schematic: the section time constants (CT1 and CT2, or RT1 and
+RT2) can be centred on the extracted netlist, which `make pex` simulates.
 
 Short CT arrays on the first LVS
 --------------------------------

@@ -439,15 +439,31 @@ proc draw_unit_array {name count nets x} {
     place $name $cell [expr {$x + 1.5}] 2.0
     lassign $nets plate bottom
 
-    # Join the bottom plates in one sheet of metal 3
-    set plates [rect_groups [cell_rects $cell {metal3}]]
-    set px1 1e9; set py1 1e9; set px2 -1e9; set py2 -1e9
+    # Join the bottom plates by short metal 3 bridges
+    #
+    # A sheet under the whole array would add the top-plate straps' overlap
+    # to CT1 and CT2, so each row is bridged across its gaps and the rows
+    # are joined under the bottom-plate via columns.
+    set plates [lsort -real -index 0 [lsort -real -index 1 [rect_groups [cell_rects $cell {metal3}]]]]
     foreach p $plates {
         lassign $p a b c d
-        set px1 [expr {min($px1,$a)}]; set py1 [expr {min($py1,$b)}]
-        set px2 [expr {max($px2,$c)}]; set py2 [expr {max($py2,$d)}]
+        foreach q $plates {
+            lassign $q e f g h
+            if {$f == $b && $e > $c && $e - $c < 3.0} {
+                set yc [expr {$oy + ($b+$d)/2}]
+                rect m3 [expr {$ox+$c-0.1}] [expr {$yc-0.4}] [expr {$ox+$e+0.1}] [expr {$yc+0.4}]
+            }
+            if {$e == $a && $f > $d && $f - $d < 3.0} {
+                rect m3 [expr {$ox+$c-0.7}] [expr {$oy+$d-0.1}] [expr {$ox+$c-0.1}] [expr {$oy+$f+0.1}]
+            }
+        }
     }
-    rect m3 [expr {$ox+$px1}] [expr {$oy+$py1-1.0}] [expr {$ox+$px2}] [expr {$oy+$py2}]
+    set px1 1e9; set py1 1e9
+    foreach p $plates {
+        set px1 [expr {min($px1,[lindex $p 0])}]
+        set py1 [expr {min($py1,[lindex $p 1])}]
+    }
+    rect m3 [expr {$ox+$px1}] [expr {$oy+$py1-1.0}] [expr {$ox+$px1+0.8}] [expr {$oy+$py1+0.1}]
     set xv [expr {$ox+$px1+0.4}]
     set yv [expr {$oy+$py1-0.6}]
     via via2 $xv $yv
@@ -490,7 +506,8 @@ proc draw_input_array {x} {
     set rows [expr {[llength $array_map] + 2}]
     set columns [expr {[string length [lindex $array_map 0]] + 2}]
     set pitch_x [expr {$bx2-$bx1+1.3}]
-    set gap 4.6
+    set step 0.9
+    set gap 5.8
     set pitch_y [expr {$by2-$by1+$gap}]
     set bottom_nets {k1 vss k2 in out}
 
@@ -508,6 +525,7 @@ proc draw_input_array {x} {
     for {set r 0} {$r < $rows} {incr r} {
         set cy [expr {$y0 - $r*$pitch_y}]
         set track_top [expr {$cy + $by1 - 0.8}]
+        array unset reach
         for {set c 0} {$c < $columns} {incr c} {
             set cx [expr {$x0 + $c*$pitch_x}]
             set letter ""
@@ -520,7 +538,8 @@ proc draw_input_array {x} {
 
             # Bottom plate down to its track
             set k [lsearch $bottom_nets $bottom]
-            set ty [expr {$track_top - 0.6*$k}]
+            set ty [expr {$track_top - $step*$k}]
+            set reach($bottom) [expr {$cx+$tab_x+0.2}]
             rect m3 [expr {$cx+$tab_x-0.2}] [expr {$cy+$by1+0.1}] [expr {$cx+$tab_x+0.2}] $ty
             via via2 [expr {$cx+$tab_x}] $ty
 
@@ -534,12 +553,16 @@ proc draw_input_array {x} {
             }
         }
 
-        # Bottom-plate tracks of this row
+        # Bottom-plate tracks of this row, each as far as its last unit
+        #
+        # A full-width track on k1 or k2 would add its wiring to CT1 or CT2
+        # through the closed section switch.
         set k 0
         foreach net $bottom_nets xc $collector_x {
-            set ty [expr {$track_top - 0.6*$k}]
+            set ty [expr {$track_top - $step*$k}]
             incr k
-            rect m2 [expr {$xc-0.1}] [expr {$ty-0.1}] [expr {$x0+($columns-1)*$pitch_x+$bx2}] [expr {$ty+0.1}]
+            if {![info exists reach($net)]} continue
+            rect m2 [expr {$xc-0.1}] [expr {$ty-0.1}] $reach($net) [expr {$ty+0.1}]
             via via1 $xc $ty
         }
 
