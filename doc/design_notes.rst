@@ -147,6 +147,9 @@ capacitor plates), so no two stubs share an x position. Gates leave on
 the left of their cell and guard rings on the right. The device sizes are
 in one table at the top of the script, and a second table gives the order
 of the row, in which a name given k times is split into k equal units.
+When the schematic's sizes change, you edit the first table. A device that
+the row order leaves out is placed at the end of the row, and the script
+stops if two stubs would come closer than their vias allow.
 The input pair, the mirror loads, the section inputs and the section tails
 are placed ABBA and the section mirrors ABAB BABA, each unit in its own
 guard ring. The section switches sit on either side of the summing array,

@@ -595,6 +595,15 @@ foreach {name model w l nf nets} $device_table {
     dict set devices $name [list $model $w $l $nf $nets]
 }
 
+# Append any device that the row order leaves out
+set placed [concat {*}$row_order]
+dict for {name value} $devices {
+    if {[lsearch -exact $placed $name] < 0} {
+        puts "layout: $name is not in the row order, placed at the end"
+        lappend row_order [list $name]
+    }
+}
+
 # Start the top cell
 load $top -silent
 set terminals {}
@@ -640,11 +649,28 @@ foreach group $row_order {
     }
 }
 
+# Check that no two stubs on one layer crowd each other
+set previous {}
+foreach t [lsort -real -index 2 $terminals] {
+    lassign $t net layer tx
+    if {[dict exists $previous $layer]} {
+        lassign [dict get $previous $layer] other ox
+        if {$tx - $ox < [dict get {m2 0.42 m4 0.72} $layer] && $net ne $other} {
+            error "stubs of $other and $net are [expr {$tx - $ox}] um apart at x $tx"
+        }
+    }
+    dict set previous $layer [list $net $tx]
+}
+
 # Channel of metal 3 tracks below the row, one per net
 load $top
-set nets $track_order
+set used {}
 foreach t $terminals {
-    if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}
+    if {[lsearch $used [lindex $t 0]] < 0} {lappend used [lindex $t 0]}
+}
+set nets {}
+foreach net [concat $track_order $used] {
+    if {[lsearch $used $net] >= 0 && [lsearch $nets $net] < 0} {lappend nets $net}
 }
 set channel_top -3.0
 foreach net $nets {
