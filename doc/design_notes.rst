@@ -401,3 +401,128 @@ the reference and the ratios alike, and iref_ratio read exactly 1 at every
 corner. The reference now comes from a copy of the bias cell without
 XMKICK, and the bench reports the kick device's current after start-up
 (kick_na, 70 fA at tt, 3.4 pA at ff with high passives at 85 C).
+
+Filter layout
+-------------
+
+The filter's core is drawn by a Magic script, layout/deconv.tcl, from the
+kit's own device generators. `make layout` writes build/layout/deconv.gds
+(about 1030 um by 107 um), `make pex` extracts it and reruns the baseline
+row at every corner, and `make layout-plot` draws doc/deconv_layout.png.
+`signoff run signoff/deconv.toml` runs DRC, LVS, extraction and the
+baseline row with the filter extracted and the other blocks as schematics.
+
+Every device sits in one row above a channel of metal 3 tracks, one track
+for each net. Each terminal drops to its track on metal 2 (metal 4 for
+capacitor plates), so no two stubs share an x position. Gates leave on
+the left of their cell and guard rings on the right. The device sizes are
+in one table at the top of the script, and a second table gives the order
+of the row, in which a name given k times is split into k equal units.
+When the schematic's sizes change, you edit the first table. A device that
+the row order leaves out is placed at the end of the row, and the script
+stops if two stubs would come closer than their vias allow.
+The input pair, the mirror loads, the section inputs and the section tails
+are placed ABBA and the section mirrors ABAB BABA, each unit in its own
+guard ring. The section switches sit on either side of the summing array,
+and the channel's tracks put a quiet control or bias net between the
+high-impedance nets (sum, k1, lp1, k2, lp2).
+
+The summing capacitors are 52 units of 4.3 um in a 13 by 4 map where every
+unit of Cin, CK0, CK1 and CK2 has a twin mirrored through the centre,
+except the odd CK1 and CK2 units, which share the middle column. A ring of
+dummies, shorted and tied to vss, and a substrate ring surround it. Top
+plates join on metal 4 buses above each row, and the bottom plates of each
+net on metal 2 tracks below it, each track only as long as its last unit
+in that row. CT1 (33 units) and CT2 (147 units) are generator arrays whose
+bottom plates are joined by short metal 3 bridges. The poly
+resistors are drawn as equal segments in series (RZ 2 x 16 um, RT1 20 x
+25.8 um, RT2 50 x 23.9 um), and LVS merges them back into one device.
+
+The ports are labelled on their tracks at the left end:
+
+=========  ===========================================
+Port       Signal
+=========  ===========================================
+in         CSA output, bottom plates of Cin
+out        filter output
+clamp      clamp control
+bypass     bypass control (range_q in the channel)
+ib_dec     bias current
+vref_dec   reference of the summing OTA
+vdd, vss   supplies
+=========  ===========================================
+
+Results of `signoff run signoff/deconv.toml`:
+
+===================================  ===============  ===============
+Check                                Extracted        Schematic
+===================================  ===============  ===============
+DRC (KLayout deck and Magic)         0 errors
+LVS                                  59 devices and 8 ports match
+Wiring capacitance                   2613 fF
+Area                                 109,752 um2
+Baseline residual, tt                0.82%            0.55%
+Baseline residual, ss_cold           1.12%            1.14%
+Baseline residual, ff_hot            0.68%            0.32%
+Gas gain (event, tt)                 4.69 mV/fC       4.75 mV/fC
+===================================  ===============  ===============
+
+The row's limit is 2% of peak. Magic extracts 2.0 fF between the plates of
+the kit's 4.3 um unit on its own, and the array wiring adds about 0.5 fF,
+so the summing ratios move together by 6 to 8% while CT1 and CT2 grow by
+about 8% (lp1 to vss 109 fF, lp2 to vss 425 fF).
+
+The estimated wire loads in netlist/wireload.spice are all on nets between
+blocks, so none was inside the filter and all stay. The filter's own
+wiring comes from its extraction.
+
+Section coupling in the first layout
+------------------------------------
+
+The first layout placed the section switches at the far end of each
+section, so k1 and k2 ran side by side for about 400 um of the channel.
+The extraction gave 82 fF from k1 to k2 and 57 fF from k1 to out, and the
+gas gain fell from 4.75 to 4.59 mV/fC against a limit of 4.5 (event, tt),
+with a baseline residual of 1.12% (tt). The switches now flank the summing
+array and the tracks are ordered as above, which gives 2 fF from k1 to k2,
+4.64 mV/fC and 0.96%.
+
+Baseline under mismatch with the filter drawn
+---------------------------------------------
+
+This failure is open. With the extracted filter in the channel, the
+baseline residual of the worst of the 30 mismatch samples is 2.01% at tt
+(sample 18, against 1.90% on the schematic and a limit of 2%). The nominal
+residual at tt went from 0.55% to 0.82%. Simulating parts of the
+extraction (baseline, tt) gives 0.69% for the extracted devices with no
+wiring, 0.73% for the schematic's devices with the extracted wiring, and
+1.33% for the wiring on lp1, lp2, k1 and k2 alone. The sections' own
+capacitance is the main cause, because k1 and k2 join lp1 and lp2 through
+the closed switches and add to CT1 and CT2.
+
+Three layout changes were kept. Trimming the summing array's bottom-plate
+tracks to their last unit took k1 to vss from 95 to 36 fF and k2 to vss
+from 74 to 40 fF (0.96% to 0.82%). Bridges in place of a metal 3 sheet
+under CT2 took lp2 to vss from 485 to 425 fF. Two were tried and dropped:
+a channel pitch of 1.8 um lengthened the stubs and gave 0.87%, and drawing
+RT1 and RT2 as 6 and 10 segments rather than 20 and 50 left the residual at
+0.82%. Most of what remains is the kit unit's own 2.0 fF, so the next step
+is in the schematic: the section time constants (CT1 and CT2, or RT1 and
+RT2) can be centred on the extracted netlist, which `make pex` simulates.
+
+Short CT arrays on the first LVS
+--------------------------------
+
+The first extraction found lp1 and lp2 shorted to vss. The kit's MIM array
+generator runs both the top-plate straps and the bottom-plate via columns
+to the edge of the array, and the metal 4 bus below the array joined both.
+The script now keeps only the wide metal 4 groups, which hold the top
+plates, and drops a strap from each of them to a bus 0.5 um below the
+array.
+
+Capacitor spacing in the summing array
+--------------------------------------
+
+With 0.7 um between the bottom plates, Magic reported 375 errors of capm.11
+(capm to unrelated metal 3 at least 1.34 um), since a neighbour's bottom
+plate is another net. The column gap is now 1.3 um.
