@@ -11,7 +11,7 @@ SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists rtl detector typ corners wake test layout pex model-check datasheet clean
+.PHONY: all setup netlists rtl detector typ corners wake mismatch test layout pex model-check datasheet clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -65,6 +65,19 @@ corners: all
 # Wake from power-down to ready
 wake: all
 	signoff sim $(CONFIG) wake --corner tt
+
+# Baseline residual over 300 mismatch samples at tt
+# This takes about a quarter of an hour on two cores, so CI leaves it out.
+MISMATCH_SAMPLES ?= 300
+mismatch: all
+	@echo "mismatch: $(MISMATCH_SAMPLES) samples of the baseline bench at tt, two processes"
+	@signoff sim $(CONFIG) baseline --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch \
+		|| echo "mismatch: signoff reported a row out of its limits"
+	@awk -F, '$$1 == "baseline_mismatch" { n++; x = $$3; sum += x; squares += x*x; if (n == 1 || x > worst) worst = x } \
+		END { if (n < 2) { print "mismatch: no samples in build/mismatch/spec/values.csv"; exit 1 } \
+		mean = sum/n; sigma = sqrt((squares - n*mean*mean)/(n - 1)); \
+		printf "mismatch: %d samples of baseline.residual_pct, worst %.3f, mean %.3f, sigma %.3f (%% of peak)\n", n, worst, mean, sigma }' \
+		build/mismatch/spec/values.csv
 
 # Run the Tcl tests
 test: setup

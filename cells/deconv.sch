@@ -28,36 +28,36 @@ C {lab_pin.sym} 1620 230 0 0 {name=l13 lab=nbias}
 C {lab_pin.sym} 1580 200 0 0 {name=l14 lab=ib_dec}
 C {lab_pin.sym} 1620 170 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1620 200 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MB4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NMOS bias diode} 2040 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MB4 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NMOS bias diode, wide so the tails sit in weak inversion} 2040 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 170 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 1980 200 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 2020 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 2020 200 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=M1 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {input pair near strong inversion, wider range before slewing} 2440 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=M1 L=0.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair in moderate inversion, gm well above the loads for noise} 2440 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 230 0 0 {name=l21 lab=dm}
 C {lab_pin.sym} 2380 200 0 0 {name=l22 lab=sum}
 C {lab_pin.sym} 2420 170 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 2420 200 0 0 {name=l24 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 200 0 0 {name=M2 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 200 0 0 {name=M2 L=0.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 230 0 0 {name=l25 lab=stage1}
 C {lab_pin.sym} 2780 200 0 0 {name=l26 lab=vref_dec}
 C {lab_pin.sym} 2820 170 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 2820 200 0 0 {name=l28 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M3 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {mirror load} 3240 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 200 0 0 {name=M3 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror load, low Vt and W 12 leave the input pair 150 mV out of triode at ff 85 C} 3240 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3220 170 0 0 {name=l29 lab=dm}
 C {lab_pin.sym} 3180 200 0 0 {name=l30 lab=dm}
-C {lab_pin.sym} 3220 230 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 3220 230 0 0 {name=l31 lab=s3}
 C {lab_pin.sym} 3220 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M4 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M4 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l33 lab=stage1}
 C {lab_pin.sym} 380 600 0 0 {name=l34 lab=dm}
-C {lab_pin.sym} 420 630 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 420 630 0 0 {name=l35 lab=s4}
 C {lab_pin.sym} 420 600 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M5 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {twice M3 W/L, no systematic offset} 840 520 0 0 0.2 0.2 {}
+T {output sink, its Vgs sets stage1 near the drain of M3} 840 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 570 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 780 600 0 0 {name=l38 lab=stage1}
 C {lab_pin.sym} 820 630 0 0 {name=l39 lab=vss}
@@ -66,8 +66,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CC model=cap_mim_m3_1 W=11 
 T {Miller capacitor} 1240 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 0 {name=l41 lab=stage1}
 C {lab_pin.sym} 1200 630 0 0 {name=l42 lab=cz}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=32 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {zero below crossover, sets bypass phase margin and overshoot} 1640 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RZ L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {zero below crossover, L 22 sets bypass phase margin with the wider input pair} 1640 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 570 0 0 {name=l43 lab=cz}
 C {lab_pin.sym} 1600 630 0 0 {name=l44 lab=out}
 C {lab_pin.sym} 1580 600 0 0 {name=l45 lab=vss}
@@ -128,25 +128,25 @@ T {sets T1 with CT1, linear past 1.0 V} 3240 920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3200 970 0 0 {name=l80 lab=s1a}
 C {lab_pin.sym} 3200 1030 0 0 {name=l81 lab=s1b}
 C {lab_pin.sym} 3180 1000 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MT1A L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail 2 uA each side} 440 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MT1A L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 2 uA each side, W 16 keeps Vdsat 50 mV under Vds at ss 1.7 V} 440 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1370 0 0 {name=l83 lab=s1a}
 C {lab_pin.sym} 380 1400 0 0 {name=l84 lab=nbias}
 C {lab_pin.sym} 420 1430 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 420 1400 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MT1B L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MT1B L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 0 {name=l87 lab=s1b}
 C {lab_pin.sym} 780 1400 0 0 {name=l88 lab=nbias}
 C {lab_pin.sym} 820 1430 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 820 1400 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1400 0 0 {name=MP1A L=8 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {wide mirror keeps the input drain high} 1240 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1400 0 0 {name=MP1A L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L 4 puts the mirror pole near 5 MHz, so common tail noise cancels in band} 1240 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1430 0 0 {name=l91 lab=d1}
 C {lab_pin.sym} 1180 1400 0 0 {name=l92 lab=d1}
 C {lab_pin.sym} 1220 1370 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1220 1400 0 0 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MP1B L=8 W=39.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {W 39.5 against 40 cancels the offset from its larger Vds} 1640 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MP1B L=4 W=19.75 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 19.75 against 20 offsets most of its larger Vds, lp1 sits 7 mV above out at tt} 1640 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1430 0 0 {name=l95 lab=lp1}
 C {lab_pin.sym} 1580 1400 0 0 {name=l96 lab=d1}
 C {lab_pin.sym} 1620 1370 0 0 {name=l97 lab=vdd}
@@ -204,25 +204,25 @@ T {sets T2 with CT2, linear past 1.3 V} 2440 1720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2400 1770 0 0 {name=l133 lab=s2a}
 C {lab_pin.sym} 2400 1830 0 0 {name=l134 lab=s2b}
 C {lab_pin.sym} 2380 1800 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1800 0 0 {name=MT2A L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail 1 uA each side} 2840 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1800 0 0 {name=MT2A L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 1 uA each side, same unit as MB4} 2840 1720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 1770 0 0 {name=l136 lab=s2a}
 C {lab_pin.sym} 2780 1800 0 0 {name=l137 lab=nbias}
 C {lab_pin.sym} 2820 1830 0 0 {name=l138 lab=vss}
 C {lab_pin.sym} 2820 1800 0 0 {name=l139 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1800 0 0 {name=MT2B L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1800 0 0 {name=MT2B L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1770 0 0 {name=l140 lab=s2b}
 C {lab_pin.sym} 3180 1800 0 0 {name=l141 lab=nbias}
 C {lab_pin.sym} 3220 1830 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 3220 1800 0 0 {name=l143 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2200 0 0 {name=MP2A L=8 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {wide mirror keeps the input drain high} 440 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2200 0 0 {name=MP2A L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L 4 puts the mirror pole near 5 MHz, so common tail noise cancels in band} 440 2120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2230 0 0 {name=l144 lab=d2}
 C {lab_pin.sym} 380 2200 0 0 {name=l145 lab=d2}
 C {lab_pin.sym} 420 2170 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 420 2200 0 0 {name=l147 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2200 0 0 {name=MP2B L=8 W=39.3 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {W 39.3 against 40 cancels the offset from its larger Vds} 840 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2200 0 0 {name=MP2B L=4 W=19.65 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 19.65 against 20 offsets most of its larger Vds, lp2 sits 11 mV above out at tt} 840 2120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2230 0 0 {name=l148 lab=lp2}
 C {lab_pin.sym} 780 2200 0 0 {name=l149 lab=d2}
 C {lab_pin.sym} 820 2170 0 0 {name=l150 lab=vdd}
@@ -318,6 +318,21 @@ C {lab_pin.sym} 1220 2970 0 0 {name=l212 lab=ib_dec}
 C {lab_pin.sym} 1180 3000 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 1220 3030 0 0 {name=l214 lab=pg}
 C {lab_pin.sym} 1220 3000 0 0 {name=l215 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3000 0 0 {name=SPG L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {restores pg to its bias while the clamp is closed, a PMOS passes ib_dec at ss 1.7 V} 1640 2920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2970 0 0 {name=l216 lab=ib_dec}
+C {lab_pin.sym} 1580 3000 0 0 {name=l217 lab=clamp_b}
+C {lab_pin.sym} 1620 3030 0 0 {name=l218 lab=pg}
+C {lab_pin.sym} 1620 3000 0 0 {name=l219 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 3000 0 0 {name=RS3 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {about 20 kOhm, load gm near 40 uS against 120 uS of the pair} 2040 2920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2970 0 0 {name=l220 lab=s3}
+C {lab_pin.sym} 2000 3030 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 1980 3000 0 0 {name=l222 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 3000 0 0 {name=RS4 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2970 0 0 {name=l223 lab=s4}
+C {lab_pin.sym} 2400 3030 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 2380 3000 0 0 {name=l225 lab=vss}
 C {ipin.sym} 0 100 0 0 {name=p1 lab=in}
 C {opin.sym} 0 140 0 0 {name=p2 lab=out}
 C {ipin.sym} 0 180 0 0 {name=p3 lab=clamp}

@@ -92,7 +92,8 @@ measured the event itself. The event now comes at 34 us.
 In the solid-state range a full-scale charge 1 us after ready gives the same
 peak as an active channel, but about 10 ns later at ss_cold, so the
 point-by-point tracking figure of wake_si reads 12% there on the pulse's
-edges. That row stays open.
+edges. The cause was the summing amplifier's pull-up gate, and the section on
+that gate below gives the fix.
 
 Power
 -----
@@ -130,3 +131,183 @@ K0 lowers the filter's noise gain: the fit gives a worst ideal residual of
 0.65% at K0 0.55 and 0.99% at K0 0.6, against 0.30% at the K0 of 0.46 in
 use. That trade, a quieter cascode and sink bias, and lower-noise summing
 and shaper amplifiers are the next steps.
+
+Filter amplifier noise
+----------------------
+
+A per-device .noise at tt (noise bench, track mode) gave the filter 0.66 mV
+rms of the 1.70 mV at `out`. The summing amplifier's mirror loads XM3 and
+XM4 gave 0.41 and 0.42 mV, half of it 1/f, because their gm (119 uS) was
+above the input pair's (78 uS). The input pair gave 0.17 mV each. The OTA-C
+tail diode XMB4 gave 93 uV. Common noise on the two tails of a section
+should cancel in its mirror, but the mirror's pole (W 40, L 8) sat near
+1.2 MHz, inside the shaper's band, so it did not.
+
+The summing amplifier now has an input pair of W 24 and low-Vt mirror loads
+of W 12 with 20 kOhm source resistors (XRS3, XRS4), which brings the loads'
+gm near 40 uS against 120 uS for the pair. The low Vt and the width keep the
+input pair 150 mV out of triode at ff 1.9 V 85 C despite the 0.2 V drop on
+the resistors. The wider pair cost phase margin in bypass until RZ went from
+L 32 to L 22. The OTA-C mirrors are now W 20 and L 4, which moves their pole
+near 5 MHz. The slow mirror had also shifted the lowpass corners, so at the
+same RT1 and RT2 the block testbench now measures T1 0.49 us and T2 4.50 us
+(0.42 and 4.25 us before), and the channel's residual fell from 0.55 to
+0.31% at tt and from 1.14 to 0.77% at ss_cold (baseline). The filter's share
+at tt is 0.25 mV, with the input pair at 126 uV each, the first section's
+tails at 90 uV each and the loads at 38 and 47 uV. Its budget is about
+0.22 mV.
+
+With L 4 the mirrors' trim (MP1B W 19.75, MP2B W 19.65) leaves lp1 7 mV and
+lp2 11 mV above out at tt. Trimming both to zero (W 19.55 and 19.4) was
+tried and raised residual_pct from 0.31 to 0.37% at tt and from 0.77 to
+0.83% at ss_cold, lowered it from 0.40 to 0.31% at ff_hot, and raised the
+worst of 30 samples from 1.86 to 1.95%, so the first trim was kept.
+
+A filter on the tail bias was checked first with an ideal quiet source on
+the gates of XMB1 and XMB3, which bounds what any R C can do. The output
+noise rose from 1.545 to 1.548 mV at tt and from 1.780 to 1.795 mV at
+ff_hot, because the bias core's noise reaches the CSA and the filter's tail
+with opposite signs and partly cancels. No tail filter was added, so the
+cell needs no power-down pull for it. Check this again once the CSA's bias
+noise is lower.
+
+The table gives enc_e and enc_fast_e in e- from the noise bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Starting point
+     - 2232, 907
+     - 1854, 785
+     - 2686, 1041
+   * - Input pair W 24, low-Vt loads W 6 with 30 kOhm, RZ L 22, OTA-C
+       mirrors L 4, tails 4 times wider
+     - 2052, 831
+     - 1683, 711
+     - 3233, 1261
+   * - Loads W 12 with 20 kOhm
+     - 2058, 833
+     - 1689, 713
+     - 2435, 939
+
+The first cut put the input pair in triode at ff_hot (Vds 0.12 V, Vdsat
+0.14 V), where the tail's current noise and the bias core's noise passed to
+the output. The second cut fixed that. Most of the remaining noise is the
+CSA's (1.33 of 1.55 mV at `out` at tt).
+
+Summing amplifier wake-up
+-------------------------
+
+The class-AB pull-up gate pg is biased from ib_dec through XMRQ, about
+1 MOhm. After a wake it sat about 280 mV high and returned at about
+1.2 mV/us, so at ss_cold a full-scale charge 1 us after ready peaked about
+10 ns late and wake_si read 12.2% (tracking_pct). A PMOS switch (XSPG,
+W 0.42, L 0.35) now joins pg to ib_dec while the clamp is closed, so every
+wake and every range change restores it. In power-down the clamp is closed
+and ib_dec rises to vdd, so pg follows and the pull-up stays off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tracking_pct before
+     - tracking_pct after
+   * - tt
+     - 2.1
+     - 0.0053
+   * - ss_cold
+     - 12.2
+     - 0.037
+   * - ff_hot
+     - 0.056
+     - 0.072
+
+OTA-C tail headroom
+-------------------
+
+At ss 1.7 V -20 C with a 200 fC fast charge in the solid-state range, the
+first section's tails XMT1A and XMT1B had 31 to 34 mV of Vds over Vdsat at
+baseline and 17 mV on the edge, against 50 mV. The tails, XMT2A, XMT2B and
+their diode XMB4 are now four times wider at the same L, so they sit in weak
+inversion. The first section's tails keep 81 mV at baseline and 64 mV on the
+edge, and the second section's 87 mV or more. The tails' noise rose by about
+20%, which the table above includes.
+
+Baseline mismatch
+-----------------
+
+baseline_mismatch read 1.90% of peak at its worst of 30 samples (tt). Each
+sample was rerun with the kit's mismatch left on in one group of devices and
+set to zero in the others, with the same seeds. The copies of the kit's
+device models with zero mismatch still draw their random numbers, so every
+sample keeps its draw. The figures are residual_pct over 30 samples, against
+0.555% with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch only in
+     - Worst
+     - Mean
+     - Sigma
+   * - Every device
+     - 1.90
+     - 0.84
+     - 0.40
+   * - CSA
+     - 1.97
+     - 0.83
+     - 0.35
+   * - CSA divider units (XM15, XM19, XM21, XM23)
+     - 2.07
+     - 0.80
+     - 0.36
+   * - CSA pair 1 (XM19) alone
+     - 1.86
+     - 0.79
+     - 0.35
+   * - CSA cancel mirror (XM12, XM13, XM16, XM18, XM20 to XM24)
+     - 0.79
+     - 0.55
+     - 0.08
+   * - CSA Rf, Cf and ib_fb mirror
+     - 0.56
+     - 0.56
+     - 0.004
+   * - Deconvolution filter
+     - 0.77
+     - 0.57
+     - 0.07
+   * - Shaper
+     - 0.77
+     - 0.58
+     - 0.10
+   * - Bias and track-and-hold
+     - 0.65
+     - 0.56
+     - 0.03
+
+The CSA's feedback divider sets tau_f through the share of pair 1 (XM19, one
+pfet_01v8_lvt unit of W 0.5 and L 4 at about 17 nA) among its 50 units. Its
+Vth spread of about 8 mV moves that share by tens of percent in weak
+inversion, and nothing in the filter or the shaper can follow a spread that
+differs from one channel to the next. With the divider units (XM15, XM19,
+XM21, XM23) at W 1 and L 8, the same W/L with four times the area, the worst
+of 30 is 0.96% (tt, mean and filter as now). The filter's own spread, with
+the changes above, is 0.63% worst and 0.08% sigma.
+
+A retrim of the lowpass resistors (RT1 L 460, RT2 L 1300) centres the
+residual 1 us after the peak and gives 0.35, 0.26 and 0.39% at tt, ss_cold
+and ff_hot, against 0.31, 0.77 and 0.40% now. Its worst of 30 is 1.93%,
+because the worst samples peak later in the window, so it was not adopted.
+
+`make mismatch` runs the baseline bench over 300 samples at tt on two
+processes, in build/mismatch, and prints the worst, mean and sigma of
+residual_pct. With the CSA as it stands it gives a worst of 2.40%, a mean of
+0.68% and a sigma of 0.32%, and 8 of the 300 samples lie over 1.5%. With
+the CSA's divider units at W 1 and L 8 the same 300 samples give a worst of
+1.28%, a mean of 0.52% and a sigma of 0.21%.

@@ -32,6 +32,10 @@ iprobe 0 out dc 0 ac 0
 .control
 set num_threads=1
 echo "deconv_tb: transient, clamp release and -250 mV step"
+save all @m.xdut.xmt1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmt1a.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmt1b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmt1b.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmt2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmt2a.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmt2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmt2b.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1n 12u
 set plot_clamp = $curplot
 meas tran out_ref find v(out) at=1.9u
@@ -44,6 +48,25 @@ let clamp_dev = max(abs(out_hi - out_ref), abs(out_lo - out_ref))
 let clamp_err_mv = 1000 * clamp_dev
 let step_out_mv = 1000 * (out_step - out_pre)
 let idd_ua = -1e6 * idd_avg
+meas tran pg_clamped find v(xdut.pg) at=1.9u
+meas tran ib_clamped find v(ib_dec) at=1.9u
+let pg_offset_mv = 1000 * (pg_clamped - ib_clamped)
+
+* Smallest Vds over Vdsat of the OTA-C tails through the step
+let margin_t1a = @m.xdut.xmt1a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt1a.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_t1b = @m.xdut.xmt1b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt1b.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_t2a = @m.xdut.xmt2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt2a.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_t2b = @m.xdut.xmt2b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt2b.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran min_t1a min margin_t1a from=4u to=12u
+meas tran min_t1b min margin_t1b from=4u to=12u
+meas tran min_t2a min margin_t2a from=4u to=12u
+meas tran min_t2b min margin_t2b from=4u to=12u
+let margins = vector(4)
+let margins[0] = min_t1a
+let margins[1] = min_t1b
+let margins[2] = min_t2a
+let margins[3] = min_t2b
+let tail_margin_mv = 1000 * vecmin(margins)
 
 echo "deconv_tb: transient, -500 mV step in bypass"
 alter vbypass dc = 1.8
@@ -170,10 +193,12 @@ let pm_clamp_deg = {$plot_loop_clamp}.pm_clamp_deg
 let pm_ota1_deg = {$plot_ac_norm}.pm_ota1_deg
 let pm_ota2_deg = {$plot_ac_norm}.pm_ota2_deg
 let step_out_mv = {$plot_clamp}.step_out_mv
+let pg_offset_mv = {$plot_clamp}.pg_offset_mv
+let tail_margin_mv = {$plot_clamp}.tail_margin_mv
 let step_bypass_ns = {$plot_step}.step_bypass_ns
 let kick_mv = {$plot_step}.kick_mv
 print out_dc idd_ua gain_hf gain_dc bw_mhz t1_us t2_us gain_bypass bw_bypass_mhz
 print clamp_err_mv pm_sum_deg pm_bypass_deg pm_clamp_deg pm_ota1_deg pm_ota2_deg
-print step_out_mv step_bypass_ns kick_mv
+print step_out_mv step_bypass_ns kick_mv pg_offset_mv tail_margin_mv
 .endc
 .end
