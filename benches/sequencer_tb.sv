@@ -3,7 +3,7 @@
 
 module sequencer_tb;
 
-    localparam int BIAS = 60;
+    localparam int BIAS = 90;
     localparam int CSA = 20;
     localparam int SETTLE = 40;
     localparam int RANGE_COUNT = 10;

@@ -19,14 +19,14 @@ vrange range 0 0
 
 * Channel waking from power-down, holding 260 ns after the event
 xwake in out hold clk en range ready vdd 0 laidecon
-xdetector in 0 gas_detector q=100f start=34u
+xdetector in 0 gas_detector q=100f start=37u
 cload out 0 2p
-vhold hold_level 0 pwl(0 0 34.26u 0 34.261u {vdd} 35.26u {vdd} 35.261u 0)
+vhold hold_level 0 pwl(0 0 37.26u 0 37.261u {vdd} 38.26u {vdd} 38.261u 0)
 xhold hold_level hold vdd 0 control_buffer
 
 * Channel active from 2 us, after a short reset and clamp, for the DC operating point and the same event and hold
 xactive in_ref out_ref hold_ref bias_ref reset_ref clamp_ref range_ref vdd 0 laidecon_core
-xdetector_ref in_ref 0 gas_detector q=100f start=34u
+xdetector_ref in_ref 0 gas_detector q=100f start=37u
 cload_ref out_ref 0 2p
 xhold_ref hold_level hold_ref vdd 0 control_buffer
 xbias_ref bias_ref vdd 0 control_level level={vdd}
@@ -39,7 +39,7 @@ xrange_ref range_ref vdd 0 control_level level=0
 .control
 set num_threads=1
 save v(out) v(out_ref) v(ready)
-tran 10n 36u
+tran 10n 39u
 linearize v(out) v(out_ref) v(ready)
 wrdata wake_out.txt v(out) v(out_ref) v(ready)
 .endc

@@ -19,13 +19,13 @@ vrange range 0 {vdd}
 
 * Channel waking from power-down, tracking
 xwake in out hold clk en range ready vdd 0 laidecon
-xdetector in 0 fast_detector q=200f start=13.3u
+xdetector in 0 fast_detector q=200f start=16.3u
 cload out 0 2p
 xhold hold vdd 0 control_level level=0
 
 * Channel active from 2 us, after a short reset and clamp, given the same full-scale charge soon after ready
 xactive in_ref out_ref hold_ref bias_ref reset_ref clamp_ref range_ref vdd 0 laidecon_core
-xdetector_ref in_ref 0 fast_detector q=200f start=13.3u
+xdetector_ref in_ref 0 fast_detector q=200f start=16.3u
 cload_ref out_ref 0 2p
 xhold_ref hold_ref vdd 0 control_level level=0
 xbias_ref bias_ref vdd 0 control_level level={vdd}
@@ -38,7 +38,7 @@ xrange_ref range_ref vdd 0 control_level level={vdd}
 .control
 set num_threads=1
 save v(out) v(out_ref) v(ready)
-tran 10n 34u
+tran 10n 37u
 linearize v(out) v(out_ref) v(ready)
 wrdata wake_out.txt v(out) v(out_ref) v(ready)
 .endc

@@ -99,7 +99,7 @@ C {lab_pin.sym} 380 520 0 0 {name=l54 lab=divider_ref}
 C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdd}
 T {sets the divider node and out DC about 0.4 V under vdd} 440 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=4 W=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=8 W=1 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 550 0 0 {name=l57 lab=divider_gate}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=divider_gate}
 C {lab_pin.sym} 820 490 0 0 {name=l59 lab=divider_ref}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 2020 490 0 0 {name=l69 lab=replica}
 C {lab_pin.sym} 1980 520 0 0 {name=l70 lab=cancel_bias}
 C {lab_pin.sym} 2020 550 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2020 520 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l73 lab=in}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=divider_gate}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=divider}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 380 780 0 0 {name=l78 lab=cancel_bias}
 C {lab_pin.sym} 420 810 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 420 780 0 0 {name=l80 lab=vss}
 T {cancels the 17 nA of M19} 440 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=M21 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=M21 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 810 0 0 {name=l81 lab=pair2}
 C {lab_pin.sym} 780 780 0 0 {name=l82 lab=divider_gate}
 C {lab_pin.sym} 820 750 0 0 {name=l83 lab=divider}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1220 750 0 0 {name=l85 lab=pair2}
 C {lab_pin.sym} 1180 780 0 0 {name=l86 lab=cancel_bias}
 C {lab_pin.sym} 1220 810 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=M23 L=4 W=0.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 780 0 0 {name=M23 L=8 W=1 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 0 {name=l89 lab=pairs}
 C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=divider_gate}
 C {lab_pin.sym} 1620 750 0 0 {name=l91 lab=divider}

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BIAS_CYCLES   = 60,
+    parameter int BIAS_CYCLES   = 90,
     parameter int CSA_CYCLES    = 20,
     parameter int SETTLE_CYCLES = 40,
     parameter int RANGE_CYCLES  = 10
@@ -26,7 +26,8 @@ module sequencer #(
         RANGE  = 3'd5
     } state_t;
 
-    localparam int COUNT_BITS = 6;
+    localparam int LONGEST = BIAS_CYCLES > SETTLE_CYCLES ? BIAS_CYCLES : SETTLE_CYCLES;
+    localparam int COUNT_BITS = $clog2(LONGEST);
 
     state_t state;
     logic [COUNT_BITS-1:0] count;

@@ -8,6 +8,7 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
 set mode [lindex $argv 0]
+set event_time 37e-6
 if {$mode ni {gas si}} {
     error "wake: give gas or si, got '$mode'"
 }
@@ -27,15 +28,15 @@ set window_end [expr {$ready_time + 20e-6}]
 set worst [measure::worst_difference $times $out $reference $ready_time $window_end]
 set full_scale 0.5
 if {$mode eq "gas"} {
-    if {$window_end >= 34e-6} {
-        error "wake: the 20 us window after ready reaches the event at 34 us"
+    if {$window_end >= $event_time} {
+        error "wake: the 20 us window after ready reaches the event at $event_time s"
     }
     measure::figure baseline_pct [expr {100.0*$worst/$full_scale}]
     # Compare the held steps, so that a late pulse reads low
-    set before_from [expr {34e-6 - 0.5e-6}]
-    set before_to [expr {34e-6 - 0.01e-6}]
-    set held_from 34.5e-6
-    set held_to 35.0e-6
+    set before_from [expr {$event_time - 0.5e-6}]
+    set before_to [expr {$event_time - 0.01e-6}]
+    set held_from [expr {$event_time + 0.5e-6}]
+    set held_to [expr {$event_time + 1.0e-6}]
     set step [expr {[measure::mean $times $out $held_from $held_to] - [measure::mean $times $out $before_from $before_to]}]
     set reference_step [expr {[measure::mean $times $reference $held_from $held_to] - [measure::mean $times $reference $before_from $before_to]}]
     if {$reference_step <= 0.0} {
