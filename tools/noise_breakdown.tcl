@@ -18,7 +18,7 @@ set design [file rootname [file tail $config]]
 
 # Run the bench for its figures and its deck
 puts "noise_breakdown: running the noise bench at $corner"
-catch {exec signoff sim $config noise --corner $corner 2>@1} output
+catch {exec signoff sim $config noise --corner $corner --schematic 2>@1} output
 puts $output
 foreach name {out_noise_uv enc_e enc_fast_e} {
     if {![regexp "$name=(\[-0-9.eE+\]+)" $output -> figure($name)]} {
