@@ -113,3 +113,85 @@ now in the design and the bench or test that covers it.
      - Both are loops of the stability bench.
      - stability: pm_csa_reset_gas_deg, pm_csa_reset_si_deg and
        pm_deconv_clamp_deg.
+   * - The reset clamp XM44 takes signal charge once reset falls: its drain
+       floats and a 200 fC charge at ff_hot pumps it from -40 mV to 1.44 V,
+       so the first full-scale charge after reset reads 1.8% low and the
+       next one 0.37% low.
+     - serious
+     - The reset switch sits at XM44's source, as a transmission gate, so the
+       clamp is cut off from the input whenever reset is low.
+     - inl_gas and inl_si: a second full-scale charge 20 us after the first
+       enters the line fit. CSA block bench of two charges at ff_hot.
+   * - wake_event compared the largest samples, so a woken pulse 10 to 20 ns
+       late passed. At ss_cold the woken gas pulse read 7.4% low at the
+       260 ns hold.
+     - serious
+     - Both channels hold 260 ns after the event and the held steps are
+       compared.
+     - wake: event_step_mv and event_error_pct (row wake_event).
+   * - `make typ` stopped at the first bench whose row missed, so on a fresh
+       clone it never ran the later benches.
+     - serious
+     - `make typ` and `make corners` run every bench at every corner, print
+       every row and end with a summary. The status is zero only when every
+       missed row stands in signoff/pending.
+     - Tcl tests of the row summary (rows.test).
+   * - measure::phase_margin gave 264.9 deg for the positive-feedback loop
+       -100/((1+jf/1 kHz)(1+jf/1 MHz)).
+     - minor
+     - A loop whose low-frequency phase lies more than 90 deg from 0 fails.
+     - Tcl tests margin-positive and margin-sign.
+   * - iref_ratio read exactly 1 at every corner, because the forced
+       reference carried the same start-up kick as the cases.
+     - minor
+     - The settled reference is a copy of the bias cell without XMKICK, and
+       the kick device's current after start-up is reported.
+     - startup: iref_ratio and kick_na.
+   * - At ss_cold the OTA-C tail sinks sat 30 to 34 mV above Vdsat (15 mV on
+       the edge of a 200 fC charge), the CSA sink 29 mV, and one mismatch
+       sample left the output baseline 61 mV above vss.
+     - minor
+     - Wider OTA-C tails (MT1A/B W 16, MT2A/B W 8) keep 64 mV or more, wider
+       CSA sink units (W 2.5) keep 96 mV, and vref_sh went from 0.717 to
+       0.80 V, which puts the output baseline at 215 mV at ss_cold.
+     - event and inl_si at ss_cold. CSA and filter block benches at ss_cold.
+   * - The noise budget counted the CSA's bias network as silent. Per device,
+       the CSA's cascode bias, the load's gate and the bias core reach the
+       output unfiltered, the summing OTA's mirror loads have more gm than
+       its input pair, and the resistor between the two references carries
+       its noise into both.
+     - serious
+     - The CSA filters its load and cascode gates, its input device is a
+       W 1000 L 0.5 pfet near weak inversion, the summing OTA's loads are
+       degenerated low-Vt devices, the shaper's loads are L 8, and the two
+       references come from strings of their own. ENC is still over the limit
+       and stays listed, with its analysis in the design notes.
+     - noise at every corner (enc_e and the reported enc_fast_e).
+       `make noise-breakdown` prints the contributions by block and device.
+   * - Filtered bias gates (the CSA's sink gate, the track-and-hold's sink
+       gate) and the bias outputs float in power-down, so the current read
+       10 us after en falls was still decaying.
+     - serious
+     - Every bias output is pulled to vdd and every filtered gate to its off
+       rail while bias_en is low.
+     - power: pd_ua 20 us after en falls, and its drift pd_drift_na.
+   * - baseline_mismatch read 1.90% at its worst of 30 samples before any
+       layout, against 2%.
+     - serious
+     - Mismatch held to one group at a time ranked the CSA's divider units
+       first (worst 2.07% alone). They went from W 0.5 L 4 to W 1 L 8.
+     - baseline_mismatch at tt (30 samples), and `make mismatch` (300
+       samples, outside CI).
+   * - After a wake the summing OTA's class-AB node pg is left about 280 mV
+       high and returns at 1.2 mV/us, so a full-scale charge 1 us after
+       ready at ss_cold reads 12.2% off an active channel.
+     - serious
+     - A PMOS switch restores pg to ib_dec while the clamp is closed, and the
+       bias interval is 90 cycles, so the CSA has recovered from reset at
+       ss_cold before the clamp opens.
+     - wake_si: tracking_pct (row wake_si_tracking) at every corner.
+   * - The stability bench named only the shaper in its cell key, so a drawn
+       filter would not have been taken.
+     - minor
+     - The bench lists every block that it simulates.
+     - stability in laidecon.toml.
