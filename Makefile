@@ -20,7 +20,7 @@ setup:
 	command -v git > /dev/null || missing="$$missing git"; \
 	echo 'package require json; package require tcltest' | tclsh > /dev/null 2>&1 || missing="$$missing tcllib"; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
-	@for tool in signoff ngspice xschem iverilog tclsh; do \
+	@for tool in signoff ngspice xschem iverilog tclsh magic; do \
 		command -v $$tool > /dev/null || { echo "setup: $$tool is missing"; exit 1; }; \
 	done
 	@echo "setup: every tool is present"
