@@ -89,26 +89,34 @@ Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge 
 
 | Target | What it does |
 |---|---|
-| `make typ` | every bench at tt |
-| `make corners MODE=gas` or `MODE=si` | the benches of one range at every corner |
+| `make typ` | every bench at tt, then a summary of the missed rows; the status is 0 only when every missed row stands in `signoff/pending` |
+| `make corners MODE=gas` or `MODE=si` | the benches of one range at every corner, with the same summary |
 | `make wake` | power-down to ready at tt |
 | `make test` | the Tcl tests |
 | `make netlists`, `make rtl` | xschem netlists of the cells, the sequencer for d_cosim |
-| `make layout`, `make pex`, `make model-check`, `make datasheet` | not built yet, and they fail saying so |
+| `make layout` | the filter's core drawn by `layout/deconv.tcl` in Magic, as `build/layout/deconv.gds` |
+| `make pex` | the filter extracted (capacitance only) and its baseline row rerun at every corner |
+| `make layout-plot` | `doc/deconv_layout.png` from the built GDS |
+| `make noise-breakdown CORNER=tt` | the noise at `out` by block and by device, also as e- of both ENC definitions |
+| `make mismatch` | the baseline row over 300 mismatch samples at tt (about 10 minutes, outside CI) |
+| `make crossings` | the short benches at the crossing corners (outside CI) |
+| `make model-check`, `make datasheet` | not built yet, and they fail saying so |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | the five leaf cells as xschem schematics |
+| layout/ | the Magic script that draws the filter's core, and its plot script |
 | netlist/ | the channel above the cells, its control buffers and estimated wire loads |
 | rtl/ | the wake-up sequencer |
-| benches/ | ngspice decks, their Tcl measurements (`benches/post`, `benches/lib`), the stability bench and the sequencer testbench |
+| benches/ | ngspice decks, their Tcl measurements (`benches/post`, `benches/lib`), the stability and start-up benches and the sequencer testbench |
 | benches/blocks/ | block benches used while designing each cell |
 | model/ | the ion-tail fit routine |
-| tests/ | Tcl tests |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| tools/ | the row summary of `make typ`, the noise breakdown, the crossing corners and the README's results table |
+| tests/ | Tcl tests, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
+| signoff/ | the channel's configuration (`laidecon.toml`), the drawn filter's (`deconv.toml`), the locked limits and the pending list |
+| doc/ | the design review table, the design notes and the layout plot |
 
 ## The filter fit
 
