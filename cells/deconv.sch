@@ -123,8 +123,8 @@ C {lab_pin.sym} 2820 970 0 0 {name=l76 lab=lp1}
 C {lab_pin.sym} 2780 1000 0 0 {name=l77 lab=lp1}
 C {lab_pin.sym} 2820 1030 0 0 {name=l78 lab=s1b}
 C {lab_pin.sym} 2820 1000 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 1000 0 0 {name=RT1 L=516 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {sets T1 with CT1, linear past 1.0 V} 3240 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3200 1000 0 0 {name=RT1 L=510 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {sets T1 with CT1, linear past 1.0 V, L 510 trims the extracted T1 to 0.49 us} 3240 920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3200 970 0 0 {name=l80 lab=s1a}
 C {lab_pin.sym} 3200 1030 0 0 {name=l81 lab=s1b}
 C {lab_pin.sym} 3180 1000 0 0 {name=l82 lab=vss}
@@ -151,8 +151,8 @@ C {lab_pin.sym} 1620 1430 0 0 {name=l95 lab=lp1}
 C {lab_pin.sym} 1580 1400 0 0 {name=l96 lab=d1}
 C {lab_pin.sym} 1620 1370 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1620 1400 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1400 0 0 {name=CT1 model=cap_mim_m3_1 W=4.3 L=4.3 MF=33 spiceprefix=X}
-T {section capacitor, CK1 adds to it} 2040 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1400 0 0 {name=CT1 model=cap_mim_m3_1 W=4.3 L=4.3 MF=27 spiceprefix=X}
+T {section capacitor, CK1 adds to it, 27 units since the drawn plates and wiring add about 18% to T1} 2040 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 1370 0 0 {name=l99 lab=lp1}
 C {lab_pin.sym} 2000 1430 0 0 {name=l100 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1400 0 0 {name=SL1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -199,8 +199,8 @@ C {lab_pin.sym} 2020 1770 0 0 {name=l129 lab=lp2}
 C {lab_pin.sym} 1980 1800 0 0 {name=l130 lab=lp2}
 C {lab_pin.sym} 2020 1830 0 0 {name=l131 lab=s2b}
 C {lab_pin.sym} 2020 1800 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1800 0 0 {name=RT2 L=1195 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {sets T2 with CT2, linear past 1.3 V} 2440 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1800 0 0 {name=RT2 L=1200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {sets T2 with CT2, linear past 1.3 V, L 1200 trims the extracted T2 to 4.50 us} 2440 1720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2400 1770 0 0 {name=l133 lab=s2a}
 C {lab_pin.sym} 2400 1830 0 0 {name=l134 lab=s2b}
 C {lab_pin.sym} 2380 1800 0 0 {name=l135 lab=vss}
@@ -227,8 +227,8 @@ C {lab_pin.sym} 820 2230 0 0 {name=l148 lab=lp2}
 C {lab_pin.sym} 780 2200 0 0 {name=l149 lab=d2}
 C {lab_pin.sym} 820 2170 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 820 2200 0 0 {name=l151 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2200 0 0 {name=CT2 model=cap_mim_m3_1 W=4.3 L=4.3 MF=147 spiceprefix=X}
-T {section capacitor, CK2 adds to it} 1240 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2200 0 0 {name=CT2 model=cap_mim_m3_1 W=4.3 L=4.3 MF=126 spiceprefix=X}
+T {section capacitor, CK2 adds to it, 126 units since the drawn plates and wiring add about 14% to T2} 1240 2120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 2170 0 0 {name=l152 lab=lp2}
 C {lab_pin.sym} 1200 2230 0 0 {name=l153 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2200 0 0 {name=SL2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -11,11 +11,11 @@ set device_table {
     MB1   pfet_01v8_lvt   6.4   1     1  {tail ib_dec vdd vdd}
     MB2   pfet_01v8_lvt   6.4   1     1  {out pg vdd vdd}
     MB3   pfet_01v8_lvt   0.42  1     1  {nbias ib_dec vdd vdd}
-    MB4   nfet_01v8       2     4     1  {nbias nbias vss vss}
-    M1    pfet_01v8_lvt   6     0.5   1  {dm sum tail tail}
-    M2    pfet_01v8_lvt   6     0.5   1  {stage1 vref_dec tail tail}
-    M3    nfet_01v8       6     1     1  {dm dm vss vss}
-    M4    nfet_01v8       6     1     1  {stage1 dm vss vss}
+    MB4   nfet_01v8       8     4     1  {nbias nbias vss vss}
+    M1    pfet_01v8_lvt   24    0.5   4  {dm sum tail tail}
+    M2    pfet_01v8_lvt   24    0.5   4  {stage1 vref_dec tail tail}
+    M3    nfet_01v8_lvt   12    1     2  {dm dm s3 vss}
+    M4    nfet_01v8_lvt   12    1     2  {stage1 dm s4 vss}
     M5    nfet_01v8       12    1     2  {out stage1 vss vss}
     SCBN  nfet_01v8_lvt   0.42  0.15  1  {cb bypass cz vss}
     SCBP  pfet_01v8_lvt   0.42  0.35  1  {cb bypass_b cz vdd}
@@ -23,10 +23,10 @@ set device_table {
     ML2   pfet_01v8_lvt   0.42  1     1  {leak leak sum vdd}
     MI1A  nfet_01v8_lvt   20    4     2  {d1 out s1a vss}
     MI1B  nfet_01v8_lvt   20    4     2  {lp1 lp1 s1b vss}
-    MT1A  nfet_01v8       4     4     1  {s1a nbias vss vss}
-    MT1B  nfet_01v8       4     4     1  {s1b nbias vss vss}
-    MP1A  pfet_01v8_lvt   40    8     4  {d1 d1 vdd vdd}
-    MP1B  pfet_01v8_lvt   39.5  8     4  {lp1 d1 vdd vdd}
+    MT1A  nfet_01v8       16    4     1  {s1a nbias vss vss}
+    MT1B  nfet_01v8       16    4     1  {s1b nbias vss vss}
+    MP1A  pfet_01v8_lvt   20    4     2  {d1 d1 vdd vdd}
+    MP1B  pfet_01v8_lvt   19.75 4     2  {lp1 d1 vdd vdd}
     SL1N  nfet_01v8_lvt   0.42  0.15  1  {lp1 bypass_b k1 vss}
     SL1P  pfet_01v8_lvt   0.42  0.35  1  {lp1 bypass k1 vdd}
     SO1N  nfet_01v8_lvt   0.42  0.15  1  {out bypass k1 vss}
@@ -35,10 +35,10 @@ set device_table {
     SC1P  pfet_01v8_lvt   0.42  4     1  {lp1 clamp_b out vdd}
     MI2A  nfet_01v8_lvt   20    4     2  {d2 out s2a vss}
     MI2B  nfet_01v8_lvt   20    4     2  {lp2 lp2 s2b vss}
-    MT2A  nfet_01v8       2     4     1  {s2a nbias vss vss}
-    MT2B  nfet_01v8       2     4     1  {s2b nbias vss vss}
-    MP2A  pfet_01v8_lvt   40    8     4  {d2 d2 vdd vdd}
-    MP2B  pfet_01v8_lvt   39.3  8     4  {lp2 d2 vdd vdd}
+    MT2A  nfet_01v8       8     4     1  {s2a nbias vss vss}
+    MT2B  nfet_01v8       8     4     1  {s2b nbias vss vss}
+    MP2A  pfet_01v8_lvt   20    4     2  {d2 d2 vdd vdd}
+    MP2B  pfet_01v8_lvt   19.65 4     2  {lp2 d2 vdd vdd}
     SL2N  nfet_01v8_lvt   0.42  0.15  1  {lp2 bypass_b k2 vss}
     SL2P  pfet_01v8_lvt   0.42  0.35  1  {lp2 bypass k2 vdd}
     SO2N  nfet_01v8_lvt   0.42  0.15  1  {out bypass k2 vss}
@@ -54,18 +54,22 @@ set device_table {
     MIB1  pfet_01v8       1     0.15  1  {bypass_b bypass vdd vdd}
     MIB2  nfet_01v8       0.5   0.15  1  {bypass_b bypass vss vss}
     MRQ   pfet_01v8       0.5   20    1  {pg vss ib_dec vdd}
-    RZ    res_high_po_0p35  0.35  32    2   {out cz vss}
-    RT1   res_high_po_0p35  0.35  516   20  {s1b s1a vss}
-    RT2   res_high_po_0p35  0.35  1195  50  {s2b s2a vss}
+    SPG   pfet_01v8_lvt   0.42  0.35  1  {pg clamp_b ib_dec vdd}
+    RZ    res_high_po_0p35  0.35  22    2   {out cz vss}
+    RS3   res_high_po_0p35  0.35  22    4   {vss s3 vss}
+    RS4   res_high_po_0p35  0.35  22    4   {vss s4 vss}
+    RT1   res_high_po_0p35  0.35  510   20  {s1b s1a vss}
+    RT2   res_high_po_0p35  0.35  1200  50  {s2b s2a vss}
     CC    cap_mim_m3_1    11    11    1  {stage1 cz}
     CCB   cap_mim_m3_1    10    10    1  {stage1 cb}
     CQ    cap_mim_m3_1    20    20    1  {stage1 pg}
-    CT1   cap_mim_m3_1    4.3   4.3   33 {lp1 vss}
-    CT2   cap_mim_m3_1    4.3   4.3   147 {lp2 vss}
+    CT1   cap_mim_m3_1    4.3   4.3   27 {lp1 vss}
+    CT2   cap_mim_m3_1    4.3   4.3   126 {lp2 vss}
 }
 
 # For a resistor the fifth column is its count of equal segments in series,
-# and for a capacitor its count of units.
+# and for a capacitor its count of units. A resistor split into units in the
+# row order is drawn as units in series, each with its share of segments.
 
 # Matched groups and their order along the row
 #
@@ -74,15 +78,15 @@ set device_table {
 # The section switches sit next to the summing array, so that k1 and k2
 # stay short.
 set row_order {
-    {MB0 MB3 MB1 MB2} {MB4} {M1 M2 M2 M1} {M3 M4 M4 M3} {M5}
+    {MB0 MB3 MB1 MB2} {MB4} {M1 M2 M2 M1} {M3 M4 M4 M3} {RS3 RS4 RS4 RS3} {M5}
     {MIC1} {MIC2} {MIB1} {MIB2} {SCBN} {SCBP} {ML1} {ML2} {SCSN} {SCSP}
-    {MRC1} {MRC2} {MRQ} {CC} {CCB} {CQ} {RZ}
+    {MRC1} {MRC2} {MRQ} {SPG} {CC} {CCB} {CQ} {RZ}
     {MI1A MI1B MI1B MI1A} {MT1A MT1B MT1B MT1A}
-    {MP1A MP1B MP1A MP1B MP1B MP1A MP1B MP1A} {RT1} {CT1}
+    {MP1A MP1B MP1B MP1A} {RT1} {CT1}
     {SC1N} {SC1P} {SO1N} {SO1P} {SL1N} {SL1P}
     {input_array}
     {SL2N} {SL2P} {SO2N} {SO2P} {SC2N} {SC2P}
-    {CT2} {RT2} {MP2A MP2B MP2A MP2B MP2B MP2A MP2B MP2A}
+    {CT2} {RT2} {MP2A MP2B MP2B MP2A}
     {MT2A MT2B MT2B MT2A} {MI2A MI2B MI2B MI2A}
 }
 
@@ -625,8 +629,19 @@ foreach group $row_order {
         }
         switch -glob $model {
             res_* {
-                puts "layout: $name, $nf segments"
-                set right [draw_resistor $inst $l $nf $nets $x]
+                # Split a matched resistor into units in series
+                if {$units > 1} {
+                    set index $unit_count($name)
+                    lassign $nets plus minus body
+                    set low [expr {$index == 1 ? $plus : "[string tolower $name]_[expr {$index-1}]"}]
+                    set high [expr {$index == $units ? $minus : "[string tolower $name]_$index"}]
+                    set segments [expr {$nf / $units}]
+                    puts "layout: $inst, $segments segments from $low to $high"
+                    set right [draw_resistor $inst [expr {double($l)/$units}] $segments [list $low $high $body] $x]
+                } else {
+                    puts "layout: $name, $nf segments"
+                    set right [draw_resistor $inst $l $nf $nets $x]
+                }
             }
             cap_* {
                 if {$nf > 1} {
