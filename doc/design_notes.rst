@@ -408,7 +408,7 @@ Filter layout
 
 The filter's core is drawn by a Magic script, layout/deconv.tcl, from the
 kit's own device generators. `make layout` writes build/layout/deconv.gds
-(about 1030 um by 107 um), `make pex` extracts it and reruns the baseline
+(about 891 um by 112 um), `make pex` extracts it and reruns the baseline
 row at every corner, and `make layout-plot` draws doc/deconv_layout.png.
 `signoff run signoff/deconv.toml` runs DRC, LVS, extraction and the
 baseline row with the filter extracted and the other blocks as schematics.
@@ -422,11 +422,15 @@ of the row, in which a name given k times is split into k equal units.
 When the schematic's sizes change, you edit the first table. A device that
 the row order leaves out is placed at the end of the row, and the script
 stops if two stubs would come closer than their vias allow.
-The input pair, the mirror loads, the section inputs and the section tails
-are placed ABBA and the section mirrors ABAB BABA, each unit in its own
-guard ring. The section switches sit on either side of the summing array,
-and the channel's tracks put a quiet control or bias net between the
-high-impedance nets (sum, k1, lp1, k2, lp2).
+
+The input pair (units of W 6 with 2 fingers), the mirror loads, their
+source resistors, the section inputs, the section tails and the section
+mirrors are all placed ABBA, each unit in its own guard ring. A resistor
+split into units is drawn as units in series, so RS3 and RS4 are each two
+units of 11 um joined through their own channel track, and LVS merges them
+back into one device. The section switches sit on either side of the
+summing array, and the channel's tracks put a quiet control or bias net
+between the high-impedance nets (sum, k1, lp1, k2, lp2).
 
 The summing capacitors are 52 units of 4.3 um in a 13 by 4 map where every
 unit of Cin, CK0, CK1 and CK2 has a twin mirrored through the centre,
@@ -434,15 +438,14 @@ except the odd CK1 and CK2 units, which share the middle column. A ring of
 dummies, shorted and tied to vss, and a substrate ring surround it. Top
 plates join on metal 4 buses above each row, and the bottom plates of each
 net on metal 2 tracks below it, each track only as long as its last unit
-in that row. CT1 (33 units) and CT2 (147 units) are generator arrays whose
-bottom plates are joined by short metal 3 bridges. The poly
-resistors are drawn as equal segments in series (RZ 2 x 16 um, RT1 20 x
-25.8 um, RT2 50 x 23.9 um), and LVS merges them back into one device.
+in that row. CT1 (27 units in 3 rows) and CT2 (126 units in 7 rows) are
+generator arrays whose bottom plates are joined by short metal 3 bridges.
+The poly resistors are drawn as equal segments in series (RZ 2 x 11 um,
+RS3 and RS4 4 x 5.5 um, RT1 20 x 25.5 um, RT2 50 x 24 um).
 
 The ports are labelled on their tracks at the left end:
 
-=========  ====================================
-
+=========  ===========================================
 Port       Signal
 =========  ===========================================
 in         CSA output, bottom plates of Cin
@@ -454,29 +457,92 @@ vref_dec   reference of the summing OTA
 vdd, vss   supplies
 =========  ===========================================
 
-Results of `signoff run signoff/deconv.toml`:
+Results of `signoff run signoff/deconv.toml`, with the schematic column
+from the same baseline bench on the schematic before the section
+capacitors were centred (CT1 33, CT2 147, RT1 L 516, RT2 L 1195):
 
-===================================  ===============  ===============
-Check                                Extracted        Schematic
-===================================  ===============  ===============
+===================================  ============================  =========
+Check                                Extracted                     Schematic
+===================================  ============================  =========
 DRC (KLayout deck and Magic)         0 errors
-LVS                                  59 devices and 8 ports match
-Wiring capacitance                   2613 fF
-Area                                 109,752 um2
-Baseline residual, tt                0.82%            0.55%
-Baseline residual, ss_cold           1.12%            1.14%
-Baseline residual, ff_hot            0.68%            0.32%
-Gas gain (event, tt)                 4.69 mV/fC       4.75 mV/fC
-===================================  ===============  ===============
+LVS                                  62 devices and 8 ports match
+Wiring capacitance                   2264 fF
+Area                                 99,452 um2
+Baseline residual, tt                0.35%                         0.27%
+Baseline residual, ss_cold           0.59%                         0.81%
+Baseline residual, ff_hot            0.46%                         0.47%
+Gas gain (event, tt)                 4.81 mV/fC
+===================================  ============================  =========
 
 The row's limit is 2% of peak. Magic extracts 2.0 fF between the plates of
-the kit's 4.3 um unit on its own, and the array wiring adds about 0.5 fF,
-so the summing ratios move together by 6 to 8% while CT1 and CT2 grow by
-about 8% (lp1 to vss 109 fF, lp2 to vss 425 fF).
+the kit's 4.3 um unit on its own, and the summing array's wiring adds about
+0.5 fF, so every summing capacitor grows by about 6% and their ratios
+hold (sum to in 64 fF, to out 31 fF, to k1 12 fF, to k2 23 fF).
 
 The estimated wire loads in netlist/wireload.spice are all on nets between
 blocks, so none was inside the filter and all stay. The filter's own
 wiring comes from its extraction.
+
+Section time constants after extraction
+---------------------------------------
+
+The drawn sections are slower than the schematic's, because lp1 and lp2
+carry the plate capacitance of every CT unit, their own wiring (150 fF on
+lp1 and 442 fF on lp2 at CT1 33 and CT2 147), and through the closed
+switches the wiring of k1 and k2. The schematic is therefore drawn with
+fewer CT units and slightly trimmed resistors, so that the extracted
+netlist has the time constants that the schematic had before the layout.
+
+T1 and T2 are read from the lowpass corners at lp1 and lp2 against out in
+an AC run of the block testbench's circuit at tt, with the clamp open. The
+baseline figures are residual_pct of the baseline bench with the filter
+extracted (`signoff run signoff/deconv.toml`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - T1 (us)
+     - T2 (us)
+     - Baseline tt
+     - ss_cold
+     - ff_hot
+   * - Schematic, CT1 33, CT2 147, RT1 516, RT2 1195
+     - 0.492
+     - 4.499
+     - 0.27
+     - 0.81
+     - 0.47
+   * - Extracted, same sizes
+     - 0.580
+     - 5.147
+     - 0.36
+     - 0.77
+     - 0.41
+   * - Extracted, CT1 27, CT2 126
+     - 0.498
+     - 4.482
+     - 0.35
+     - 0.63
+     - 0.44
+   * - Extracted, CT1 27, CT2 126, RT1 510, RT2 1200
+     - 0.493
+     - 4.499
+     - 0.35
+     - 0.59
+     - 0.46
+
+The last row is the design. The same AC run with the ss and ff transistor
+models (1.7 V -20 C and 1.9 V 85 C, nominal passives) puts the extracted T1
+and T2 within 0.6% of the first row's at each corner. A CT unit moves T1 by about 3% and T2 by about 0.7%, so
+the resistors take the last percent. With the summing array as drawn, the
+schematic on its own now gives T1 0.42 us and T2 3.91 us in the block
+testbench.
+
+The extracted devices with every wiring capacitor removed give 0.32%
+(baseline, tt), and the extraction with only the capacitors on sum removed
+gives 0.35%, as the full extraction does, so the coupling to sum plays no
+part in the 0.08% that remains at tt.
 
 Section coupling in the first layout
 ------------------------------------
@@ -492,25 +558,30 @@ array and the tracks are ordered as above, which gives 2 fF from k1 to k2,
 Baseline under mismatch with the filter drawn
 ---------------------------------------------
 
-This failure is open. With the extracted filter in the channel, the
-baseline residual of the worst of the 30 mismatch samples is 2.01% at tt
-(sample 18, against 1.90% on the schematic and a limit of 2%). The nominal
-residual at tt went from 0.55% to 0.82%. Simulating parts of the
-extraction (baseline, tt) gives 0.69% for the extracted devices with no
-wiring, 0.73% for the schematic's devices with the extracted wiring, and
-1.33% for the wiring on lp1, lp2, k1 and k2 alone. The sections' own
-capacitance is the main cause, because k1 and k2 join lp1 and lp2 through
-the closed switches and add to CT1 and CT2.
+With the first drawn filter (the summing amplifier and OTA-C mirrors of
+the first schematic, CT1 33 and CT2 147), the worst of the 30 mismatch
+samples of the baseline bench was 2.01% at tt against a limit of 2%, and
+the nominal residual went from 0.55% on the schematic to 0.82%. Simulating
+parts of that extraction (baseline, tt) gave 0.69% for the extracted
+devices with no wiring, 0.73% for the schematic's devices with the
+extracted wiring, and 1.33% for the wiring on lp1, lp2, k1 and k2 alone,
+so the sections' own capacitance was the main cause.
 
-Three layout changes were kept. Trimming the summing array's bottom-plate
-tracks to their last unit took k1 to vss from 95 to 36 fF and k2 to vss
-from 74 to 40 fF (0.96% to 0.82%). Bridges in place of a metal 3 sheet
-under CT2 took lp2 to vss from 485 to 425 fF. Two were tried and dropped:
-a channel pitch of 1.8 um lengthened the stubs and gave 0.87%, and drawing
-RT1 and RT2 as 6 and 10 segments rather than 20 and 50 left the residual at
-0.82%. Most of what remains is the kit unit's own 2.0 fF, so the next step
-is in the schematic: the section time constants (CT1 and CT2, or RT1 and
-RT2) can be centred on the extracted netlist, which `make pex` simulates.
+With the present filter drawn and its section time constants centred as
+above, `signoff sim signoff/laidecon.toml baseline --corner tt -j 2` gives
+a worst of 1.33% (sample 14), a mean of 0.61% and a sigma of 0.28% over the
+30 samples, with 0.35% nominal. The extracted netlist holds other devices
+in another order than the schematic, so its samples need not be the same
+draws as the schematic's, and the CSA's divider units still set most of
+the spread.
+
+Three layout changes of the first layout were kept. Trimming the summing
+array's bottom-plate tracks to their last unit took k1 to vss from 95 to
+36 fF and k2 to vss from 74 to 40 fF (0.96% to 0.82%, baseline, tt).
+Bridges in place of a metal 3 sheet under CT2 took lp2 to vss from 485 to
+425 fF. Two were tried and dropped: a channel pitch of 1.8 um lengthened
+the stubs and gave 0.87%, and drawing RT1 and RT2 as 6 and 10 segments
+rather than 20 and 50 left the residual at 0.82%.
 
 Short CT arrays on the first LVS
 --------------------------------
@@ -528,7 +599,15 @@ Capacitor spacing in the summing array
 With 0.7 um between the bottom plates, Magic reported 375 errors of capm.11
 (capm to unrelated metal 3 at least 1.34 um), since a neighbour's bottom
 plate is another net. The column gap is now 1.3 um.
-=======
+
+Planted layout fault
+--------------------
+
+tests/faults/deconv_cin_via.patch leaves out the via2 under one Cin unit of
+the summing array, so that unit's bottom plate floats. The faults check of
+`signoff run signoff/deconv.toml` applies it to a copy, rebuilds the layout
+and expects LVS to fail.
+
 Filter amplifier noise
 ----------------------
 
