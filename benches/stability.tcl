@@ -11,17 +11,19 @@ set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 
-# Loops: name, cell, net, driving terminals (instance or instance:pin), mode
+# Loops: name, cell, net, driving terminals, mode
+# The filter's drivers are named by kind and gate net, so that the same loop
+# breaks in its extracted netlist, whose device names are the extractor's.
 set loops {
     {csa_gas csa out {XM3:d XM4:d} gas}
     {csa_si csa out {XM3:d XM4:d} si}
     {csa_reset_gas csa out {XM3:d XM4:d} reset_gas}
     {csa_reset_si csa out {XM3:d XM4:d} reset_si}
-    {deconv_gas deconv out {XMB2:d XM5:d XRZ:1} gas}
-    {deconv_bypass deconv out {XMB2:d XM5:d XRZ:1} si}
-    {deconv_clamp deconv out {XMB2:d XM5:d XRZ:1} clamp_gas}
-    {lowpass_first deconv lp1 {XMP1B:d XMI1B:d} gas}
-    {lowpass_second deconv lp2 {XMP2B:d XMI2B:d} gas}
+    {deconv_gas deconv out {pfet/pg nfet/stage1 res} gas}
+    {deconv_bypass deconv out {pfet/pg nfet/stage1 res} si}
+    {deconv_clamp deconv out {pfet/pg nfet/stage1 res} clamp_gas}
+    {lowpass_first deconv lp1 {pfet/d1 nfet/lp1} gas}
+    {lowpass_second deconv lp2 {pfet/d2 nfet/lp2} gas}
     {shaper_first shaper st1 {XMS1:d XMA5:d XRZ1:2} gas}
     {shaper_second shaper out {XMS2:d XMB5:d XRZ2:2} gas}
 }

@@ -46,10 +46,54 @@ proc pin_index {pin} {
     }
 }
 
+# Find the kit model of an instance line, and its node count
+proc instance_model {words} {
+    for {set i 1} {$i < [llength $words]} {incr i} {
+        if {[string match -nocase *sky130_fd_pr__* [lindex $words $i]]} {
+            return [list [lindex $words $i] [expr {$i - 1}]]
+        }
+    }
+    return {}
+}
+
+# Tell whether a driver given by connectivity matches an instance line
+# KIND/GATE takes every nfet or pfet with its gate on GATE and its drain or
+# source on the net; res takes every resistor with a terminal on the net.
+# Either works on an extracted netlist, whose device names are the
+# extractor's. The result is the node index to move, or -1.
+proc match_connectivity {spec words net} {
+    lassign [instance_model $words] model count
+    if {$model eq ""} {
+        return -1
+    }
+    if {$spec eq "res"} {
+        if {![string match -nocase *res_* $model]} { return -1 }
+        foreach index {1 2} {
+            if {[lindex $words $index] eq $net} { return $index }
+        }
+        return -1
+    }
+    lassign [split $spec /] kind gate
+    if {$kind ni {nfet pfet} || $gate eq ""} {
+        error "loopbreak: unknown driver '$spec'"
+    }
+    if {![string match -nocase *${kind}_* $model] || $count != 4 || [lindex $words 2] ne $gate} {
+        return -1
+    }
+    foreach index {1 3} {
+        if {[lindex $words $index] eq $net} { return $index }
+    }
+    return -1
+}
+
 # Copy a cell with one net split between driving and loaded terminals
+# A driver is INSTANCE:PIN, or KIND/GATE or res as match_connectivity reads
+# them. Each named instance must be found once, and each connectivity
+# driver at least once.
 proc break_cell {body cell net drivers} {
     set copy {}
     set moved 0
+    set found [dict create]
     foreach line $body {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -65,6 +109,14 @@ proc break_cell {body cell net drivers} {
             continue
         }
         foreach driver $drivers {
+            if {[string first : $driver] < 0} {
+                set index [match_connectivity $driver $words $net]
+                if {$index > 0} {
+                    lset words $index ${net}__drive
+                    dict incr found $driver
+                }
+                continue
+            }
             lassign [split $driver :] instance pin
             if {$pin eq ""} { set pin d }
             if {[string equal -nocase [lindex $words 0] $instance]} {
@@ -73,14 +125,18 @@ proc break_cell {body cell net drivers} {
                     error "loopbreak: $instance pin $pin is on [lindex $words $index], not $net"
                 }
                 lset words $index ${net}__drive
-                incr moved
+                dict incr found $driver
             }
         }
         lappend copy [join $words " "]
     }
-    if {$moved != [llength $drivers]} {
-        error "loopbreak: found $moved of the driving terminals [join $drivers]"
+    foreach driver $drivers {
+        if {![dict exists $found $driver]} {
+            error "loopbreak: found no driving terminal for $driver on $net"
+        }
+        if {[string first : $driver] >= 0 && [dict get $found $driver] != 1} {
+            error "loopbreak: $driver was found [dict get $found $driver] times"
+        }
     }
     return $copy
 }
-
