@@ -145,24 +145,69 @@ The sink units went from W 2 to W 2.5 (L 12), which lowers their Vdsat, and
 the cascode bias diode XM9 from W 1 to W 1.1, which lowers the fold node to
 0.42 V. The channel's inl_si at ss_cold is 0.40% of full scale (inl_si).
 
-Noise
------
+ENC
+---
 
-This failure is open. The channel's ENC against the 50 fC gas event is
-about 1850 to 2700 e- over the corners (noise), against 1200 e-. Per-device
-contributions at tt (ngspice's noise contributions, with the third-cut CSA,
-before the sink went to 46 units) were, in e-: CSA input device 1049,
-folding sink 886, CSA cascode bias 710 and 506, bias core 702, the filter's
-summing OTA input stage 552 and 533, the divider's cancel unit 461. The
-shaper and track-and-hold together give about 590 uV of the 1.8 mV at
-`out`. The plan's budget of 850 e- took the later stages at 150 e- and the
-CSA's bias network as silent. The filter passes the CSA's low-frequency
-noise that an ideal CR-RC2 would reject, so the channel-to-block ratio is
-about 3.6 rather than the 2.2 to 2.75 of the plan's noise gains. A larger
-K0 lowers the filter's noise gain: the fit gives a worst ideal residual of
-0.65% at K0 0.55 and 0.99% at K0 0.6, against 0.30% at the K0 of 0.46 in
-use. That trade, a quieter cascode and sink bias, and lower-noise summing
-and shaper amplifiers are the next steps.
+This row is open. ENC is an estimate from `.noise` in track mode, referred
+to the 50 fC gas event's charge (enc_e, the specification's figure) and to
+a fast 20 fC charge (enc_fast_e, reported as the project's row enc_fast).
+The event-referred figure is about 2.5 times the delta-charge one, because
+only about 40% of the gas event's charge arrives within the 260 ns peaking
+time. Five changes were recorded, each against the noise bench at tt,
+ss_cold and ff_hot. The sections below give the details of each.
+
+.. list-table:: ENC of the channel (noise), enc_e / enc_fast_e in e- rms
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First channel
+     - 2232 / 907
+     - 1854 / 785
+     - 2686 / 1041
+   * - CSA load and cascode gates filtered
+     - 2025 / 823
+     - 1694 / 717
+     - 2421 / 938
+   * - CSA input device near weak inversion
+     - 1734 / 699
+     - 1512 / 636
+     - 2001 / 767
+   * - CSA with current reuse (removed)
+     - 1858 / 745
+     - 1600 / 671
+     - 2162 / 824
+   * - Summing OTA loads degenerated, first CSA
+     - 2058 / 833
+     - 1689 / 713
+     - 2435 / 939
+   * - Reference strings and shaper loads, first CSA
+     - 2176 / 883
+     -
+     -
+   * - All kept changes, filter schematic
+     - 1487 / 596
+     - 1277 / 536
+     - 1713 / 655
+   * - All kept changes, filter drawn and extracted
+     - 1494 / 601
+     - 1285 / 540
+     - 1730 / 666
+
+The last row is from `signoff run signoff/laidecon.toml --only spec` on the
+extracted filter. At ff_hot the output noise is 1.36 mV, of which the CSA
+gives 1.12 mV (input device 0.78, folding sink 0.59, feedback cancel unit
+0.41, divider unit 0.23, load 0.22), the shaper 0.63 mV (R2 and R1 0.25 and
+0.20, the mirror loads and pairs about 0.15 each), the filter 0.35 mV and
+the bias 0.29 mV (`make noise-breakdown CORNER=ff_hot`). Removing the shaper
+altogether would still leave 1520 e- at ff_hot. The CSA's input device and
+its sink take 241 and 258 uA of the 0.78 mW that the channel draws at tt
+(0.8 mW allowed), the feedback units' current is fixed by the swing, Cf and
+tau_f, and the shaper's resistors can only shrink if its output stages draw
+more. Within this power the row is out of reach of the five changes above,
+and it stays in signoff/pending with its best figures.
 
 CSA noise, second pass
 ----------------------
@@ -382,8 +427,8 @@ and one mismatch sample took the baseline down to 61 mV. vref_sh went from
 80 mV. The output baseline is now 215 mV at ss_cold and the solid-state
 range still reaches full scale there (inl_si 0.46% at ss_cold).
 
-Power-down current
-------------------
+Power-down current, settled
+---------------------------
 
 With en low, the power bench read 0.96 uA at tt, still falling. The bias
 outputs ib_* were left floating, and the PMOS mirror diodes that they feed
@@ -787,3 +832,32 @@ residual_pct. With the CSA as it stands it gives a worst of 2.40%, a mean of
 0.68% and a sigma of 0.32%, and 8 of the 300 samples lie over 1.5%. With
 the CSA's divider units at W 1 and L 8 the same 300 samples give a worst of
 1.28%, a mean of 0.52% and a sigma of 0.21%.
+
+Bias interval and the woken CSA
+-------------------------------
+
+With the standard-Vt input device the woken CSA needs longer in reset at
+ss_cold: the input drifts to about 1.4 V in power-down and the reset clamp
+takes about 4.5 us to bring it to 0.62 V. With a bias interval of 60 clock
+cycles, reset fell while the CSA output was still rising (0.75 V against
+its 1.12 V operating point at ss_cold), and the output then recovered with
+tau_f. After the filter's pg restore, wake_si still read a tracking error
+of 5.4% at ss_cold. The bias interval is now 90 cycles, so reset is held
+3 us longer. wake_si then reads 0.40% at ss_cold and 0.008% at tt, ready
+comes 15.3 us after en (25 us allowed), and the gas-range wake baseline at
+ss_cold falls from 0.72% to 0.50% (wake_si and wake, schematic filter).
+The counter width follows the longest count. The wake, wake_si and power
+benches put their events and power-down later by 3 us.
+
+Second gas event on a tail
+--------------------------
+
+The linearity benches give the full-scale channel a second identical
+charge, so that a gain change after the first event is judged. In the gas
+range a second event 20 us after the first sat on its ion tail, with the
+CSA output 67 mV under its DC and the filter output 58 mV above it, and its
+held step was 1.4% larger at ff_hot (inl_gas 1.17%). That is pile-up rather
+than isolated linearity, so the second gas event now comes 60 us after the
+first, once the bench detector's tail is cut, and its step is 0.17% under
+the first's (inl_gas 0.66% at ff_hot, filter extracted). Pile-up at event
+rates is left to the long records.
