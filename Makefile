@@ -72,11 +72,12 @@ wake: all
 	signoff sim $(CONFIG) wake --corner tt
 
 # Baseline residual over 300 mismatch samples at tt
-# This takes about a quarter of an hour on two cores, so CI leaves it out.
+# This takes over an hour on two cores with the filter extracted, so CI leaves it out.
 MISMATCH_SAMPLES ?= 300
+MISMATCH_JOBS ?= 2
 mismatch: all
-	@echo "mismatch: $(MISMATCH_SAMPLES) samples of the baseline bench at tt, two processes"
-	@signoff sim $(CONFIG) baseline --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch \
+	@echo "mismatch: $(MISMATCH_SAMPLES) samples of the baseline bench at tt, $(MISMATCH_JOBS) processes"
+	@signoff sim $(CONFIG) baseline --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch \
 		|| echo "mismatch: signoff reported a row out of its limits"
 	@awk -F, '$$1 == "baseline_mismatch" { n++; x = $$3; sum += x; squares += x*x; if (n == 1 || x > worst) worst = x } \
 		END { if (n < 2) { print "mismatch: no samples in build/mismatch/spec/values.csv"; exit 1 } \
