@@ -436,7 +436,13 @@ in every block drift towards their threshold, so each mirror conducts
 again. Every ib_* is now pulled to vdd and the track-and-hold's filtered
 sink gate to vss while bias_en is low, and the CSA pulls its own filtered
 gates off. The bench reads the current 20 us after en falls and reports
-its drift over the 10 us before.
+its drift over the 10 us before. With every block in, the power bench reads 42 nA at tt
+20 us after en falls (1 uA allowed), still falling by 37 nA over the 10 us
+before. What still decays is the NMOS mirror diodes that the pulled-off
+PMOS mirrors fed (the CSA's cancel_bias, the filter's nbias, the shaper's
+pole-zero bias), which lose their charge in subthreshold. Pulling them too
+needs a bias_en port on the filter and the shaper, which has not been
+done.
 
 Start-up reference
 ------------------
