@@ -867,3 +867,96 @@ than isolated linearity, so the second gas event now comes 60 us after the
 first, once the bench detector's tail is cut, and its step is 0.17% under
 the first's (inl_gas 0.66% at ff_hot, filter extracted). Pile-up at event
 rates is left to the long records.
+
+Crossing corners
+----------------
+
+Each block's short benches ran once at five crossings of the supply,
+temperature and passive ranges (`make crossings`, outside CI), with the
+filter drawn and extracted. The wake row comes from the same run on the
+filter's schematic. Figures are the worst of each bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss 1.7 V -20 C
+     - ff 1.7 V 85 C
+     - ff 1.9 V -20 C
+     - ss 1.7 V -20 C, R and C low
+     - ff 1.9 V 85 C, R and C high
+   * - event: gain, mV/fC (3.75 to 6.25)
+     - 4.77
+     - 4.21
+     - 4.77
+     - 3.96
+     - 3.55, missed
+   * - event: gas peaking time, ns
+     - 240
+     - 299
+     - 263
+     - 181
+     - 355
+   * - baseline, % of peak (2)
+     - 0.27
+     - 0.53
+     - 0.43
+     - 0.28
+     - 0.93
+   * - pz: largest tail, % of peak (0.5)
+     - 0.09
+     - 0.20
+     - 0.08
+     - 0.12
+     - 0.23
+   * - inl_gas, % (1)
+     - 0.18
+     - 0.15
+     - 0.20
+     - 0.73
+     - 0.22
+   * - inl_si, % (1)
+     - 0.49
+     - 1.39, missed
+     - 0.09
+     - 2.12, missed
+     - 0.73
+   * - startup: iref_ratio (0.95 to 1.05)
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - stability: smallest margin, deg (45)
+     - 63.7
+     - 83.8
+     - 65.1
+     - 61.2
+     - 68.6
+   * - wake_si: tracking, % (1)
+     - 0.31
+     - 0.03
+     - 0.02
+     - 1.41, missed
+     - 0.02
+   * - wake: baseline, % (1)
+     - 0.35
+     - 0.01
+     - 0.01
+     - 0.17
+     - 0.03
+
+Four cases miss and stay listed in signoff/pending:
+
+- With high passives at 85 C the shaper's and the filter's R C products
+  are about 35% long, the gas event peaks at 355 ns, and a hold at the
+  nominal 260 ns reads the rising edge. A fixed hold time can't follow
+  this spread without a trim of the time constants.
+- At ff 1.7 V 85 C the 200 fC charge reaches the hold 2.8% lower, relative
+  to 100 fC, than its own shape would give: the large pulse peaks later at
+  the top of the shaper's swing. The CSA and the filter are linear there
+  (their 200 fC steps are 2.01 times the 100 fC ones).
+- With low passives at ss 1.7 V -20 C the lower Cf gives a 570 mV CSA
+  swing, which compresses at the top and leaves the second full-scale
+  charge 2.2% lower than the first. The same corner gives the woken
+  channel a 1.41% tracking error.
