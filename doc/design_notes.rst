@@ -960,3 +960,11 @@ Four cases miss and stay listed in signoff/pending:
   swing, which compresses at the top and leaves the second full-scale
   charge 2.2% lower than the first. The same corner gives the woken
   channel a 1.41% tracking error.
+
+Baseline mismatch, final
+------------------------
+
+With the CSA's divider units at W 1 L 8 and the filter drawn, extracted
+and re-centred, `make mismatch` (300 samples at tt, run once outside CI)
+gives a worst baseline residual of 1.32% of peak, a mean of 0.50% and a
+sigma of 0.22% (2% allowed, 1.5% targeted for the worst of 30).
