@@ -18,43 +18,74 @@ laidecon is one charge-readout channel on SKY130 1.8 V devices for the front end
 Every figure below comes from transistor-level simulation in ngspice, with the deconvolution filter drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low), with 30 fixed-seed mismatch samples for the baseline at tt. ENC is an estimate from `.noise`, because ngspice's devices are silent in transient. The table is written by `tools/results_table.tcl` from the report of the run it names.
 
 <!-- results begin: written by tools/results_table.tcl -->
+Configuration `laidecon`:
+
 | Row | Status | Figure |
 |---|---|---|
-| function_typical | pass | 4.75355 mV/fC (at least 4.5, at most 5.5) at tt |
-| function | pass | 4.13721 mV/fC (at least 3.75, at most 6.25) at ss_cold; 3 values from 4.1372 to 4.7535 |
-| enc | fail | 2686.06 e- rms (at most 1200) at ff_hot; 3 values from 1854.1 to 2686.1, 3 outside |
-| baseline | pass | 1.13794 % of peak (at most 2) at ss_cold; 3 values from 0.31772 to 1.1379 |
-| baseline_mismatch | pass | 1.89709 % of peak (at most 2) at tt sample 18; 30 values from 0.35616 to 1.8971 |
-| inl_gas | pass | 0.872661 % of full scale (at most 1) at ff_hot; 3 values from 0.041704 to 0.87266 |
-| inl_si | pass | 0.38113 % of full scale (at most 1) at ff_hot; 3 values from 0.075546 to 0.38113 |
-| wake | pass | 12.26 us (at most 25) at ss_cold; 3 values from 12.16 to 12.26 |
-| wake_baseline | pass | 0.0487524 % of full scale (at most 1) at tt; 3 values from 0.020257 to 0.048752 |
-| active_power | pass | 0.766203 mW (at most 0.8) at tt |
-| powerdown | pass | 0.960537 uA (at most 1) at tt |
-| stability | pass | 49.3859 deg (at least 45) at tt; 3 values from 49.386 to 54.709 |
+| function_typical | pass | 4.82034 mV/fC (at least 4.5, at most 5.5) at tt |
+| function | pass | 4.15923 mV/fC (at least 3.75, at most 6.25) at ss_cold; 3 values from 4.1592 to 4.8203 |
+| enc | fail | 1730.48 e- rms (at most 1200) at ff_hot; 3 values from 1284.9 to 1730.5, 3 outside |
+| baseline | pass | 0.451391 % of peak (at most 2) at ff_hot; 3 values from 0.34868 to 0.45139 |
+| baseline_mismatch | pass | 0.942603 % of peak (at most 2) at tt sample 3; 30 values from 0.18465 to 0.9426 |
+| inl_gas | pass | 0.65797 % of full scale (at most 1) at ff_hot; 3 values from 0.14882 to 0.65797 |
+| inl_si | pass | 0.612806 % of full scale (at most 1) at ss_cold; 3 values from 0.14093 to 0.61281 |
+| wake | pass | 15.26 us (at most 25) at tt; 3 values from 15.26 to 15.26 |
+| wake_baseline | pass | 0.495088 % of full scale (at most 1) at ss_cold; 3 values from 0.015537 to 0.49509 |
+| active_power | pass | 0.78323 mW (at most 0.8) at tt |
+| powerdown | pass | 0.0430334 uA (at most 1) at tt |
+| stability | pass | 64.0099 deg (at least 45) at tt; 3 values from 64.01 to 68.291 |
 | startup | pass | 1 (at least 0.95, at most 1.05) at tt; 3 values from 1 to 1 |
 | model | fail | there is no [[bench]] named model yet |
 | logic_bench | pass | 0 (at most 0) at tt |
 | logic_slack | fail | there is no [[bench]] named flow yet |
 | logic_violations | fail | there is no [[bench]] named flow yet |
-| wake_si | pass | 12.26 us (at most 25) at tt; 3 values from 12.26 to 12.26 |
-| wake_si_tracking | fail | 12.1781 % of full scale (at most 1) at ss_cold; 3 values from 0.056219 to 12.178, 2 outside |
-| wake_event | pass | -0.180607 % (at least -2, at most 2) at ss_cold; 3 values from -0.18061 to 0.058733 |
-| pz_tail_10 | pass | -0.162877 % of peak (at least -0.5, at most 0.5) at ss_cold; 3 values from -0.16288 to 0.062161 |
-| pz_tail_50 | pass | -0.0807843 % of peak (at least -0.5, at most 0.5) at ss_cold; 3 values from -0.080784 to 0.043886 |
-| pz_tail_100 | pass | 0.0475507 % of peak (at least -0.5, at most 0.5) at ff_hot; 3 values from -0.022522 to 0.047551 |
+| wake_si | pass | 15.26 us (at most 25) at ff_hot; 3 values from 15.16 to 15.26 |
+| wake_si_tracking | pass | 0.397089 % of full scale (at most 1) at ss_cold; 3 values from 0.010001 to 0.39709 |
+| wake_event | pass | -0.0879082 % (at least -2, at most 2) at ss_cold; 3 values from -0.087908 to 0.040038 |
+| pz_tail_10 | pass | 0.195085 % of peak (at least -0.5, at most 0.5) at ff_hot; 3 values from -0.039112 to 0.19509 |
+| pz_tail_50 | pass | 0.0823109 % of peak (at least -0.5, at most 0.5) at ff_hot; 3 values from -0.033965 to 0.082311 |
+| pz_tail_100 | pass | 0.0655637 % of peak (at least -0.5, at most 0.5) at ff_hot; 3 values from -0.01905 to 0.065564 |
 
 | Stretch or reported row | Figure |
 |---|---|
-| enc_stretch | missed on the schematic: 2686.06 e- rms (at most 800) at ff_hot; 3 values from 1854.1 to 2686.1, 3 outside |
-| baseline_stretch | met on the schematic: 0.554978 % of peak (at most 1) at tt |
-| baseline_bypass | measured on the schematic: 7.25208 % of peak (no limit) at tt; 3 values from 6.1308 to 8.6506 |
-| gain_ratio | measured on the schematic: 1.56059 (no limit) at tt; 3 values from 1.3619 to 1.6426 |
-| powerdown_hot | measured on the schematic: 1.16631 uA (no limit) at tt temp=85 |
+| enc_stretch | missed on the schematic: 1730.48 e- rms (at most 800) at ff_hot; 3 values from 1284.9 to 1730.5, 3 outside |
+| baseline_stretch | met on the schematic: 0.348676 % of peak (at most 1) at tt |
+| baseline_bypass | measured on the schematic: 7.29972 % of peak (no limit) at tt; 3 values from 6.3042 to 8.6608 |
+| gain_ratio | measured on the schematic: 1.53419 (no limit) at tt; 3 values from 1.3515 to 1.6021 |
+| powerdown_hot | measured on the schematic: 0.0804894 uA (no limit) at tt temp=85 |
+| enc_fast | measured on the schematic: 600.855 e- rms (no limit) at tt; 3 values from 540.39 to 665.67 |
 
-Verdict of that run: OPEN.
+Configuration `deconv`:
 
-Run: `bash .ci/run` on a clean clone of commit 436d31b on 2026-12-22, with `signoff run signoff/laidecon.toml` at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch), from the schematics. The whole CI run took 128 s of wall time and 10 min 15 s of CPU time (9 min 57 s user, 18 s system) on 8 cores. Rows marked fail are listed in signoff/pending with their reasons.
+| Row | Status | Figure |
+|---|---|---|
+| baseline | pass | 0.451391 % of peak (at most 2) at ff_hot; 3 values from 0.34868 to 0.45139 |
+| corners | pass | tt, ss_cold, ff_hot |
+
+| Configuration | Check | Status |
+|---|---|---|
+| laidecon | lock | n/a |
+| laidecon | logic | n/a |
+| laidecon | liberty | n/a |
+| laidecon | arcs | n/a |
+| laidecon | reference | n/a |
+| laidecon | spec | open |
+| laidecon | rebuilt | n/a |
+| laidecon | goals | n/a |
+| laidecon | faults | pass |
+| deconv | lock | n/a |
+| deconv | drc | pass |
+| deconv | lvs | pass |
+| deconv | pex | pass |
+| deconv | lef | n/a |
+| deconv | spec | pass |
+| deconv | rebuilt | n/a |
+| deconv | goals | n/a |
+| deconv | faults | pass |
+
+Verdicts of that run: laidecon: OPEN, deconv: PASS.
+
+Run: `bash .ci/run` on a clean clone of commit f9e145c on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch). The deconvolution filter is drawn and extracted in both configurations. The whole CI run took 361 s of wall time and 30 min 18 s of CPU time (29 min 47 s user, 30 s system) on 8 cores. Rows marked fail are listed in signoff/pending with their reasons, and the crossing corners, the 300-sample mismatch run and the noise breakdown are recorded in doc/design_notes.rst.
 <!-- results end -->
 
 ## Set-up
