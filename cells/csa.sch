@@ -92,7 +92,7 @@ C {lab_pin.sym} -20 520 0 0 {name=l50 lab=cancel_bias}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
 T {cancel diode, 50 units} 40 500 0 0 0.2 0.2 {}
-T {20 units, so divider_gate settles within the reset} 1240 500 0 0 0.2 0.2 {}
+T {20 units of the divider size, so divider_gate settles within the reset} 1240 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 550 0 0 {name=l53 lab=divider_ref}
 C {lab_pin.sym} 380 520 0 0 {name=l54 lab=divider_ref}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 820 550 0 0 {name=l57 lab=divider_gate}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=divider_gate}
 C {lab_pin.sym} 820 490 0 0 {name=l59 lab=divider_ref}
 C {lab_pin.sym} 820 520 0 0 {name=l60 lab=vdd}
-T {divider units at unit density} 840 500 0 0 0.2 0.2 {}
+T {divider units at unit density, W 1 L 8 because their mismatch sets tau_f against the pole-zero and led the baseline spread at W 0.5 L 4} 840 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M16 L=8 W=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l61 lab=divider_gate}
 C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=cancel_bias}
