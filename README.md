@@ -85,7 +85,7 @@ Configuration `deconv`:
 
 Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit f9e145c on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch). The deconvolution filter is drawn and extracted in both configurations. The whole CI run took 361 s of wall time and 30 min 18 s of CPU time (29 min 47 s user, 30 s system) on 8 cores. Rows marked fail are listed in signoff/pending with their reasons, and the crossing corners, the 300-sample mismatch run and the noise breakdown are recorded in doc/design_notes.rst.
+Run: `bash .ci/run` on a clean clone of commit 65a7009 on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch). The deconvolution filter is drawn and extracted in both configurations. The whole CI run took 325 s of wall time and 27 min 30 s of CPU time (27 min 1 s user, 29 s system) on 8 cores. Rows marked fail are listed in signoff/pending with their reasons, and the crossing corners, the 300-sample mismatch run and the noise breakdown are recorded in doc/design_notes.rst.
 <!-- results end -->
 
 ## Set-up
