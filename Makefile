@@ -38,9 +38,13 @@ build/xschem/%.spice: cells/%.sch
 # Compile the sequencer for d_cosim
 rtl: build/rtl/sequencer.vvp
 
+# The kit's functional cell models stand in for its clock gate in Icarus
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s sequencer -o $@ $< $(CELL_MODELS)
 
 # Regenerate the detector tables
 detector:

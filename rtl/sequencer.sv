@@ -35,6 +35,10 @@ module sequencer #(
     logic [1:0] range_sync;
     logic range_changed;
     logic count_done;
+    logic en_released;
+    logic count_enable;
+    logic count_clock;
+    logic [COUNT_BITS-1:0] count_next;
 
     // Synchronise en release and range
     // en low clears every flop at once, so power-down needs no clock edge.
@@ -50,12 +54,54 @@ module sequencer #(
 
     assign range_changed = range_sync[1] != range_q;
     assign count_done = count == '0;
+    assign en_released = en_sync[1];
+
+    // Count only in the counting states
+    // The counter's clock runs through the kit's clock gate, so the counter
+    // idles in OFF and READY and draws no clock power there.
+    always_comb begin
+        count_enable = 1'b1;
+        count_next = count - 1'b1;
+        case (state)
+            OFF: begin
+                count_enable = en_released;
+                count_next = COUNT_BITS'(BIAS_CYCLES - 1);
+            end
+            BIAS: begin
+                if (range_changed) count_next = COUNT_BITS'(BIAS_CYCLES - 1);
+                else if (count_done) count_next = COUNT_BITS'(CSA_CYCLES - 1);
+            end
+            CSA, SETTLE, READY: begin
+                if (range_changed) count_next = COUNT_BITS'(RANGE_CYCLES - 1);
+                else if (state == CSA && count_done) count_next = COUNT_BITS'(SETTLE_CYCLES - 1);
+                else if (state != CSA && count_done) count_next = count;
+                if (state == READY) count_enable = range_changed;
+            end
+            RANGE: begin
+                if (range_changed) count_next = COUNT_BITS'(RANGE_CYCLES - 1);
+                else if (count_done) count_next = COUNT_BITS'(CSA_CYCLES - 1);
+            end
+            default: begin
+                count_next = '0;
+            end
+        endcase
+    end
+
+    sky130_fd_sc_hd__dlclkp_1 count_clock_gate (
+        .CLK(clk),
+        .GATE(count_enable),
+        .GCLK(count_clock)
+    );
+
+    always_ff @(posedge count_clock or negedge en) begin
+        if (!en) count <= '0;
+        else count <= count_next;
+    end
 
     // Step the state machine
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             state <= OFF;
-            count <= '0;
             range_q <= 1'b0;
             reset <= 1'b1;
             clamp <= 1'b1;
@@ -64,55 +110,41 @@ module sequencer #(
                 OFF: begin
                     if (en_sync[1]) begin
                         state <= BIAS;
-                        count <= COUNT_BITS'(BIAS_CYCLES - 1);
                         range_q <= range_sync[1];
                     end
                 end
                 BIAS: begin
                     // Restart the whole bias interval on a range change
                     if (range_changed) begin
-                        count <= COUNT_BITS'(BIAS_CYCLES - 1);
                         range_q <= range_sync[1];
                     end else if (count_done) begin
                         state <= CSA;
-                        count <= COUNT_BITS'(CSA_CYCLES - 1);
                         reset <= 1'b0;
-                    end else begin
-                        count <= count - 1'b1;
                     end
                 end
                 CSA, SETTLE, READY: begin
                     if (range_changed) begin
                         state <= RANGE;
-                        count <= COUNT_BITS'(RANGE_CYCLES - 1);
                         range_q <= range_sync[1];
                         reset <= 1'b1;
                         clamp <= 1'b1;
                     end else if (state == CSA && count_done) begin
                         state <= SETTLE;
-                        count <= COUNT_BITS'(SETTLE_CYCLES - 1);
                         clamp <= 1'b0;
                     end else if (state == SETTLE && count_done) begin
                         state <= READY;
-                    end else if (state != READY) begin
-                        count <= count - 1'b1;
                     end
                 end
                 RANGE: begin
                     if (range_changed) begin
-                        count <= COUNT_BITS'(RANGE_CYCLES - 1);
                         range_q <= range_sync[1];
                     end else if (count_done) begin
                         state <= CSA;
-                        count <= COUNT_BITS'(CSA_CYCLES - 1);
                         reset <= 1'b0;
-                    end else begin
-                        count <= count - 1'b1;
                     end
                 end
                 default: begin
                     state <= OFF;
-                    count <= '0;
                     reset <= 1'b1;
                     clamp <= 1'b1;
                 end
