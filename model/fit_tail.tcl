@@ -415,6 +415,199 @@ proc fit_tail::fit {args} {
     dict create K0 $k0 K1 $k1 T1 $t1 K2 $k2 T2 $t2 residual_pct [residual $terms $opts]
 }
 
+# Step response of the filter for given terms, per unit input and unit gain
+#
+# With K0 + K1 + K2 = 1 the response is 1 + a1 exp(-t/ta) + a2 exp(-t/tb),
+# where ta and tb are the roots of K0 T1 T2 s^2 + (K0 (T1 + T2) + K1 T2 +
+# K2 T1) s + 1.
+proc fit_tail::step_terms {terms} {
+    lassign $terms k0 k1 t1 k2 t2
+    set a [expr {$k0*$t1*$t2}]
+    set b [expr {$k0*($t1 + $t2) + $k1*$t2 + $k2*$t1}]
+    set discriminant [expr {$b*$b - 4.0*$a}]
+    if {$discriminant <= 0} {
+        error "fit_tail: the terms give no two real poles"
+    }
+    set ta [expr {($b - sqrt($discriminant))/2.0}]
+    set tb [expr {($b + sqrt($discriminant))/2.0}]
+    set a1 [expr {-(1.0 - $t1/$ta)*(1.0 - $t2/$ta)/(1.0 - $tb/$ta)}]
+    set a2 [expr {-(1.0 - $t1/$tb)*(1.0 - $t2/$tb)/(1.0 - $ta/$tb)}]
+    list $a1 $ta $a2 $tb
+}
+
+# Terms of the filter from its two-exponential step response
+#
+# The inverse of step_terms: K0 is the jump over the settled value, T1 and T2
+# are the zeros of the response, and the first-order term of the poles
+# splits K1 from K2.
+proc fit_tail::terms_of_step {a1 ta a2 tb} {
+    set k0 [expr {1.0/(1.0 + $a1 + $a2)}]
+    set product [expr {$ta*$tb/$k0}]
+    set sum [expr {$ta + $tb + $a1*$ta + $a2*$tb}]
+    set discriminant [expr {$sum*$sum - 4.0*$product}]
+    if {$k0 <= 0 || $product <= 0 || $discriminant < 0} {
+        error "fit_tail: the step response maps to no filter of two real terms"
+    }
+    set t1 [expr {($sum - sqrt($discriminant))/2.0}]
+    set t2 [expr {($sum + sqrt($discriminant))/2.0}]
+    if {$t2 - $t1 < 1e-6*$t2} {
+        error "fit_tail: the step response gives two equal time constants"
+    }
+    set k1 [expr {($ta + $tb - $k0*($t1 + $t2) - (1.0 - $k0)*$t1)/($t2 - $t1)}]
+    list $k0 $k1 $t1 [expr {1.0 - $k0 - $k1}] $t2
+}
+
+# Least-squares weights of 1, exp(-t/ta) and exp(-t/tb), with the squared error
+proc fit_tail::step_weights {times values ta tb} {
+    foreach name {s00 s01 s02 s11 s12 s22 r0 r1 r2} { set $name 0.0 }
+    foreach t $times v $values {
+        set e1 [expr {exp(-$t/$ta)}]
+        set e2 [expr {exp(-$t/$tb)}]
+        set s00 [expr {$s00 + 1.0}]
+        set s01 [expr {$s01 + $e1}]
+        set s02 [expr {$s02 + $e2}]
+        set s11 [expr {$s11 + $e1*$e1}]
+        set s12 [expr {$s12 + $e1*$e2}]
+        set s22 [expr {$s22 + $e2*$e2}]
+        set r0 [expr {$r0 + $v}]
+        set r1 [expr {$r1 + $e1*$v}]
+        set r2 [expr {$r2 + $e2*$v}]
+    }
+
+    # Solve the 3 by 3 normal equations by Cramer's rule
+    set det [expr {$s00*($s11*$s22 - $s12*$s12) - $s01*($s01*$s22 - $s12*$s02) + $s02*($s01*$s12 - $s11*$s02)}]
+    if {abs($det) < 1e-300} {
+        return [list 0.0 0.0 0.0 1e300]
+    }
+    set c0 [expr {($r0*($s11*$s22 - $s12*$s12) - $s01*($r1*$s22 - $s12*$r2) + $s02*($r1*$s12 - $s11*$r2))/$det}]
+    set c1 [expr {($s00*($r1*$s22 - $s12*$r2) - $r0*($s01*$s22 - $s12*$s02) + $s02*($s01*$r2 - $r1*$s02))/$det}]
+    set c2 [expr {($s00*($s11*$r2 - $r1*$s12) - $s01*($s01*$r2 - $r1*$s02) + $r0*($s01*$s12 - $s11*$s02))/$det}]
+    set error 0.0
+    foreach t $times v $values {
+        set e [expr {$v - $c0 - $c1*exp(-$t/$ta) - $c2*exp(-$t/$tb)}]
+        set error [expr {$error + $e*$e}]
+    }
+    list $c0 $c1 $c2 $error
+}
+
+# Fit K0, K1, T1, K2, T2 to a measured step response of the filter
+#
+# times and values are the filter's output, baseline its level before the
+# step, t_step the input step's time and input_step its size. Samples from
+# -from to -to after the step are fitted, so that the summing amplifier's
+# own settling is left out. Returns a dict of K0 K1 T1 K2 T2, gain (the
+# settled output over the input step) and rms_pct (in percent of the jump).
+proc fit_tail::fit_step {times values baseline t_step input_step args} {
+    set opts [dict create -from 100e-9 -to 40e-6 -start {0.4e-6 5e-6}]
+    foreach {key value} $args {
+        if {![dict exists $opts $key]} {
+            error "fit_tail: unknown option '$key'"
+        }
+        dict set opts $key $value
+    }
+    if {[llength $args] % 2} {
+        error "fit_tail: options come in pairs, got '$args'"
+    }
+    if {![string is double -strict $input_step] || $input_step == 0} {
+        error "fit_tail: the input step must be a nonzero number, got '$input_step'"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "fit_tail: times and values differ in length"
+    }
+    set shifted {}
+    set normalised {}
+    foreach t $times v $values {
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "fit_tail: step response holds a value that is not a number: '$t $v'"
+        }
+        set after [expr {$t - $t_step}]
+        if {$after >= [dict get $opts -from] && $after <= [dict get $opts -to]} {
+            lappend shifted $after
+            lappend normalised [expr {($v - $baseline)/$input_step}]
+        }
+    }
+    if {[llength $shifted] < 20} {
+        error "fit_tail: fewer than 20 samples in the step response's window"
+    }
+    lassign [thin_log $shifted $normalised 400] shifted normalised
+
+    # Search the two poles on a log grid, then refine by golden sections on each in turn
+    set best {}
+    foreach x [lseq_log 50e-9 50e-6 25] {
+        foreach y [lseq_log 50e-9 50e-6 25] {
+            if {$y <= $x * 1.05} { continue }
+            set e [lindex [step_weights $shifted $normalised $x $y] 3]
+            if {$best eq "" || $e < $best_error} {
+                set best [list $x $y]
+                set best_error $e
+            }
+        }
+    }
+    lassign $best ta tb
+    for {set round 0} {$round < 6} {incr round} {
+        set ta [golden_pole $shifted $normalised $ta $tb 0]
+        set tb [golden_pole $shifted $normalised $ta $tb 1]
+    }
+    if {$ta > $tb} { lassign [list $tb $ta] ta tb }
+    lassign [step_weights $shifted $normalised $ta $tb] c0 c1 c2 error
+    if {$c0 == 0} {
+        error "fit_tail: the step response settles at its baseline"
+    }
+    lassign [terms_of_step [expr {$c1/$c0}] $ta [expr {$c2/$c0}] $tb] k0 k1 t1 k2 t2
+    set jump [expr {abs($c0 + $c1 + $c2)}]
+    set rms [expr {100.0*sqrt($error/[llength $shifted])/$jump}]
+    dict create K0 $k0 K1 $k1 T1 $t1 K2 $k2 T2 $t2 gain $c0 rms_pct $rms
+}
+
+# Times spaced evenly in log from low to high
+proc fit_tail::lseq_log {low high count} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$low*($high/$low)**(double($i)/($count - 1))}]
+    }
+    return $result
+}
+
+# Keep about count samples, spaced evenly in log time
+proc fit_tail::thin_log {times values count} {
+    if {[llength $times] <= $count} {
+        return [list $times $values]
+    }
+    set grid [lseq_log [lindex $times 0] [lindex $times end] $count]
+    set kept_times {}
+    set kept_values {}
+    set index 0
+    foreach t $times v $values {
+        if {$index < $count && $t >= [lindex $grid $index]} {
+            lappend kept_times $t
+            lappend kept_values $v
+            while {$index < $count && [lindex $grid $index] <= $t} { incr index }
+        }
+    }
+    list $kept_times $kept_values
+}
+
+# Golden-section search of one pole in log, within a factor of 1.5 either side
+proc fit_tail::golden_pole {times values ta tb which} {
+    set centre [expr {log($which ? $tb : $ta)}]
+    set a [expr {$centre - log(1.5)}]
+    set b [expr {$centre + log(1.5)}]
+    set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
+    for {set i 0} {$i < 40} {incr i} {
+        set c [expr {$b - $ratio*($b - $a)}]
+        set d [expr {$a + $ratio*($b - $a)}]
+        if {$which} {
+            set ec [lindex [step_weights $times $values $ta [expr {exp($c)}]] 3]
+            set ed [lindex [step_weights $times $values $ta [expr {exp($d)}]] 3]
+        } else {
+            set ec [lindex [step_weights $times $values [expr {exp($c)}] $tb] 3]
+            set ed [lindex [step_weights $times $values [expr {exp($d)}] $tb] 3]
+        }
+        if {$ec < $ed} { set b $d } else { set a $c }
+    }
+    expr {exp(($a + $b)/2.0)}
+}
+
 # Run from the command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {fit_tail::fit {*}$argv} result]} {
