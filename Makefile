@@ -11,7 +11,7 @@ SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists rtl detector typ corners noise-breakdown crossings wake mismatch test layout pex layout-plot model-check datasheet clean
+.PHONY: all setup netlists rtl detector typ corners noise-breakdown crossings wake mismatch test layout pex layout-plot model-check model-inl model-train datasheet clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -118,8 +118,29 @@ layout-plot: doc/deconv_layout.png
 doc/deconv_layout.png: build/layout/deconv.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/deconv.gds $@
 
+# Compare the channel model with the transistors at tt
+MODEL_CHECK := build/model_check
+MODEL_PARAMETERS := $(MODEL_CHECK)/spec/model/tt/model_parameters.txt
+model-check: all
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_CHECK) -j 1
+	@awk -F' = ' '/^(model_residual_pct|channel_residual_pct|residual_error_pct) = / { print "model-check: " $$1 " = " $$2; n++ } \
+		END { if (n != 3) { print "model-check: the bench printed " n " of its three figures"; exit 1 } }' \
+		$(MODEL_CHECK)/spec/model/tt/command.log
+
+$(MODEL_PARAMETERS):
+	$(MAKE) model-check
+
+# Long records on the model, with the parameters of the tt model bench
+model-inl: $(MODEL_PARAMETERS)
+	tclsh model/records.tcl inl gas $(MODEL_PARAMETERS) build/model_records/inl_gas
+	tclsh model/records.tcl inl si $(MODEL_PARAMETERS) build/model_records/inl_si
+
+model-train: $(MODEL_PARAMETERS)
+	tclsh model/records.tcl train 10e3 $(MODEL_PARAMETERS) build/model_records/train_10k
+	tclsh model/records.tcl train 100e3 $(MODEL_PARAMETERS) build/model_records/train_100k
+
 # Parts that are not built yet fail rather than pass
-model-check datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,19 +1,38 @@
-# Sequencer testbench in Icarus
+# Sequencer testbenches in Icarus
 set root [pwd]
 set build [file join $root build rtl]
 file mkdir $build
-
-# Compile the sequencer with its testbench
-puts "sequencer: compiling"
-set image [file join $build sequencer_tb.vvp]
 set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-exec iverilog -g2012 -s sequencer_tb -DFUNCTIONAL -DUNIT_DELAY=#1 -o $image [file join $root rtl sequencer.sv] [file join $root benches sequencer_tb.sv] \
-    [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v] 2>@1
+set cell_models [list -DFUNCTIONAL -DUNIT_DELAY=#1 [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v]]
 
-# Run it and pass its failure count on
-puts "sequencer: running"
-set output [exec vvp -n $image 2>@1]
-puts $output
-if {![regexp {failures = (\d+)} $output -> failures]} {
-    error "sequencer: the testbench printed no failure count"
+# The channel model takes the parameters that the model bench wrote at tt
+set parameters [file join $root model parameters_tt.txt]
+if {![file exists $parameters]} {
+    error "sequencer: no model parameters at $parameters"
 }
+
+# Compile and run each testbench, and add up their failures
+set total 0
+foreach {bench sources arguments} [list \
+        sequencer_tb [list [file join $root benches sequencer_tb.sv]] {} \
+        sequencer_model_tb [list [file join $root model laidecon_model.sv] [file join $root benches sequencer_model_tb.sv]] \
+            [list +model_parameters=$parameters]] {
+    puts "sequencer: compiling $bench"
+    set image [file join $build $bench.vvp]
+    exec iverilog -g2012 -s $bench -o $image [file join $root rtl sequencer.sv] {*}$sources {*}$cell_models 2>@1
+    puts "sequencer: running $bench"
+    set output [exec vvp -n $image {*}$arguments 2>@1]
+    if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
+        puts $output
+        error "sequencer: $bench printed no failure count"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^failures = (\d+)$} $line -> count]} {
+            puts "$bench: $count failures"
+        } else {
+            puts $line
+        }
+    }
+    incr total $failures
+}
+puts "failures = $total"

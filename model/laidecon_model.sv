@@ -14,7 +14,7 @@ module laidecon_model #(
 );
 
     localparam int COUNT = 27;
-    string NAMES [COUNT] = '{
+    string names [COUNT] = '{
         "csa_gain_gas", "csa_gain_si", "csa_tau_gas", "csa_tau_si", "csa_rise_gas", "csa_rise_si",
         "csa_wake_step_gas", "csa_wake_step_si", "csa_range_step_gas", "csa_range_step_si",
         "deconv_gain", "deconv_k0", "deconv_k1", "deconv_t1", "deconv_k2", "deconv_t2",
@@ -23,7 +23,7 @@ module laidecon_model #(
         "th_gain", "th_offset", "off_level"
     };
 
-    string POSITIVE [12] = '{
+    string positive_names [12] = '{
         "csa_tau_gas", "csa_tau_si", "csa_rise_gas", "csa_rise_si", "deconv_k0", "deconv_t1", "deconv_t2",
         "shaper_tau_d", "shaper_tau_1", "shaper_tau_2", "shaper_tau_z", "th_gain"
     };
@@ -47,7 +47,7 @@ module laidecon_model #(
     // Parameter look-up by name
     function automatic real p(input string name);
         for (int i = 0; i < COUNT; i++) begin
-            if (NAMES[i] == name) return value[i];
+            if (names[i] == name) return value[i];
         end
         $fatal(1, "laidecon_model: no parameter named %s", name);
         return 0.0;
@@ -87,7 +87,7 @@ module laidecon_model #(
             end
             index = -1;
             for (int i = 0; i < COUNT; i++) begin
-                if (NAMES[i] == name) index = i;
+                if (names[i] == name) index = i;
             end
             if (index < 0) begin
                 $fatal(1, "laidecon_model: %s line %0d names an unknown parameter '%s'", path, line_number, name);
@@ -101,13 +101,13 @@ module laidecon_model #(
         $fclose(handle);
         for (int i = 0; i < COUNT; i++) begin
             if (!seen[i]) begin
-                $fatal(1, "laidecon_model: %s has no parameter '%s'", path, NAMES[i]);
+                $fatal(1, "laidecon_model: %s has no parameter '%s'", path, names[i]);
             end
         end
 
         // Check the time constants and the direct weight
-        foreach (POSITIVE[i]) begin
-            if (p(POSITIVE[i]) <= 0.0) $fatal(1, "laidecon_model: %s must be positive, got %g", POSITIVE[i], p(POSITIVE[i]));
+        foreach (positive_names[i]) begin
+            if (p(positive_names[i]) <= 0.0) $fatal(1, "laidecon_model: %s must be positive, got %g", positive_names[i], p(positive_names[i]));
         end
 
         // Copy them out of the table

@@ -111,4 +111,71 @@ test no-peak {a signal with no positive peak is refused} -body {
     fit_tail::excursion {0 0 1e-6 -1 2e-6 -2 3e-6 0.0} {1e-6 10e-6}
 } -returnCodes error -match glob -result {*no positive peak*}
 
+# Step-response fits
+# Build the filter's output for a step at 4 us from known terms
+proc filter_record {terms gain input_step} {
+    lassign [fit_tail::step_terms $terms] a1 ta a2 tb
+    set times {}
+    set values {}
+    for {set i 0} {$i < 4400} {incr i} {
+        set t [expr {$i*10e-9}]
+        set after [expr {$t - 4e-6}]
+        lappend times $t
+        if {$after <= 0} {
+            lappend values 0.7
+        } else {
+            lappend values [expr {0.7 + $input_step*$gain*(1.0 + $a1*exp(-$after/$ta) + $a2*exp(-$after/$tb))}]
+        }
+    }
+    list $times $values
+}
+
+test step-terms-round {terms come back from their own step response} -body {
+    lassign [fit_tail::step_terms {0.45 0.2 0.5e-6 0.35 4.5e-6}] a1 ta a2 tb
+    set terms [fit_tail::terms_of_step $a1 $ta $a2 $tb]
+    set result {}
+    foreach value $terms expected {0.45 0.2 0.5e-6 0.35 4.5e-6} {
+        lappend result [near $value $expected [expr {1e-9*abs($expected) + 1e-12}]]
+    }
+    set result
+} -result {1 1 1 1 1}
+
+test step-jump {the step jumps to 1/K0 of its settled value} -body {
+    lassign [fit_tail::step_terms {0.4 0.25 0.3e-6 0.35 3e-6}] a1 ta a2 tb
+    near [expr {1.0 + $a1 + $a2}] 2.5 1e-9
+} -result 1
+
+test step-fit-known {a filter of known terms is recovered from its step} -body {
+    puts "fitting a filter step of known terms"
+    lassign [filter_record {0.45 0.2 0.5e-6 0.35 4.5e-6} -1.0 -0.1] times values
+    set fit [fit_tail::fit_step $times $values 0.7 4e-6 -0.1 -to 39.9e-6]
+    list [near [dict get $fit K0] 0.45 0.005] [near [dict get $fit K1] 0.2 0.005] \
+        [near [dict get $fit T1] 0.5e-6 0.01e-6] [near [dict get $fit K2] 0.35 0.005] \
+        [near [dict get $fit T2] 4.5e-6 0.05e-6] [near [dict get $fit gain] -1.0 0.002]
+} -result {1 1 1 1 1 1}
+
+test step-fit-sign {a rising step of the same filter gives the same terms and the gain's sign} -body {
+    puts "fitting the same filter on a rising step"
+    lassign [filter_record {0.45 0.2 0.5e-6 0.35 4.5e-6} -1.0 0.1] times values
+    set fit [fit_tail::fit_step $times $values 0.7 4e-6 0.1 -to 39.9e-6]
+    list [near [dict get $fit K0] 0.45 0.005] [near [dict get $fit T2] 4.5e-6 0.05e-6] \
+        [near [dict get $fit gain] -1.0 0.002]
+} -result {1 1 1}
+
+test step-fit-slow {doubling both time constants doubles the fitted ones} -body {
+    puts "fitting a filter with doubled time constants"
+    lassign [filter_record {0.45 0.2 1.0e-6 0.35 9.0e-6} -1.0 -0.1] times values
+    set fit [fit_tail::fit_step $times $values 0.7 4e-6 -0.1 -to 39.9e-6]
+    list [near [dict get $fit T1] 1.0e-6 0.02e-6] [near [dict get $fit T2] 9.0e-6 0.2e-6]
+} -result {1 1}
+
+test step-fit-garbled {a word among the samples, a zero step or an empty window is refused} -body {
+    lassign [filter_record {0.45 0.2 0.5e-6 0.35 4.5e-6} -1.0 -0.1] times values
+    set broken [lreplace $values 1000 1000 x]
+    list [catch {fit_tail::fit_step $times $broken 0.7 4e-6 -0.1}] \
+        [catch {fit_tail::fit_step $times $values 0.7 4e-6 0.0}] \
+        [catch {fit_tail::fit_step $times $values 0.7 50e-6 -0.1}] \
+        [catch {fit_tail::fit_step $times $values 0.7 4e-6 -0.1 -speed 3}]
+} -result {1 1 1 1}
+
 cleanupTests
