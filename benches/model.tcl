@@ -1,8 +1,4 @@
 # Channel model against the transistors
-#
-# The model's parameters come from block benches at this corner, each block
-# loaded by its next stage and biased by the bias cell, never from the
-# channel run that the model is compared with.
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] .. model blocks.tcl]
 source [file join [file dirname [info script]] .. model fit_tail.tcl]
@@ -70,7 +66,8 @@ proc note {name value} {
     puts [format "model: %s %.6g" $name $value]
 }
 
-# CSA: wake, fast charge and range change, once from each range
+# Run the CSA's wake, fast charge and range change, once from each range
+# No parameter is ever taken from the channel run that the model is compared with.
 set charges {gas 50e-15 si 100e-15}
 foreach range {gas si} other {si gas} {
     set text [run_deck csa [list RANGE [expr {$range eq "si" ? $vdd : 0}] OTHER [expr {$other eq "si" ? $vdd : 0}] \

@@ -1,7 +1,4 @@
 # Long model records
-#
-# Usage: records.tcl inl gas|si PARAMETERS FOLDER
-#        records.tcl train RATE_HZ PARAMETERS FOLDER
 source [file join [file dirname [info script]] blocks.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
