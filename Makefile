@@ -11,7 +11,7 @@ SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists rtl detector typ corners noise-breakdown crossings wake mismatch test layout pex layout-plot model-check model-inl model-train datasheet clean
+.PHONY: all setup netlists rtl detector typ corners noise-breakdown crossings wake mismatch test layout pex layout-plot model-check model-parameters model-inl model-train datasheet clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -129,6 +129,10 @@ model-check: all
 
 $(MODEL_PARAMETERS):
 	$(MAKE) model-check
+
+# Refresh the tt parameters that the sequencer's testbench reads
+model-parameters: model-check
+	cp $(MODEL_PARAMETERS) model/parameters_tt.txt
 
 # Long records on the model, with the parameters of the tt model bench
 model-inl: $(MODEL_PARAMETERS)

@@ -172,8 +172,16 @@ set parameters(off_level) 0.0
 set parameter_path [file join $run_dir model_parameters.txt]
 model_blocks::write_parameters $parameter_path [array get parameters] \
     "laidecon model parameters at $corner, written by benches/model.tcl from its block benches"
-model_blocks::read_parameters $parameter_path
+set fresh [model_blocks::read_parameters $parameter_path]
 puts "model: wrote $parameter_path"
+
+# Compare the tt parameters with the committed copy that the sequencer's testbench reads
+if {$corner eq "tt"} {
+    set committed [model_blocks::read_parameters [file join $root model parameters_tt.txt]]
+    lassign [model_blocks::largest_change $committed $fresh] change name
+    puts "model: largest change from model/parameters_tt.txt is $change% in $name"
+    measure::figure committed_change_pct $change
+}
 
 # Run the model on the 50 fC gas event
 set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]

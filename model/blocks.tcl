@@ -396,3 +396,27 @@ proc model_blocks::read_parameters {path} {
     }
     return $parameters
 }
+
+# Largest relative change between two parameter sets, in percent
+# Returns the change and the parameter that shows it. Two zeros count as equal.
+proc model_blocks::largest_change {old new} {
+    variable names
+    set worst 0.0
+    set where ""
+    foreach name $names {
+        foreach which {old new} {
+            if {![dict exists [set $which] $name]} {
+                error "model_blocks: the $which parameters have no '$name'"
+            }
+        }
+        set a [dict get $old $name]
+        set b [dict get $new $name]
+        set scale [expr {max(abs($a), abs($b))}]
+        set change [expr {$scale == 0.0 ? 0.0 : 100.0*abs($b - $a)/$scale}]
+        if {$where eq "" || $change > $worst} {
+            set worst $change
+            set where $name
+        }
+    }
+    list $worst $where
+}

@@ -205,6 +205,27 @@ test parameters-incomplete {a missing, repeated or unknown name fails} -body {
     list $missing $names $repeated $unknown $written
 } -result {1 1 1 1 1}
 
+test change-known {a 3 percent step in one gain and a halved time constant} -body {
+    set old [sample_parameters]
+    set new [dict replace $old shaper_gain [expr {1.03*[dict get $old shaper_gain]}]]
+    lassign [model_blocks::largest_change $old $new] small small_name
+    set new [dict replace $new shaper_tau_z [expr {0.5*[dict get $old shaper_tau_z]}]]
+    lassign [model_blocks::largest_change $old $new] large large_name
+    lassign [model_blocks::largest_change $new $old] back back_name
+    list [near $small 2.913 0.01] $small_name [near $large 50.0 1e-9] $large_name [near $back 50.0 1e-9] $back_name
+} -result {1 shaper_gain 1 shaper_tau_z 1 shaper_tau_z}
+
+test change-sign {a parameter that changes sign counts in full, two zeros count as equal} -body {
+    set old [dict replace [sample_parameters] off_level 0.0 th_offset -0.48]
+    set same [lindex [model_blocks::largest_change $old $old] 0]
+    set new [dict replace $old th_offset 0.48]
+    list $same [model_blocks::largest_change $old $new]
+} -result {0.0 {200.0 th_offset}}
+
+test change-missing {a set without one parameter fails} -body {
+    model_blocks::largest_change [sample_parameters] [dict remove [sample_parameters] csa_tau_gas]
+} -returnCodes error -match glob -result {*new parameters have no 'csa_tau_gas'*}
+
 # The model's own reader in Icarus
 set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 set image [file join $scratch channel_tb.vvp]
