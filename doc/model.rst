@@ -93,8 +93,10 @@ with ``$fatal``. No parameter has a default.
 The model bench (``signoff sim signoff/laidecon.toml model --corner CORNER``)
 writes model_parameters.txt in its run folder. model/parameters_tt.txt is a
 copy of the file that ``make model-check`` writes, and the sequencer bench
-reads it. When a block changes, you run ``make model-check`` and copy
-build/model_check/spec/model/tt/model_parameters.txt over it.
+reads it. At tt the model bench also prints the largest change of a fresh
+parameter from that copy (committed_change_pct), and the row
+``model_parameters`` holds it to 1%. When a block changes, ``make
+model-parameters`` refreshes the copy.
 
 .. list-table:: Parameters at tt (make model-check)
    :header-rows: 1
