@@ -38,6 +38,7 @@ xrange range_q vdd 0 control_level level=0
 .control
 set num_threads=1
 noise v(out) inoise dec 20 1k 100meg
+wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let out_noise_uv = 1e6*onoise_total
 echo "out_noise_uv = $&out_noise_uv"
