@@ -11,7 +11,7 @@ SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists rtl detector typ corners noise-breakdown crossings wake mismatch test layout pex layout-plot model-check datasheet clean
+.PHONY: all setup netlists rtl detector typ corners noise-breakdown enc-cdet crossings wake mismatch test layout pex layout-plot model-check datasheet clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -19,8 +19,9 @@ setup:
 	command -v tclsh > /dev/null || missing="$$missing tcl"; \
 	command -v git > /dev/null || missing="$$missing git"; \
 	echo 'package require json; package require tcltest' | tclsh > /dev/null 2>&1 || missing="$$missing tcllib"; \
+	command -v gnuplot > /dev/null || missing="$$missing gnuplot-nox"; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
-	@for tool in signoff ngspice xschem iverilog tclsh magic; do \
+	@for tool in signoff ngspice xschem iverilog tclsh magic gnuplot; do \
 		command -v $$tool > /dev/null || { echo "setup: $$tool is missing"; exit 1; }; \
 	done
 	@echo "setup: every tool is present"
@@ -64,6 +65,10 @@ corners: all
 CORNER ?= tt
 noise-breakdown: all
 	tclsh tools/noise_breakdown.tcl $(CONFIG) $(CORNER)
+
+# ENC at tt in the gas range for Cdet from 5 to 30 pF, one ngspice at a time
+enc-cdet: all
+	tclsh tools/enc_cdet.tcl $(CONFIG) build/enc_cdet doc/enc_cdet.rst
 
 # Run the short benches at the crossing corners, outside CI
 CROSSING_BENCHES := event baseline pz inl_gas inl_si startup stability
@@ -118,8 +123,19 @@ layout-plot: doc/deconv_layout.png
 doc/deconv_layout.png: build/layout/deconv.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/deconv.gds $@
 
+# Regenerate the datasheet's tables and plots from the last signoff run
+RUN ?= build/signoff/laidecon
+datasheet: all layout-plot
+	@test -f $(RUN)/spec/values.csv || { echo "datasheet: no run in $(RUN), so run signoff run $(CONFIG) first"; exit 1; }
+	$(MAKE) enc-cdet
+	@mkdir -p build/noise_breakdown
+	@echo "datasheet: make noise-breakdown CORNER=tt, output in build/noise_breakdown/tt.log"
+	@$(MAKE) noise-breakdown CORNER=tt > build/noise_breakdown/tt.log 2>&1 || { cat build/noise_breakdown/tt.log; exit 1; }
+	tclsh tools/datasheet.tcl $(CONFIG) $(RUN) signoff/pending build/noise_breakdown/tt.log build/noise_breakdown/tt doc/datasheet.rst
+	tclsh tools/plots.tcl $(RUN) build/plots doc/plots.gp doc/datasheet.rst
+
 # Parts that are not built yet fail rather than pass
-model-check datasheet:
+model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -44,4 +44,33 @@ test listed-glob {a key with a star covers the rows it matches} -body {
     list [rows::listed laidecon wake_si $keys] [rows::listed laidecon enc $keys]
 } -result {1 0}
 
+test figures-include {each row's bench and figure, through the include} -body {
+    set figures [rows::spec_figures tests/cases/rows_config.toml]
+    list [dict get $figures own_row] [dict get $figures enc] [dict size $figures]
+} -result {bench.figure noise.enc_e 4}
+
+test mark-netlist {a netlist with a Magic extraction is extracted, one without is schematic} -body {
+    set runs tests/cases/runs/marks/spec
+    list [rows::netlist_mark $runs/event/tt/cells.spice] [rows::netlist_mark $runs/event/ss_cold/cells.spice]
+} -result {extracted schematic}
+
+test mark-run {a run is marked by its own folder's netlist, the model bench as model} -body {
+    set runs tests/cases/runs/marks
+    list [rows::run_mark $runs event tt] [rows::run_mark $runs event ss_cold] [rows::run_mark $runs noise tt] [rows::run_mark $runs model tt] [rows::run_mark $runs sequencer tt]
+} -result {extracted schematic extracted model logic}
+
+test mark-samples-disagree {mismatch samples that simulated different netlists fail} -body {
+    rows::run_mark tests/cases/runs/marks baseline tt
+} -returnCodes error -match glob -result {*different netlists*}
+
+test mark-missing {a run that is missing, or holds no netlist, fails} -body {
+    set runs tests/cases/runs/marks
+    list [catch {rows::run_mark $runs event ff_hot} one] [catch {rows::run_mark $runs pz tt} two] [catch {rows::netlist_mark $runs/nokit.spice}] $one $two
+} -result {1 1 1 {rows: no run of event at ff_hot in tests/cases/runs/marks} {rows: the run of pz at tt holds no netlist (tests/cases/runs/marks/spec/pz/tt/cells.spice)}}
+
+test mark-garbled {a netlist with cells but no subcircuit, or without its title, fails} -body {
+    set runs tests/cases/runs/marks/spec
+    list [catch {rows::netlist_mark $runs/bypass/tt/cells.spice} one] [catch {rows::netlist_mark $runs/inl_gas/tt/cells.spice} two] $one $two
+} -match glob -result {1 1 {*holds no subcircuit} {*does not begin as a run's netlist}}
+
 cleanupTests

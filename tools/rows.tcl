@@ -83,3 +83,90 @@ proc rows::listed {design row keys} {
     }
     return 0
 }
+
+# Read each row's figure as name -> BENCH.FIGURE, through the includes
+proc rows::spec_figures {config} {
+    set figures [dict create]
+    set files [list $config]
+    set handle [open $config r]
+    set text [read $handle]
+    close $handle
+    foreach {- include} [regexp -all -inline -line {^include\s*=\s*"([^"]+)"} $text] {
+        lappend files $include
+    }
+    foreach path $files {
+        set handle [open $path r]
+        set name ""
+        set in_spec 0
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^\s*\[} $line]} {
+                set name ""
+                set in_spec [regexp {^\s*\[\[spec\]\]} $line]
+            } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
+                set name $value
+            } elseif {$name ne "" && [regexp {^\s*figure\s*=\s*"([^".]+)\.([^"]+)"} $line -> bench figure]} {
+                dict set figures $name $bench.$figure
+            }
+        }
+        close $handle
+    }
+    return $figures
+}
+
+# Mark a netlist that a run simulated
+# It is extracted when it carries a cell that Magic extracted, schematic when
+# every cell is a schematic, and logic when it lists no cell at all, as for
+# the sequencer's testbench in Icarus.
+proc rows::netlist_mark {path} {
+    if {![file exists $path]} {
+        error "rows: no netlist '$path'"
+    }
+    set handle [open $path r]
+    set lines [lsearch -all -inline -not -regexp [split [read $handle] \n] {^\s*$}]
+    close $handle
+    if {![regexp {^\* The cells of bench \S+$} [lindex $lines 0]]} {
+        error "rows: '$path' does not begin as a run's netlist"
+    }
+    if {[llength $lines] == 1} {
+        return logic
+    }
+    if {[lsearch -regexp $lines {^\.subckt }] < 0} {
+        error "rows: '$path' holds no subcircuit"
+    }
+    if {[lsearch -regexp $lines {^\* \S+, extracted by Magic$}] >= 0} {
+        return extracted
+    }
+    return schematic
+}
+
+# Mark what one bench's run at one corner simulated
+# The model bench's rows are the model's. Any other bench is marked by the
+# netlist in its run folder, which for a corner with mismatch samples is
+# every sample's, and the samples must agree.
+proc rows::run_mark {run_dir bench corner} {
+    if {$bench eq "model"} {
+        return model
+    }
+    set folders [glob -nocomplain -types d -directory [file join $run_dir spec $bench] $corner ${corner}_sample_*]
+    if {[llength $folders] == 0} {
+        error "rows: no run of $bench at $corner in $run_dir"
+    }
+    set marks {}
+    foreach folder $folders {
+        set netlist [file join $folder cells.spice]
+        if {![file exists $netlist]} {
+            error "rows: the run of $bench at $corner holds no netlist ($netlist)"
+        }
+        lappend marks [netlist_mark $netlist]
+    }
+    set marks [lsort -unique $marks]
+    if {[llength $marks] != 1} {
+        error "rows: the runs of $bench at $corner simulated different netlists ([join $marks {, }])"
+    }
+    return [lindex $marks 0]
+}
+
+# Tell whether a text is a finite decimal number, which nan and inf are not
+proc rows::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}

@@ -2,7 +2,8 @@
 #
 # Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES [OPTIONS]
 # Every bench runs at every corner, whatever an earlier one gave. OPTIONS go
-# to signoff sim as they are. The exit
+# to signoff sim as they are. Each row is marked extracted, schematic,
+# logic or model by what its run simulated (rows::run_mark). The exit
 # status follows signoff's rule: 0 when every missed row stands in PENDING,
 # 1 when a missed row is not listed or a bench could not run.
 source [file join [file dirname [info script]] rows.tcl]
@@ -34,10 +35,30 @@ foreach bench $benches {
             }
         }
 
+        # Mark the rows by the netlist that the run simulated
+        set out_index [lsearch -exact $sim_options --out]
+        if {$out_index >= 0} {
+            set run_dir [lindex $sim_options $out_index+1]
+        } else {
+            set run_dir [file join build signoff $design.sim.$bench]
+        }
+        set parsed [rows::parse $output]
+        if {[llength $parsed] > 0} {
+            if {[catch {rows::run_mark $run_dir $bench $corner} mark]} {
+                lappend broken "$bench at $corner ($mark)"
+                set mark unmarked
+            }
+            puts "rows of $bench at $corner, marked $mark:"
+            foreach row $parsed {
+                lassign $row name verdict text
+                puts [format "  %-18s %-10s %-8s %s" $name $mark $verdict $text]
+            }
+        }
+
         # Gather the rows that gate
         set gating 0
         set reported 0
-        foreach row [rows::parse $output] {
+        foreach row $parsed {
             lassign $row name verdict text
             if {$verdict eq "missed"} {
                 incr reported
@@ -46,7 +67,7 @@ foreach bench $benches {
                 continue
             }
             incr gating
-            lappend missed "$name at $corner: $text"
+            lappend missed "$name at $corner ($mark): $text"
             if {![rows::listed $design $name $keys]} {
                 lappend unlisted "$name at $corner"
             }

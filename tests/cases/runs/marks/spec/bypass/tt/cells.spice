@@ -1,0 +1,3 @@
+* The cells of bench bypass
+* deconv, extracted by Magic
+R1 a b 1k

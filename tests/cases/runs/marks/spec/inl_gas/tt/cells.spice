@@ -1,0 +1,3 @@
+Circuit: * run at tt
+.subckt deconv a b
+.ends
