@@ -81,7 +81,7 @@ set y2tics
 set xrange [0:39]
 set y2range [-0.1:2]
 set arrow 1 from 1, graph 0 to 1, graph 1 nohead ls 4
-set label 1 "en rises" at 1.3, graph 0.95
+set label 1 "en rises" at 1.6, graph 0.95
 set key center right
 plot data."/wake_tt.dat" using 1:2 with lines ls 1 title "out, woken", \
      data."/wake_tt.dat" using 1:3 with lines ls 2 dt 2 title "out\\_ref, active", \

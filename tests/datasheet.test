@@ -18,15 +18,15 @@ test spread-garbled {an empty list or a value that is not a number fails} -body 
     list [catch {sheet::spread {}}] [catch {sheet::spread {{tt nan} {ss_cold 1}}}] [catch {sheet::spread {{tt {}}}}]
 } -result {1 1 1}
 
-test number-digits {four significant digits, never an exponent} -body {
+test number-digits {four significant digits at most, never an exponent} -body {
     lmap value {1730.48 4.82034 0.0430334 264 -0.0879082 1.0 6.8e-05} {sheet::number $value}
-} -result {1730 4.820 0.04303 264.0 -0.08791 1.000 0.00006800}
+} -result {1730 4.82 0.04303 264 -0.08791 1 0.000068}
 
 test cell-kinds {a plain value, mismatch samples and an extra condition each give their own cell} -body {
     set entries {{tt 1.5 x s} {ss_cold 1.2 x s} {ff_hot 0.9 x s}}
     set samples {{{tt sample 1} 0.47 x s} {{tt sample 2} 0.94 x s} {{tt sample 3} 0.18 x s}}
     list [sheet::corner_cell $entries ss_cold] [sheet::corner_cell $samples tt] [sheet::corner_cell {{{tt temp=85} 0.0804894 x s}} tt] [sheet::corner_cell $entries nokit]
-} -result {1.200 {0.1800 to 0.9400 (3 samples)} {0.08049 (temp=85)} {}}
+} -result {1.2 {0.18 to 0.94 (3 samples)} {0.08049 (temp=85)} {}}
 
 test cell-twice {two plain values at one corner fail} -body {
     sheet::corner_cell {{tt 1.5 x s} {tt 1.6 x s}} tt
@@ -65,7 +65,7 @@ test figure-missing {a figure printed nowhere, or twice, fails} -body {
 test rows-measured {every measured row gets a value at each corner it is judged at, with its mark} -body {
     lassign [sheet::characteristics tests/cases/sheet_config.toml $run tests/cases/sheet_pending] measured open
     list $measured $open
-} -result {{{gain 4.820 4.159 4.539 {at least 4} mV/fC extracted met} {gain_typical 4.820 {not judged} {not judged} {at least 4.5} mV/fC extracted met} {ratio 1.534 1.602 1.351 {no limit} none extracted {measured (stretch)}}} {{model model.error_pct {}}}}
+} -result {{{gain 4.82 4.159 4.539 {at least 4} mV/fC extracted met} {gain_typical 4.82 {not judged} {not judged} {at least 4.5} mV/fC extracted met} {ratio 1.534 1.602 1.351 {no limit} none extracted {measured (stretch)}}} {{model model.error_pct {}}}}
 
 test rows-conditions {each row is defined by its about text and the reason for fewer corners} -body {
     lassign [sheet::characteristics tests/cases/sheet_config.toml $run tests/cases/sheet_pending] measured open definitions
@@ -106,6 +106,15 @@ test splice-missing {a document without the markers, or with them twice, fails} 
     set twice ".. generated run begin\n.. generated run end\n.. generated run begin\n.. generated run end"
     list [catch {sheet::splice "head\ntail" run new}] [catch {sheet::splice $twice run new}]
 } -result {1 1}
+
+test inputs-known {a tracked input with its own digest passes, and an untracked one is left out} -body {
+    set digest [sha2::sha256 -hex -filename benches/noise.sp]
+    sheet::check_inputs $root [list benches/noise.sp $digest build/xschem/nokit.spice 00]
+} -result 1
+
+test inputs-changed {a tracked input whose digest differs fails, as does a report with no tracked input} -body {
+    list [catch {sheet::check_inputs $root {benches/noise.sp 00}} message] $message [catch {sheet::check_inputs $root {build/xschem/nokit.spice 00}}]
+} -result {1 {sheet: benches/noise.sp has changed since the run} 1}
 
 test table-empty-cell {a table with an empty cell fails rather than print a blank} -body {
     sheet::list_table Rows {Row tt} {{enc {}}}

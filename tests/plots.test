@@ -63,6 +63,20 @@ test pulse-known {a pulse is shifted to its event in us and to its baseline in m
     list [near [lindex $x 0] -4.0 1e-9] [near [lindex $x 420] 0.2 1e-9] [near [lindex $y 0] 0 1e-9] [near [lindex $y 420] 250 0.01]
 } -result {1 1 1 1}
 
+test columns-break {a charge that does not rise starts a new line, and only when breaks are asked for} -body {
+    set path [makeFile "" columns_break.dat]
+    plots::write_columns $path {{0 50 100 100} {0.1 -0.2 0.1 0.3}} 1
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set other [makeFile "" columns_plain.dat]
+    plots::write_columns $other {{0 50 100 100} {0.1 -0.2 0.1 0.3}}
+    set handle [open $other r]
+    set plain [read $handle]
+    close $handle
+    list $text $plain
+} -result [list "0 0.1\n50 -0.2\n100 0.1\n\n100 0.3\n" "0 0.1\n50 -0.2\n100 0.1\n100 0.3\n"]
+
 test columns-unequal {columns of unequal length fail} -body {
     plots::write_columns [makeFile "" columns.dat] {{1 2 3} {1 2}}
 } -returnCodes error -match glob -result {plots: columns of unequal length*}

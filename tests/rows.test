@@ -56,8 +56,8 @@ test mark-netlist {a netlist with a Magic extraction is extracted, one without i
 
 test mark-run {a run is marked by its own folder's netlist, the model bench as model} -body {
     set runs tests/cases/runs/marks
-    list [rows::run_mark $runs event tt] [rows::run_mark $runs event ss_cold] [rows::run_mark $runs noise tt] [rows::run_mark $runs model tt] [rows::run_mark $runs sequencer tt]
-} -result {extracted schematic extracted model logic}
+    list [rows::run_mark $runs event tt] [rows::run_mark $runs event ss_cold] [rows::run_mark $runs noise tt] [rows::run_mark $runs model tt] [rows::run_mark $runs sequencer tt] [rows::run_mark $runs power tt]
+} -result {extracted schematic extracted model logic extracted}
 
 test mark-samples-disagree {mismatch samples that simulated different netlists fail} -body {
     rows::run_mark tests/cases/runs/marks baseline tt

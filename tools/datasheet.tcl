@@ -108,7 +108,7 @@ proc sheet::spec_list {config} {
     return $specs
 }
 
-# Format a figure with four significant digits, never in exponent form
+# Format a figure with four significant digits at most, never in exponent form
 proc sheet::number {value} {
     if {![rows::is_number $value]} {
         error "sheet: '$value' is not a number"
@@ -117,10 +117,14 @@ proc sheet::number {value} {
         return 0
     }
     set digits [expr {max(0, 3 - int(floor(log10(abs($value)))))}]
-    format %.${digits}f $value
+    set text [format %.${digits}f $value]
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
 }
 
-# Cell of one row at one corner from its values
+# Give the cell of one row at one corner from its values
 # A corner with mismatch samples or extra conditions names them.
 proc sheet::corner_cell {entries corner} {
     set plain {}
@@ -156,7 +160,7 @@ proc sheet::corner_cell {entries corner} {
     error "sheet: the values at $corner mix samples, conditions and plain values"
 }
 
-# Least and greatest of a list of {label value}, each with its label
+# Find the least and greatest of a list of {label value}
 proc sheet::spread {pairs} {
     if {[llength $pairs] == 0} {
         error "sheet: a spread needs at least one value"
@@ -204,7 +208,7 @@ proc sheet::bench_figure {run_dir bench corner name} {
     return $value
 }
 
-# Path of a file that a bench wrote at a corner
+# Find a file that a bench wrote at a corner
 proc sheet::run_file {run_dir bench corner name} {
     set path [file join $run_dir spec $bench $corner $name]
     if {![file exists $path]} {
@@ -239,7 +243,7 @@ proc sheet::splice_file {path blocks} {
     close $handle
 }
 
-# Write a list-table
+# Write a list-table, which may hold no empty cell
 proc sheet::list_table {title header rows} {
     set lines [list ".. list-table:: $title" "   :header-rows: 1" ""]
     foreach row [linsert $rows 0 $header] {
@@ -255,7 +259,7 @@ proc sheet::list_table {title header rows} {
     join $lines \n
 }
 
-# Date and commit of a run, from its own files
+# Name a run by its date and commit, from its own files
 # The sources that a run reads must be committed and unchanged since the
 # run, so that the commit that last touched them names what was simulated.
 proc sheet::describe_run {root run_dir} {
@@ -287,10 +291,10 @@ proc sheet::describe_run {root run_dir} {
         }
         check_inputs $root [dict get $report inputs]
         dict set run report $report
-        dict set run text "`signoff run signoff/[dict get $report name].toml` on the sources of commit $commit, whose last simulation ended $date (verdict [dict get $report verdict])"
+        dict set run text "``signoff run signoff/[dict get $report name].toml`` on the sources of commit $commit, whose last simulation ended $date (verdict [dict get $report verdict])"
     } else {
         set benches [lsort [lmap folder [glob -types d -directory [file join $run_dir spec] *] {file tail $folder}]]
-        dict set run text "`signoff sim` runs of the benches [join $benches {, }] on the sources of commit $commit, the last of which ended $date. These are single-bench runs, not a sign-off"
+        dict set run text "``signoff sim`` runs of the benches [join $benches {, }] on the sources of commit $commit, the last of which ended $date. These are single-bench runs, not a sign-off, and ``make datasheet`` writes the figures again from the last ``signoff run``"
     }
     return $run
 }
@@ -304,7 +308,7 @@ proc sheet::check_inputs {root inputs} {
         if {[catch {exec git -C $root ls-files --error-unmatch -- $relative} message]} {
             continue
         }
-        if {[sha256::sha256 -hex -filename $normal] ne $digest} {
+        if {[sha2::sha256 -hex -filename $normal] ne $digest} {
             error "sheet: $relative has changed since the run"
         }
         incr checked
@@ -315,9 +319,9 @@ proc sheet::check_inputs {root inputs} {
     return $checked
 }
 
-# Rows of the electrical characteristics, and the rows left open
-# Every row of the configuration is either measured in the run or stands in
-# the pending list; anything else fails.
+# Gather the rows of the electrical characteristics and those left open
+# Every row of the configuration is measured in the run or stands in the
+# pending list, and anything else fails.
 proc sheet::characteristics {config run_dir pending_path} {
     variable corners
     set design [file rootname [file tail $config]]
@@ -356,7 +360,7 @@ proc sheet::characteristics {config run_dir pending_path} {
             error "sheet: status of $name not understood: '$status'"
         }
 
-        # One cell at each corner where the row is judged
+        # Fill one cell at each corner where the row is judged
         set row_corners [lindex [dict get $judged $name] 1]
         if {[llength $row_corners] == 0} {
             set row_corners $corners
@@ -397,7 +401,7 @@ proc sheet::characteristics {config run_dir pending_path} {
     list $measured $open $definitions
 }
 
-# Figure of one bench at every corner, as a table row
+# Give one bench figure at every corner as a table row
 proc sheet::figure_row {run_dir label bench name unit} {
     variable corners
     set cells [list $label]
@@ -445,19 +449,19 @@ proc sheet::read_breakdown {path} {
     list $total $enc_e $enc_fast $corner $blocks
 }
 
-# Blocks of the datasheet
+# Build every generated block of the datasheet
 proc sheet::blocks {root config run_dir pending_path breakdown_path breakdown_dir} {
     variable corners
     set run [describe_run $root $run_dir]
     set blocks [dict create]
-    dict set blocks run "Every figure in the tables and plots below comes from [dict get $run text]."
+    dict set blocks run "The tables of this section and the next come from [dict get $run text]."
 
-    # Rows of the specification
+    # Tabulate the rows of the specification
     lassign [characteristics $config $run_dir $pending_path] measured open definitions
     dict set blocks characteristics "[list_table "Electrical characteristics" \
         {Row tt ss_cold ff_hot Limit Unit Netlist Status} $measured]\n\n[list_table "Conditions of each row" {Row Figure Conditions} $definitions]"
 
-    # Bench figures that no row judges
+    # Tabulate bench figures that no row judges
     set figures {}
     lappend figures [figure_row $run_dir "Gas event peaking time" event peak_ns ns]
     lappend figures [figure_row $run_dir "Fast charge peaking time" event si_peak_ns ns]
@@ -470,7 +474,7 @@ proc sheet::blocks {root config run_dir pending_path breakdown_path breakdown_di
     lappend figures [figure_row $run_dir "Reference current" startup iref_ua uA]
     dict set blocks figures [list_table "Further bench figures" {Figure tt ss_cold ff_hot Unit Netlist} $figures]
 
-    # Peaking time and gain ratio over corners
+    # Spread the peaking times and gain ratio over corners
     foreach name {peak_ns si_peak_ns gain_ratio} {
         set pairs {}
         foreach corner $corners {
@@ -488,7 +492,7 @@ proc sheet::blocks {root config run_dir pending_path breakdown_path breakdown_di
     lassign $spread(gain_ratio) least greatest
     dict set blocks gain_ratio "Before any trim, the gas range's gain is [number $typical(gain_ratio)] times the solid-state range's at tt, from [number [lindex $least 1]] at [lindex $least 0] to [number [lindex $greatest 1]] at [lindex $greatest 0] (event bench, each range held at its own peaking time)."
 
-    # Noise by block
+    # Tabulate the noise by block
     lassign [read_breakdown $breakdown_path] total enc_e enc_fast corner rows
     set mark [rows::netlist_mark [file join $breakdown_dir cells.spice]]
     set contributions [file join $breakdown_dir contributions.txt]
@@ -501,16 +505,16 @@ proc sheet::blocks {root config run_dir pending_path breakdown_path breakdown_di
         lassign $row block uv event delta
         lappend table_rows [list $block [number $uv] [number $event] [number $delta]]
     }
-    dict set blocks noise_breakdown "[list_table "Noise at out by block, $corner" {Block "uV rms at out" "enc_e share (e-)" "enc_fast_e share (e-)"} $table_rows]\n\nThe blocks add in quadrature to [number $total] uV rms, which is [number $enc_e] e- of enc_e and [number $enc_fast] e- of enc_fast_e. These figures come from `make noise-breakdown CORNER=$corner` on the sources of commit [dict get $run commit], run $when on the $mark netlist."
+    dict set blocks noise_breakdown "[list_table "Noise at out by block, $corner" {Block "uV rms at out" "enc_e share (e-)" "enc_fast_e share (e-)"} $table_rows]\n\nThe blocks add in quadrature to [number $total] uV rms, which is [number $enc_e] e- of enc_e and [number $enc_fast] e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=$corner`` on the sources of commit [dict get $run commit], run $when on the $mark netlist."
 
-    # Rows left open
+    # List the rows left open
     set open_rows {}
     foreach row $open {
         lassign $row name figure found
         if {$found eq ""} {
             set found "not measured"
         }
-        lappend open_rows [list $name $figure $found]
+        lappend open_rows [list $name "``$figure``" $found]
     }
     if {[llength $open_rows] == 0} {
         dict set blocks open "No row of the specification is open."
@@ -521,7 +525,7 @@ proc sheet::blocks {root config run_dir pending_path breakdown_path breakdown_di
     return $blocks
 }
 
-# Every entry of the pending list, with its reason
+# Tabulate every entry of the pending list with its reason
 proc sheet::pending_table {path} {
     set handle [open $path r]
     set rows {}

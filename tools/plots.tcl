@@ -10,7 +10,9 @@ namespace eval plots {
 }
 
 # Write columns of numbers, one row per line
-proc plots::write_columns {path columns} {
+# With breaks set, a row whose first value does not rise starts a new line
+# in gnuplot, so a repeated charge is not joined to the one before.
+proc plots::write_columns {path columns {breaks 0}} {
     set length [llength [lindex $columns 0]]
     foreach column $columns {
         if {[llength $column] != $length} {
@@ -18,8 +20,14 @@ proc plots::write_columns {path columns} {
         }
     }
     set handle [open $path w]
+    set previous {}
     for {set index 0} {$index < $length} {incr index} {
-        puts $handle [join [lmap column $columns {lindex $column $index}] " "]
+        set row [lmap column $columns {lindex $column $index}]
+        if {$breaks && $previous ne "" && [lindex $row 0] <= $previous} {
+            puts $handle ""
+        }
+        set previous [lindex $row 0]
+        puts $handle [join $row " "]
     }
     close $handle
 }
@@ -33,7 +41,7 @@ proc plots::pulse {times values} {
     list $x $y
 }
 
-# Residual after the peak in percent of the peak, against us after the peak
+# Measure the residual after the peak in percent of the peak
 proc plots::residual {times values} {
     variable event_time
     set baseline [measure::mean $times $values [expr {$event_time - 1e-6}] [expr {$event_time - 0.01e-6}]]
@@ -49,7 +57,7 @@ proc plots::residual {times values} {
     list $x $y
 }
 
-# Deviation of held steps from their line, in percent of full scale, against percent of full-scale charge
+# Measure held steps against their line, in percent of full scale
 proc plots::inl_points {charges held} {
     if {[llength $charges] < 3 || [llength $charges] != [llength $held]} {
         error "plots: INL needs three charges or more, each with a held value"
@@ -78,7 +86,7 @@ proc plots::read_row {path} {
     return $row
 }
 
-# Data files for every plot
+# Write the data files of every plot
 proc plots::prepare {run_dir data_dir} {
     file mkdir $data_dir
     foreach corner $::sheet::corners {
@@ -94,7 +102,7 @@ proc plots::prepare {run_dir data_dir} {
         foreach bench {inl_gas inl_si} {
             set charges [read_row [sheet::run_file $run_dir $bench $corner inl_charges.txt]]
             set held [read_row [sheet::run_file $run_dir $bench $corner inl_held.txt]]
-            write_columns [file join $data_dir ${bench}_$corner.dat] [inl_points $charges $held]
+            write_columns [file join $data_dir ${bench}_$corner.dat] [inl_points $charges $held] 1
         }
         set data [measure::read_wrdata [sheet::run_file $run_dir noise $corner noise_density.txt] density]
         set density [lmap v [dict get $data density] {expr {$v*1e9}}]
@@ -105,10 +113,10 @@ proc plots::prepare {run_dir data_dir} {
     write_columns [file join $data_dir wake_tt.dat] [list $times [dict get $data out] [dict get $data out_ref] [dict get $data ready]]
 }
 
-# Figures and their captions
+# List the figures with their benches and captions
 proc plots::figures {} {
     return {
-        event_gas.png {baseline bypass} "Output of a 50 fC gas event at tt, against its baseline, with the filter on (baseline bench, gas range) and bypassed (bypass bench, solid-state range, so Cf is 0.4 pF and the step is about half)."
+        event_gas.png {baseline bypass} "Output of a 50 fC gas event at tt, against its baseline, with the filter on (baseline bench, gas range) and bypassed (bypass bench, solid-state range). Without the filter only the fast part of the charge reaches the peak through Cf 0.4 pF, and the ion tail stays on the baseline."
         baseline_residual.png {baseline bypass} "Output against its baseline after the peak of a 50 fC gas event, in percent of the peak, with the filter on at every corner and bypassed at tt (baseline and bypass benches). The baseline row is judged from 1 to 10 us, at most 2%."
         pulses.png event "Shaper output for a 50 fC gas event (gas range) and a 100 fC fast charge (solid-state range) at every corner (event bench). The output is tracked, so the hold times of 260 and 200 ns can be read off against each corner's peak."
         inl.png {inl_gas inl_si} "Held output against the best line through the charges of each range, in percent of full scale, at every corner (inl_gas and inl_si benches). The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first."
@@ -117,7 +125,7 @@ proc plots::figures {} {
     }
 }
 
-# Captions that name the run and what it simulated
+# Write captions that name the run and what it simulated
 proc plots::captions {run_dir run_text} {
     set lines [list "The plots come from $run_text."]
     foreach {png benches caption} [figures] {

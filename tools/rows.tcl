@@ -141,13 +141,14 @@ proc rows::netlist_mark {path} {
 
 # Mark what one bench's run at one corner simulated
 # The model bench's rows are the model's. Any other bench is marked by the
-# netlist in its run folder, which for a corner with mismatch samples is
-# every sample's, and the samples must agree.
+# netlist in its run folder, which for a corner with mismatch samples or
+# extra conditions (tt_sample_3, tt_temp_85) is every such run's, and they
+# must agree.
 proc rows::run_mark {run_dir bench corner} {
     if {$bench eq "model"} {
         return model
     }
-    set folders [glob -nocomplain -types d -directory [file join $run_dir spec $bench] $corner ${corner}_sample_*]
+    set folders [glob -nocomplain -types d -directory [file join $run_dir spec $bench] $corner ${corner}_*]
     if {[llength $folders] == 0} {
         error "rows: no run of $bench at $corner in $run_dir"
     }

@@ -1,0 +1,720 @@
+laidecon datasheet
+==================
+
+laidecon is one charge-readout channel for a duty-cycled radiation monitor,
+built from SKY130 1.8 V devices. A charge-sensitive amplifier (CSA)
+integrates the detector's charge, a deconvolution filter cancels the slow
+ion tail of a gas proportional counter, a CR-RC2 shaper with pole-zero
+cancellation forms a 200 ns semi-Gaussian pulse, and a track-and-hold keeps
+the peak on a 2 pF load until you read it. A beta-multiplier reference
+biases every block, and a small sequencer wakes the channel from
+power-down and switches its range.
+
+You choose one of two ranges with the ``range`` input:
+
+- gas (``range`` low): the filter is on and Cf is 0.2 pF, for 0 to 100 fC
+  from a gas counter;
+- solid-state (``range`` high): the filter is bypassed and Cf is 0.4 pF,
+  for 0 to 200 fC of fast charge.
+
+Block diagram
+-------------
+
+::
+
+            Cdet                                                       2 pF
+   in ──┬──── csa ─────── deconv ─────────── shaper ────── trackhold ──── out
+        │     Cf 0.2/0.4   K0 + K1/(1+sT1)     CR-RC2,       switch, hold
+        │     ^ reset      + K2/(1+sT2)        tp 200 ns     capacitor,
+        │                  ^ clamp ^ bypass                  follower
+        │                                                    ^ hold
+   clk, en, range ── sequencer ── bias_en, reset, clamp, range_q ──► ready
+                     bias: beta multiplier, start-up, bias currents and references
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - analog in
+     - detector input, DC about 0.6 to 1.1 V over corners, positive charge
+   * - out
+     - analog out
+     - tracked or held output, for a 2 pF load
+   * - hold
+     - in
+     - high holds the output, low tracks
+   * - clk
+     - in
+     - 10 MHz, needed only while the channel wakes or changes range
+   * - en
+     - in
+     - high active, low power-down
+   * - range
+     - in
+     - low gas range, high solid-state range
+   * - ready
+     - out
+     - high once the channel has settled in the range that ``range`` asks for
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -20 to 85 C
+   * - Detector capacitance
+     - 10 pF, as characterised (see the ENC against Cdet below)
+   * - Load on out
+     - 2 pF
+   * - Input charge
+     - 0 to 100 fC (gas), 0 to 200 fC (solid-state)
+
+The tables give each figure at three corners. tt is typical devices at
+1.8 V and 27 C. ss_cold is slow devices with resistors and capacitors high,
+at 1.7 V and -20 C. ff_hot is fast devices with resistors and capacitors
+low, at 1.9 V and 85 C.
+
+Operation
+---------
+
+Keep ``en`` low while vdd rises, so the sequencer starts from power-down.
+When you raise ``en`` with ``clk`` running, the sequencer enables the bias,
+holds the CSA in reset and the filter clamped for 90 clock cycles, releases
+the reset for 20 cycles, opens the clamp and waits 40 more, then raises
+``ready``. At 10 MHz that is about 15 us. Lowering ``en`` powers the channel
+down at once, with or without a clock.
+
+Give the channel its events only while ``ready`` is high. Drive ``hold``
+high at the channel's peaking time after the event starts, 260 ns for a gas
+event and 200 ns for a fast charge in the solid-state range, read ``out``,
+and drop ``hold`` to track again. These times are the typical peaking times.
+The section on peaking time gives their spread over corners, which a fixed
+hold time does not follow.
+
+To change range, change ``range`` while ``clk`` runs. ``ready`` falls at
+once, without waiting for a clock edge, and the sequencer resets the CSA
+and clamps the filter for 10 cycles before it releases them as in a
+wake-up, so ``ready`` returns 70 cycles (7 us) later.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from transistor-level simulation in ngspice with the
+kit's models. Each figure is marked by the netlist that its run simulated:
+
+- extracted: the deconvolution filter is drawn in Magic and extracted with
+  its wiring capacitance (no resistance), and the other blocks are
+  schematics with estimated wire loads;
+- schematic: every block is a schematic with estimated wire loads;
+- model: the figure comes from the channel's real-number model;
+- logic: the sequencer's RTL alone, in Icarus Verilog.
+
+The sequencer's RTL runs inside every channel simulation, so its own supply
+current is not in the power figures.
+
+.. generated run begin
+
+The tables of this section and the next come from ``signoff sim`` runs of the benches baseline, bypass, event, inl_gas, inl_si, noise, power, pz, sequencer, stability, startup, wake, wake_si on the sources of commit d02f7f0, the last of which ended 2026-12-23 02:40 UTC. These are single-bench runs, not a sign-off, and ``make datasheet`` writes the figures again from the last ``signoff run``.
+
+.. generated run end
+
+Status is the verdict of that run against the locked limits. A row marked
+stretch gates nothing, and a row with no limit is reported only. A row
+judged at fewer corners says why in the table of conditions.
+
+.. generated characteristics begin
+
+.. list-table:: Electrical characteristics
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Unit
+     - Netlist
+     - Status
+   * - function_typical
+     - 4.82
+     - not judged
+     - not judged
+     - at least 4.5, at most 5.5
+     - mV/fC
+     - extracted
+     - met
+   * - function
+     - 4.82
+     - 4.159
+     - 4.539
+     - at least 3.75, at most 6.25
+     - mV/fC
+     - extracted
+     - met
+   * - enc
+     - 1494
+     - 1285
+     - 1730
+     - at most 1200
+     - e- rms
+     - extracted
+     - missed (pending)
+   * - enc_stretch
+     - 1494
+     - 1285
+     - 1730
+     - at most 800
+     - e- rms
+     - extracted
+     - missed (stretch)
+   * - baseline
+     - 0.3487
+     - 0.4276
+     - 0.4514
+     - at most 2
+     - % of peak
+     - extracted
+     - met
+   * - baseline_mismatch
+     - 0.1847 to 0.9426 (30 samples)
+     - not judged
+     - not judged
+     - at most 2
+     - % of peak
+     - extracted
+     - met
+   * - baseline_stretch
+     - 0.3487
+     - not judged
+     - not judged
+     - at most 1
+     - % of peak
+     - extracted
+     - met (stretch)
+   * - baseline_bypass
+     - 7.3
+     - 8.661
+     - 6.304
+     - no limit
+     - % of peak
+     - extracted
+     - measured (stretch)
+   * - inl_gas
+     - 0.1488
+     - 0.4186
+     - 0.658
+     - at most 1
+     - % of full scale
+     - extracted
+     - met
+   * - inl_si
+     - 0.1409
+     - 0.6128
+     - 0.2797
+     - at most 1
+     - % of full scale
+     - extracted
+     - met
+   * - gain_ratio
+     - 1.534
+     - 1.602
+     - 1.351
+     - no limit
+     - none
+     - extracted
+     - measured (stretch)
+   * - wake
+     - 15.26
+     - 15.26
+     - 15.26
+     - at most 25
+     - us
+     - extracted
+     - met
+   * - wake_baseline
+     - 0.01554
+     - 0.4951
+     - 0.01912
+     - at most 1
+     - % of full scale
+     - extracted
+     - met
+   * - active_power
+     - 0.7832
+     - not judged
+     - not judged
+     - at most 0.8
+     - mW
+     - extracted
+     - met
+   * - powerdown
+     - 0.04303
+     - not judged
+     - not judged
+     - at most 1
+     - uA
+     - extracted
+     - met
+   * - powerdown_hot
+     - 0.08049 (temp=85)
+     - not judged
+     - not judged
+     - no limit
+     - uA
+     - extracted
+     - measured (stretch)
+   * - stability
+     - 64.01
+     - 66.02
+     - 68.29
+     - at least 45
+     - deg
+     - extracted
+     - met
+   * - startup
+     - 1
+     - 1
+     - 1
+     - at least 0.95, at most 1.05
+     - none
+     - schematic
+     - met
+   * - logic_bench
+     - 0
+     - not judged
+     - not judged
+     - at most 0
+     - none
+     - logic
+     - met
+   * - wake_si
+     - 15.16
+     - 15.16
+     - 15.26
+     - at most 25
+     - us
+     - extracted
+     - met
+   * - wake_si_tracking
+     - 0.01
+     - 0.3971
+     - 0.03613
+     - at most 1
+     - % of full scale
+     - extracted
+     - met
+   * - wake_event
+     - 0.0004131
+     - -0.08791
+     - 0.04004
+     - at least -2, at most 2
+     - %
+     - extracted
+     - met
+   * - pz_tail_10
+     - 0.02544
+     - -0.03911
+     - 0.1951
+     - at least -0.5, at most 0.5
+     - % of peak
+     - extracted
+     - met
+   * - pz_tail_50
+     - 0.03314
+     - -0.03396
+     - 0.08231
+     - at least -0.5, at most 0.5
+     - % of peak
+     - extracted
+     - met
+   * - pz_tail_100
+     - 0.04688
+     - -0.01905
+     - 0.06556
+     - at least -0.5, at most 0.5
+     - % of peak
+     - extracted
+     - met
+   * - enc_fast
+     - 600.9
+     - 540.4
+     - 665.7
+     - no limit
+     - e- rms
+     - extracted
+     - measured (stretch)
+
+.. list-table:: Conditions of each row
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Conditions
+   * - function_typical
+     - ``event.gain_mv_fc``
+     - held output step per charge, 50 fC gas event, hold at the nominal peaking time (the typical gain target; the row function holds every corner)
+   * - function
+     - ``event.gain_mv_fc``
+     - held output step per charge, 50 fC gas event, at every corner
+   * - enc
+     - ``noise.enc_e``
+     - estimate from .noise in track mode, gas range, 10 pF, referred to the 50 fC event's charge
+   * - enc_stretch
+     - ``noise.enc_e``
+     - estimate from .noise in track mode, gas range, 10 pF
+   * - baseline
+     - ``baseline.residual_pct``
+     - largest baseline excursion from 1 to 10 us after the peak, 50 fC gas event, gas range
+   * - baseline_mismatch
+     - ``baseline.residual_pct``
+     - the same measure, every one of 30 mismatch samples (mismatch is sampled at the typical corner)
+   * - baseline_stretch
+     - ``baseline.residual_pct``
+     - the stretch goal is stated at typical
+   * - baseline_bypass
+     - ``bypass.residual_pct``
+     - reported: the same measure with the deconvolution filter bypassed
+   * - inl_gas
+     - ``inl_gas.inl_pct``
+     - integral nonlinearity, 0 to 100 fC, gas range
+   * - inl_si
+     - ``inl_si.inl_pct``
+     - integral nonlinearity, 0 to 200 fC, solid-state range
+   * - gain_ratio
+     - ``event.gain_ratio``
+     - reported before trim: gas-range gain over solid-state-range gain
+   * - wake
+     - ``wake.ready_us``
+     - enable to ready
+   * - wake_baseline
+     - ``wake.baseline_pct``
+     - output baseline from ready onwards, against its settled value
+   * - active_power
+     - ``power.active_mw``
+     - the specification states power at typical
+   * - powerdown
+     - ``power.pd_ua``
+     - the specification states power-down current at typical
+   * - powerdown_hot
+     - ``power.pd_ua``
+     - reported at 85 C
+   * - stability
+     - ``stability.pm_min_deg``
+     - smallest phase margin over every feedback loop, in both ranges
+   * - startup
+     - ``startup.iref_ratio``
+     - reference current after each start-up case, over its settled value
+   * - model
+     - ``model.residual_error_pct``
+     - model against transistors, baseline residual 1 us after the peak
+   * - logic_bench
+     - ``sequencer.failures``
+     - logic bench in Icarus, with no analog corner
+   * - logic_slack
+     - ``flow.slack_ns``
+     - the flow times its own slow and fast corners with a 5% derate
+   * - logic_violations
+     - ``flow.violations``
+     - routing, DRC and antenna violations of the flow, with no analog corner
+   * - wake_si
+     - ``wake_si.ready_us``
+     - enable to ready when waking in the solid-state range
+   * - wake_si_tracking
+     - ``wake_si.tracking_pct``
+     - woken output against an active channel, both given a 200 fC charge about 1 us after ready
+   * - wake_event
+     - ``wake.event_error_pct``
+     - 100 fC gas event about 21 us after ready, held step against an active channel's, both held 260 ns after the event
+   * - pz_tail_10
+     - ``pz.tail_pct_10``
+     - shaper tail 2 to 8 us after the peak of a 10 fC fast charge, gas-range CSA, filter bypassed
+   * - pz_tail_50
+     - ``pz.tail_pct_50``
+     - the same at 50 fC
+   * - pz_tail_100
+     - ``pz.tail_pct_100``
+     - the same at 100 fC, the full 500 mV swing of the CSA
+   * - enc_fast
+     - ``noise.enc_fast_e``
+     - reported: the same estimate referred to a fast 20 fC charge, the usual delta-charge ENC
+
+.. generated characteristics end
+
+The benches print further figures that no row judges.
+
+.. generated figures begin
+
+.. list-table:: Further bench figures
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - Gas event peaking time
+     - 264
+     - 305
+     - 217
+     - ns
+     - extracted
+   * - Fast charge peaking time
+     - 204
+     - 237
+     - 175
+     - ns
+     - extracted
+   * - Solid-state gain, 100 fC, hold at 200 ns
+     - 3.142
+     - 2.596
+     - 3.359
+     - mV/fC
+     - extracted
+   * - Gas-range full scale, 0 to 100 fC
+     - 484.8
+     - 420
+     - 468.8
+     - mV
+     - extracted
+   * - Solid-state full scale, 0 to 200 fC
+     - 635.2
+     - 523.7
+     - 683.3
+     - mV
+     - extracted
+   * - Baseline 1 us after the peak, filter on
+     - -0.1096
+     - -0.4253
+     - 0.3951
+     - % of peak
+     - extracted
+   * - Baseline 1 us after the peak, filter bypassed
+     - 7.3
+     - 8.661
+     - 6.304
+     - % of peak
+     - extracted
+   * - Output noise, track mode
+     - 1153
+     - 921.2
+     - 1349
+     - uV rms
+     - extracted
+   * - Reference current
+     - 11.33
+     - 9.351
+     - 14.44
+     - uA
+     - schematic
+
+.. generated figures end
+
+Peaking time and range gain
+---------------------------
+
+.. generated peaking begin
+
+A gas event's shaper output peaks 264 ns after the event at tt, from 217 ns at ff_hot to 305 ns at ss_cold. A fast charge's shaper output peaks 204 ns after the event at tt, from 175 ns at ff_hot to 237 ns at ss_cold.
+
+.. generated peaking end
+
+.. generated gain_ratio begin
+
+Before any trim, the gas range's gain is 1.534 times the solid-state range's at tt, from 1.351 at ff_hot to 1.602 at ss_cold (event bench, each range held at its own peaking time).
+
+.. generated gain_ratio end
+
+The ratio is not trimmed in the channel, so you must calibrate each range's
+gain on its own.
+
+Noise
+-----
+
+ENC is given in two ways. enc_e refers the output noise to the 50 fC gas
+event, which delivers only about 40% of its charge within the 260 ns
+peaking time, so it is the figure that matters for a gas counter and the
+one that the specification limits. enc_fast_e refers the same noise to a
+fast 20 fC charge, which is the usual delta-charge ENC and the one to compare
+with other front ends.
+
+The table of electrical characteristics gives both at every corner, as the
+rows enc and enc_fast. Both are estimates from a small-signal ``.noise``
+analysis in track mode, gas range, with a 10 pF detector. ngspice has no
+periodic noise analysis, and its devices are silent in transient, so the
+noise that the track-and-hold samples and keeps in hold mode is not
+simulated.
+
+.. generated noise_breakdown begin
+
+.. list-table:: Noise at out by block, tt
+   :header-rows: 1
+
+   * - Block
+     - uV rms at out
+     - enc_e share (e-)
+     - enc_fast_e share (e-)
+   * - csa
+     - 958
+     - 1240
+     - 495
+   * - shaper
+     - 526
+     - 680
+     - 272
+   * - deconv
+     - 296
+     - 383
+     - 153
+   * - bias
+     - 246
+     - 318
+     - 127
+   * - trackhold
+     - 89
+     - 115
+     - 46
+
+The blocks add in quadrature to 1162 uV rms, which is 1500 e- of enc_e and 600 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit d02f7f0, run 2026-12-23 02:42 UTC on the schematic netlist.
+
+.. generated noise_breakdown end
+
+The ENC grows with the detector's capacitance, because the CSA's input
+device noise is referred to the input through Cdet.
+
+.. include:: enc_cdet.rst
+
+Typical curves
+--------------
+
+.. generated plots begin
+
+The plots come from ``signoff sim`` runs of the benches baseline, bypass, event, inl_gas, inl_si, noise, power, pz, sequencer, stability, startup, wake, wake_si on the sources of commit d02f7f0, the last of which ended 2026-12-23 02:40 UTC. These are single-bench runs, not a sign-off, and ``make datasheet`` writes the figures again from the last ``signoff run``.
+
+.. figure:: event_gas.png
+   :width: 90%
+
+   Output of a 50 fC gas event at tt, against its baseline, with the filter on (baseline bench, gas range) and bypassed (bypass bench, solid-state range). Without the filter only the fast part of the charge reaches the peak through Cf 0.4 pF, and the ion tail stays on the baseline. Netlist: extracted.
+
+.. figure:: baseline_residual.png
+   :width: 90%
+
+   Output against its baseline after the peak of a 50 fC gas event, in percent of the peak, with the filter on at every corner and bypassed at tt (baseline and bypass benches). The baseline row is judged from 1 to 10 us, at most 2%. Netlist: extracted.
+
+.. figure:: pulses.png
+   :width: 90%
+
+   Shaper output for a 50 fC gas event (gas range) and a 100 fC fast charge (solid-state range) at every corner (event bench). The output is tracked, so the hold times of 260 and 200 ns can be read off against each corner's peak. Netlist: extracted.
+
+.. figure:: inl.png
+   :width: 90%
+
+   Held output against the best line through the charges of each range, in percent of full scale, at every corner (inl_gas and inl_si benches). The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first. Netlist: extracted.
+
+.. figure:: noise_density.png
+   :width: 90%
+
+   Output noise density at out in track mode, gas range, 10 pF detector, at every corner (noise bench, .noise). Netlist: extracted.
+
+.. figure:: wake.png
+   :width: 90%
+
+   Wake-up from power-down at tt: en rises at 1 us, ready follows, and a 100 fC gas event comes at 37 us on the woken channel (out) and on an active reference channel (out_ref) (wake bench). Netlist: extracted.
+
+.. generated plots end
+
+.. figure:: deconv_layout.png
+   :width: 90%
+
+   The deconvolution filter's core as drawn by the Magic script of the
+   layout folder (``make layout``) and plotted by ``make layout-plot``.
+
+The real-number model's own records (INL over 41 charges and event trains)
+are not part of these curves yet.
+
+What is not verified
+--------------------
+
+- Noise in hold mode, and the kT/C noise that the hold capacitor samples,
+  as above.
+- ENC on the extracted netlist by block. The breakdown comes from the
+  schematic netlist.
+- Mismatch at any corner but tt, and mismatch of any row but the baseline.
+- Pile-up at event rates. The linearity benches space their second
+  full-scale charge to clear the ion tail.
+- The sequencer's own supply current, and its gate-level netlist.
+
+The rows below stand open in the project's pending list, with their figures
+in the run above.
+
+.. generated open begin
+
+.. list-table:: Rows open in the pending list
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - In this run
+   * - enc
+     - ``noise.enc_e``
+     - 1730 e- rms at ff_hot
+   * - model
+     - ``model.residual_error_pct``
+     - not measured
+   * - logic_slack
+     - ``flow.slack_ns``
+     - not measured
+   * - logic_violations
+     - ``flow.violations``
+     - not measured
+
+.. generated open end
+
+The pending list holds these entries in all:
+
+.. generated pending begin
+
+.. list-table:: Pending list
+   :header-rows: 1
+
+   * - Key
+     - Reason
+   * - ``laidecon:spec:enc``
+     - 1285 to 1730 e- (ss_cold to ff_hot, 1494 at tt) against 1200, estimates from .noise after five recorded attempts; the CSA input device and folding sink at 241 uA, its feedback units and the shaper's resistors set the floor within 0.8 mW
+   * - ``laidecon:spec:model``
+     - the real-number model and its command bench are not built yet
+   * - ``laidecon:spec:logic_slack``
+     - the sequencer's OpenROAD flow is not built yet
+   * - ``laidecon:spec:logic_violations``
+     - the sequencer's OpenROAD flow is not built yet
+   * - ``model``
+     - the real-number SystemVerilog model is not built yet
+   * - ``flow``
+     - the OpenROAD flow and gate netlist of the sequencer are not built yet
+   * - ``fault_circuit_model``
+     - no planted circuit fault that moves the model's figure yet
+   * - ``fault_logic``
+     - no planted logic fault yet
+   * - ``datasheet``
+     - the datasheet and its plots are not written yet
+   * - ``crossing_misses``
+     - five crossings run (design notes); missed: function 3.55 mV/fC at ff 1.9 V 85 C with high passives, inl_si 1.39% at ff 1.7 V 85 C and 2.12% at ss 1.7 V -20 C with low passives, wake_si_tracking 1.41% at the latter
+   * - ``sequencer_power``
+     - the benches run the sequencer's RTL, so its own supply current is not in active_mw or pd_ua
+
+.. generated pending end
