@@ -1,6 +1,10 @@
 laidecon datasheet
 ==================
 
+.. Every block between a pair of generated markers is written by
+   tools/datasheet.tcl and tools/plots.tcl (make datasheet), and the
+   included ENC table by tools/enc_cdet.tcl (make enc-cdet).
+
 laidecon is one charge-readout channel for a duty-cycled radiation monitor,
 built from SKY130 1.8 V devices. A charge-sensitive amplifier (CSA)
 integrates the detector's charge, a deconvolution filter cancels the slow
@@ -109,13 +113,14 @@ hold time does not follow.
 To change range, change ``range`` while ``clk`` runs. ``ready`` falls at
 once, without waiting for a clock edge, and the sequencer resets the CSA
 and clamps the filter for 10 cycles before it releases them as in a
-wake-up, so ``ready`` returns 70 cycles (7 us) later.
+wake-up, so ``ready`` returns about 70 cycles (7 us) later.
 
 Electrical characteristics
 --------------------------
 
-Every figure comes from transistor-level simulation in ngspice with the
-kit's models. Each figure is marked by the netlist that its run simulated:
+The figures come from simulation in ngspice with the kit's models, at
+transistor level unless marked otherwise. Each figure is marked by what its
+run simulated:
 
 - extracted: the deconvolution filter is drawn in Magic and extracted with
   its wiring capacitance (no resistance), and the other blocks are
@@ -590,12 +595,15 @@ simulated.
      - 115
      - 46
 
-The blocks add in quadrature to 1162 uV rms, which is 1500 e- of enc_e and 600 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit d02f7f0, run 2026-12-23 02:42 UTC on the schematic netlist.
+The blocks add in quadrature to 1162 uV rms, which is 1500 e- of enc_e and 600 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit d02f7f0, run 2026-12-23 03:06 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
 The ENC grows with the detector's capacitance, because the CSA's input
-device noise is referred to the input through Cdet.
+device noise is referred to the input through Cdet, and the event's peak
+falls because the CSA slows as Cdet loads its input. The points below rerun
+the noise bench's deck with the detector capacitance changed and the fast
+channel left out.
 
 .. include:: enc_cdet.rst
 
@@ -658,6 +666,8 @@ What is not verified
 - Pile-up at event rates. The linearity benches space their second
   full-scale charge to clear the ion tail.
 - The sequencer's own supply current, and its gate-level netlist.
+- The solid-state range's gain over corners. No row limits it, and the
+  further bench figures give it.
 
 The rows below stand open in the project's pending list, with their figures
 in the run above.

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 namespace eval sheet {
     variable corners {tt ss_cold ff_hot}
-    variable sources {benches cells netlist rtl layout signoff/laidecon.toml signoff/laidecon.limits.toml}
+    variable sources {benches cells netlist rtl layout model flow signoff/laidecon.toml signoff/laidecon.limits.toml}
 }
 
 # Read spec/values.csv as a dict of row -> list of {where value unit netlist}
