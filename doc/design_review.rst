@@ -195,3 +195,42 @@ now in the design and the bench or test that covers it.
      - minor
      - The bench lists every block that it simulates.
      - stability in laidecon.toml.
+   * - A model whose parameters were fitted to the channel run that it is
+       compared with would agree by construction and show nothing.
+     - serious
+     - The model bench takes every parameter from block benches at the
+       corner under test (the CSA's step in each range, the filter's step
+       fitted by fit_tail::fit_step, the shaper's step, the track-and-hold's
+       DC sweep), and reads nothing from the channel run.
+     - model: residual_error_pct at every corner, with the extracted filter.
+   * - The sequencer's model testbench reads a committed tt parameter file,
+       which goes stale when a block changes.
+     - minor
+     - The model bench compares its fresh tt parameters with the committed
+       copy, and `make model-parameters` refreshes it.
+     - model_parameters: committed_change_pct at tt.
+   * - Three real poles cannot match the shaper's pulse, so the model's peak
+       is 4 to 6% low and about 20 ns early.
+     - minor
+     - The fit keeps the plateau and the pole-zero exact, and the model row
+       compares residuals in percent of each one's own peak. The model's
+       guide lists what the model leaves out.
+     - model, and the model's guide.
+   * - The wake figures divided by a fixed 0.5 V, while the solid-state
+       range reaches 632 mV at tt for 200 fC, so its tracking figure read
+       26% high and the gas figure 4% low.
+     - minor
+     - Full scale is the active reference channel's own output for the
+       full-scale charge in the same run.
+     - wake and wake_si: full_scale_mv beside baseline_pct and tracking_pct.
+   * - A slipped decimal point in the shaper's pole-zero resistor moves the
+       model's tau_z and leaves a slow tail of about 17% of the peak at tt.
+     - planted
+     - None, it is a planted fault.
+     - fault shaper_pz_resistor, caught by baseline.
+   * - ready no longer gated by the live range input stays high after a
+       range change until the next clock edge.
+     - planted
+     - None, it is a planted fault.
+     - fault ready_range_gate, caught by the sequencer testbench
+       (logic_bench).
