@@ -1,6 +1,7 @@
 # laidecon build and benches
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/laidecon.toml
 CELLS := bias csa deconv shaper trackhold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -11,7 +12,7 @@ SI_BENCHES := event bypass inl_si wake_si
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all setup netlists rtl detector typ corners noise-breakdown crossings wake mismatch test layout pex layout-plot model-check datasheet clean
+.PHONY: all setup netlists rtl flow detector typ corners noise-breakdown crossings wake mismatch test layout pex layout-plot model-check datasheet clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -20,12 +21,13 @@ setup:
 	command -v git > /dev/null || missing="$$missing git"; \
 	echo 'package require json; package require tcltest' | tclsh > /dev/null 2>&1 || missing="$$missing tcllib"; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
-	@for tool in signoff ngspice xschem iverilog tclsh magic; do \
+	@for tool in signoff ngspice xschem iverilog tclsh magic openroad yosys klayout python3; do \
 		command -v $$tool > /dev/null || { echo "setup: $$tool is missing"; exit 1; }; \
 	done
+	@test -f $(FLOW_HOME)/Makefile || { echo "setup: no OpenROAD flow at $(FLOW_HOME)"; exit 1; }
 	@echo "setup: every tool is present"
 
-all: setup netlists rtl layout
+all: setup netlists flow layout
 
 # Netlist the schematics
 netlists: $(NETLISTS)
@@ -35,16 +37,24 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
 
-# Compile the sequencer for d_cosim
-rtl: build/rtl/sequencer.vvp
+# Run the sequencer through the OpenROAD flow and write its gates as kit SPICE
+# Each run starts from an empty folder, because the flow does not notice a
+# changed configuration.
+FLOW_RESULTS := build/flow/results/sky130hd/sequencer/base
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQUENCER_PORTS := clk en range bias_en reset clamp range_q ready
 
-# The kit's functional cell models stand in for its clock gate in Icarus
-CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+flow: build/gates/sequencer.spice
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -s sequencer -o $@ $< $(CELL_MODELS)
+# The sequencer is built as its gate netlist
+rtl: flow
+
+$(FLOW_RESULTS)/6_final.v: rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	rm -rf build/flow
+	flow/run.sh build/flow
+
+build/gates/sequencer.spice: $(FLOW_RESULTS)/6_final.v tools/gates_to_spice.tcl
+	tclsh tools/gates_to_spice.tcl $< $(CELL_SPICE) $@ sequencer_gates "$(SEQUENCER_PORTS)"
 
 # Regenerate the detector tables
 detector:

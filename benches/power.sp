@@ -6,11 +6,17 @@
 .include ../build/xschem/shaper.spice
 .include ../build/xschem/trackhold.spice
 .include $ROOT/netlist/laidecon.spice
+.include $ROOT/build/gates/sequencer.spice
 .include $ROOT/netlist/wireload.spice
 .include $ROOT/benches/include/detector.spice
 .include $ROOT/benches/include/controls.spice
 
 vdd vdd 0 {vdd}
+
+* Tighten the time-step control for the sequencer's gates
+* With the default trtol of 7 a step can span a whole clock edge, and the
+* flops then take the data of that same edge.
+.option trtol=1
 
 * System inputs: en at 1 us, gas event at 16 us, hold at 16.22 us
 * The clock stops after its edge at 20 us and en falls at 20.5 us with no

@@ -6,11 +6,17 @@
 .include ../build/xschem/shaper.spice
 .include ../build/xschem/trackhold.spice
 .include $ROOT/netlist/laidecon.spice
+.include $ROOT/build/gates/sequencer.spice
 .include $ROOT/netlist/wireload.spice
 .include $ROOT/benches/include/detector.spice
 .include $ROOT/benches/include/controls.spice
 
 vdd vdd 0 {vdd}
+
+* Tighten the time-step control for the sequencer's gates
+* With the default trtol of 7 a step can span a whole clock edge, and the
+* flops then take the data of that same edge.
+.option trtol=1
 
 * System inputs: 10 MHz clock, en rises at 1 us, gas range
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
