@@ -23,6 +23,11 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.5
 
+# Build the clock tree from small buffers
+# The 17 flops at 10 MHz need no strong drive, and the clock tree's own
+# current counts in the channel's active power.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+
 # Floorplan
 # The die is larger than the logic needs so that the stock power grid's
 # met4 and met5 straps, 27 um apart, cross the core.

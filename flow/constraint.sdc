@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Port drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
-set_max_fanout 10 [current_design]
+set_max_fanout 20 [current_design]
 
 # Asynchronous inputs
 # en clears every flop and range feeds ready, and both are synchronised in two
