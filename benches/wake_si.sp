@@ -19,7 +19,10 @@ vdd vdd 0 {vdd}
 .option trtol=1
 
 * System inputs: 10 MHz clock, en rises at 1 us, solid-state range
-vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* The clock stops after 180 cycles, 1.8 us after ready, as a system that
+* needs it only while the channel wakes would stop it. Each clock edge costs
+* many time steps in the sequencer's gates.
+vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 180)
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 vrange range 0 {vdd}
 
