@@ -129,8 +129,10 @@ run simulated:
 - model: the figure comes from the channel's real-number model;
 - logic: the sequencer's RTL alone, in Icarus Verilog.
 
-The sequencer's RTL runs inside every channel simulation, so its own supply
-current is not in the power figures.
+The wake and power benches run the sequencer as its routed gate netlist, on
+the kit's standard-cell transistors, so the power figures include its own
+supply current. The other channel benches drive the sequencer's outputs
+from the bench.
 
 .. generated run begin
 
@@ -652,8 +654,31 @@ The plots come from ``signoff sim`` runs of the benches baseline, bypass, event,
    The deconvolution filter's core as drawn by the Magic script of the
    layout folder (``make layout``) and plotted by ``make layout-plot``.
 
-The real-number model's own records (INL over 41 charges and event trains)
-are not part of these curves yet.
+Long records on the model
+-------------------------
+
+Records too long for transistor-level simulation run on the channel's
+real-number model, with the parameters that its model bench fits at tt. The
+model is linear, so its INL only checks the gain and hold timing of each
+range, and the pile-up figures leave out every swing limit.
+
+.. list-table:: Model records at tt (make model-inl and make model-train, parameters of commit 3608694)
+   :header-rows: 1
+
+   * - Record
+     - Result
+   * - INL, gas, 41 gas events from 0 to 100 fC
+     - 1.2e-8% of full scale, 4.51 mV/fC
+   * - INL, solid-state, 41 fast charges from 0 to 200 fC
+     - 9.5e-9% of full scale, 2.84 mV/fC
+   * - 50 fC gas events at 10 kHz
+     - baseline shift -0.019 mV, peak error -0.006%
+   * - 50 fC gas events at 100 kHz
+     - baseline shift 1.51 mV (0.66% of the peak), peak error 0.59%
+
+The model's peak is 4 to 6% below the transistors', so its gains read low by
+as much. Its agreement with the transistors is judged on the baseline
+residual 1 us after the peak (row model).
 
 What is not verified
 --------------------
@@ -663,9 +688,11 @@ What is not verified
 - ENC on the extracted netlist by block. The breakdown comes from the
   schematic netlist.
 - Mismatch at any corner but tt, and mismatch of any row but the baseline.
-- Pile-up at event rates. The linearity benches space their second
-  full-scale charge to clear the ion tail.
-- The sequencer's own supply current, and its gate-level netlist.
+- Pile-up at event rates on transistors. The linearity benches space their
+  second full-scale charge to clear the ion tail, and event trains at 10 kHz
+  and 100 kHz run on the model only (below).
+- The sequencer's gate netlist at any corner but the three above, and its
+  reset behaviour at gate level, which only the RTL testbench checks.
 - The solid-state range's gain over corners. No row limits it, and the
   further bench figures give it.
 

@@ -70,9 +70,12 @@ now in the design and the bench or test that covers it.
      - Sequencer testbench: a range change in every state.
    * - Clocked flops draw 3.4 to 5 uA at 10 MHz.
      - minor
-     - Clock gating except while counting, 5 uA in the budget. The first-cut
-       sequencer still clocks every flop, and the gate comes with the flow.
-     - Not built yet: the gate netlist in the power bench.
+     - The counter's clock runs through the kit's clock gate
+       (sky130_fd_sc_hd__dlclkp_1) only while counting, and the flow builds
+       the clock tree from clkbuf_2. The routed sequencer adds about 5 uW
+       (0.783 to 0.788 mW) at tt.
+     - power: active_mw and pd_ua with the routed gate netlist as the kit's
+       transistors.
    * - The CPU table left out the bypass bench, the faults, the drawn filter,
        the flow and the gate-level runs.
      - minor
@@ -234,3 +237,20 @@ now in the design and the bench or test that covers it.
      - None, it is a planted fault.
      - fault ready_range_gate, caught by the sequencer testbench
        (logic_bench).
+   * - Run through d_cosim, the sequencer's RTL drew no supply current, so
+       active_mw and pd_ua left the logic out.
+     - serious
+     - The flow's routed netlist is written as the kit's standard-cell SPICE
+       (tools/gates_to_spice.tcl) and stands in the wake, wake_si and power
+       benches.
+     - wake, wake_si and power on the gate netlist; flow: slack_ns and
+       violations.
+   * - With ngspice's default trtol of 7 a time step spanned a whole clock
+       edge in the gate netlist, the flops took the data of that same edge,
+       and ready rose six cycles early with reset still high.
+     - serious
+     - The benches that hold the gates set trtol to 1, and the clock stops
+       1.8 us after ready in the wake benches, because every edge then costs
+       many steps. Static timing gives 0.5 ns of hold margin at tt, so this
+       is the simulator's race and not the logic's.
+     - wake: ready_us equals the counted 15.26 us; power: ready_at.

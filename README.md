@@ -90,7 +90,7 @@ Run: `bash .ci/run` on a clean clone of commit 65a7009 on 2026-12-23, with `sign
 
 ## Set-up
 
-You need the SKY130 kit under `PDK_ROOT`, and ngspice, xschem, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff` on the `PATH`. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` (OpenROAD, Yosys, KLayout), and ngspice, xschem, Magic, Icarus Verilog, gnuplot, Tcl 8.6 with tcllib, and `signoff` on the `PATH`. `make setup` installs the Debian packages that are missing and checks the rest. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -124,14 +124,19 @@ Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge 
 | `make corners MODE=gas` or `MODE=si` | the benches of one range at every corner, with the same summary |
 | `make wake` | power-down to ready at tt |
 | `make test` | the Tcl tests |
-| `make netlists`, `make rtl` | xschem netlists of the cells, the sequencer for d_cosim |
+| `make netlists` | xschem netlists of the cells |
+| `make flow` (also `make rtl`) | the sequencer through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd), and its routed netlist as the kit's standard-cell SPICE in `build/gates/sequencer.spice` |
 | `make layout` | the filter's core drawn by `layout/deconv.tcl` in Magic, as `build/layout/deconv.gds` |
 | `make pex` | the filter extracted (capacitance only) and its baseline row rerun at every corner |
 | `make layout-plot` | `doc/deconv_layout.png` from the built GDS |
 | `make noise-breakdown CORNER=tt` | the noise at `out` by block and by device, also as e- of both ENC definitions |
 | `make mismatch` | the baseline row over 300 mismatch samples at tt (about 10 minutes, outside CI) |
 | `make crossings` | the short benches at the crossing corners (outside CI) |
-| `make model-check`, `make datasheet` | not built yet, and they fail saying so |
+| `make model-check` | the model bench at tt: the model's and the transistors' baseline residuals 1 us after the peak, and their difference |
+| `make model-parameters` | refreshes `model/parameters_tt.txt`, the tt parameters that the sequencer's model testbench reads |
+| `make model-inl`, `make model-train` | long records on the model: INL over 41 charges in each range, and 50 fC events at 10 kHz and 100 kHz (results in doc/model.rst) |
+| `make enc-cdet` | ENC against detector capacitance, 5 to 30 pF at tt, and its slope in e- per pF (doc/enc_cdet.rst) |
+| `make datasheet` | the datasheet's tables and plots from the last `signoff run`, `make enc-cdet` and `make noise-breakdown` |
 
 ## Files
 
@@ -141,13 +146,14 @@ Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge 
 | layout/ | the Magic script that draws the filter's core, and its plot script |
 | netlist/ | the channel above the cells, its control buffers and estimated wire loads |
 | rtl/ | the wake-up sequencer |
-| benches/ | ngspice decks, their Tcl measurements (`benches/post`, `benches/lib`), the stability and start-up benches and the sequencer testbench |
+| flow/ | the OpenROAD flow's configuration, constraints and run script for the sequencer |
+| benches/ | ngspice decks, their Tcl measurements (`benches/post`, `benches/lib`), the stability, start-up and model benches, and the sequencer's testbenches (reset and sequence checks, and the sequencer around the channel model) |
 | benches/blocks/ | block benches used while designing each cell |
-| model/ | the ion-tail fit routine |
-| tools/ | the row summary of `make typ`, the noise breakdown, the crossing corners and the README's results table |
+| model/ | the channel's real-number SystemVerilog model, its block fits and long records, and the ion-tail fit routine |
+| tools/ | the row summary of `make typ`, the noise breakdown, the crossing corners, the gate netlist's SPICE writer, the datasheet's tables, plots and ENC sweep, and the README's results table |
 | tests/ | Tcl tests, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | signoff/ | the channel's configuration (`laidecon.toml`), the drawn filter's (`deconv.toml`), the locked limits and the pending list |
-| doc/ | the design review table, the design notes and the layout plot |
+| doc/ | the datasheet and its plots, the model's guide, the design review table and the design notes |
 
 ## The filter fit
 
