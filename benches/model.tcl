@@ -233,15 +233,7 @@ run_deck channel [list EVENT $event_time STOP $stop BIAS_EN $control(bias_en) RE
     CLAMP $control(clamp) OUTPUT [file join $run_dir channel.txt]]
 
 # Compare the residuals 1 us after the peak
-set handle [open $model_record r]
-set times {}
-set values {}
-foreach line [split [string trim [read $handle]] \n] {
-    lassign $line time value
-    lappend times $time
-    lappend values $value
-}
-close $handle
+lassign [model_blocks::read_record $model_record] times values
 set from [expr {$event_time - 1e-6}]
 set to [expr {$event_time - 0.01e-6}]
 lassign [model_blocks::after_peak $times $values $from $to $event_time 1e-6] model_pct model_height

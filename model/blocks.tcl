@@ -2,6 +2,7 @@
 package require Tcl 8.6
 package provide model_blocks 1.0
 source [file join [file dirname [info script]] .. benches lib measure.tcl]
+source [file join [file dirname [info script]] fit_tail.tcl]
 
 namespace eval model_blocks {
     # Every parameter that the model reads, in the order they are written
@@ -105,25 +106,9 @@ proc model_blocks::decay_fit {times values baseline t_ref from to} {
 
 # Straight line through points by least squares, as slope and intercept
 proc model_blocks::line_fit {xs ys} {
-    set n [llength $xs]
-    if {$n < 2 || $n != [llength $ys]} {
-        error "model_blocks: a line needs two points or more, in equal lists"
-    }
     numbers inputs $xs
     numbers outputs $ys
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x*$x}]
-        set sxy [expr {$sxy + $x*$y}]
-    }
-    set denominator [expr {$n*$sxx - $sx*$sx}]
-    if {$denominator == 0} {
-        error "model_blocks: a line needs more than one input value"
-    }
-    set slope [expr {($n*$sxy - $sx*$sy)/$denominator}]
-    list $slope [expr {($sy - $slope*$sx)/$n}]
+    lrange [measure::line_fit $xs $ys] 0 1
 }
 
 # Step response of the shaper, per unit input and unit gain
@@ -165,69 +150,6 @@ proc model_blocks::shaper_terms {poles plateau area} {
     lassign [spread $poles] tau_d tau_1 tau_2
     set product [expr {$area + $plateau*($tau_d + $tau_1 + $tau_2)}]
     list [expr {$product/$tau_d}] [list $tau_d $tau_1 $tau_2 [expr {$product/$plateau}]]
-}
-
-# Nelder-Mead search of a command's minimum, bounded by count
-proc model_blocks::minimise {command start steps iterations} {
-    set n [llength $start]
-    set points [list $start]
-    for {set i 0} {$i < $n} {incr i} {
-        set p $start
-        lset p $i [expr {[lindex $p $i] + [lindex $steps $i]}]
-        lappend points $p
-    }
-    set values {}
-    foreach p $points { lappend values [{*}$command $p] }
-    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
-        set order [lsort -real -indices $values]
-        set sorted_points {}
-        set sorted_values {}
-        foreach i $order {
-            lappend sorted_points [lindex $points $i]
-            lappend sorted_values [lindex $values $i]
-        }
-        set points $sorted_points
-        set values $sorted_values
-        set centroid [lrepeat $n 0.0]
-        foreach p [lrange $points 0 end-1] {
-            set next {}
-            foreach c $centroid x $p { lappend next [expr {$c + $x/$n}] }
-            set centroid $next
-        }
-        set worst [lindex $points end]
-        set reflected {}
-        foreach c $centroid w $worst { lappend reflected [expr {2.0*$c - $w}] }
-        set fr [{*}$command $reflected]
-        if {$fr < [lindex $values 0]} {
-            set expanded {}
-            foreach c $centroid w $worst { lappend expanded [expr {3.0*$c - 2.0*$w}] }
-            set fe [{*}$command $expanded]
-            if {$fe < $fr} {
-                lset points end $expanded; lset values end $fe
-            } else {
-                lset points end $reflected; lset values end $fr
-            }
-        } elseif {$fr < [lindex $values end-1]} {
-            lset points end $reflected; lset values end $fr
-        } else {
-            set contracted {}
-            foreach c $centroid w $worst { lappend contracted [expr {0.5*($c + $w)}] }
-            set fc [{*}$command $contracted]
-            if {$fc < [lindex $values end]} {
-                lset points end $contracted; lset values end $fc
-            } else {
-                set best [lindex $points 0]
-                for {set i 1} {$i <= $n} {incr i} {
-                    set shrunk {}
-                    foreach b $best x [lindex $points $i] { lappend shrunk [expr {0.5*($b + $x)}] }
-                    lset points $i $shrunk
-                    lset values $i [{*}$command $shrunk]
-                }
-            }
-        }
-    }
-    set best [lindex [lsort -real -indices $values] 0]
-    list [lindex $points $best] [lindex $values $best]
 }
 
 # Cost of a point in log poles for the shaper fit
@@ -311,8 +233,8 @@ proc model_blocks::shaper_fit {times values baseline t_step input_step from to {
     set point {}
     foreach tau $start { lappend point [expr {log($tau)}] }
     set command [list model_blocks::shaper_cost $fit_t $fit_v $plateau $area]
-    lassign [minimise $command $point {0.4 -0.3 0.3} 250] point
-    lassign [minimise $command $point {0.05 -0.05 0.05} 150] point cost
+    lassign [fit_tail::nelder_mead $command $point {0.4 -0.3 0.3} 250] point
+    lassign [fit_tail::nelder_mead $command $point {0.05 -0.05 0.05} 150] point cost
     set poles {}
     foreach x $point { lappend poles [expr {exp($x)}] }
     lassign [shaper_terms $poles $plateau $area] gain taus
@@ -334,6 +256,25 @@ proc model_blocks::after_peak {times values baseline_from baseline_to event_time
     lassign [measure::peak $times $values $baseline $event_time [lindex $times end]] height tpeak
     set later [measure::at $times $values [expr {$tpeak + $delay}]]
     list [expr {100.0*($later - $baseline)/$height}] $height $tpeak $baseline
+}
+
+# Read a model record of time and output lines
+proc model_blocks::read_record {path} {
+    if {![file exists $path]} {
+        error "model_blocks: no model record '$path'"
+    }
+    set handle [open $path r]
+    set times {}
+    set values {}
+    foreach line [split [string trim [read $handle]] \n] {
+        lassign $line time value
+        lappend times $time
+        lappend values $value
+    }
+    close $handle
+    numbers "record times" $times
+    numbers "record values" $values
+    list $times $values
 }
 
 # Write the parameter file

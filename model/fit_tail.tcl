@@ -330,8 +330,10 @@ proc fit_tail::cost {point opts} {
     expr {[residual $terms $opts] + $noise}
 }
 
-# Nelder-Mead search, bounded by count
-proc fit_tail::simplex {start steps opts} {
+# Nelder-Mead search of a command's minimum, bounded by count
+#
+# The command is called with a point appended, and returns its cost.
+proc fit_tail::nelder_mead {command start steps iterations} {
     set n [llength $start]
     set points [list $start]
     for {set i 0} {$i < $n} {incr i} {
@@ -340,30 +342,31 @@ proc fit_tail::simplex {start steps opts} {
         lappend points $p
     }
     set values {}
-    foreach p $points { lappend values [cost $p $opts] }
-    set iterations [dict get $opts -iterations]
-    for {set iter 0} {$iter < $iterations} {incr iter} {
+    foreach p $points { lappend values [{*}$command $p] }
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
         set order [lsort -real -indices $values]
-        set sortedPoints {}; set sortedValues {}
+        set sorted_points {}
+        set sorted_values {}
         foreach i $order {
-            lappend sortedPoints [lindex $points $i]
-            lappend sortedValues [lindex $values $i]
+            lappend sorted_points [lindex $points $i]
+            lappend sorted_values [lindex $values $i]
         }
-        set points $sortedPoints; set values $sortedValues
+        set points $sorted_points
+        set values $sorted_values
         set centroid [lrepeat $n 0.0]
         foreach p [lrange $points 0 end-1] {
             set next {}
-            foreach c $centroid v $p { lappend next [expr {$c + $v/$n}] }
+            foreach c $centroid x $p { lappend next [expr {$c + $x/$n}] }
             set centroid $next
         }
         set worst [lindex $points end]
         set reflected {}
         foreach c $centroid w $worst { lappend reflected [expr {2.0*$c - $w}] }
-        set fr [cost $reflected $opts]
+        set fr [{*}$command $reflected]
         if {$fr < [lindex $values 0]} {
             set expanded {}
             foreach c $centroid w $worst { lappend expanded [expr {3.0*$c - 2.0*$w}] }
-            set fe [cost $expanded $opts]
+            set fe [{*}$command $expanded]
             if {$fe < $fr} {
                 lset points end $expanded; lset values end $fe
             } else {
@@ -374,22 +377,31 @@ proc fit_tail::simplex {start steps opts} {
         } else {
             set contracted {}
             foreach c $centroid w $worst { lappend contracted [expr {0.5*($c + $w)}] }
-            set fc [cost $contracted $opts]
+            set fc [{*}$command $contracted]
             if {$fc < [lindex $values end]} {
                 lset points end $contracted; lset values end $fc
             } else {
                 set best [lindex $points 0]
                 for {set i 1} {$i <= $n} {incr i} {
                     set shrunk {}
-                    foreach b $best v [lindex $points $i] { lappend shrunk [expr {0.5*($b + $v)}] }
+                    foreach b $best x [lindex $points $i] { lappend shrunk [expr {0.5*($b + $x)}] }
                     lset points $i $shrunk
-                    lset values $i [cost $shrunk $opts]
+                    lset values $i [{*}$command $shrunk]
                 }
             }
         }
     }
     set best [lindex [lsort -real -indices $values] 0]
     list [lindex $points $best] [lindex $values $best]
+}
+
+# Search the filter terms' cost
+proc fit_tail::simplex {start steps opts} {
+    nelder_mead [list ::fit_tail::cost_at $opts] $start $steps [dict get $opts -iterations]
+}
+
+proc fit_tail::cost_at {opts point} {
+    cost $point $opts
 }
 
 # Fit the filter terms

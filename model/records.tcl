@@ -35,16 +35,7 @@ proc run {name range events holds stop record_from} {
     if {![regexp {channel_tb: done} $output]} {
         error "records: the model run $name failed: $output"
     }
-    set handle [open $record r]
-    set times {}
-    set values {}
-    foreach line [split [string trim [read $handle]] \n] {
-        lassign $line time value
-        lappend times $time
-        lappend values $value
-    }
-    close $handle
-    list $times $values
+    model_blocks::read_record $record
 }
 
 # The sequencer's ready comes about 15 us after en at 1 us, so events start at 20 us

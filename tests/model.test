@@ -226,6 +226,16 @@ test change-missing {a set without one parameter fails} -body {
     model_blocks::largest_change [sample_parameters] [dict remove [sample_parameters] csa_tau_gas]
 } -returnCodes error -match glob -result {*new parameters have no 'csa_tau_gas'*}
 
+test record-read {a record comes back as times and values, a garbled or missing one fails} -body {
+    set path [file join $scratch record.txt]
+    write_text $path "1e-6 0.5\n2e-6 0.75\n"
+    set good [model_blocks::read_record $path]
+    write_text $path "1e-6 0.5\n2e-6 x\n"
+    set garbled [catch {model_blocks::read_record $path}]
+    set missing [catch {model_blocks::read_record [file join $scratch none_record.txt]}]
+    list $good $garbled $missing
+} -result {{{1e-6 2e-6} {0.5 0.75}} 1 1}
+
 # The model's own reader in Icarus
 set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 set image [file join $scratch channel_tb.vvp]

@@ -1,38 +1,12 @@
 # ENC against detector capacitance
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches lib measure.tcl]
 
 namespace eval enc {}
 
 # Fit y = intercept + slope*x by least squares
 proc enc::line_fit {xs ys} {
-    set n [llength $xs]
-    if {$n < 2 || $n != [llength $ys]} {
-        error "enc: a line fit needs two points or more, in equal lists"
-    }
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        if {![rows::is_number $x] || ![rows::is_number $y]} {
-            error "enc: a line fit got a value that is not a number: '$x' '$y'"
-        }
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x*$x}]
-        set sxy [expr {$sxy + $x*$y}]
-    }
-    set denominator [expr {$n*$sxx - $sx*$sx}]
-    if {$denominator == 0} {
-        error "enc: a line fit needs more than one x value"
-    }
-    set slope [expr {($n*$sxy - $sx*$sy)/$denominator}]
-    set intercept [expr {($sy - $slope*$sx)/$n}]
-    set worst 0.0
-    foreach x $xs y $ys {
-        set worst [expr {max($worst, abs($y - $intercept - $slope*$x))}]
-    }
-    list $slope $intercept $worst
+    measure::line_fit $xs $ys
 }
 
 # Read one figure that the deck echoes as "name = value"

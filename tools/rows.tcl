@@ -13,10 +13,8 @@ proc rows::parse {output} {
     return $found
 }
 
-# Read the rows of a configuration and its includes as name -> {stretch corners}
-# An empty corner list means every corner.
-proc rows::spec_rows {config} {
-    set rows [dict create]
+# List a configuration with the files that it includes
+proc rows::config_files {config} {
     set files [list $config]
     set handle [open $config r]
     set text [read $handle]
@@ -24,6 +22,14 @@ proc rows::spec_rows {config} {
     foreach {- include} [regexp -all -inline -line {^include\s*=\s*"([^"]+)"} $text] {
         lappend files $include
     }
+    return $files
+}
+
+# Read the rows of a configuration and its includes as name -> {stretch corners}
+# An empty corner list means every corner.
+proc rows::spec_rows {config} {
+    set rows [dict create]
+    set files [config_files $config]
     foreach path $files {
         set handle [open $path r]
         set name ""
@@ -87,13 +93,7 @@ proc rows::listed {design row keys} {
 # Read each row's figure as name -> BENCH.FIGURE, through the includes
 proc rows::spec_figures {config} {
     set figures [dict create]
-    set files [list $config]
-    set handle [open $config r]
-    set text [read $handle]
-    close $handle
-    foreach {- include} [regexp -all -inline -line {^include\s*=\s*"([^"]+)"} $text] {
-        lappend files $include
-    }
+    set files [config_files $config]
     foreach path $files {
         set handle [open $path r]
         set name ""

@@ -136,17 +136,29 @@ proc measure::residual {times values baseline_from baseline_to event_time window
 #
 # Returns the largest deviation, the slope and the intercept.
 proc measure::inl {inputs outputs full_scale} {
-    set n [llength $inputs]
-    if {$n < 3 || $n != [llength $outputs]} {
+    if {[llength $inputs] < 3} {
         error "measure: inl needs three points or more, in equal lists"
     }
     if {$full_scale <= 0} {
         error "measure: inl needs a positive full scale"
     }
+    lassign [measure::line_fit $inputs $outputs] slope intercept worst
+    list [expr {100.0*$worst/$full_scale}] $slope $intercept
+}
+
+# Straight line through points by least squares
+#
+# Returns the slope, the intercept and the largest deviation from the line.
+proc measure::line_fit {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "measure: a line needs two points or more, in equal lists"
+    }
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach x $inputs y $outputs {
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            error "measure: inl got a value that is not a number"
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]
+                || $x != $x || $y != $y} {
+            error "measure: a line got a value that is not a number: '$x' '$y'"
         }
         set sx [expr {$sx + $x}]
         set sy [expr {$sy + $y}]
@@ -155,16 +167,15 @@ proc measure::inl {inputs outputs full_scale} {
     }
     set denominator [expr {$n*$sxx - $sx*$sx}]
     if {$denominator == 0} {
-        error "measure: inl needs more than one input value"
+        error "measure: a line needs more than one input value"
     }
     set slope [expr {($n*$sxy - $sx*$sy)/$denominator}]
     set intercept [expr {($sy - $slope*$sx)/$n}]
     set worst 0.0
-    foreach x $inputs y $outputs {
-        set deviation [expr {abs($y - ($slope*$x + $intercept))}]
-        if {$deviation > $worst} { set worst $deviation }
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - ($slope*$x + $intercept)))}]
     }
-    list [expr {100.0*$worst/$full_scale}] $slope $intercept
+    list $slope $intercept $worst
 }
 
 # The value farthest from a target, with its position
