@@ -968,3 +968,35 @@ With the CSA's divider units at W 1 L 8 and the filter drawn, extracted
 and re-centred, `make mismatch` (300 samples at tt, run once outside CI)
 gives a worst baseline residual of 1.32% of peak, a mean of 0.50% and a
 sigma of 0.22% (2% allowed, 1.5% targeted for the worst of 30).
+
+Sequencer gates in ngspice
+--------------------------
+
+The first wake run on the routed gate netlist raised ready 6 cycles early
+(14.66 us after en against the counted 15.26 us), with reset still high.
+With ngspice's default trtol of 7 one time step spanned a whole clock edge,
+and the flops took the data that the same edge produced. Static timing of
+the routed netlist gives 0.5 ns of hold margin at tt, so the logic itself is
+sound. The decks that hold the gates set trtol to 1, and a standalone run of
+the gates then gives the counted edges (bias_en at 1.25 us, reset low at
+10.25 us, clamp low at 12.25 us, ready at 16.25 us).
+
+The tighter step makes every clock edge expensive. A wake run at tt took
+54 s of CPU with the RTL through d_cosim and 29 min with the gates and the
+clock running to the end of the run. The wake benches now stop the clock
+1.8 us after ready, as a system that needs it only while waking would. The
+default flow built the clock tree from 11 clkbuf_8 cells for 17 flops.
+CTS_BUF_LIST set to clkbuf_2 about halves the tree's estimated power at the
+same slack.
+
+Model fits
+----------
+
+The CSA's bias filters still move its output by about 2 mV some 30 us after
+a wake, which spoiled the first fits of the CSA's charge step and tau_f.
+The model bench now runs a charged and a quiet copy of the CSA side by side
+and fits their difference. Three real poles can't match the shaper's pulse.
+The fit keeps the plateau and the pole-zero exact and leaves about 5% rms
+on the pulse, so the model's peak is 4 to 6% low and about 20 ns early. The
+model row compares residuals in percent of each one's own peak, and the
+model's guide lists what the model leaves out.
