@@ -29,19 +29,7 @@ proc run_deck {name substitutions} {
         error "model: deck $name keeps the placeholder $missing"
     }
     puts "model: running $name"
-    set log [file join $run_dir $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "model: ngspice failed on $name: $message"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach pattern {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            error "model: ngspice reported on $name: $line"
-        }
-    }
-    return $text
+    return [measure::run_ngspice model $deck [file join $run_dir $name.log]]
 }
 
 # A value that a deck echoed as 'name = value'
@@ -184,12 +172,9 @@ if {$corner eq "tt"} {
 }
 
 # Run the model on the 50 fC gas event
-set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 set image [file join $run_dir channel_tb.vvp]
 puts "model: compiling the model"
-exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s channel_tb -o $image \
-    [file join $root model laidecon_model.sv] [file join $root benches model channel_tb.sv] \
-    [file join $root rtl sequencer.sv] [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v] 2>@1
+model_blocks::compile_channel $root $image
 set events [file join $run_dir model_events.txt]
 set handle [open $events w]
 puts $handle "$event_time 50e-15 gas"

@@ -1,7 +1,11 @@
 // Sequencer testbench
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(
+    // Time for the outputs to settle after an edge: 1 ns for the RTL, which
+    // answers at once, and more for a gate netlist with its cell delays
+    parameter int SETTLE_NS = 1
+);
 
     localparam int BIAS = 90;
     localparam int CSA = 20;
@@ -38,7 +42,7 @@ module sequencer_tb;
 
     task automatic cycles(input int count);
         repeat (count) @(posedge clk);
-        #1;
+        #SETTLE_NS;
     endtask
 
     // Count clock edges from now until ready rises
@@ -46,7 +50,7 @@ module sequencer_tb;
         count = 0;
         while (ready !== 1'b1 && count < 400) begin
             @(posedge clk);
-            #1;
+            #SETTLE_NS;
             count++;
         end
     endtask
@@ -54,7 +58,7 @@ module sequencer_tb;
     // Power down at once, then wake in the given range
     task automatic restart(input logic level);
         en = 1'b0;
-        #1;
+        #SETTLE_NS;
         check_off("en low");
         range = level;
         en = 1'b1;
@@ -66,7 +70,7 @@ module sequencer_tb;
         // Power up with en low: every output is known and off at once
         // en starts unknown and settles low, as it must while vdd rises.
         #2 en = 1'b0;
-        #1;
+        #SETTLE_NS;
         check_off("power-up with en low");
 
         // Wake in the gas range
@@ -83,7 +87,7 @@ module sequencer_tb;
         clock_on = 1'b0;
         #200;
         range = 1'b1;
-        #1;
+        #SETTLE_NS;
         check("ready falls without a clock edge", ready === 1'b0);
         clock_on = 1'b1;
         cycles(4);
@@ -98,7 +102,7 @@ module sequencer_tb;
         clock_on = 1'b0;
         #200;
         en = 1'b0;
-        #1;
+        #SETTLE_NS;
         check_off("en low without a clock edge");
         #500;
         clock_on = 1'b1;
@@ -148,14 +152,14 @@ module sequencer_tb;
         $display("en low in every state");
         for (int stop = 0; stop < 2 + BIAS + CSA + SETTLE + 4; stop += 9) begin
             en = 1'b0;
-            #1;
+            #SETTLE_NS;
             check_off("en low");
             en = 1'b1;
             cycles(stop);
             clock_on = 1'b0;
             #120;
             en = 1'b0;
-            #1;
+            #SETTLE_NS;
             check_off("en low with the clock stopped");
             clock_on = 1'b1;
             #100;

@@ -130,16 +130,7 @@ proc run_loop {name cell net drivers mode} {
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
-    set log [file join $run_dir $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "stability: ngspice failed on $name: $message"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^Error.*$} $text line]} {
-        error "stability: ngspice reported on $name: $line"
-    }
+    measure::run_ngspice stability $deck [file join $run_dir $name.log]
     set data [measure::read_wrdata [file join $run_dir $name.txt] {ar ai br bi cr ci}]
     set frequencies {}
     set magnitudes {}

@@ -39,13 +39,7 @@ close $handle
 
 # Run it
 puts "startup: running [file tail $deck]"
-set log [file join $run_dir startup.log]
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-    error "startup: ngspice failed: $message"
-}
-set handle [open $log r]
-set text [read $handle]
-close $handle
+set text [measure::run_ngspice startup $deck [file join $run_dir startup.log]]
 foreach name {i_fast i_slow i_toggle i_forced kick_fast kick_slow kick_toggle} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value($name)]} {
         error "startup: the log has no $name"

@@ -254,3 +254,14 @@ now in the design and the bench or test that covers it.
        many steps. Static timing gives 0.5 ns of hold margin at tt, so this
        is the simulator's race and not the logic's.
      - wake: ready_us equals the counted 15.26 us; power: ready_at.
+   * - The routed gate netlist was exercised only by the wake and power
+       benches, which never change the range nor drop en with the clock
+       stopped.
+     - minor
+     - The flow runs the sequencer's testbench on its routed netlist with the
+       kit's functional cell models at a unit delay per cell. The testbench
+       takes its settle time as a parameter: 1 ns for the RTL, 10 ns for the
+       gates, whose path from en through the input buffer, the buffer tree
+       and a flop to the output buffer is four cells long (at 1 ns the gates
+       miss 14 of the testbench's "at once" checks).
+     - flow: gate_failures (logic_gates).

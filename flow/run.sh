@@ -72,7 +72,26 @@ TCL
         openroad -no_init -exit -threads 1 "$work/timing_$corner.tcl" > "$log" 2>&1 \
             || fail "timing at the $corner corner failed, see $log"
     done
+
+    # Run the sequencer's testbench on the routed gate netlist, with the
+    # kit's functional cell models at a unit delay per cell; the outputs get
+    # 10 ns (a tenth of a clock period) to settle after each edge
+    cells_v="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    log="$work/gate_tb.log"
+    if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -P sequencer_tb.SETTLE_NS=10 -s sequencer_tb \
+            -o "$work/gate_tb.vvp" "$results/6_final.v" "$root/benches/sequencer_tb.sv" \
+            "$cells_v/primitives.v" "$cells_v/sky130_fd_sc_hd.v" > "$log" 2>&1; then
+        fail "the gate netlist's testbench did not compile, see $log"
+    fi
+    vvp -n "$work/gate_tb.vvp" >> "$log" 2>&1 || fail "the gate netlist's testbench failed to run, see $log"
 fi
+
+# Read the gate netlist's testbench failures
+[ -f "$work/gate_tb.log" ] || fail "no log of the gate netlist's testbench"
+gate_failures=$(grep -oE '^failures = [0-9]+$' "$work/gate_tb.log" | tail -n 1 | grep -oE '[0-9]+$' || true)
+[ -n "$gate_failures" ] || fail "no failure count in the gate netlist's testbench log"
+grep '^FAIL' "$work/gate_tb.log" | head -n 20 || true
+echo "flow: gate netlist testbench, $gate_failures failures"
 
 # Count the cells, fill and taps aside
 [ -f "$logs/6_report.log" ] || fail "no final report log"
@@ -125,3 +144,4 @@ done
 
 echo "slack_ns = $slack"
 echo "violations = $(( drc + antenna + electrical ))"
+echo "gate_failures = $gate_failures"

@@ -361,3 +361,12 @@ proc model_blocks::largest_change {old new} {
     }
     list $worst $where
 }
+
+# Compile the channel model, its testbench and the sequencer from rtl/ into an
+# Icarus image; the clock gate is the kit's cell, from its functional models.
+proc model_blocks::compile_channel {root image} {
+    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s channel_tb -o $image \
+        [file join $root model laidecon_model.sv] [file join $root benches model channel_tb.sv] \
+        [file join $root rtl sequencer.sv] [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v] 2>@1
+}

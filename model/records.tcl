@@ -11,12 +11,9 @@ model_blocks::read_parameters $parameter_path
 file mkdir $folder
 
 # Compile the model with its testbench
-set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 set image [file join $folder channel_tb.vvp]
 puts "records: compiling the model"
-exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s channel_tb -o $image \
-    [file join $root model laidecon_model.sv] [file join $root benches model channel_tb.sv] \
-    [file join $root rtl sequencer.sv] [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v] 2>@1
+model_blocks::compile_channel $root $image
 
 # Run the model once and read its record
 proc run {name range events holds stop record_from} {

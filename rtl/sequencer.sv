@@ -113,8 +113,10 @@ module sequencer #(
                         range_q <= range_sync[1];
                     end
                 end
-                BIAS: begin
-                    // Restart the whole bias interval on a range change
+                BIAS, RANGE: begin
+                    // A range change takes the new range and restarts the
+                    // interval (the counter reloads it); the CSA reset ends
+                    // when it runs out
                     if (range_changed) begin
                         range_q <= range_sync[1];
                     end else if (count_done) begin
@@ -133,14 +135,6 @@ module sequencer #(
                         clamp <= 1'b0;
                     end else if (state == SETTLE && count_done) begin
                         state <= READY;
-                    end
-                end
-                RANGE: begin
-                    if (range_changed) begin
-                        range_q <= range_sync[1];
-                    end else if (count_done) begin
-                        state <= CSA;
-                        reset <= 1'b0;
                     end
                 end
                 default: begin

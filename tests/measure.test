@@ -198,4 +198,24 @@ test decay-garbled {a signal that grows or crosses its baseline fails} -body {
     list [catch {measure::decay_time {0 1 2} {0.1 0.2 0.3} 0 0 2}] [catch {measure::decay_time {0 1 2} {0.1 0 -0.1} 0 0 2}]
 } -result {1 1}
 
+test ngspice-known {a divider's node voltage comes back in the log} -body {
+    set deck [makeFile "divider\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.control\nop\necho vb = \$&v(b)\n.endc\n.end" divider.sp]
+    set text [measure::run_ngspice test $deck [file join [temporaryDirectory] divider.log]]
+    regexp -line {^vb = (\S+)} $text -> vb
+    near $vb 0.25 1e-6
+} -cleanup {
+    file delete [file join [temporaryDirectory] divider.log]
+} -result 1
+
+test ngspice-missing {a deck that is not there fails} -body {
+    measure::run_ngspice test [file join [temporaryDirectory] nodeck.sp] [file join [temporaryDirectory] nodeck.log]
+} -returnCodes error -match glob -result {test: no deck*}
+
+test ngspice-garbled {a log that reports an error fails} -body {
+    set deck [makeFile "broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(nonode)\n.endc\n.end" broken.sp]
+    measure::run_ngspice test $deck [file join [temporaryDirectory] broken.log]
+} -cleanup {
+    file delete [file join [temporaryDirectory] broken.log]
+} -returnCodes error -match glob -result {test: ngspice reported on broken.sp: *}
+
 cleanupTests

@@ -25,12 +25,12 @@ proc rows::config_files {config} {
     return $files
 }
 
-# Read the rows of a configuration and its includes as name -> {stretch corners}
-# An empty corner list means every corner.
-proc rows::spec_rows {config} {
-    set rows [dict create]
-    set files [config_files $config]
-    foreach path $files {
+# Read the [[spec]] entries of a configuration and its includes as
+# name -> {stretch 0|1 corners LIST figure BENCH.FIGURE}
+# An empty corner list means every corner; a row with no figure has "".
+proc rows::spec_entries {config} {
+    set entries [dict create]
+    foreach path [config_files $config] {
         set handle [open $path r]
         set name ""
         set in_spec 0
@@ -40,17 +40,27 @@ proc rows::spec_rows {config} {
                 set in_spec [regexp {^\s*\[\[spec\]\]} $line]
             } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
-                dict set rows $name {0 {}}
+                dict set entries $name {stretch 0 corners {} figure {}}
             } elseif {$name eq ""} {
                 continue
             } elseif {[regexp {^\s*stretch\s*=\s*true} $line]} {
-                dict set rows $name [lreplace [dict get $rows $name] 0 0 1]
+                dict set entries $name stretch 1
             } elseif {[regexp {^\s*corners\s*=\s*\[(.*)\]} $line -> list]} {
-                set corners [regexp -all -inline {[^",\s]+} $list]
-                dict set rows $name [lreplace [dict get $rows $name] 1 1 $corners]
+                dict set entries $name corners [regexp -all -inline {[^",\s]+} $list]
+            } elseif {[regexp {^\s*figure\s*=\s*"([^".]+)\.([^"]+)"} $line -> bench figure]} {
+                dict set entries $name figure $bench.$figure
             }
         }
         close $handle
+    }
+    return $entries
+}
+
+# Read the rows of a configuration as name -> {stretch corners}
+proc rows::spec_rows {config} {
+    set rows [dict create]
+    dict for {name entry} [spec_entries $config] {
+        dict set rows $name [list [dict get $entry stretch] [dict get $entry corners]]
     }
     return $rows
 }
@@ -93,22 +103,10 @@ proc rows::listed {design row keys} {
 # Read each row's figure as name -> BENCH.FIGURE, through the includes
 proc rows::spec_figures {config} {
     set figures [dict create]
-    set files [config_files $config]
-    foreach path $files {
-        set handle [open $path r]
-        set name ""
-        set in_spec 0
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^\s*\[} $line]} {
-                set name ""
-                set in_spec [regexp {^\s*\[\[spec\]\]} $line]
-            } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
-                set name $value
-            } elseif {$name ne "" && [regexp {^\s*figure\s*=\s*"([^".]+)\.([^"]+)"} $line -> bench figure]} {
-                dict set figures $name $bench.$figure
-            }
+    dict for {name entry} [spec_entries $config] {
+        if {[dict get $entry figure] ne ""} {
+            dict set figures $name [dict get $entry figure]
         }
-        close $handle
     }
     return $figures
 }

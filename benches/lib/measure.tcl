@@ -267,6 +267,27 @@ proc measure::integrate_rms {frequencies densities} {
     expr {sqrt($sum)}
 }
 
+# Run a deck in ngspice and return its log
+# A failed run, or a log that reports an error, a time step too small or an
+# aborted simulation, stops the bench that called it.
+proc measure::run_ngspice {bench deck log} {
+    if {![file exists $deck]} {
+        error "$bench: no deck '$deck'"
+    }
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "$bench: ngspice failed on [file tail $deck]: $message"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}} {
+        if {[regexp -line -nocase $pattern $text line]} {
+            error "$bench: ngspice reported on [file tail $deck]: $line"
+        }
+    }
+    return $text
+}
+
 # Print one figure as a signoff line
 proc measure::figure {name value} {
     if {![string is double -strict $value]} {

@@ -15,7 +15,7 @@ laidecon is one charge-readout channel on SKY130 1.8 V devices for the front end
 
 ## Results
 
-Every figure below comes from transistor-level simulation in ngspice, with the deconvolution filter drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low), with 30 fixed-seed mismatch samples for the baseline at tt. The wake and power benches run the sequencer as its routed gate netlist on the kit's standard cells. The model row compares the real-number model with the transistors at each corner, logic_bench comes from the sequencer's testbenches in Icarus, and logic_slack and logic_violations from the OpenROAD flow. ENC is an estimate from `.noise`, because ngspice's devices are silent in transient. The table is written by `tools/results_table.tcl` from the report of the run it names.
+Every figure below comes from transistor-level simulation in ngspice, with the deconvolution filter drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low), with 30 fixed-seed mismatch samples for the baseline at tt. The wake and power benches run the sequencer as its routed gate netlist on the kit's standard cells. The model row compares the real-number model with the transistors at each corner, logic_bench comes from the sequencer's testbenches in Icarus, and logic_slack, logic_violations and logic_gates (the same testbench on the routed gates) from the OpenROAD flow. ENC is an estimate from `.noise`, because ngspice's devices are silent in transient. The table is written by `tools/results_table.tcl` from the report of the run it names.
 
 <!-- results begin: written by tools/results_table.tcl -->
 Configuration `laidecon`:
