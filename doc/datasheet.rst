@@ -136,7 +136,7 @@ from the bench.
 
 .. generated run begin
 
-The tables of this section and the next come from ``signoff sim`` runs of the benches baseline, bypass, event, inl_gas, inl_si, noise, power, pz, sequencer, stability, startup, wake, wake_si on the sources of commit d02f7f0, the last of which ended 2026-12-23 02:40 UTC. These are single-bench runs, not a sign-off, and ``make datasheet`` writes the figures again from the last ``signoff run``.
+The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 5aa51a5, whose last simulation ended 2026-12-23 06:31 UTC (verdict OPEN).
 
 .. generated run end
 
@@ -254,15 +254,15 @@ judged at fewer corners says why in the table of conditions.
      - extracted
      - met
    * - wake_baseline
-     - 0.01554
-     - 0.4951
-     - 0.01912
+     - 0.0181
+     - 0.5374
+     - 0.0205
      - at most 1
      - % of full scale
      - extracted
      - met
    * - active_power
-     - 0.7832
+     - 0.7886
      - not judged
      - not judged
      - at most 0.8
@@ -270,7 +270,7 @@ judged at fewer corners says why in the table of conditions.
      - extracted
      - met
    * - powerdown
-     - 0.04303
+     - 0.04446
      - not judged
      - not judged
      - at most 1
@@ -278,7 +278,7 @@ judged at fewer corners says why in the table of conditions.
      - extracted
      - met
    * - powerdown_hot
-     - 0.08049 (temp=85)
+     - 0.08274 (temp=85)
      - not judged
      - not judged
      - no limit
@@ -301,6 +301,14 @@ judged at fewer corners says why in the table of conditions.
      - none
      - schematic
      - met
+   * - model
+     - 0.2002
+     - 0.2155
+     - 0.2344
+     - at most 0.5
+     - % of peak
+     - model
+     - met
    * - logic_bench
      - 0
      - not judged
@@ -309,25 +317,41 @@ judged at fewer corners says why in the table of conditions.
      - none
      - logic
      - met
+   * - logic_slack
+     - 0.1669
+     - not judged
+     - not judged
+     - at least 0
+     - ns
+     - logic
+     - met
+   * - logic_violations
+     - 0
+     - not judged
+     - not judged
+     - at most 0
+     - none
+     - logic
+     - met
    * - wake_si
-     - 15.16
-     - 15.16
+     - 15.26
+     - 15.26
      - 15.26
      - at most 25
      - us
      - extracted
      - met
    * - wake_si_tracking
-     - 0.01
-     - 0.3971
-     - 0.03613
+     - 0.009102
+     - 0.3072
+     - 0.02656
      - at most 1
      - % of full scale
      - extracted
      - met
    * - wake_event
-     - 0.0004131
-     - -0.08791
+     - 0.001018
+     - -0.06924
      - 0.04004
      - at least -2, at most 2
      - %
@@ -356,6 +380,22 @@ judged at fewer corners says why in the table of conditions.
      - at least -0.5, at most 0.5
      - % of peak
      - extracted
+     - met
+   * - model_parameters
+     - 0
+     - not judged
+     - not judged
+     - at most 1
+     - %
+     - model
+     - met
+   * - logic_gates
+     - 0
+     - not judged
+     - not judged
+     - at most 0
+     - failures
+     - logic
      - met
    * - enc_fast
      - 600.9
@@ -456,6 +496,12 @@ judged at fewer corners says why in the table of conditions.
    * - pz_tail_100
      - ``pz.tail_pct_100``
      - the same at 100 fC, the full 500 mV swing of the CSA
+   * - model_parameters
+     - ``model.committed_change_pct``
+     - largest change of a tt model parameter from model/parameters_tt.txt, which the sequencer's testbench reads (the committed copy holds the tt parameters only)
+   * - logic_gates
+     - ``flow.gate_failures``
+     - the sequencer's testbench on the flow's routed gate netlist, kit cell models at a unit delay, 10 ns to settle after each edge (the routed gate netlist runs in Icarus, with no analog corner)
    * - enc_fast
      - ``noise.enc_fast_e``
      - reported: the same estimate referred to a fast 20 fC charge, the usual delta-charge ENC
@@ -597,7 +643,7 @@ simulated.
      - 115
      - 46
 
-The blocks add in quadrature to 1162 uV rms, which is 1500 e- of enc_e and 600 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit d02f7f0, run 2026-12-23 03:06 UTC on the schematic netlist.
+The blocks add in quadrature to 1162 uV rms, which is 1500 e- of enc_e and 600 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 5aa51a5, run 2026-12-23 06:39 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
@@ -614,7 +660,7 @@ Typical curves
 
 .. generated plots begin
 
-The plots come from ``signoff sim`` runs of the benches baseline, bypass, event, inl_gas, inl_si, noise, power, pz, sequencer, stability, startup, wake, wake_si on the sources of commit d02f7f0, the last of which ended 2026-12-23 02:40 UTC. These are single-bench runs, not a sign-off, and ``make datasheet`` writes the figures again from the last ``signoff run``.
+The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 5aa51a5, whose last simulation ended 2026-12-23 06:31 UTC (verdict OPEN).
 
 .. figure:: event_gas.png
    :width: 90%
@@ -710,15 +756,6 @@ in the run above.
    * - enc
      - ``noise.enc_e``
      - 1730 e- rms at ff_hot
-   * - model
-     - ``model.residual_error_pct``
-     - not measured
-   * - logic_slack
-     - ``flow.slack_ns``
-     - not measured
-   * - logic_violations
-     - ``flow.violations``
-     - not measured
 
 .. generated open end
 
@@ -733,25 +770,7 @@ The pending list holds these entries in all:
      - Reason
    * - ``laidecon:spec:enc``
      - 1285 to 1730 e- (ss_cold to ff_hot, 1494 at tt) against 1200, estimates from .noise after five recorded attempts; the CSA input device and folding sink at 241 uA, its feedback units and the shaper's resistors set the floor within 0.8 mW
-   * - ``laidecon:spec:model``
-     - the real-number model and its command bench are not built yet
-   * - ``laidecon:spec:logic_slack``
-     - the sequencer's OpenROAD flow is not built yet
-   * - ``laidecon:spec:logic_violations``
-     - the sequencer's OpenROAD flow is not built yet
-   * - ``model``
-     - the real-number SystemVerilog model is not built yet
-   * - ``flow``
-     - the OpenROAD flow and gate netlist of the sequencer are not built yet
-   * - ``fault_circuit_model``
-     - no planted circuit fault that moves the model's figure yet
-   * - ``fault_logic``
-     - no planted logic fault yet
-   * - ``datasheet``
-     - the datasheet and its plots are not written yet
    * - ``crossing_misses``
-     - five crossings run (design notes); missed: function 3.55 mV/fC at ff 1.9 V 85 C with high passives, inl_si 1.39% at ff 1.7 V 85 C and 2.12% at ss 1.7 V -20 C with low passives, wake_si_tracking 1.41% at the latter
-   * - ``sequencer_power``
-     - the benches run the sequencer's RTL, so its own supply current is not in active_mw or pd_ua
+     - five crossings run (design notes); missed: function 3.55 mV/fC at ff 1.9 V 85 C with high passives, inl_si 1.39% at ff 1.7 V 85 C and 2.12% at ss 1.7 V -20 C with low passives, wake_si_tracking 1.41% at the latter (scaled by 0.5 V, before full scale became the active channel's own 200 fC output)
 
 .. generated pending end

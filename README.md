@@ -30,21 +30,23 @@ Configuration `laidecon`:
 | inl_gas | pass | 0.65797 % of full scale (at most 1) at ff_hot; 3 values from 0.14882 to 0.65797 |
 | inl_si | pass | 0.612806 % of full scale (at most 1) at ss_cold; 3 values from 0.14093 to 0.61281 |
 | wake | pass | 15.26 us (at most 25) at tt; 3 values from 15.26 to 15.26 |
-| wake_baseline | pass | 0.495088 % of full scale (at most 1) at ss_cold; 3 values from 0.015537 to 0.49509 |
-| active_power | pass | 0.78323 mW (at most 0.8) at tt |
-| powerdown | pass | 0.0430334 uA (at most 1) at tt |
+| wake_baseline | pass | 0.537449 % of full scale (at most 1) at ss_cold; 3 values from 0.018097 to 0.53745 |
+| active_power | pass | 0.788558 mW (at most 0.8) at tt |
+| powerdown | pass | 0.0444558 uA (at most 1) at tt |
 | stability | pass | 64.0099 deg (at least 45) at tt; 3 values from 64.01 to 68.291 |
 | startup | pass | 1 (at least 0.95, at most 1.05) at tt; 3 values from 1 to 1 |
-| model | fail | there is no [[bench]] named model yet |
+| model | pass | 0.234428 % of peak (at most 0.5) at ff_hot; 3 values from 0.20022 to 0.23443 |
 | logic_bench | pass | 0 (at most 0) at tt |
-| logic_slack | fail | there is no [[bench]] named flow yet |
-| logic_violations | fail | there is no [[bench]] named flow yet |
-| wake_si | pass | 15.26 us (at most 25) at ff_hot; 3 values from 15.16 to 15.26 |
-| wake_si_tracking | pass | 0.397089 % of full scale (at most 1) at ss_cold; 3 values from 0.010001 to 0.39709 |
-| wake_event | pass | -0.0879082 % (at least -2, at most 2) at ss_cold; 3 values from -0.087908 to 0.040038 |
+| logic_slack | pass | 0.1669 ns (at least 0) at tt |
+| logic_violations | pass | 0 (at most 0) at tt |
+| wake_si | pass | 15.26 us (at most 25) at tt; 3 values from 15.26 to 15.26 |
+| wake_si_tracking | pass | 0.307225 % of full scale (at most 1) at ss_cold; 3 values from 0.0091024 to 0.30723 |
+| wake_event | pass | -0.0692425 % (at least -2, at most 2) at ss_cold; 3 values from -0.069242 to 0.040044 |
 | pz_tail_10 | pass | 0.195085 % of peak (at least -0.5, at most 0.5) at ff_hot; 3 values from -0.039112 to 0.19509 |
 | pz_tail_50 | pass | 0.0823109 % of peak (at least -0.5, at most 0.5) at ff_hot; 3 values from -0.033965 to 0.082311 |
 | pz_tail_100 | pass | 0.0655637 % of peak (at least -0.5, at most 0.5) at ff_hot; 3 values from -0.01905 to 0.065564 |
+| model_parameters | pass | 0 % (at most 1) at tt |
+| logic_gates | pass | 0 failures (at most 0) at tt |
 
 | Stretch or reported row | Figure |
 |---|---|
@@ -52,7 +54,7 @@ Configuration `laidecon`:
 | baseline_stretch | met on the schematic: 0.348676 % of peak (at most 1) at tt |
 | baseline_bypass | measured on the schematic: 7.29972 % of peak (no limit) at tt; 3 values from 6.3042 to 8.6608 |
 | gain_ratio | measured on the schematic: 1.53419 (no limit) at tt; 3 values from 1.3515 to 1.6021 |
-| powerdown_hot | measured on the schematic: 0.0804894 uA (no limit) at tt temp=85 |
+| powerdown_hot | measured on the schematic: 0.0827372 uA (no limit) at tt temp=85 |
 | enc_fast | measured on the schematic: 600.855 e- rms (no limit) at tt; 3 values from 540.39 to 665.67 |
 
 Configuration `deconv`:
@@ -85,7 +87,7 @@ Configuration `deconv`:
 
 Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit 65a7009 on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch). The deconvolution filter is drawn and extracted in both configurations. The whole CI run took 325 s of wall time and 27 min 30 s of CPU time (27 min 1 s user, 29 s system) on 8 cores. Rows marked fail are listed in signoff/pending with their reasons, and the crossing corners, the 300-sample mismatch run and the noise breakdown are recorded in doc/design_notes.rst.
+Run: `bash .ci/run` on a clean clone of commit 5aa51a5 on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch). The deconvolution filter is drawn and extracted in both configurations, and the wake, wake_si and power benches hold the sequencer's routed gate netlist. The whole CI run took 1957 s of wall time and 214 min 45 s of CPU time (213 min 35 s user, 1 min 10 s system) on 8 cores; the gate-level wake, wake_si and power runs take most of it. Rows marked fail are listed in signoff/pending with their reasons, and the crossing corners, the 300-sample mismatch run and the noise breakdown are recorded in doc/design_notes.rst.
 <!-- results end -->
 
 ## Set-up
