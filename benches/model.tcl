@@ -40,6 +40,20 @@ proc log_value {text name} {
     return $value
 }
 
+# PWL points of a control that starts at a level and moves at the given
+# {time level} edges, each in 1 ns, as ngspice takes them in a source or alter
+proc pwl {edges initial} {
+    global vdd
+    set points [list 0 [expr {$initial ? $vdd : 0}]]
+    set level $initial
+    foreach {time next} $edges {
+        if {$next == $level} { continue }
+        lappend points $time [expr {$level ? $vdd : 0}] [expr {$time + 1e-9}] [expr {$next ? $vdd : 0}]
+        set level $next
+    }
+    return $points
+}
+
 # Vectors from a wrdata file, as times and one list for each name
 proc record {name {vectors v}} {
     global run_dir
@@ -56,10 +70,25 @@ proc note {name value} {
 
 # Run the CSA's wake, fast charge and range change, once from each range
 # No parameter is ever taken from the channel run that the model is compared with.
+# The sequence: bias on at 1.25 us, reset opens at 10.25 us and the clamp at
+# 12.25 us, the charge at the event time, and at 80 us the range changes with
+# reset for 1 us and the clamp for 3 us.
+set bias_on 1.25e-6
+set release 10.25e-6
+set clamp_open 12.25e-6
+set range_change 80e-6
+set change_release 81e-6
+set change_clamp_open 83e-6
 set charges {gas 50e-15 si 100e-15}
 foreach range {gas si} other {si gas} {
-    set text [run_deck csa [list RANGE [expr {$range eq "si" ? $vdd : 0}] OTHER [expr {$other eq "si" ? $vdd : 0}] \
-        CHARGE [dict get $charges $range] OUTPUT [file join $run_dir csa_$range.txt]]]
+    set this_level [expr {$range eq "si"}]
+    set other_level [expr {$other eq "si"}]
+    set text [run_deck csa [list RANGE [expr {$this_level*$vdd}] OTHER [expr {$other_level*$vdd}] \
+        CHARGE [dict get $charges $range] EVENT $event_time OUTPUT [file join $run_dir csa_$range.txt] \
+        BIAS_EN_PWL [pwl [list $bias_on 1] 0] \
+        RESET_PWL [pwl [list $release 0 $range_change 1 $change_release 0] 1] \
+        CLAMP_PWL [pwl [list $clamp_open 0 $range_change 1 $change_clamp_open 0] 1] \
+        RANGE_PWL [pwl [list $range_change $other_level] $this_level]]]
     file rename -force [file join $run_dir csa.sp] [file join $run_dir csa_$range.sp]
     file rename -force [file join $run_dir csa.log] [file join $run_dir csa_$range.log]
     set csa_dc($range) [log_value $text out_this]
@@ -67,8 +96,6 @@ foreach range {gas si} other {si gas} {
 }
 
 # Fit each range's charge step on the difference of the two copies
-set release 10.25e-6
-set change 81e-6
 foreach range {gas si} {
     lassign [record csa_$range {charged quiet}] times charged quiet
     set difference {}
@@ -100,19 +127,24 @@ foreach range {gas si} {
 # Fit the step that each range change leaves, with that range's decay
 foreach range {gas si} other {si gas} {
     lassign [record csa_$other {charged quiet}] times charged quiet
-    lassign [model_blocks::window $times $quiet [expr {$change + 1e-6}] [expr {$change + 10e-6}]] t v
-    lassign [model_blocks::amplitude $t $v $csa_dc_after($range) $change $parameters(csa_tau_$range)] step
+    lassign [model_blocks::window $times $quiet [expr {$change_release + 1e-6}] [expr {$change_release + 10e-6}]] t v
+    lassign [model_blocks::amplitude $t $v $csa_dc_after($range) $change_release $parameters(csa_tau_$range)] step
     set parameters(csa_range_step_$range) $step
 }
 foreach name [lsort [array names parameters csa_*]] { note $name $parameters($name) }
 
 # Filter: step of -0.1 V in use and in bypass, at the CSA's gas-range level
+# The clamp opens at 2 us, the step in use comes at the event time and the
+# step in bypass at 6 us, each over 5 ns
 set input_step -0.1
+set bypass_step 6e-6
 set text [run_deck deconv [list IN_DC $csa_dc(gas) IN_END [expr {$csa_dc(gas) + $input_step}] \
+    EVENT $event_time EVENT_END [expr {$event_time + 5e-9}] \
+    BYPASS_STEP $bypass_step BYPASS_END [expr {$bypass_step + 5e-9}] \
     OUTPUT_GAS [file join $run_dir deconv_gas.txt] OUTPUT_BYPASS [file join $run_dir deconv_bypass.txt]]]
 lassign [record deconv_gas] times values
 set clamped [measure::mean $times $values 1.0e-6 1.9e-6]
-set deconv_dc [measure::mean $times $values 38e-6 39.9e-6]
+set deconv_dc [measure::mean $times $values [expr {$event_time - 2e-6}] [expr {$event_time - 0.1e-6}]]
 set fit [fit_tail::fit_step $times $values $deconv_dc $event_time $input_step -from 100e-9 -to 39.9e-6]
 foreach key {K0 K1 T1 K2 T2} {
     set parameters(deconv_[string tolower $key]) [dict get $fit $key]
@@ -124,17 +156,21 @@ if {[dict get $fit rms_pct] > 2.0} {
     error "model: the filter's step fit leaves [dict get $fit rms_pct]% rms"
 }
 lassign [record deconv_bypass] times values
-set before [measure::mean $times $values 5e-6 5.99e-6]
-set after [measure::mean $times $values 8e-6 9e-6]
+set before [measure::mean $times $values [expr {$bypass_step - 1e-6}] [expr {$bypass_step - 0.01e-6}]]
+set after [measure::mean $times $values [expr {$bypass_step + 2e-6}] [expr {$bypass_step + 3e-6}]]
 set parameters(deconv_bypass_gain) [expr {($after - $before)/$input_step}]
 foreach name [lsort [array names parameters deconv_*]] { note $name $parameters($name) }
 
 # Shaper: step of 50 mV at the filter's settled output level
+# The step comes at 5 us over 5 ns, and the fit takes its middle
 set shaper_step 0.05
-run_deck shaper [list IN_DC $deconv_dc IN_END [expr {$deconv_dc + $shaper_step}] OUTPUT [file join $run_dir shaper.txt]]
+set step_time 5e-6
+run_deck shaper [list IN_DC $deconv_dc IN_END [expr {$deconv_dc + $shaper_step}] \
+    STEP $step_time STEP_END [expr {$step_time + 5e-9}] OUTPUT [file join $run_dir shaper.txt]]
 lassign [record shaper] times values
-set shaper_dc [measure::mean $times $values 4e-6 4.99e-6]
-set fit [model_blocks::shaper_fit $times $values $shaper_dc 5.0025e-6 $shaper_step 5e-6 24.9e-6]
+set shaper_dc [measure::mean $times $values [expr {$step_time - 1e-6}] [expr {$step_time - 0.01e-6}]]
+set fit [model_blocks::shaper_fit $times $values $shaper_dc [expr {$step_time + 2.5e-9}] $shaper_step \
+    $step_time [expr {$step_time + 19.9e-6}]]
 foreach key {gain tau_d tau_1 tau_2 tau_z} {
     set parameters(shaper_$key) [dict get $fit $key]
 }
@@ -194,17 +230,6 @@ foreach {line name level time} [regexp -all -line -inline {^edge (\w+) ([01]) (\
     if {[info exists edges($name)]} {
         lappend edges($name) $time $level
     }
-}
-proc pwl {edges initial} {
-    global vdd
-    set points [list 0 [expr {$initial ? $vdd : 0}]]
-    set level $initial
-    foreach {time next} $edges {
-        if {$next == $level} { continue }
-        lappend points $time [expr {$level ? $vdd : 0}] [expr {$time + 1e-9}] [expr {$next ? $vdd : 0}]
-        set level $next
-    }
-    return $points
 }
 foreach name {bias_en reset clamp} initial {0 1 1} {
     if {[llength $edges($name)] == 0} {

@@ -15,24 +15,26 @@ if {![file exists $parameters]} {
 set total 0
 foreach {bench sources arguments} [list \
         sequencer_tb [list [file join $root benches sequencer_tb.sv]] {} \
-        sequencer_model_tb [list [file join $root model laidecon_model.sv] [file join $root benches sequencer_model_tb.sv]] \
+        sequencer_model_tb [list [file join $root benches model detector.sv] [file join $root model laidecon_model.sv] \
+            [file join $root benches sequencer_model_tb.sv]] \
             [list +model_parameters=$parameters]] {
     puts "sequencer: compiling $bench"
     set image [file join $build $bench.vvp]
     exec iverilog -g2012 -s $bench -o $image [file join $root rtl sequencer.sv] {*}$sources {*}$cell_models 2>@1
     puts "sequencer: running $bench"
     set output [exec vvp -n $image {*}$arguments 2>@1]
-    if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
-        puts $output
-        error "sequencer: $bench printed no failure count"
-    }
+    set counts {}
     foreach line [split $output \n] {
         if {[regexp {^failures = (\d+)$} $line -> count]} {
+            lappend counts $count
             puts "$bench: $count failures"
         } else {
             puts $line
         }
     }
-    incr total $failures
+    if {[llength $counts] != 1} {
+        error "sequencer: $bench printed [llength $counts] failure counts"
+    }
+    incr total [lindex $counts 0]
 }
 puts "failures = $total"

@@ -45,27 +45,14 @@ module sequencer_model_tb;
         end
     endtask
 
-    // Detector charge delivered by time t after the start of a 100 fC gas event or a 200 fC fast charge
-    function automatic real delivered(input bit fast, input real t);
-        if (t <= 0.0) return 0.0;
-        if (!fast) begin
-            if (t > 50e-6) t = 50e-6;
-            return 100e-15 * $ln(1.0 + t / 2e-9) / $ln(1.0 + 50e-6 / 2e-9);
-        end
-        if (t < 1e-9) return 0.5 * 40e-6 * t * t / 1e-9;
-        if (t < 5e-9) return 40e-6 * (t - 0.5e-9);
-        if (t < 6e-9) return 200e-15 - 0.5 * 40e-6 * (6e-9 - t) * (6e-9 - t) / 1e-9;
-        return 200e-15;
-    endfunction
-
     // Full-scale charge into each reference at 100 us, as a mean current over every step
     initial begin
         real t;
         #(STEP_NS / 2.0);
         forever begin
             t = ($realtime - STEP_NS / 2.0) * 1e-9 - 100e-6;
-            gas_current = (delivered(1'b0, t + STEP_NS * 1e-9) - delivered(1'b0, t)) / (STEP_NS * 1e-9);
-            si_current = (delivered(1'b1, t + STEP_NS * 1e-9) - delivered(1'b1, t)) / (STEP_NS * 1e-9);
+            gas_current = detector::mean_current(1'b0, 100e-15, t, STEP_NS * 1e-9);
+            si_current = detector::mean_current(1'b1, 200e-15, t, STEP_NS * 1e-9);
             #(STEP_NS);
         end
     end
@@ -97,19 +84,16 @@ module sequencer_model_tb;
     endtask
 
     initial begin
-        real quiet_level;
-
         // Settle both references, then give each its full-scale charge and hold at the peaking time
         $display("reference channels settling");
         #99990;
         settled[0] = gas_out;
         settled[1] = si_out;
-        quiet_level = gas_out;
         #10;
         #200 si_hold = 1'b1;
         #60 gas_hold = 1'b1;
         #200;
-        full_scale[0] = gas_out - quiet_level;
+        full_scale[0] = gas_out - settled[0];
         full_scale[1] = si_out - settled[1];
         $display("settled %.4f V (gas) and %.4f V (solid-state), full scale %.1f mV and %.1f mV",
                  settled[0], settled[1], 1e3 * full_scale[0], 1e3 * full_scale[1]);

@@ -164,7 +164,11 @@ laidecon_core at the same corner with the same edges and the same event. It
 prints the value 1 us after the peak, in percent of the peak, of the model
 (model_residual_pct) and of the transistors (channel_residual_pct), and
 their difference (residual_error_pct), which the row ``model`` holds to
-0.5. The bench never reads the channel run for a parameter.
+0.5. The bench never reads the channel run for a parameter. Both model
+testbenches take the detector's charge from one package,
+benches/model/detector.sv, which follows the same gas hyperbola and 5 ns
+fast charge as the SPICE detectors, and the block decks take their event and
+step times from the bench, so that the fit windows and the decks cannot part.
 
 .. list-table:: Model bench, one corner at a time
    :header-rows: 1

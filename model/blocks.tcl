@@ -66,6 +66,11 @@ proc model_blocks::amplitude {times values baseline t_ref tau} {
     list $a $error
 }
 
+# Squared error of the best decay at log tau x
+proc model_blocks::decay_error {times values baseline t_ref x} {
+    lindex [amplitude $times $values $baseline $t_ref [expr {exp($x)}]] 1
+}
+
 # Fit an exponential decay toward a known baseline
 #
 # The record inside the window is v = baseline + A exp(-(t - t_ref)/tau).
@@ -87,17 +92,8 @@ proc model_blocks::decay_fit {times values baseline t_ref from to} {
         }
     }
     set grid [expr {($high - $low)/$steps}]
-    set a [expr {$best - $grid}]
-    set b [expr {$best + $grid}]
-    set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
-    for {set i 0} {$i < 60} {incr i} {
-        set c [expr {$b - $ratio*($b - $a)}]
-        set d [expr {$a + $ratio*($b - $a)}]
-        set ec [lindex [amplitude $t $v $baseline $t_ref [expr {exp($c)}]] 1]
-        set ed [lindex [amplitude $t $v $baseline $t_ref [expr {exp($d)}]] 1]
-        if {$ec < $ed} { set b $d } else { set a $c }
-    }
-    set tau [expr {exp(($a + $b)/2.0)}]
+    set tau [expr {exp([fit_tail::golden [list model_blocks::decay_error $t $v $baseline $t_ref] \
+        [expr {$best - $grid}] [expr {$best + $grid}] 60])}]
     if {abs(log($tau) - $low) < $grid || abs(log($tau) - $high) < $grid} {
         error "model_blocks: the decay's tau ($tau s) sits at the edge of its search"
     }
@@ -170,27 +166,6 @@ proc model_blocks::shaper_cost {times values plateau area point} {
     return $error
 }
 
-# Keep about count samples, spaced evenly in log time after the first
-proc model_blocks::thin_log {times values count} {
-    if {[llength $times] <= $count} {
-        return [list $times $values]
-    }
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    set kept_times {}
-    set kept_values {}
-    set index 0
-    foreach t $times v $values {
-        set mark [expr {$first*($last/$first)**(double($index)/($count - 1))}]
-        if {$t >= $mark} {
-            lappend kept_times $t
-            lappend kept_values $v
-            while {$index < $count && $first*($last/$first)**(double($index)/($count - 1)) <= $t} { incr index }
-        }
-    }
-    list $kept_times $kept_values
-}
-
 # Fit the shaper's CR-RC2 with pole-zero to its step response
 #
 # The input steps by input_step at t_step, and the record runs until the
@@ -229,7 +204,7 @@ proc model_blocks::shaper_fit {times values baseline t_step input_step from to {
         set previous_v $above
     }
 
-    lassign [thin_log $shifted $normalised 300] fit_t fit_v
+    lassign [fit_tail::thin_log $shifted $normalised 300] fit_t fit_v
     set point {}
     foreach tau $start { lappend point [expr {log($tau)}] }
     set command [list model_blocks::shaper_cost $fit_t $fit_v $plateau $area]
@@ -367,6 +342,7 @@ proc model_blocks::largest_change {old new} {
 proc model_blocks::compile_channel {root image} {
     set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
     exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s channel_tb -o $image \
-        [file join $root model laidecon_model.sv] [file join $root benches model channel_tb.sv] \
+        [file join $root benches model detector.sv] [file join $root model laidecon_model.sv] \
+        [file join $root benches model channel_tb.sv] \
         [file join $root rtl sequencer.sv] [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v] 2>@1
 }

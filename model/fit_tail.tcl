@@ -599,25 +599,33 @@ proc fit_tail::thin_log {times values count} {
     list $kept_times $kept_values
 }
 
+# Golden-section search for the least of {*}command x between low and high
+proc fit_tail::golden {command low high iterations} {
+    set a $low
+    set b $high
+    set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
+    for {set i 0} {$i < $iterations} {incr i} {
+        set c [expr {$b - $ratio*($b - $a)}]
+        set d [expr {$a + $ratio*($b - $a)}]
+        if {[{*}$command $c] < [{*}$command $d]} { set b $d } else { set a $c }
+    }
+    expr {($a + $b)/2.0}
+}
+
+# Fit error of the two-pole step weights with one pole at exp(x)
+proc fit_tail::pole_error {times values ta tb which x} {
+    if {$which} {
+        lindex [step_weights $times $values $ta [expr {exp($x)}]] 3
+    } else {
+        lindex [step_weights $times $values [expr {exp($x)}] $tb] 3
+    }
+}
+
 # Golden-section search of one pole in log, within a factor of 1.5 either side
 proc fit_tail::golden_pole {times values ta tb which} {
     set centre [expr {log($which ? $tb : $ta)}]
-    set a [expr {$centre - log(1.5)}]
-    set b [expr {$centre + log(1.5)}]
-    set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
-    for {set i 0} {$i < 40} {incr i} {
-        set c [expr {$b - $ratio*($b - $a)}]
-        set d [expr {$a + $ratio*($b - $a)}]
-        if {$which} {
-            set ec [lindex [step_weights $times $values $ta [expr {exp($c)}]] 3]
-            set ed [lindex [step_weights $times $values $ta [expr {exp($d)}]] 3]
-        } else {
-            set ec [lindex [step_weights $times $values [expr {exp($c)}] $tb] 3]
-            set ed [lindex [step_weights $times $values [expr {exp($d)}] $tb] 3]
-        }
-        if {$ec < $ed} { set b $d } else { set a $c }
-    }
-    expr {exp(($a + $b)/2.0)}
+    expr {exp([golden [list fit_tail::pole_error $times $values $ta $tb $which] \
+        [expr {$centre - log(1.5)}] [expr {$centre + log(1.5)}] 40])}
 }
 
 # Run from the command line

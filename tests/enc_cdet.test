@@ -22,25 +22,6 @@ let enc_fast_e = noise2.noise_total*electrons_fast/(top_fast - base_fast)
 let peak_mv = 1e3*(top - base)
 .endc}
 
-test line-known {a line of 300 e- plus 50 e- per pF is found exactly} -body {
-    lassign [enc::line_fit {5 10 15 20 25 30} {550 800 1050 1300 1550 1800}] slope intercept worst
-    list [near $slope 50 1e-9] [near $intercept 300 1e-9] [near $worst 0 1e-9]
-} -result {1 1 1}
-
-test line-scatter {one point 30 e- high moves the line and is the largest deviation} -body {
-    lassign [enc::line_fit {5 10 15 20 25 30} {550 800 1080 1300 1550 1800}] slope intercept worst
-    list [near $slope [expr {50 - 75/437.5}] 1e-9] [near $intercept 308 1e-9] [near $worst [expr {30 - 8 + 15*75/437.5}] 1e-9]
-} -result {1 1 1}
-
-test line-falling {a falling line keeps its sign} -body {
-    lassign [enc::line_fit {30 5 20} {100 350 200}] slope intercept
-    list [near $slope -10 1e-9] [near $intercept 400 1e-9]
-} -result {1 1}
-
-test line-garbled {a value that is not a number, unequal lists or one x value fail} -body {
-    list [catch {enc::line_fit {5 10 15} {550 nan 1050}}] [catch {enc::line_fit {5 10 15} {550 800}}] [catch {enc::line_fit {10 10 10} {1 2 3}}] [catch {enc::line_fit {} {}}]
-} -result {1 1 1 1}
-
 test figure-known {an echoed figure is read as a number} -body {
     enc::figure "peak_mv = 240.82\nenc_e = 1493.7\n" enc_e
 } -result 1493.7

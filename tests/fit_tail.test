@@ -178,4 +178,9 @@ test step-fit-garbled {a word among the samples, a zero step or an empty window 
         [catch {fit_tail::fit_step $times $values 0.7 4e-6 -0.1 -speed 3}]
 } -result {1 1 1 1}
 
+test golden-known {the least of a parabola, on either side of the middle} -body {
+    proc parabola {centre x} { expr {($x - $centre)**2} }
+    list [format %.4f [fit_tail::golden {parabola 0.3} -1.0 1.0 60]] [format %.4f [fit_tail::golden {parabola -0.6} -1.0 1.0 60]]
+} -result {0.3000 -0.6000}
+
 cleanupTests

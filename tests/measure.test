@@ -218,4 +218,38 @@ test ngspice-garbled {a log that reports an error fails} -body {
     file delete [file join [temporaryDirectory] broken.log]
 } -returnCodes error -match glob -result {test: ngspice reported on broken.sp: *}
 
+test ngspice-folder {a deck runs inside its folder, which then is the current one no longer} -body {
+    set folder [file join [temporaryDirectory] ngspice_folder]
+    file mkdir $folder
+    set handle [open [file join $folder half.sp] w]
+    puts $handle "half\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho vb = \$&v(b)\n.endc\n.end"
+    close $handle
+    set here [pwd]
+    set text [measure::run_ngspice test half.sp half.log $folder]
+    regexp -line {^vb = (\S+)} $text -> vb
+    list [near $vb 1.0 1e-6] [file exists [file join $folder half.log]] [expr {[pwd] eq $here}] \
+        [catch {measure::run_ngspice test none.sp none.log $folder}] [expr {[pwd] eq $here}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] ngspice_folder]
+} -result {1 1 1 1 1}
+
+test line-known {a line of 300 e- plus 50 e- per pF is found exactly} -body {
+    lassign [measure::line_fit {5 10 15 20 25 30} {550 800 1050 1300 1550 1800}] slope intercept worst
+    list [near $slope 50 1e-9] [near $intercept 300 1e-9] [near $worst 0 1e-9]
+} -result {1 1 1}
+
+test line-scatter {one point 30 e- high moves the line and is the largest deviation} -body {
+    lassign [measure::line_fit {5 10 15 20 25 30} {550 800 1080 1300 1550 1800}] slope intercept worst
+    list [near $slope [expr {50 - 75/437.5}] 1e-9] [near $intercept 308 1e-9] [near $worst [expr {30 - 8 + 15*75/437.5}] 1e-9]
+} -result {1 1 1}
+
+test line-falling {a falling line keeps its sign} -body {
+    lassign [measure::line_fit {30 5 20} {100 350 200}] slope intercept
+    list [near $slope -10 1e-9] [near $intercept 400 1e-9]
+} -result {1 1}
+
+test line-garbled {a value that is not a number, unequal lists or one x value fail} -body {
+    list [catch {measure::line_fit {5 10 15} {550 nan 1050}}] [catch {measure::line_fit {5 10 15} {550 800}}] [catch {measure::line_fit {10 10 10} {1 2 3}}] [catch {measure::line_fit {} {}}]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -237,12 +237,9 @@ test record-read {a record comes back as times and values, a garbled or missing 
 } -result {{{1e-6 2e-6} {0.5 0.75}} 1 1}
 
 # The model's own reader in Icarus
-set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 set image [file join $scratch channel_tb.vvp]
 puts "compiling the model"
-set compiled [catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s channel_tb -o $image \
-    [file join $here .. model laidecon_model.sv] [file join $here .. benches model channel_tb.sv] \
-    [file join $here .. rtl sequencer.sv] [file join $cells primitives.v] [file join $cells sky130_fd_sc_hd.v] 2>@1} message]
+set compiled [catch {model_blocks::compile_channel [file normalize [file join $here ..]] $image} message]
 if {$compiled} {
     puts "iverilog failed: $message"
 }

@@ -44,10 +44,11 @@ test listed-glob {a key with a star covers the rows it matches} -body {
     list [rows::listed laidecon wake_si $keys] [rows::listed laidecon enc $keys]
 } -result {1 0}
 
-test figures-include {each row's bench and figure, through the include} -body {
-    set figures [rows::spec_figures tests/cases/rows_config.toml]
-    list [dict get $figures own_row] [dict get $figures enc] [dict size $figures]
-} -result {bench.figure noise.enc_e 4}
+test entries-include {every entry with its figure and words, the included limits first} -body {
+    set entries [rows::spec_entries tests/cases/rows_config.toml]
+    list [dict keys $entries] [dict get $entries own_row figure] [dict get $entries power reason] \
+        [dict get $entries enc about] [dict get $entries power corners]
+} -result {{enc enc_stretch power own_row} bench.figure {stated at typical} {} tt}
 
 test mark-netlist {a netlist with a Magic extraction is extracted, one without is schematic} -body {
     set runs tests/cases/runs/marks/spec

@@ -8,20 +8,28 @@ namespace eval sheet {
     variable sources {benches cells netlist rtl layout model flow signoff/laidecon.toml signoff/laidecon.limits.toml}
 }
 
-# Read spec/values.csv as a dict of row -> list of {where value unit netlist}
-proc sheet::read_values {path} {
+# Read a generated file's lines after its header line
+# A missing file or one that begins with another header fails.
+proc sheet::read_lines {path what header} {
     if {![file exists $path]} {
-        error "sheet: no values file '$path'"
+        error "sheet: no $what '$path'"
     }
     set handle [open $path r]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "sheet: '$path' does not begin with the values header"
+    if {[lindex $lines 0] ne $header} {
+        error "sheet: '$path' does not begin with the $what header"
     }
+    lrange $lines 1 end
+}
+
+# Read spec/values.csv as a dict of row -> list of {where value unit netlist}
+proc sheet::read_values {path} {
+    set header "row,where,value,unit,netlist"
+    set lines [read_lines $path values $header]
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        if {$line eq "row,where,value,unit,netlist"} {
+    foreach line $lines {
+        if {$line eq $header} {
             continue
         }
         set fields [split $line ,]
@@ -45,18 +53,10 @@ proc sheet::read_values {path} {
 
 # Read spec/table.md as a dict of row text -> {limit worst unit where status}
 proc sheet::read_table {path} {
-    if {![file exists $path]} {
-        error "sheet: no table '$path'"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
     set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-    if {[lindex $lines 0] ne $header} {
-        error "sheet: '$path' does not begin with the table header"
-    }
+    set lines [read_lines $path table $header]
     set table [dict create]
-    foreach line [lrange $lines 1 end] {
+    foreach line $lines {
         if {$line eq $header || [regexp {^\|(---\|)+$} $line]} {
             continue
         }
@@ -73,37 +73,12 @@ proc sheet::read_table {path} {
     return $table
 }
 
-# Read the configuration's rows, the included limits first, in order
+# Read the configuration's rows, the included limits first, in order, each
+# as a dict of name, figure, about, unit and reason
 proc sheet::spec_list {config} {
-    set handle [open $config r]
-    set text [read $handle]
-    close $handle
-    set files {}
-    foreach {- include} [regexp -all -inline -line {^include\s*=\s*"([^"]+)"} $text] {
-        lappend files $include
-    }
-    lappend files $config
     set specs {}
-    foreach path $files {
-        set handle [open $path r]
-        set current {}
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^\s*\[} $line]} {
-                if {[dict exists $current name]} {
-                    lappend specs $current
-                }
-                set current {}
-                if {[regexp {^\s*\[\[spec\]\]} $line]} {
-                    set current {about {} unit {} reason {}}
-                }
-            } elseif {$current ne "" && [regexp {^\s*(name|figure|about|unit|reason)\s*=\s*"([^"]*)"} $line -> key value]} {
-                dict set current $key $value
-            }
-        }
-        if {[dict exists $current name]} {
-            lappend specs $current
-        }
-        close $handle
+    dict for {name entry} [rows::spec_entries $config] {
+        lappend specs [dict merge [dict create name $name] $entry]
     }
     return $specs
 }

@@ -4,11 +4,6 @@ source [file join [file dirname [file normalize [info script]]] .. benches lib m
 
 namespace eval enc {}
 
-# Fit y = intercept + slope*x by least squares
-proc enc::line_fit {xs ys} {
-    measure::line_fit $xs $ys
-}
-
 # Read one figure that the deck echoes as "name = value"
 proc enc::figure {text name} {
     if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![rows::is_number $value]} {
@@ -116,12 +111,7 @@ proc enc::main {config folder table} {
         set handle [open [file join $run_dir run.sp] w]
         puts -nonewline $handle [patch_deck $deck $cdet]
         close $handle
-        if {[catch {exec sh -c "cd '$run_dir' && ngspice -b run.sp > run.log 2>&1"} message]} {
-            error "enc_cdet: ngspice failed at $cdet pF: $message (see $run_dir/run.log)"
-        }
-        set handle [open [file join $run_dir run.log] r]
-        set log [read $handle]
-        close $handle
+        set log [measure::run_ngspice enc_cdet run.sp run.log $run_dir]
         set value [figure $log enc_e]
         lappend encs $value
         lappend noises [figure $log out_noise_uv]
@@ -133,7 +123,7 @@ proc enc::main {config folder table} {
     # Fit the slope and write the table
     set mark [rows::netlist_mark [file join $source_dir cells.spice]]
     set run [sheet::describe_run [pwd] $bench_dir]
-    lassign [line_fit $cdets $encs] slope intercept worst
+    lassign [measure::line_fit $cdets $encs] slope intercept worst
     puts [format "enc_cdet: slope %.1f e- per pF, intercept %.0f e-, largest deviation %.0f e-" $slope $intercept $worst]
     set handle [open [file join $folder enc_cdet.csv] w]
     puts $handle "cdet_pf,enc_e"

@@ -2,7 +2,6 @@
 set tools [file dirname [file normalize [info script]]]
 source [file join $tools .. benches lib measure.tcl]
 source [file join $tools datasheet.tcl]
-source [file join $tools enc_cdet.tcl]
 
 namespace eval plots {
     variable event_time 4e-6
@@ -62,7 +61,7 @@ proc plots::inl_points {charges held} {
     if {[llength $charges] < 3 || [llength $charges] != [llength $held]} {
         error "plots: INL needs three charges or more, each with a held value"
     }
-    lassign [enc::line_fit $charges $held] slope intercept
+    lassign [measure::line_fit $charges $held] slope intercept
     set low [lindex [lsort -real $charges] 0]
     set high [lindex [lsort -real $charges] end]
     set full_scale [expr {abs($slope)*($high - $low)}]

@@ -13,21 +13,22 @@ proc rows::parse {output} {
     return $found
 }
 
-# List a configuration with the files that it includes
+# List the files that a configuration includes, then the configuration
 proc rows::config_files {config} {
-    set files [list $config]
+    set files {}
     set handle [open $config r]
     set text [read $handle]
     close $handle
     foreach {- include} [regexp -all -inline -line {^include\s*=\s*"([^"]+)"} $text] {
         lappend files $include
     }
+    lappend files $config
     return $files
 }
 
-# Read the [[spec]] entries of a configuration and its includes as
-# name -> {stretch 0|1 corners LIST figure BENCH.FIGURE}
-# An empty corner list means every corner; a row with no figure has "".
+# Read the [[spec]] entries of a configuration and its includes, in the order
+# they stand, as name -> {stretch 0|1 corners LIST figure F about A unit U reason R}
+# An empty corner list means every corner; a key that the entry lacks is "".
 proc rows::spec_entries {config} {
     set entries [dict create]
     foreach path [config_files $config] {
@@ -40,15 +41,15 @@ proc rows::spec_entries {config} {
                 set in_spec [regexp {^\s*\[\[spec\]\]} $line]
             } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
-                dict set entries $name {stretch 0 corners {} figure {}}
+                dict set entries $name {stretch 0 corners {} figure {} about {} unit {} reason {}}
             } elseif {$name eq ""} {
                 continue
             } elseif {[regexp {^\s*stretch\s*=\s*true} $line]} {
                 dict set entries $name stretch 1
             } elseif {[regexp {^\s*corners\s*=\s*\[(.*)\]} $line -> list]} {
                 dict set entries $name corners [regexp -all -inline {[^",\s]+} $list]
-            } elseif {[regexp {^\s*figure\s*=\s*"([^".]+)\.([^"]+)"} $line -> bench figure]} {
-                dict set entries $name figure $bench.$figure
+            } elseif {[regexp {^\s*(figure|about|unit|reason)\s*=\s*"([^"]*)"} $line -> key value]} {
+                dict set entries $name $key $value
             }
         }
         close $handle
@@ -98,17 +99,6 @@ proc rows::listed {design row keys} {
         }
     }
     return 0
-}
-
-# Read each row's figure as name -> BENCH.FIGURE, through the includes
-proc rows::spec_figures {config} {
-    set figures [dict create]
-    dict for {name entry} [spec_entries $config] {
-        if {[dict get $entry figure] ne ""} {
-            dict set figures $name [dict get $entry figure]
-        }
-    }
-    return $figures
 }
 
 # Mark a netlist that a run simulated

@@ -268,9 +268,21 @@ proc measure::integrate_rms {frequencies densities} {
 }
 
 # Run a deck in ngspice and return its log
-# A failed run, or a log that reports an error, a time step too small or an
-# aborted simulation, stops the bench that called it.
-proc measure::run_ngspice {bench deck log} {
+# With a folder, ngspice runs in it (for the .spiceinit there) and the deck
+# and log paths are taken from it. A failed run, or a log that reports an
+# error, a time step too small or an aborted simulation, stops the bench that
+# called it.
+proc measure::run_ngspice {bench deck log {folder ""}} {
+    if {$folder ne ""} {
+        set here [pwd]
+        cd $folder
+        set status [catch {run_ngspice $bench $deck $log} result options]
+        cd $here
+        if {$status} {
+            return -options $options $result
+        }
+        return $result
+    }
     if {![file exists $deck]} {
         error "$bench: no deck '$deck'"
     }

@@ -4,8 +4,6 @@
 module channel_tb;
 
     localparam real STEP_NS = 1.0;
-    localparam real GAS_T0 = 2e-9;
-    localparam real GAS_CUT = 50e-6;
 
     real current = 0.0;
     real out;
@@ -29,22 +27,6 @@ module channel_tb;
     real stop_time, enable_time, record_from, record_step;
     string record_path;
     int record;
-
-    // Charge of one event delivered by time t after its start, in coulombs
-    function automatic real delivered(input string shape, input real charge, input real t);
-        real ramp;
-        if (t <= 0.0) return 0.0;
-        if (shape == "gas") begin
-            if (t > GAS_CUT) t = GAS_CUT;
-            return charge * $ln(1.0 + t / GAS_T0) / $ln(1.0 + GAS_CUT / GAS_T0);
-        end
-        // Fast charge: flat over 5 ns with 1 ns edges
-        ramp = charge / 5e-9;
-        if (t < 1e-9) return 0.5 * ramp * t * t / 1e-9;
-        if (t < 5e-9) return ramp * (t - 0.5e-9);
-        if (t < 6e-9) return charge - 0.5 * ramp * (6e-9 - t) * (6e-9 - t) / 1e-9;
-        return charge;
-    endfunction
 
     // Read the events, one start, charge and shape to a line
     task automatic read_events(input string path);
@@ -128,11 +110,10 @@ module channel_tb;
             total = 0.0;
             foreach (event_start[i]) begin
                 if (t + STEP_NS * 1e-9 > event_start[i]) begin
-                    total += delivered(event_shape[i], event_charge[i], t + STEP_NS * 1e-9 - event_start[i])
-                           - delivered(event_shape[i], event_charge[i], t - event_start[i]);
+                    total += detector::mean_current(event_shape[i] == "fast", event_charge[i], t - event_start[i], STEP_NS * 1e-9);
                 end
             end
-            current = total / (STEP_NS * 1e-9);
+            current = total;
             #(STEP_NS);
         end
     end

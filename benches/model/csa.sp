@@ -19,21 +19,21 @@ xsink_sh ib_sh vdd bias_sink
 xsink_th ib_th vdd bias_sink
 .ends
 
-* One copy takes a fast charge at 40 us and a quiet copy gives the drift under it
+* One copy takes a fast charge at the event time and a quiet copy gives the drift under it
 xcharged in csa_out bias_en reset clamp range_q vdd csa_block
-xdetector in 0 fast_detector q=@CHARGE@ start=40u
+xdetector in 0 fast_detector q=@CHARGE@ start=@EVENT@
 xquiet quiet_in quiet_out bias_en reset clamp range_q vdd csa_block
 cquiet_in quiet_in 0 10p
 
-* Sequencer timing: bias at 1.25 us, reset opens at 10.25 us and clamp at 12.25 us,
-* range change at 80 us with reset for 1 us and clamp for 3 us
-vbias_en bias_en_level 0 pwl(0 0 1.25u 0 1.251u {vdd})
+* Controls, active with reset open and the clamp closed for the operating
+* points; the transient takes the bench's sequence
+vbias_en bias_en_level 0 pwl(0 {vdd} 1 {vdd})
 xbias_en bias_en_level bias_en vdd 0 control_buffer
-vreset reset_level 0 pwl(0 {vdd} 10.25u {vdd} 10.251u 0 80u 0 80.001u {vdd} 81u {vdd} 81.001u 0)
+vreset reset_level 0 pwl(0 0 1 0)
 xreset reset_level reset vdd 0 control_buffer
-vclamp clamp_level 0 pwl(0 {vdd} 12.25u {vdd} 12.251u 0 80u 0 80.001u {vdd} 83u {vdd} 83.001u 0)
+vclamp clamp_level 0 pwl(0 {vdd} 1 {vdd})
 xclamp clamp_level clamp vdd 0 control_buffer
-vrange range_level 0 pwl(0 @RANGE@ 80u @RANGE@ 80.001u @OTHER@)
+vrange range_level 0 pwl(0 @RANGE@ 1 @RANGE@)
 xrange range_level range_q vdd 0 control_buffer
 
 .control
@@ -41,9 +41,6 @@ set num_threads=1
 
 * Settled output in each range, active with the clamp closed
 echo "csa: operating points"
-alter @vbias_en[pwl] = [ 0 @VDD@ 1 @VDD@ ]
-alter @vreset[pwl] = [ 0 0 1 0 ]
-alter @vrange[pwl] = [ 0 @RANGE@ 1 @RANGE@ ]
 op
 let out_this = v(quiet_out)
 echo "out_this = $&out_this"
@@ -54,9 +51,10 @@ echo "out_other = $&out_other"
 
 * Wake, charge and range change
 echo "csa: transient"
-alter @vbias_en[pwl] = [ 0 0 1.25u 0 1.251u @VDD@ ]
-alter @vreset[pwl] = [ 0 @VDD@ 10.25u @VDD@ 10.251u 0 80u 0 80.001u @VDD@ 81u @VDD@ 81.001u 0 ]
-alter @vrange[pwl] = [ 0 @RANGE@ 80u @RANGE@ 80.001u @OTHER@ ]
+alter @vbias_en[pwl] = [ @BIAS_EN_PWL@ ]
+alter @vreset[pwl] = [ @RESET_PWL@ ]
+alter @vclamp[pwl] = [ @CLAMP_PWL@ ]
+alter @vrange[pwl] = [ @RANGE_PWL@ ]
 save v(csa_out) v(quiet_out)
 tran 5n 110u 0 20n
 linearize v(csa_out) v(quiet_out)

@@ -16,8 +16,8 @@ xsink_fb ib_fb vdd bias_sink
 xsink_th ib_th vdd bias_sink
 cshaper_out shaper_out 0 1p
 
-* CSA stand-in at the CSA's own output level, stepping at 40 us
-vin in 0 pwl(0 @IN_DC@ 40u @IN_DC@ 40.005u @IN_END@)
+* CSA stand-in at the CSA's own output level, stepping at the event time
+vin in 0 pwl(0 @IN_DC@ @EVENT@ @IN_DC@ @EVENT_END@ @IN_END@)
 
 * Active from the start, clamp open at 2 us, filter in use
 xbias_en bias_en vdd 0 control_level level={vdd}
@@ -37,7 +37,7 @@ wrdata @OUTPUT_GAS@ v(deconv_out)
 
 echo "deconv: step in bypass"
 alter vrange dc = @VDD@
-alter @vin[pwl] = [ 0 @IN_DC@ 6u @IN_DC@ 6.005u @IN_END@ ]
+alter @vin[pwl] = [ 0 @IN_DC@ @BYPASS_STEP@ @IN_DC@ @BYPASS_END@ @IN_END@ ]
 tran 5n 9u 0 10n
 linearize v(deconv_out)
 wrdata @OUTPUT_BYPASS@ v(deconv_out)

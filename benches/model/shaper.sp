@@ -16,8 +16,8 @@ xsink_csa ib_csa vdd bias_sink
 xsink_fb ib_fb vdd bias_sink
 xsink_dec ib_dec vdd bias_sink
 
-* Filter stand-in at the filter's own output level, stepping at 5 us
-vin in 0 pwl(0 @IN_DC@ 5u @IN_DC@ 5.005u @IN_END@)
+* Filter stand-in at the filter's own output level, stepping at the bench's step time
+vin in 0 pwl(0 @IN_DC@ @STEP@ @IN_DC@ @STEP_END@ @IN_END@)
 
 * Active, tracking
 xbias_en bias_en vdd 0 control_level level={vdd}
