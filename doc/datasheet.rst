@@ -136,7 +136,7 @@ from the bench.
 
 .. generated run begin
 
-The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 5aa51a5, whose last simulation ended 2026-12-23 06:31 UTC (verdict OPEN).
+The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 578f915, whose last simulation ended 2026-12-23 08:09 UTC (verdict OPEN).
 
 .. generated run end
 
@@ -643,7 +643,7 @@ simulated.
      - 115
      - 46
 
-The blocks add in quadrature to 1162 uV rms, which is 1500 e- of enc_e and 600 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 5aa51a5, run 2026-12-23 06:39 UTC on the schematic netlist.
+The blocks add in quadrature to 1162 uV rms, which is 1500 e- of enc_e and 600 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 578f915, run 2026-12-23 08:16 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
@@ -660,7 +660,7 @@ Typical curves
 
 .. generated plots begin
 
-The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 5aa51a5, whose last simulation ended 2026-12-23 06:31 UTC (verdict OPEN).
+The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 578f915, whose last simulation ended 2026-12-23 08:09 UTC (verdict OPEN).
 
 .. figure:: event_gas.png
    :width: 90%

@@ -87,7 +87,7 @@ Configuration `deconv`:
 
 Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit 5aa51a5 on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch). The deconvolution filter is drawn and extracted in both configurations, and the wake, wake_si and power benches hold the sequencer's routed gate netlist. The whole CI run took 1957 s of wall time and 214 min 45 s of CPU time (213 min 35 s user, 1 min 10 s system) on 8 cores; the gate-level wake, wake_si and power runs take most of it. Rows marked fail are listed in signoff/pending with their reasons, and the crossing corners, the 300-sample mismatch run and the noise breakdown are recorded in doc/design_notes.rst.
+Run: `bash .ci/run` on a clean clone of commit 578f915 on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold and ff_hot. Each figure is the worst over the corners (and over the 30 mismatch samples for baseline_mismatch). The deconvolution filter is drawn and extracted in both configurations, and the wake, wake_si and power benches hold the sequencer's routed gate netlist. The whole CI run took 1736 s of wall time and 190 min 24 s of CPU time (189 min 18 s user, 1 min 7 s system) on 8 cores; the gate-level wake, wake_si and power runs take most of it. Rows marked fail are listed in signoff/pending with their reasons, and the crossing corners, the 300-sample mismatch run and the noise breakdown are recorded in doc/design_notes.rst.
 <!-- results end -->
 
 ## Set-up
