@@ -13,9 +13,10 @@
 vdd vdd 0 {vdd}
 
 * Gas event of 50 fC at 4 us, tracking throughout
-xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector in 0 gas_detector q=50f start=4u
 cload out 0 2p
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 * Controls: reset opens at 1 us and clamp at 2 us, active, tracking, gas range
 xbias_en bias_en vdd 0 control_level level={vdd}

@@ -13,7 +13,7 @@
 vdd vdd 0 {vdd}
 
 * Gas range, 50 fC gas event at 4 us, hold at 260 ns after its start
-xgas in_gas out_gas hold_gas bias_en reset clamp range_gas vdd 0 laidecon_core
+xgas in_gas out_gas hold_gas bias_en reset clamp range_gas tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdet_gas in_gas 0 gas_detector q=50f start=4u
 cload_gas out_gas 0 2p
 vhold_gas hold_gas_level 0 pwl(0 0 4.26u 0 4.261u {vdd})
@@ -21,12 +21,13 @@ xhold_gas hold_gas_level hold_gas vdd 0 control_buffer
 xrange_gas range_gas vdd 0 control_level level=0
 
 * Solid-state range, 100 fC fast charge at 4 us, hold at 200 ns
-xsi in_si out_si hold_si bias_en reset clamp range_si vdd 0 laidecon_core
+xsi in_si out_si hold_si bias_en reset clamp range_si tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdet_si in_si 0 fast_detector q=100f start=4u
 cload_si out_si 0 2p
 vhold_si hold_si_level 0 pwl(0 0 4.2u 0 4.201u {vdd})
 xhold_si hold_si_level hold_si vdd 0 control_buffer
 xrange_si range_si vdd 0 control_level level={vdd}
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 * Shared controls: active, reset opens at 1 us and clamp at 2 us
 xbias_en bias_en vdd 0 control_level level={vdd}

@@ -13,15 +13,15 @@
 vdd vdd 0 {vdd}
 
 * Five gas events from 0 to 100 fC at 4 us, hold 260 ns after their start
-xchannel0 in0 out0 hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel0 in0 out0 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector0 in0 0 gas_detector q=0 start=4u
-xchannel1 in1 out1 hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel1 in1 out1 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector1 in1 0 gas_detector q=25f start=4u
-xchannel2 in2 out2 hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel2 in2 out2 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector2 in2 0 gas_detector q=50f start=4u
-xchannel3 in3 out3 hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel3 in3 out3 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector3 in3 0 gas_detector q=75f start=4u
-xchannel4 in4 out4 hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel4 in4 out4 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector4 in4 0 gas_detector q=100f start=4u
 xcharge4_again in4 0 gas_charge q=100f start=64u
 cload0 out0 0 2p
@@ -29,6 +29,7 @@ cload1 out1 0 2p
 cload2 out2 0 2p
 cload3 out3 0 2p
 cload4 out4 0 2p
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 * Controls: reset opens at 1 us and clamp at 2 us, active, gas range, hold at 4.26 us and again
 * at 64.26 us for a second full-scale event 60 us after the first, once its tail is cut

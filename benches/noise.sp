@@ -13,13 +13,14 @@
 vdd vdd 0 {vdd}
 
 * Gas event of 50 fC at 4 us, and a fast 20 fC charge on a second channel
-xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector in 0 gas_detector q=50f start=4u
 cload out 0 2p
 inoise 0 in dc 0 ac 1
-xfast in_fast out_fast hold bias_en reset clamp range_q vdd 0 laidecon_core
+xfast in_fast out_fast hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector_fast in_fast 0 fast_detector q=20f start=4u
 cload_fast out_fast 0 2p
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 * Controls: active, tracking, gas range
 xbias_en bias_en vdd 0 control_level level={vdd}

@@ -30,9 +30,10 @@ vrange range 0 0
 vhold hold_level 0 pwl(0 0 16.22u 0 16.221u {vdd} 18u {vdd} 18.001u 0)
 xhold hold_level hold vdd 0 control_buffer
 
-xchannel in out hold clk en range ready vdd 0 laidecon
+xchannel in out hold clk en range ready tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon
 xdetector in 0 gas_detector q=50f start=16u
 cload out 0 2p
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 .control
 set num_threads=1

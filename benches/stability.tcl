@@ -98,7 +98,9 @@ proc run_loop {name cell net drivers mode} {
     puts $handle [join $core \n]
     puts $handle ".param loop_voltage=1 loop_current=0"
     puts $handle "vdd vdd 0 {vdd}"
-    puts $handle "xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core"
+    puts $handle "xchannel in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core"
+    puts $handle ".include [file join $root benches include controls.spice]"
+    puts $handle "xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal"
     puts $handle "cdetector in 0 10p"
     puts $handle "cload out 0 2p"
     foreach {control level} [list bias_en 1 reset $reset clamp $clamp range_q $range hold 0] {

@@ -27,13 +27,13 @@ ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 vrange range 0 {vdd}
 
 * Channel waking from power-down, tracking
-xwake in out hold clk en range ready vdd 0 laidecon
+xwake in out hold clk en range ready tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon
 xdetector in 0 fast_detector q=200f start=16.3u
 cload out 0 2p
 xhold hold vdd 0 control_level level=0
 
 * Channel active from 2 us, after a short reset and clamp, given the same full-scale charge soon after ready
-xactive in_ref out_ref hold_ref bias_ref reset_ref clamp_ref range_ref vdd 0 laidecon_core
+xactive in_ref out_ref hold_ref bias_ref reset_ref clamp_ref range_ref tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector_ref in_ref 0 fast_detector q=200f start=16.3u
 cload_ref out_ref 0 2p
 xhold_ref hold_ref vdd 0 control_level level=0
@@ -43,6 +43,7 @@ xreset_ref reset_ref_level reset_ref vdd 0 control_buffer
 vclamp_ref clamp_ref_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 xclamp_ref clamp_ref_level clamp_ref vdd 0 control_buffer
 xrange_ref range_ref vdd 0 control_level level={vdd}
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * laidecon channel
 
 * Analog channel with its control inputs
-.subckt laidecon_core in out hold bias_en reset clamp range_q vdd vss
+.subckt laidecon_core in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss
 xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd vss bias
 xcsa in csa_out reset range_q bias_en ib_csa ib_fb vdd vss csa
 xdeconv csa_out deconv_out clamp range_q ib_dec vref_dec vdd vss deconv
@@ -22,12 +22,12 @@ xsecond middle vss vss vdd vdd out sky130_fd_sc_hd__inv_1
 * The sequencer is its routed gate netlist, sequencer_gates, which a bench
 * includes from build/gates/sequencer.spice. Every control it drives reaches
 * the analog blocks through kit inverters, as on the chip.
-.subckt laidecon in out hold clk en range ready vdd vss
+.subckt laidecon in out hold clk en range ready tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss
 xsequencer clk en range bias_en_g reset_g clamp_g range_q_g ready_g vdd vss sequencer_gates
 xbuf_bias bias_en_g bias_en vdd vss control_buffer
 xbuf_reset reset_g reset vdd vss control_buffer
 xbuf_clamp clamp_g clamp vdd vss control_buffer
 xbuf_range range_q_g range_q vdd vss control_buffer
 xbuf_ready ready_g ready vdd vss control_buffer
-xcore in out hold bias_en reset clamp range_q vdd vss laidecon_core
+xcore in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss laidecon_core
 .ends

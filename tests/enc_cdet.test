@@ -9,11 +9,11 @@ proc near {value expected tolerance} {
 }
 
 set deck {* laidecon noise, gas range, track mode
-xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector in 0 gas_detector q=50f start=4u
 .subckt gas_charge det vss q=50f start=1u
 .ends
-xfast in_fast out_fast hold bias_en reset clamp range_q vdd 0 laidecon_core
+xfast in_fast out_fast hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector_fast in_fast 0 fast_detector q=20f start=4u
 .control
 echo "out_noise_uv = $&out_noise_uv"

@@ -32,7 +32,7 @@ CSA headroom in the channel at ss_cold, bottom of a 200 fC solid-state swing
 
 * channel with its own bias, active, solid-state range
 vdd vdd 0 {vdd}
-xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 cdet in 0 10p
 idc 0 in dc 0
 xbias_en bias_en vdd 0 control_level level={vdd}
@@ -40,6 +40,7 @@ xreset reset vdd 0 control_level level=0
 xclamp clamp vdd 0 control_level level=0
 xrange range_q vdd 0 control_level level={vdd}
 xhold hold vdd 0 control_level level=0
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 * The filter's summing node has no DC path of its own; 10 GOhm stands for the clamped charge.
 rhold xchannel.deconv_out xchannel.xdeconv.sum 10g

@@ -9,9 +9,10 @@
 vdd vdd 0 {vdd}
 
 * Gas event of 50 fC at the model's event time, tracking throughout
-xchannel in out hold bias_en reset clamp range_q vdd 0 laidecon_core
+xchannel in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
 xdetector in 0 gas_detector q=50f start=@EVENT@
 cload out 0 2p
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 * Controls at the model's sequencer edges
 vbias_en bias_en_level 0 pwl(@BIAS_EN@)
