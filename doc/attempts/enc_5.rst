@@ -54,8 +54,9 @@ as 1/sqrt(gm), and at gm/Id 17 it is near weak inversion, so gm grows no
 faster than its current. The sink carries the same current as the input
 device, and its noise referred to the input goes as sqrt(gm_sink)/gm_input.
 Bringing the pair from 1242 to about 1000 e- (leaving room for the feedback
-units, the shaper and the filter) needs about 1.54 times their current (1.242 squared), 130
-uA more at 1.8 V, or 0.23 mW, and their 1/f share does not fall with current at all. The channel draws 0.789 mW at tt against the
+units, the shaper and the filter) needs about 1.54 times their current
+(1.242 squared), 130 uA more at 1.8 V, or 0.23 mW, and their 1/f share does
+not fall with current at all. The channel draws 0.789 mW at tt against the
 specification's 0.8 mW, so that current is not available. The feedback
 units' current is set by the swing, Cf and tau_f (about 17 nA a unit for any
 R and N that keep tau_f), and the shaper's resistors can only shrink if its
