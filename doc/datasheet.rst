@@ -483,7 +483,7 @@ judged at fewer corners says why in the table of conditions.
      - enable to ready when waking in the solid-state range
    * - wake_si_tracking
      - ``wake_si.tracking_pct``
-     - woken output against an active channel, both given a 200 fC charge about 1 us after ready
+     - woken output against an active channel, both given a 200 fC charge 40 ns after ready
    * - wake_event
      - ``wake.event_error_pct``
      - 100 fC gas event about 21 us after ready, held step against an active channel's, both held 260 ns after the event

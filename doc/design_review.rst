@@ -46,8 +46,9 @@ now in the design and the bench or test that covers it.
        leaves an output whose DC equals the input's no room to fall 500 mV
        at 1.7 V.
      - serious
-     - Low-Vt input, and the feedback's reference sets the output DC above
-       the input DC.
+     - A standard-Vt pfet_01v8 input of W 1000 L 0.5 near weak inversion,
+       whose gate drive is lower at its current density, and the feedback's
+       reference sets the output DC above the input DC.
      - inl_si at ss_cold, and the CSA's operating point at ss_cold with
        200 fC in its block bench.
    * - A triode MOS copy of Rf in the pole-zero network moves the other way

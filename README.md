@@ -107,7 +107,7 @@ CI runs `bash .ci/run`, which installs what is missing, builds everything from s
 
 | Port | Direction | Meaning |
 |---|---|---|
-| in | analog in | detector input, DC about 1.2 V, positive charge |
+| in | analog in | detector input, positive charge; its DC is set by the CSA (0.82 V at tt, 0.63 V at ss_cold, 1.03 V at ff_hot) |
 | out | analog out | tracked or held output, for a 2 pF load |
 | hold | in | 1 holds the output, at the event's peaking time |
 | clk | in | 10 MHz, needed only while waking or changing range |
