@@ -266,3 +266,73 @@ now in the design and the bench or test that covers it.
        and a flop to the output buffer is four cells long (at 1 ns the gates
        miss 14 of the testbench's "at once" checks).
      - flow: gate_failures (logic_gates).
+   * - At ff_hot the CSA output sits 0.225 V under vdd, with the load XM4 at
+       Vds 0.225 V against Vdsat 0.153 V. Over 30 mismatch samples csa_out
+       spreads 1.503 to 1.821 V and XM4 is in triode in 5. The DC settles
+       with a time constant of about 15 us after reset release, and sample
+       14 gives 3.72 mV/fC with the event at 4 us but 1.79 mV/fC at 40 us.
+     - serious
+     - The CSA's operating point keeps every signal-path device 50 mV above
+       Vdsat in every sample at ff_hot and ss_cold, and the channel is
+       settled before its event.
+     - function_mismatch (30 samples at ff_hot and ss_cold), and drift
+       (drift_pct over the 2 us before the event) at every corner.
+   * - A range change resets the CSA for 10 cycles, and going to the gas
+       range C2's free plate moves from out to vss and pulls about 330 fC
+       from the input. At ff_hot a 100 fC gas event 0.3 us after ready is
+       held 37.7% low, and at ss_cold going to the solid-state range leaves
+       2.2% of full scale.
+     - serious
+     - C2's free plate is parked near the output DC in the gas range, so the
+       range switch moves no charge.
+     - range: range_to_gas and range_to_si at every corner, with the
+       sequencer's routed gates, against a channel that stayed in the range.
+   * - The crossings miss the function row at ff 1.9 V 85 C with high
+       passives (3.55 mV/fC, because the R C products are 35% long and the
+       fixed 260 ns hold reads the rising edge), and inl_si at two
+       crossings.
+     - serious
+     - A static peaking-time code tp_trim in the shaper and a trim search
+       that puts the gas event's peak at 260 ns at each corner.
+     - trim: trim_peak, trim_gain, trim_baseline and trim_pz at every
+       corner; `make crossings` with the searched code.
+   * - wake, wake_si and power take 23 to 27 minutes each at one corner,
+       because the routed gates run as transistors at 10 MHz and set the
+       channel's time step, so CI takes 29 to 34 minutes.
+     - minor
+     - The wake, wake_si and range benches run the routed gate-level Verilog
+       through d_cosim, and the power bench adds the gates' own
+       transistor-level current from a short run of their own.
+     - CI's wall and CPU time and each bench's time, recorded with the run
+       in the design notes.
+   * - The README gave the input DC as about 1.2 V (it is 0.82 V at tt,
+       0.63 V at ss_cold and 1.03 V at ff_hot), this table called the input
+       device low-Vt (it is pfet_01v8), and wake_si_tracking was said to
+       come 1 us after ready (the bench gives 40 ns).
+     - minor
+     - The three texts are corrected.
+     - Read against the operating point and the wake_si deck.
+   * - A trim of 0.7 to 1.35 in 2 or 3 bits misses the kit's spread, since
+       the R C product runs 0.71 to 1.37 and the gas peak 181 to 355 ns,
+       and the CSA and filter add about 27 ns that no shaper trim moves. A
+       code chosen per corner would also hide the drift over temperature.
+     - serious
+     - A 4-bit code over about 0.65 to 1.6, and one code for each process
+       and passive corner must hold 240 to 280 ns at both ends of
+       temperature.
+     - trim: the searched code's peak at the corner and at the other end of
+       the temperature range (trim_peak).
+   * - CD sets both the differentiator and the pole-zero, so trimming every
+       shaper capacitor moves the zero: at a scale of 1.29 a fast charge's
+       tail is -0.9% of peak, and every other bench runs the nominal code.
+     - serious
+     - The trim leaves the pole-zero intact at every code.
+     - trim: trim_pz and trim_baseline at the searched code, every corner.
+   * - CSA headroom was checked at ss_cold, whose high passives make Cf 14%
+       high. At ss 1.7 V -20 C with low passives 200 fC swings 580 mV (615
+       mV on the tail of a charge 20 us earlier), and the cascode XM3 keeps
+       about 30 mV over Vdsat (inl_si 2.12% there).
+     - serious
+     - The CSA keeps every signal-path device 50 mV above Vdsat over that
+       swing, and that crossing is a fourth corner, ss_cold_rclow.
+     - Every row at ss_cold_rclow.
