@@ -93,12 +93,12 @@ C {lab_pin.sym} 20 550 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
 T {cancel diode, 50 units} 40 500 0 0 0.2 0.2 {}
 T {20 units of the divider size, so divider_gate settles within the reset} 1240 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 520 0 0 {name=M14 L=1.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 550 0 0 {name=l53 lab=divider_ref}
-C {lab_pin.sym} 380 520 0 0 {name=l54 lab=divider_ref}
-C {lab_pin.sym} 420 490 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 420 520 0 0 {name=l56 lab=vdd}
-T {sets the divider node and out DC about 0.4 V under vdd} 440 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=M14 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 550 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 380 520 0 0 {name=l54 lab=load_gate}
+C {lab_pin.sym} 420 490 0 0 {name=l55 lab=divider_ref}
+C {lab_pin.sym} 420 520 0 0 {name=l56 lab=divider_ref}
+T {Follower from the load gate in deep weak inversion, on its own well. The load threshold cancels, so divider_ref and the out DC sit the load Vdsat plus about 0.1 V under vdd at every corner.} 440 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 520 0 0 {name=M15 L=8 W=1 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 550 0 0 {name=l57 lab=divider_gate}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=divider_gate}
@@ -122,25 +122,25 @@ C {lab_pin.sym} 1980 520 0 0 {name=l70 lab=cancel_bias}
 C {lab_pin.sym} 2020 550 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2020 520 0 0 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l73 lab=in}
+C {lab_pin.sym} 20 810 0 0 {name=l73 lab=mid19a}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=divider_gate}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=divider}
 C {lab_pin.sym} 20 780 0 0 {name=l76 lab=vdd}
 T {pair 1: always feeds in} 40 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M20 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 750 0 0 {name=l77 lab=in}
+C {lab_pin.sym} 420 750 0 0 {name=l77 lab=mid20a}
 C {lab_pin.sym} 380 780 0 0 {name=l78 lab=cancel_bias}
 C {lab_pin.sym} 420 810 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 420 780 0 0 {name=l80 lab=vss}
 T {cancels the 17 nA of M19} 440 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 780 0 0 {name=M21 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 810 0 0 {name=l81 lab=pair2}
+C {lab_pin.sym} 820 810 0 0 {name=l81 lab=mid21a}
 C {lab_pin.sym} 780 780 0 0 {name=l82 lab=divider_gate}
 C {lab_pin.sym} 820 750 0 0 {name=l83 lab=divider}
 C {lab_pin.sym} 820 780 0 0 {name=l84 lab=vdd}
 T {pair 2: joins in for solid-state or reset} 840 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M22 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 750 0 0 {name=l85 lab=pair2}
+C {lab_pin.sym} 1220 750 0 0 {name=l85 lab=mid22a}
 C {lab_pin.sym} 1180 780 0 0 {name=l86 lab=cancel_bias}
 C {lab_pin.sym} 1220 810 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=vss}
@@ -211,12 +211,12 @@ C {lab_pin.sym} 1620 1330 0 0 {name=l132 lab=out}
 C {lab_pin.sym} 1580 1300 0 0 {name=l133 lab=range_b}
 C {lab_pin.sym} 1620 1270 0 0 {name=l134 lab=cf2}
 C {lab_pin.sym} 1620 1300 0 0 {name=l135 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1300 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1270 0 0 {name=l136 lab=cf2}
-C {lab_pin.sym} 1980 1300 0 0 {name=l137 lab=range_b}
-C {lab_pin.sym} 2020 1330 0 0 {name=l138 lab=vss}
-C {lab_pin.sym} 2020 1300 0 0 {name=l139 lab=vss}
-T {grounds C2 in the gas range} 2040 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1270 0 0 {name=l136 lab=divider_ref}
+C {lab_pin.sym} 1980 1300 0 0 {name=l137 lab=range_q}
+C {lab_pin.sym} 2020 1330 0 0 {name=l138 lab=cf2}
+C {lab_pin.sym} 2020 1300 0 0 {name=l139 lab=vdd}
+T {Parks C2 on divider_ref in the gas range. It sits within the DC offset of out, so a range change moves almost no charge through C2.} 2040 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l140 lab=reset_b}
 C {lab_pin.sym} -20 1560 0 0 {name=l141 lab=reset}
@@ -410,3 +410,75 @@ C {lab_pin.sym} 380 3380 0 0 {name=l_m83_g lab=reset_b}
 C {lab_pin.sym} 420 3350 0 0 {name=l_m83_s lab=in}
 C {lab_pin.sym} 420 3380 0 0 {name=l_m83_b lab=vdd}
 T {joins M53 while the powered-down input sits near vdd} 440 3360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3640 0 0 {name=M85 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3670 0 0 {name=l_m85_d lab=in}
+C {lab_pin.sym} -20 3640 0 0 {name=l_m85_g lab=divider_gate}
+C {lab_pin.sym} 20 3610 0 0 {name=l_m85_s lab=mid19a}
+C {lab_pin.sym} 20 3640 0 0 {name=l_m85_b lab=vdd}
+T {M19 as two strings of two units, four mismatch draws} 40 3620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3640 0 0 {name=M86 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 3670 0 0 {name=l_m86_d lab=mid19b}
+C {lab_pin.sym} 380 3640 0 0 {name=l_m86_g lab=divider_gate}
+C {lab_pin.sym} 420 3610 0 0 {name=l_m86_s lab=divider}
+C {lab_pin.sym} 420 3640 0 0 {name=l_m86_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3640 0 0 {name=M87 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 3670 0 0 {name=l_m87_d lab=in}
+C {lab_pin.sym} 780 3640 0 0 {name=l_m87_g lab=divider_gate}
+C {lab_pin.sym} 820 3610 0 0 {name=l_m87_s lab=mid19b}
+C {lab_pin.sym} 820 3640 0 0 {name=l_m87_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3640 0 0 {name=M88 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3610 0 0 {name=l_m88_d lab=in}
+C {lab_pin.sym} 1180 3640 0 0 {name=l_m88_g lab=cancel_bias}
+C {lab_pin.sym} 1220 3670 0 0 {name=l_m88_s lab=mid20a}
+C {lab_pin.sym} 1220 3640 0 0 {name=l_m88_b lab=vss}
+T {M20 as two strings of two units, four mismatch draws} 1240 3620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3640 0 0 {name=M89 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3610 0 0 {name=l_m89_d lab=mid20b}
+C {lab_pin.sym} 1580 3640 0 0 {name=l_m89_g lab=cancel_bias}
+C {lab_pin.sym} 1620 3670 0 0 {name=l_m89_s lab=vss}
+C {lab_pin.sym} 1620 3640 0 0 {name=l_m89_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3640 0 0 {name=M90 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3610 0 0 {name=l_m90_d lab=in}
+C {lab_pin.sym} 1980 3640 0 0 {name=l_m90_g lab=cancel_bias}
+C {lab_pin.sym} 2020 3670 0 0 {name=l_m90_s lab=mid20b}
+C {lab_pin.sym} 2020 3640 0 0 {name=l_m90_b lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3900 0 0 {name=M91 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3930 0 0 {name=l_m91_d lab=pair2}
+C {lab_pin.sym} -20 3900 0 0 {name=l_m91_g lab=divider_gate}
+C {lab_pin.sym} 20 3870 0 0 {name=l_m91_s lab=mid21a}
+C {lab_pin.sym} 20 3900 0 0 {name=l_m91_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3900 0 0 {name=M92 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 3930 0 0 {name=l_m92_d lab=mid21b}
+C {lab_pin.sym} 380 3900 0 0 {name=l_m92_g lab=divider_gate}
+C {lab_pin.sym} 420 3870 0 0 {name=l_m92_s lab=divider}
+C {lab_pin.sym} 420 3900 0 0 {name=l_m92_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3900 0 0 {name=M93 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 3930 0 0 {name=l_m93_d lab=pair2}
+C {lab_pin.sym} 780 3900 0 0 {name=l_m93_g lab=divider_gate}
+C {lab_pin.sym} 820 3870 0 0 {name=l_m93_s lab=mid21b}
+C {lab_pin.sym} 820 3900 0 0 {name=l_m93_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3900 0 0 {name=M94 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3870 0 0 {name=l_m94_d lab=pair2}
+C {lab_pin.sym} 1180 3900 0 0 {name=l_m94_g lab=cancel_bias}
+C {lab_pin.sym} 1220 3930 0 0 {name=l_m94_s lab=mid22a}
+C {lab_pin.sym} 1220 3900 0 0 {name=l_m94_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3900 0 0 {name=M95 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3870 0 0 {name=l_m95_d lab=mid22b}
+C {lab_pin.sym} 1580 3900 0 0 {name=l_m95_g lab=cancel_bias}
+C {lab_pin.sym} 1620 3930 0 0 {name=l_m95_s lab=vss}
+C {lab_pin.sym} 1620 3900 0 0 {name=l_m95_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3900 0 0 {name=M96 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3870 0 0 {name=l_m96_d lab=pair2}
+C {lab_pin.sym} 1980 3900 0 0 {name=l_m96_g lab=cancel_bias}
+C {lab_pin.sym} 2020 3930 0 0 {name=l_m96_s lab=mid22b}
+C {lab_pin.sym} 2020 3900 0 0 {name=l_m96_b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4420 0 0 {name=M97 L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4450 0 0 {name=l_m97_d lab=divider_ref}
+C {lab_pin.sym} -20 4420 0 0 {name=l_m97_g lab=ib_fb}
+C {lab_pin.sym} 20 4390 0 0 {name=l_m97_s lab=vdd}
+C {lab_pin.sym} 20 4420 0 0 {name=l_m97_b lab=vdd}
+T {0.58 uA into divider_ref, 0.24 uA of it through M14} 40 4400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4420 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 4390 0 0 {name=l_c6_t lab=vdd}
+C {lab_pin.sym} 400 4450 0 0 {name=l_c6_b lab=divider_ref}
+T {holds divider_ref while C2 switches} 440 4400 0 0 0.2 0.2 {}

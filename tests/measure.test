@@ -252,4 +252,45 @@ test line-garbled {a value that is not a number, unequal lists or one x value fa
     list [catch {measure::line_fit {5 10 15} {550 nan 1050}}] [catch {measure::line_fit {5 10 15} {550 800}}] [catch {measure::line_fit {10 10 10} {1 2 3}}] [catch {measure::line_fit {} {}}]
 } -result {1 1 1 1}
 
+# Build a ramp of a given slope that starts at 1 us and runs to 5 us
+proc ramp {slope} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {1e-6 + $i*10e-9}]
+        lappend times $t
+        lappend values [expr {1.2 + $slope*($t - 1e-6)}]
+    }
+    list $times $values
+}
+
+test drift-known {a rise of 1 mV over the 2 us before an event at 4 us is 0.2 percent of 500 mV} -body {
+    lassign [ramp 500.0] times values
+    set percent [measure::drift $times $values 4e-6 2e-6 0.5]
+    near $percent [expr {0.2*0.9}] 1e-6
+} -result 1
+
+test drift-sign {a falling output gives a negative drift, and a flat one none} -body {
+    lassign [ramp -500.0] times values
+    set falling [measure::drift $times $values 4e-6 2e-6 0.5]
+    lassign [ramp 0.0] times values
+    set flat [measure::drift $times $values 4e-6 2e-6 0.5]
+    list [near $falling -0.18 1e-6] [near $flat 0 1e-9]
+} -result {1 1}
+
+test drift-missing {a record that starts too late, ends too early or is empty fails} -body {
+    lassign [ramp 500.0] times values
+    list [catch {measure::drift $times $values 2.5e-6 2e-6 0.5}] [catch {measure::drift $times $values 6e-6 2e-6 0.5}] \
+        [catch {measure::drift {} {} 4e-6 2e-6 0.5}] [catch {measure::drift $times [lrange $values 1 end] 4e-6 2e-6 0.5}]
+} -result {1 1 1 1}
+
+test largest-size {the value of largest size keeps its sign, in both orders} -body {
+    list [measure::largest_size {0.02 -0.05}] [measure::largest_size {-0.05 0.02}] \
+        [measure::largest_size {0.05 -0.02}] [measure::largest_size {-0.02 0.05}]
+} -result {-0.05 -0.05 0.05 0.05}
+
+test largest-size-garbled {an empty list or a value that is not a number fails} -body {
+    list [catch {measure::largest_size {}}] [catch {measure::largest_size {0.1 nan}}] [catch {measure::largest_size {0.1 x}}]
+} -result {1 1 1}
+
 cleanupTests

@@ -398,3 +398,39 @@ proc measure::decay_time {times values baseline from to} {
     }
     expr {($to - $from)/log($first/$second)}
 }
+
+# Drift of a signal over the span before an event, in percent of full scale
+#
+# Each end is the mean over a tenth of the span, so a single glitch at one
+# instant does not set the figure. A rise is positive.
+proc measure::drift {times values event_time span full_scale} {
+    if {$span <= 0 || $full_scale <= 0} {
+        error "measure: drift needs a positive span and full scale"
+    }
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: drift needs two equal lists of two samples or more"
+    }
+    set start [expr {$event_time - $span}]
+    if {$start < [lindex $times 0] || $event_time > [lindex $times end]} {
+        error "measure: the record does not cover the span before $event_time"
+    }
+    set edge [expr {$span/10.0}]
+    set first [measure::mean $times $values $start [expr {$start + $edge}]]
+    set last [measure::mean $times $values [expr {$event_time - $edge}] $event_time]
+    expr {100.0*($last - $first)/$full_scale}
+}
+
+# Value of largest size in a list, with its sign
+proc measure::largest_size {values} {
+    if {[llength $values] == 0} {
+        error "measure: largest_size needs at least one value"
+    }
+    set best {}
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: value that is not a number: '$value'"
+        }
+        if {$best eq "" || abs($value) > abs($best)} { set best $value }
+    }
+    return $best
+}
