@@ -12,13 +12,13 @@
 
 vdd vdd 0 {vdd}
 
-* Gas event of 50 fC at 4 us, tracking throughout
+* Gas event of 50 fC at 21 us, tracking throughout
 xchannel in out hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
-xdetector in 0 gas_detector q=50f start=4u
+xdetector in 0 gas_detector q=50f start=21u
 cload out 0 2p
 xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
-* Controls: reset opens at 1 us and clamp at 2 us, active, tracking, solid-state range
+* Controls: the event waits 20 us for the CSA output DC after the reset opens at 1 us; clamp opens at 2 us, active, tracking, solid-state range
 xbias_en bias_en vdd 0 control_level level={vdd}
 vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xreset reset_level reset vdd 0 control_buffer
@@ -30,7 +30,7 @@ xrange range_q vdd 0 control_level level={vdd}
 .control
 set num_threads=1
 save v(out)
-tran 5n 15.5u
+tran 5n 32.5u
 linearize v(out)
 wrdata baseline_out.txt v(out)
 .endc

@@ -12,18 +12,18 @@
 
 vdd vdd 0 {vdd}
 
-* Five gas events from 0 to 100 fC at 4 us, hold 260 ns after their start
+* Five gas events from 0 to 100 fC at 21 us, hold 260 ns after their start
 xchannel0 in0 out0 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
-xdetector0 in0 0 gas_detector q=0 start=4u
+xdetector0 in0 0 gas_detector q=0 start=21u
 xchannel1 in1 out1 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
-xdetector1 in1 0 gas_detector q=25f start=4u
+xdetector1 in1 0 gas_detector q=25f start=21u
 xchannel2 in2 out2 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
-xdetector2 in2 0 gas_detector q=50f start=4u
+xdetector2 in2 0 gas_detector q=50f start=21u
 xchannel3 in3 out3 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
-xdetector3 in3 0 gas_detector q=75f start=4u
+xdetector3 in3 0 gas_detector q=75f start=21u
 xchannel4 in4 out4 hold bias_en reset clamp range_q tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_core
-xdetector4 in4 0 gas_detector q=100f start=4u
-xcharge4_again in4 0 gas_charge q=100f start=64u
+xdetector4 in4 0 gas_detector q=100f start=21u
+xcharge4_again in4 0 gas_charge q=100f start=81u
 cload0 out0 0 2p
 cload1 out1 0 2p
 cload2 out2 0 2p
@@ -31,32 +31,36 @@ cload3 out3 0 2p
 cload4 out4 0 2p
 xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
-* Controls: reset opens at 1 us and clamp at 2 us, active, gas range, hold at 4.26 us and again
-* at 64.26 us for a second full-scale event 60 us after the first, once its tail is cut
+* Controls: reset opens at 1 us and clamp at 2 us, active, gas range, hold at 21.26 us and again
+* at 81.26 us for a second full-scale event 60 us after the first, once its tail is cut
 xbias_en bias_en vdd 0 control_level level={vdd}
 vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xreset reset_level reset vdd 0 control_buffer
 vclamp clamp_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 xclamp clamp_level clamp vdd 0 control_buffer
 xrange range_q vdd 0 control_level level=0
-vhold hold_level 0 pwl(0 0 4.26u 0 4.261u {vdd} 5u {vdd} 5.001u 0 64.26u 0 64.261u {vdd})
+vhold hold_level 0 pwl(0 0 21.26u 0 21.261u {vdd} 22u {vdd} 22.001u 0 81.26u 0 81.261u {vdd})
 xhold hold_level hold vdd 0 control_buffer
 
 .control
 set num_threads=1
 save v(out0) v(out1) v(out2) v(out3) v(out4)
-tran 2n 64.7u 0 10n
-meas tran held0 avg v(out0) from=4.4u to=4.6u
-meas tran held1 avg v(out1) from=4.4u to=4.6u
-meas tran held2 avg v(out2) from=4.4u to=4.6u
-meas tran held3 avg v(out3) from=4.4u to=4.6u
-meas tran held4 avg v(out4) from=4.4u to=4.6u
-meas tran before_again avg v(out4) from=63.5u to=63.99u
-meas tran held_again avg v(out4) from=64.4u to=64.6u
+tran 2n 81.7u 0 10n
+meas tran held0 avg v(out0) from=21.4u to=21.6u
+meas tran held1 avg v(out1) from=21.4u to=21.6u
+meas tran held2 avg v(out2) from=21.4u to=21.6u
+meas tran held3 avg v(out3) from=21.4u to=21.6u
+meas tran held4 avg v(out4) from=21.4u to=21.6u
+meas tran before_again avg v(out4) from=80.5u to=80.99u
+meas tran held_again avg v(out4) from=81.4u to=81.6u
 
 * Place the second charge on the empty channel's pedestal by its own step
 let again = held0 + held_again - before_again
 echo "0 25 50 75 100 100" > inl_charges.txt
 echo "$&held0 $&held1 $&held2 $&held3 $&held4 $&again" > inl_held.txt
+
+* Keep the outputs for their drift before the event
+linearize v(out0) v(out1) v(out2) v(out3) v(out4)
+wrdata inl_out.txt v(out0) v(out1) v(out2) v(out3) v(out4)
 .endc
 .end

@@ -212,11 +212,11 @@ C {lab_pin.sym} 1580 1300 0 0 {name=l133 lab=range_b}
 C {lab_pin.sym} 1620 1270 0 0 {name=l134 lab=cf2}
 C {lab_pin.sym} 1620 1300 0 0 {name=l135 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1270 0 0 {name=l136 lab=divider_ref}
+C {lab_pin.sym} 2020 1270 0 0 {name=l136 lab=park}
 C {lab_pin.sym} 1980 1300 0 0 {name=l137 lab=range_q}
 C {lab_pin.sym} 2020 1330 0 0 {name=l138 lab=cf2}
 C {lab_pin.sym} 2020 1300 0 0 {name=l139 lab=vdd}
-T {Parks C2 on divider_ref in the gas range. It sits within the DC offset of out, so a range change moves almost no charge through C2.} 2040 1280 0 0 0.2 0.2 {}
+T {Parks C2 on a filtered copy of divider_ref in the gas range. It sits within the DC offset of out, so a range change moves almost no charge through C2.} 2040 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l140 lab=reset_b}
 C {lab_pin.sym} -20 1560 0 0 {name=l141 lab=reset}
@@ -482,3 +482,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4420 0 0 {name=C6 model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 400 4390 0 0 {name=l_c6_t lab=vdd}
 C {lab_pin.sym} 400 4450 0 0 {name=l_c6_b lab=divider_ref}
 T {holds divider_ref while C2 switches} 440 4400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 4800 0 0 {name=R5 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 4770 0 0 {name=l_r5_p lab=divider_ref}
+C {lab_pin.sym} 800 4830 0 0 {name=l_r5_m lab=park}
+C {lab_pin.sym} 780 4800 0 0 {name=l_r5_b lab=vss}
+T {Filters the park node to about 20 kHz with C7. Unfiltered, the noise of divider_ref reaches in through C2 and raised the ENC by 4%.} 840 4780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4800 0 0 {name=C7 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 4770 0 0 {name=l_c7_t lab=vdd}
+C {lab_pin.sym} 1200 4830 0 0 {name=l_c7_b lab=park}

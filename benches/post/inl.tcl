@@ -21,3 +21,11 @@ lassign [measure::inl $charges $held $full_scale] percent
 measure::figure inl_pct $percent
 measure::figure gain_mv_fc [expr {1e3*$slope}]
 measure::figure full_scale_mv [expr {1e3*$full_scale}]
+
+# Report the largest output drift of the five channels before their events at 21 us
+set outputs [measure::read_wrdata [file join $env(SIGNOFF_DIR) inl_out.txt] {0 1 2 3 4}]
+set drifts {}
+foreach index {0 1 2 3 4} {
+    lappend drifts [measure::drift [dict get $outputs x] [dict get $outputs $index] 21e-6 2e-6 0.5]
+}
+measure::figure drift_pct [measure::largest_size $drifts]
