@@ -40,7 +40,7 @@ xclamp clamp_level clamp vdd 0 control_buffer
 
 .control
 set num_threads=1
-tran 1n 21.8u
+tran 1n 21.8u 0 5n
 meas tran base_gas avg v(out_gas) from=20.5u to=20.99u
 meas tran held_gas avg v(out_gas) from=21.4u to=21.6u
 meas tran base_si avg v(out_si) from=20.5u to=20.99u

@@ -201,12 +201,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1300 0 0 {name=C2 model=cap_mim_m3_1 W=9.8
 C {lab_pin.sym} 800 1270 0 0 {name=l126 lab=in}
 C {lab_pin.sym} 800 1330 0 0 {name=l127 lab=cf2}
 T {second 0.2 pF for solid-state} 840 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=M29 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1270 0 0 {name=l128 lab=out}
 C {lab_pin.sym} 1180 1300 0 0 {name=l129 lab=range_q}
 C {lab_pin.sym} 1220 1330 0 0 {name=l130 lab=cf2}
 C {lab_pin.sym} 1220 1300 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1300 0 0 {name=M30 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1300 0 0 {name=M30 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1330 0 0 {name=l132 lab=out}
 C {lab_pin.sym} 1580 1300 0 0 {name=l133 lab=range_b}
 C {lab_pin.sym} 1620 1270 0 0 {name=l134 lab=cf2}
@@ -216,6 +216,7 @@ C {lab_pin.sym} 2020 1270 0 0 {name=l136 lab=park}
 C {lab_pin.sym} 1980 1300 0 0 {name=l137 lab=range_q}
 C {lab_pin.sym} 2020 1330 0 0 {name=l138 lab=cf2}
 C {lab_pin.sym} 2020 1300 0 0 {name=l139 lab=vdd}
+T {Low-Vt M30 keeps the C2 switch on over the whole solid-state swing, now that out sits near the top. The standard one left it weak mid-swing at ss_cold and bent the linearity.} 1640 1240 0 0 0.2 0.2 {}
 T {Parks C2 on a filtered copy of divider_ref in the gas range. It sits within the DC offset of out, so a range change moves almost no charge through C2.} 2040 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l140 lab=reset_b}

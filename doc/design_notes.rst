@@ -1000,3 +1000,73 @@ The fit keeps the plateau and the pole-zero exact and leaves about 5% rms
 on the pulse, so the model's peak is 4 to 6% low and about 20 ns early. The
 model row compares residuals in percent of each one's own peak, and the
 model's guide lists what the model leaves out.
+
+CSA operating point and range change
+------------------------------------
+
+The CSA output DC was set by an lvt diode under vdd (M14). Its drop falls
+with temperature and with the fast corner while the load's Vdsat rises, so
+at ff_hot the load M4 kept 75 mV over Vdsat in the typical sample and went
+into triode in some mismatch samples, and at ss 1.7 V -20 C with low
+passives the output sat 0.6 V under vdd, which left the cascode M3 too
+little room at the bottom of a full-scale solid-state swing.
+
+divider_ref is now a follower from the load's own gate (M14, pfet_01v8 on
+its own well, in deep weak inversion, 0.24 uA of the 0.58 uA that M97
+brings). The load's threshold cancels, so out sits the load's Vdsat plus
+roughly 0.1 V (more when hot) under vdd at every corner. The feedback pair
+that feeds in (M19 and M20, and M21 and M22 of pair 2) is now two strings of
+two units each. A unit's mismatch is multiplied by N R1 (about 42 MOhm in
+the gas range) at the output, so four mismatch draws instead of one halve
+the spread of the output DC.
+
+In the gas range the free plate of C2 is parked on park, a copy of
+divider_ref filtered by R5 and C7, instead of vss. park sits within the
+output's DC offset of out, so a range change moves a few femtocoulombs
+through C2 instead of about 330 fC. Parked on divider_ref itself, C2
+carried that node's noise into in and raised the ENC at tt from 1494 to
+1559 e-. With the filter it reads 1473 e-.
+
+The figures below come from `signoff sim` on this configuration
+(`csa_margin`, `csa_range`, `noise` and the channel benches), once each.
+
+| Figure | Before | After |
+|---|---|---|
+| csa_out DC at ff_hot, 30 samples | 1.522 to 1.803 V, sigma 74 mV | 1.479 to 1.646 V, sigma 38 mV |
+| smallest margin at the settled DC, ff_hot, 30 samples | -57 mV (M4) | 96 mV |
+| smallest margin at the settled DC, ss_cold, 30 samples | | 90 mV |
+| M3 margin at the bottom of 200 fC on a 10% tail, ss_cold_rclow | -161 mV | 115 mV |
+| inl_si at ss_cold_rclow | 2.12% (events 3 us after the reset) | 0.83% |
+| ENC at tt (noise bench) | 1494 e- | 1473 e- |
+
+The margin bench reads the operating point with a DC input current that
+pulls out down by the charge over the corner's own Cf, which is where the
+output sits at the bottom of an event.
+
+Reset and settling
+------------------
+
+The reset does not leave the output at its settled DC, and this can't be
+mended by the reset alone. During reset all 50 feedback pairs feed in, so
+the DC is set by the mismatch of the whole array, and once reset opens only
+pair 1 feeds in and the DC is set by the mismatch of that one unit against
+its sink, times N R1. The output then moves between the two with tau_f
+(about 10 to 20 us). A reset that knew the settled DC would have to measure
+the unit's offset current through the same 42 MOhm, which takes tau_f.
+
+The difference is now about 38 mV sigma at ff_hot, and both ends keep every
+signal-path device 50 mV over Vdsat. The move barely reaches out, because
+the shaper's pole-zero cancels a decay with tau_f: the event, baseline,
+bypass and inl benches now place their events 20 us after the reset opens,
+and print drift_pct, the change of out over the 2 us before the event,
+which reads -0.0003% at ff_hot and -0.0025% at ss_cold_rclow.
+
+A range change at ff_hot in the range-change block bench (the sequencer's
+RANGE, CSA and SETTLE times as bench levels through kit inverters) leaves
+the CSA output 9 mV from a channel that stayed in the new range at ready,
+with the held 100 fC gas step 0.1% off and the solid-state tracking error
+0.06% of full scale.
+
+The event bench's maximum time step is 5 ns during the 20 us wait. Runs at
+2 ns and 5 ns agree within 0.01% on the gain, and the earlier 1 ns step
+read 1.1% lower at ff_hot.
