@@ -1027,17 +1027,33 @@ through C2 instead of about 330 fC. Parked on divider_ref itself, C2
 carried that node's noise into in and raised the ENC at tt from 1494 to
 1559 e-. With the filter it reads 1473 e-.
 
-The figures below come from `signoff sim` on this configuration
-(`csa_margin`, `csa_range`, `noise` and the channel benches), once each.
+The figures below come from ``signoff sim`` on this configuration
+(``csa_margin``, ``csa_range``, ``noise`` and the channel benches), once each.
 
-| Figure | Before | After |
-|---|---|---|
-| csa_out DC at ff_hot, 30 samples | 1.522 to 1.803 V, sigma 74 mV | 1.479 to 1.646 V, sigma 38 mV |
-| smallest margin at the settled DC, ff_hot, 30 samples | -57 mV (M4) | 96 mV |
-| smallest margin at the settled DC, ss_cold, 30 samples | | 90 mV |
-| M3 margin at the bottom of 200 fC on a 10% tail, ss_cold_rclow | -161 mV | 115 mV |
-| inl_si at ss_cold_rclow | 2.12% (events 3 us after the reset) | 0.83% |
-| ENC at tt (noise bench) | 1494 e- | 1473 e- |
+.. list-table:: CSA operating point, before and after
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - csa_out DC at ff_hot, 30 samples
+     - 1.522 to 1.803 V, sigma 74 mV
+     - 1.479 to 1.646 V, sigma 38 mV
+   * - smallest margin at the settled DC, ff_hot, 30 samples
+     - -57 mV (M4)
+     - 96 mV
+   * - smallest margin at the settled DC, ss_cold, 30 samples
+     - not run
+     - 90 mV
+   * - M3 margin at the bottom of 200 fC on a 10% tail, ss_cold_rclow
+     - -161 mV
+     - 115 mV
+   * - inl_si at ss_cold_rclow
+     - 2.12% (events 3 us after the reset)
+     - 0.63%
+   * - ENC at tt (noise bench)
+     - 1494 e-
+     - 1473 e-
 
 The margin bench reads the operating point with a DC input current that
 pulls out down by the charge over the corner's own Cf, which is where the
@@ -1054,19 +1070,57 @@ its sink, times N R1. The output then moves between the two with tau_f
 (about 10 to 20 us). A reset that knew the settled DC would have to measure
 the unit's offset current through the same 42 MOhm, which takes tau_f.
 
-The difference is now about 38 mV sigma at ff_hot, and both ends keep every
-signal-path device 50 mV over Vdsat. The move barely reaches out, because
+The settled DC now spreads with a sigma of 38 mV at ff_hot, and at the
+settled DC every signal-path device keeps 50 mV over Vdsat in every sample.
+The move barely reaches out, because
 the shaper's pole-zero cancels a decay with tau_f: the event, baseline,
 bypass and inl benches now place their events 20 us after the reset opens,
 and print drift_pct, the change of out over the 2 us before the event,
 which reads -0.0003% at ff_hot and -0.0025% at ss_cold_rclow.
 
-A range change at ff_hot in the range-change block bench (the sequencer's
-RANGE, CSA and SETTLE times as bench levels through kit inverters) leaves
-the CSA output 9 mV from a channel that stayed in the new range at ready,
-with the held 100 fC gas step 0.1% off and the solid-state tracking error
-0.06% of full scale.
+The range-change block bench (csa_range) drives reset, clamp and range_q
+as bench levels through kit inverters with the sequencer's RANGE (1 us),
+CSA (2 us) and SETTLE (4 us) times, in both directions, and compares each
+changed channel with one that stayed in the new range.
+
+.. list-table:: Range change in csa_range, changed channel against a stayed one
+   :header-rows: 1
+
+   * - Corner
+     - CSA output at ready against the stayed channel
+     - Held 100 fC gas step, solid-state to gas
+     - Tracking of 200 fC, gas to solid-state
+   * - tt
+     - +3.1 mV
+     - -0.014%
+     - 0.017% of full scale
+   * - ss_cold
+     - +9.6 mV
+     - -0.062%
+     - 0.087% of full scale
+   * - ff_hot
+     - -8.0 mV
+     - +0.093%
+     - 0.055% of full scale
 
 The event bench's maximum time step is 5 ns during the 20 us wait. Runs at
 2 ns and 5 ns agree within 0.01% on the gain, and the earlier 1 ns step
 read 1.1% lower at ff_hot.
+
+Solid-state linearity at ss_cold
+--------------------------------
+
+With out near the top, the standard-Vt pfet of the C2 switch (M30) had
+little overdrive over the lower half of the solid-state swing at ss_cold,
+and inl_si there rose from 0.61% to 1.30%. M30 is now low-Vt (W 8, L 0.35)
+and M29 twice as wide, which brings it to 1.01%.
+
+The rest is not mended. At ss_cold the solid-state pulse peaks at 242 ns
+and the hold at 200 ns reads its rising edge, so a few nanoseconds of delay
+that depend on the charge show up in the held value. The new CSA's output
+falls about 8% slower over the first 20 ns of a 100 fC charge than the old
+one at ss_cold (135 mV against 146 mV at 20 ns), with the same settled step.
+Reverting the C2 switches, the composite feedback units or lowering the
+output DC by 100 mV in a copy of the netlist each left that edge unchanged,
+so its cause is still open. A peaking-time code that puts the ss_cold peak
+near the hold time takes the rising edge out of the reading.
