@@ -1038,13 +1038,13 @@ The figures below come from ``signoff sim`` on this configuration
      - After
    * - csa_out DC at ff_hot, 30 samples
      - 1.522 to 1.803 V, sigma 74 mV
-     - 1.479 to 1.646 V, sigma 38 mV
+     - 1.488 to 1.625 V, sigma 36 mV
    * - smallest margin at the settled DC, ff_hot, 30 samples
      - -57 mV (M4)
-     - 96 mV
+     - 105 mV
    * - smallest margin at the settled DC, ss_cold, 30 samples
      - not run
-     - 90 mV
+     - 89 mV
    * - M3 margin at the bottom of 200 fC on a 10% tail, ss_cold_rclow
      - -161 mV
      - 115 mV
@@ -1070,7 +1070,7 @@ its sink, times N R1. The output then moves between the two with tau_f
 (about 10 to 20 us). A reset that knew the settled DC would have to measure
 the unit's offset current through the same 42 MOhm, which takes tau_f.
 
-The settled DC now spreads with a sigma of 38 mV at ff_hot, and at the
+The settled DC now spreads with a sigma of 36 mV at ff_hot, and at the
 settled DC every signal-path device keeps 50 mV over Vdsat in every sample.
 The move barely reaches out, because
 the shaper's pole-zero cancels a decay with tau_f: the event, baseline,
