@@ -1000,3 +1000,127 @@ The fit keeps the plateau and the pole-zero exact and leaves about 5% rms
 on the pulse, so the model's peak is 4 to 6% low and about 20 ns early. The
 model row compares residuals in percent of each one's own peak, and the
 model's guide lists what the model leaves out.
+
+CSA operating point and range change
+------------------------------------
+
+The CSA output DC was set by an lvt diode under vdd (M14). Its drop falls
+with temperature and with the fast corner while the load's Vdsat rises, so
+at ff_hot the load M4 kept 75 mV over Vdsat in the typical sample and went
+into triode in some mismatch samples, and at ss 1.7 V -20 C with low
+passives the output sat 0.6 V under vdd, which left the cascode M3 too
+little room at the bottom of a full-scale solid-state swing.
+
+divider_ref is now a follower from the load's own gate (M14, pfet_01v8 on
+its own well, in deep weak inversion, 0.24 uA of the 0.58 uA that M97
+brings). The load's threshold cancels, so out sits the load's Vdsat plus
+roughly 0.1 V (more when hot) under vdd at every corner. The feedback pair
+that feeds in (M19 and M20, and M21 and M22 of pair 2) is now two strings of
+two units each. A unit's mismatch is multiplied by N R1 (about 42 MOhm in
+the gas range) at the output, so four mismatch draws instead of one halve
+the spread of the output DC.
+
+In the gas range the free plate of C2 is parked on park, a copy of
+divider_ref filtered by R5 and C7, instead of vss. park sits within the
+output's DC offset of out, so a range change moves a few femtocoulombs
+through C2 instead of about 330 fC. Parked on divider_ref itself, C2
+carried that node's noise into in and raised the ENC at tt from 1494 to
+1559 e-. With the filter it reads 1473 e-.
+
+The figures below come from ``signoff sim`` on this configuration
+(``csa_margin``, ``csa_range``, ``noise`` and the channel benches), once each.
+
+.. list-table:: CSA operating point, before and after
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - csa_out DC at ff_hot, 30 samples
+     - 1.522 to 1.803 V, sigma 74 mV
+     - 1.488 to 1.625 V, sigma 36 mV
+   * - smallest margin at the settled DC, ff_hot, 30 samples
+     - -57 mV (M4)
+     - 105 mV
+   * - smallest margin at the settled DC, ss_cold, 30 samples
+     - not run
+     - 89 mV
+   * - M3 margin at the bottom of 200 fC on a 10% tail, ss_cold_rclow
+     - -161 mV
+     - 115 mV
+   * - inl_si at ss_cold_rclow
+     - 2.12% (events 3 us after the reset)
+     - 0.63%
+   * - ENC at tt (noise bench)
+     - 1494 e-
+     - 1473 e-
+
+The margin bench reads the operating point with a DC input current that
+pulls out down by the charge over the corner's own Cf, which is where the
+output sits at the bottom of an event.
+
+Reset and settling
+------------------
+
+The reset does not leave the output at its settled DC, and this can't be
+mended by the reset alone. During reset all 50 feedback pairs feed in, so
+the DC is set by the mismatch of the whole array, and once reset opens only
+pair 1 feeds in and the DC is set by the mismatch of that one unit against
+its sink, times N R1. The output then moves between the two with tau_f
+(about 10 to 20 us). A reset that knew the settled DC would have to measure
+the unit's offset current through the same 42 MOhm, which takes tau_f.
+
+The settled DC now spreads with a sigma of 36 mV at ff_hot, and at the
+settled DC every signal-path device keeps 50 mV over Vdsat in every sample.
+The move barely reaches out, because
+the shaper's pole-zero cancels a decay with tau_f: the event, baseline,
+bypass and inl benches now place their events 20 us after the reset opens,
+and print drift_pct, the change of out over the 2 us before the event,
+which reads -0.0003% at ff_hot and -0.0025% at ss_cold_rclow.
+
+The range-change block bench (csa_range) drives reset, clamp and range_q
+as bench levels through kit inverters with the sequencer's RANGE (1 us),
+CSA (2 us) and SETTLE (4 us) times, in both directions, and compares each
+changed channel with one that stayed in the new range.
+
+.. list-table:: Range change in csa_range, changed channel against a stayed one
+   :header-rows: 1
+
+   * - Corner
+     - CSA output at ready against the stayed channel
+     - Held 100 fC gas step, solid-state to gas
+     - Tracking of 200 fC, gas to solid-state
+   * - tt
+     - +3.1 mV
+     - -0.014%
+     - 0.017% of full scale
+   * - ss_cold
+     - +9.6 mV
+     - -0.062%
+     - 0.087% of full scale
+   * - ff_hot
+     - -8.0 mV
+     - +0.093%
+     - 0.055% of full scale
+
+The event bench's maximum time step is 5 ns during the 20 us wait. Runs at
+2 ns and 5 ns agree within 0.01% on the gain, and the earlier 1 ns step
+read 1.1% lower at ff_hot.
+
+Solid-state linearity at ss_cold
+--------------------------------
+
+With out near the top, the standard-Vt pfet of the C2 switch (M30) had
+little overdrive over the lower half of the solid-state swing at ss_cold,
+and inl_si there rose from 0.61% to 1.30%. M30 is now low-Vt (W 8, L 0.35)
+and M29 twice as wide, which brings it to 1.01%.
+
+The rest is not mended. At ss_cold the solid-state pulse peaks at 242 ns
+and the hold at 200 ns reads its rising edge, so a few nanoseconds of delay
+that depend on the charge show up in the held value. The new CSA's output
+falls about 8% slower over the first 20 ns of a 100 fC charge than the old
+one at ss_cold (135 mV against 146 mV at 20 ns), with the same settled step.
+Reverting the C2 switches, the composite feedback units or lowering the
+output DC by 100 mV in a copy of the netlist each left that edge unchanged,
+so its cause is still open. A peaking-time code that puts the ss_cold peak
+near the hold time takes the rising edge out of the reading.
