@@ -14,11 +14,11 @@ vdd vdd 0 {vdd}
 * One chain a charge: gas-range CSA, bypassed filter, shaper
 * The filter is bypassed so the shaper sees the CSA's own decay with a flat
 * gain, and the CSA runs in the gas range for the full 500 mV swing.
-.subckt pz_chain in shaper_out csa_out vdd vss
+.subckt pz_chain in shaper_out csa_out tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss
 xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd vss bias
 xcsa in csa_out reset gas bias_en ib_csa ib_fb vdd vss csa
 xdeconv csa_out deconv_out clamp bypass ib_dec vref_dec vdd vss deconv
-xshaper deconv_out shaper_out ib_sh ib_pz vref_sh vdd vss shaper
+xshaper deconv_out shaper_out ib_sh ib_pz vref_sh tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss shaper
 xtrackhold shaper_out out hold bias_en ib_th vdd vss trackhold
 cload out vss 2p
 xbias_en bias_en vdd vss control_level level={vdd}
@@ -32,12 +32,13 @@ xclamp clamp_level clamp vdd vss control_buffer
 .ends
 
 * Fast charges of 10, 50 and 100 fC at 4 us
-xchain10 in10 out10 csa10 vdd 0 pz_chain
+xchain10 in10 out10 csa10 tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 pz_chain
 xdetector10 in10 0 fast_detector q=10f start=4u
-xchain50 in50 out50 csa50 vdd 0 pz_chain
+xchain50 in50 out50 csa50 tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 pz_chain
 xdetector50 in50 0 fast_detector q=50f start=4u
-xchain100 in100 out100 csa100 vdd 0 pz_chain
+xchain100 in100 out100 csa100 tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 pz_chain
 xdetector100 in100 0 fast_detector q=100f start=4u
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd vss bias
 xcsa in csa_out reset range_q bias_en ib_csa ib_fb vdd vss csa
 xdeconv csa_out deconv_out clamp range_q ib_dec vref_dec vdd vss deconv
-xshaper deconv_out shaper_out ib_sh ib_pz vref_sh vdd vss shaper
+xshaper deconv_out shaper_out ib_sh ib_pz vref_sh tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss shaper
 xtrackhold shaper_out out hold bias_en ib_th vdd vss trackhold
 xwires in csa_out deconv_out shaper_out out ib_csa ib_fb ib_pz ib_dec ib_sh ib_th
 + vref_dec vref_sh hold bias_en reset clamp range_q vss wireload

@@ -252,4 +252,40 @@ test line-garbled {a value that is not a number, unequal lists or one x value fa
     list [catch {measure::line_fit {5 10 15} {550 nan 1050}}] [catch {measure::line_fit {5 10 15} {550 800}}] [catch {measure::line_fit {10 10 10} {1 2 3}}] [catch {measure::line_fit {} {}}]
 } -result {1 1 1 1}
 
+test worst-magnitude {the value of largest magnitude keeps its sign, in either order} -body {
+    list [measure::worst_magnitude {0.3 -0.9}] [measure::worst_magnitude {-0.9 0.3}] \
+        [measure::worst_magnitude {0.2 -0.1}] [measure::worst_magnitude {-0.1 0.2}]
+} -result {-0.9 -0.9 0.2 0.2}
+
+test worst-magnitude-garbled {an empty list or a value that is not a number fails} -body {
+    list [catch {measure::worst_magnitude {}}] [catch {measure::worst_magnitude {0.1 abc}}]
+} -result {1 1}
+
+# A peak time of 200 ns plus 10 ns a code, counting each run
+proc peak_of_code {code} {
+    incr ::code_runs
+    expr {200.0 + 10.0*$code}
+}
+
+test nearest-code-known {the code nearest the target is found in at most six runs} -body {
+    set result {}
+    foreach target {260 263 267 199 400} {
+        set ::code_runs 0
+        lassign [measure::nearest_code peak_of_code $target 16] code figures
+        lappend result $code [expr {$::code_runs <= 6}] [dict get $figures $code]
+    }
+    set result
+} -result {6 1 260.0 6 1 260.0 7 1 270.0 0 1 200.0 15 1 350.0}
+
+test nearest-code-falling-gap {a figure with an uneven step picks the nearer side} -body {
+    lassign [measure::nearest_code {apply {{code} {expr {$code < 9 ? 240.0 + $code : 300.0 + $code}}}} 258 16] below
+    lassign [measure::nearest_code {apply {{code} {expr {$code < 9 ? 240.0 + $code : 262.0 + $code}}}} 265 16] above
+    list $below $above
+} -result {8 9}
+
+test nearest-code-garbled {a figure that is not a number or a bad count fails} -body {
+    list [catch {measure::nearest_code {apply {{code} {return nan?}}} 260 16}] \
+        [catch {measure::nearest_code peak_of_code 260 0}] [catch {measure::nearest_code peak_of_code 260 x}]
+} -result {1 1 1}
+
 cleanupTests

@@ -13,12 +13,18 @@ ipz ib_pz 0 2u
 ith ib_th 0 5u
 vref vref_sh 0 0.70
 
+* hold the peaking-time code at 6, the nominal
+vtrim0 tp_trim0 0 0
+vtrim1 tp_trim1 0 1.8
+vtrim2 tp_trim2 0 1.8
+vtrim3 tp_trim3 0 0
+
 * drive a 5 ns step that decays with the 10 us tail, through 1 kOhm
 .param amp=0.25 vin_dc=0.8
 bsrc src 0 v = vin_dc + amp*min(max((time-1u)/5n,0),1)*exp(-max(time-1u,0)/10u)
 rsrc src in 1k
 
-xdut in out ib_sh ib_pz vref_sh vdd vss shaper
+xdut in out ib_sh ib_pz vref_sh tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss shaper
 xth out held vss vddth ib_th vddth vss trackhold
 cload held 0 2p
 

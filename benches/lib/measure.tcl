@@ -398,3 +398,67 @@ proc measure::decay_time {times values baseline from to} {
     }
     expr {($to - $from)/log($first/$second)}
 }
+
+# Value of largest magnitude, with its sign
+proc measure::worst_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to compare"
+    }
+    set worst {}
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+        if {$worst eq "" || abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
+# Code whose figure lies nearest a target, for a figure that rises with the code
+#
+# The command is called with a code from 0 to count - 1 and returns the
+# figure. A bisection finds the first code at or above the target, and the
+# code below it is compared. Returns the code and a dict of every figure run.
+proc measure::nearest_code {command target count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "measure: code count '$count' is not a positive integer"
+    }
+    set figures [dict create]
+
+    # Bisect for the first code at or above the target
+    set low 0
+    set high $count
+    while {$low < $high} {
+        set middle [expr {($low + $high)/2}]
+        if {[measure::code_figure $command figures $middle] >= $target} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+
+    # Compare it with the code below
+    set best {}
+    foreach code [list [expr {$low - 1}] $low] {
+        if {$code < 0 || $code >= $count} { continue }
+        set distance [expr {abs([measure::code_figure $command figures $code] - $target)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    list $best $figures
+}
+
+# Figure of one code, run once and kept in the caller's dict
+proc measure::code_figure {command name code} {
+    upvar 1 $name figures
+    if {![dict exists $figures $code]} {
+        set figure [{*}$command $code]
+        if {![string is double -strict $figure]} {
+            error "measure: code $code gave '$figure', not a number"
+        }
+        dict set figures $code $figure
+    }
+    dict get $figures $code
+}

@@ -10,7 +10,8 @@ vdd vdd 0 {vdd}
 * Filter with its bias, loaded by the shaper
 xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd 0 bias
 xdeconv in deconv_out clamp range_q ib_dec vref_dec vdd 0 deconv
-xshaper deconv_out shaper_out ib_sh ib_pz vref_sh vdd 0 shaper
+xshaper deconv_out shaper_out ib_sh ib_pz vref_sh tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 shaper
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 xsink_csa ib_csa vdd bias_sink
 xsink_fb ib_fb vdd bias_sink
 xsink_th ib_th vdd bias_sink

@@ -9,7 +9,8 @@ vdd vdd 0 {vdd}
 
 * Shaper with its bias, loaded by the track-and-hold
 xbias bias_en ib_csa ib_fb ib_pz ib_dec ib_sh ib_th vref_dec vref_sh vdd 0 bias
-xshaper in shaper_out ib_sh ib_pz vref_sh vdd 0 shaper
+xshaper in shaper_out ib_sh ib_pz vref_sh tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 shaper
+xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 xtrackhold shaper_out out hold bias_en ib_th vdd 0 trackhold
 cload out 0 2p
 xsink_csa ib_csa vdd bias_sink
