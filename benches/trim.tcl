@@ -6,6 +6,9 @@ set run_dir $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set temp $env(SIGNOFF_TEMP)
+if {![string is double -strict $temp]} {
+    error "trim: SIGNOFF_TEMP is not a number: $temp"
+}
 set target_ns 260.0
 set event_time 4e-6
 set cold -20
@@ -50,44 +53,57 @@ proc peak_ns {times values} {
     expr {($when - $event_time)*1e9}
 }
 
-# Gas peak of one code at one temperature
+# Gas peak of one code at one temperature, run once
 proc code_peak {temperature code} {
+    global peaks
+    if {[info exists peaks($code,$temperature)]} {
+        return $peaks($code,$temperature)
+    }
     set name peak_${code}_[string map {- m} $temperature]
     set data [measure::read_wrdata [run_deck peak $name $code $temperature] {shaper}]
     set peak [peak_ns [dict get $data x] [dict get $data shaper]]
     puts [format "trim: code %d peaks at %.1f ns at %s C" $code $peak $temperature]
+    set peaks($code,$temperature) $peak
     return $peak
 }
 
-# Search the code at the corner
-lassign [measure::nearest_code [list code_peak $temp] $target_ns 16] code searched
+# Middle of the peaks at both ends of the temperature range
+proc code_middle {code} {
+    global cold hot
+    expr {0.5*([code_peak $cold $code] + [code_peak $hot $code])}
+}
+
+# Search the code that centres the two ends on the target
+# The code holds at both ends of the range, so the search centres their
+# peaks rather than the corner's alone.
+lassign [measure::nearest_code code_middle $target_ns 16] code searched
 puts "trim: [dict size $searched] codes run, code $code chosen"
 measure::figure trim_code $code
 
-# Gain, peak and baseline at the chosen code
-set data [measure::read_wrdata [run_deck event event $code $temp] {track held shaper}]
+# Gain and baseline at the chosen code
+set data [measure::read_wrdata [run_deck event event $code $temp] {track held}]
 set times [dict get $data x]
-set peak [peak_ns $times [dict get $data shaper]]
 set held [dict get $data held]
 set base [measure::mean $times $held 3.5e-6 3.99e-6]
 set step [measure::mean $times $held 4.4e-6 4.6e-6]
 lassign [measure::residual $times [dict get $data track] 3e-6 3.99e-6 $event_time {1e-6 10e-6}] baseline_pct
-measure::figure peak_ns $peak
 
-# Peak at the other end of the temperature range, or at both from a middle corner
-set ends {}
-if {$temp > $cold + 1} { lappend ends $cold }
-if {$temp < $hot - 1} { lappend ends $hot }
-set other {}
-foreach end $ends {
-    set figure [code_peak $end $code]
-    set label [expr {$end == $cold ? "peak_cold_ns" : "peak_hot_ns"}]
-    measure::figure $label $figure
-    if {$other eq "" || abs($figure - $target_ns) > abs($other - $target_ns)} {
-        set other $figure
-    }
+# Peaks at the corner and at the other end, or the worse end from a middle corner
+set cold_peak [code_peak $cold $code]
+set hot_peak [code_peak $hot $code]
+if {abs($temp - $cold) < 1} {
+    set other $hot_peak
+} elseif {abs($temp - $hot) < 1} {
+    set other $cold_peak
+} elseif {abs($cold_peak - $target_ns) > abs($hot_peak - $target_ns)} {
+    set other $cold_peak
+} else {
+    set other $hot_peak
 }
+measure::figure peak_ns [code_peak $temp $code]
 measure::figure peak_other_ns $other
+measure::figure peak_cold_ns $cold_peak
+measure::figure peak_hot_ns $hot_peak
 measure::figure gain_mv_fc [expr {($step - $base)*1e3/50.0}]
 measure::figure baseline_pct $baseline_pct
 

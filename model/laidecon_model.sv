@@ -31,6 +31,13 @@ module laidecon_model #(
     real value [COUNT];
     bit  seen [COUNT];
 
+    // Peaking-time code: each shaper resistor is 0.51 + 0.07 code of its value at code 7
+    localparam real TRIM_BASE = 0.51;
+    localparam real TRIM_STEP = 0.07;
+    localparam int TRIM_NOMINAL = 7;
+    int tp_trim;
+    real trim_scale;
+
     logic bias_en, reset, clamp, range_q;
 
     sequencer sequencer (
@@ -133,6 +140,15 @@ module laidecon_model #(
         th_gain = p("th_gain");
         th_offset = p("th_offset");
         off_level = p("off_level");
+
+        // Scale the fitted time constants from the nominal code to the static one
+        // The zero stays, because the trim leaves Cd and the pole-zero resistor alone.
+        if (!$value$plusargs("tp_trim=%d", tp_trim)) tp_trim = TRIM_NOMINAL;
+        if (tp_trim < 0 || tp_trim > 15) $fatal(1, "laidecon_model: tp_trim must be 0 to 15, got %0d", tp_trim);
+        trim_scale = (TRIM_BASE + TRIM_STEP * tp_trim) / (TRIM_BASE + TRIM_STEP * TRIM_NOMINAL);
+        tau_d = tau_d * trim_scale;
+        tau_1 = tau_1 * trim_scale;
+        tau_2 = tau_2 * trim_scale;
         $display("laidecon_model: read %0d parameters from %s", COUNT, path);
     endtask
 

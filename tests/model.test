@@ -289,5 +289,54 @@ test model-garbled {the model stops on a garbled line and on a missing name} -bo
         $missing [string match "*has no parameter 'deconv_t1'*" $missing_output]
 } -result {1 1 1 1}
 
+# Peak time of the model's output after a fast charge at 30 us, for one code
+proc trim_peak {path code} {
+    global image scratch
+    set events [file join $scratch trim_events.txt]
+    write_text $events "30e-6 50e-15 fast\n"
+    set record_path [file join $scratch trim_record.txt]
+    set arguments [list +model_parameters=$path +events=$events +stop=31e-6 +record=$record_path +record_from=29.5e-6]
+    if {$code ne ""} { lappend arguments +tp_trim=$code }
+    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
+        return [list error $output]
+    }
+    lassign [model_blocks::read_record $record_path] times values
+    set best {}
+    foreach t $times v $values {
+        if {$t > 30e-6 && ($best eq "" || $v > $best)} {
+            set best $v
+            set when $t
+        }
+    }
+    expr {($when - 30e-6)*1e9}
+}
+
+# Parameters whose shaper alone sets the pulse: 100 ns poles, the zero on the CSA's decay
+proc trim_parameters {path} {
+    set parameters [model_blocks::read_parameters [file join [file dirname [info script]] .. model parameters_tt.txt]]
+    foreach {name value} {csa_rise_gas 1e-9 deconv_k0 1.0 deconv_k1 0.0 deconv_k2 0.0
+            shaper_tau_d 100e-9 shaper_tau_1 100e-9 shaper_tau_2 100e-9} {
+        dict set parameters $name $value
+    }
+    dict set parameters shaper_tau_z [dict get $parameters csa_tau_gas]
+    model_blocks::write_parameters $path $parameters
+}
+
+test model-trim-scale {the code scales the shaper's poles, 200 ns at code 7 and by 1.56 and 0.51 at the ends} -body {
+    set path [file join $scratch trim.txt]
+    trim_parameters $path
+    set nominal [trim_peak $path ""]
+    set top [trim_peak $path 15]
+    set bottom [trim_peak $path 0]
+    list [near $nominal 200 8] [near [expr {$top/$nominal}] 1.56 0.04] [near [expr {$bottom/$nominal}] 0.51 0.03] \
+        [expr {[trim_peak $path 7] == $nominal}]
+} -result {1 1 1 1}
+
+test model-trim-range {a code outside 0 to 15 stops the model} -body {
+    set path [file join $scratch trim.txt]
+    trim_parameters $path
+    list [lindex [trim_peak $path 16] 0] [lindex [trim_peak $path -1] 0]
+} -result {error error}
+
 removeDirectory model_scratch
 cleanupTests

@@ -33,9 +33,9 @@ xrange range_q vdd 0 control_level level=0
 .control
 set num_threads=1
 option temp=@TEMP@
-save v(out_track) v(out_held) v(xtrack.shaper_out)
+save v(out_track) v(out_held)
 tran 5n 15.5u
-linearize v(out_track) v(out_held) v(xtrack.shaper_out)
-wrdata @OUTPUT@ v(out_track) v(out_held) v(xtrack.shaper_out)
+linearize v(out_track) v(out_held)
+wrdata @OUTPUT@ v(out_track) v(out_held)
 .endc
 .end
