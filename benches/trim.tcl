@@ -13,9 +13,14 @@ set target_ns 260.0
 set event_time 4e-6
 set cold -20
 set hot 85
+if {abs($temp - $cold) < 1} {
+    set temp $cold
+} elseif {abs($temp - $hot) < 1} {
+    set temp $hot
+}
 
-# Write a deck from its template and run it
-proc run_deck {template name code temperature} {
+# Write a deck from its template, returning its deck, log and output
+proc write_deck {template name code temperature} {
     global root run_dir header netlist
     set handle [open [file join $root benches trim $template.sp] r]
     set text [read $handle]
@@ -37,9 +42,20 @@ proc run_deck {template name code temperature} {
     puts $handle $text
     close $handle
     file delete $output
-    puts "trim: running $name (code $code, $temperature C)"
-    measure::run_ngspice trim $deck [file join $run_dir $name.log]
-    return $output
+    list $deck [file join $run_dir $name.log] $output
+}
+
+# Run decks two at a time and return their outputs
+proc run_decks {runs} {
+    set outputs {}
+    while {[llength $runs] > 0} {
+        set batch [lrange $runs 0 1]
+        set runs [lrange $runs 2 end]
+        puts "trim: running [join [lmap run $batch {file rootname [file tail [lindex $run 0]]}] { and }]"
+        measure::run_ngspice_together trim [lmap run $batch {lindex $run 0}] [lmap run $batch {lindex $run 1}]
+        lappend outputs {*}[lmap run $batch {lindex $run 2}]
+    }
+    return $outputs
 }
 
 # Peak time of a shaper record after the event, in ns
@@ -53,24 +69,30 @@ proc peak_ns {times values} {
     expr {($when - $event_time)*1e9}
 }
 
-# Gas peak of one code at one temperature, run once
-proc code_peak {temperature code} {
+# Gas peaks of one code at a list of temperatures, each run once
+proc code_peaks {code temperatures} {
     global peaks
-    if {[info exists peaks($code,$temperature)]} {
-        return $peaks($code,$temperature)
+    set runs {}
+    set missing {}
+    foreach temperature $temperatures {
+        if {![info exists peaks($code,$temperature)] && $temperature ni $missing} {
+            lappend missing $temperature
+            lappend runs [write_deck peak peak_${code}_[string map {- m} $temperature] $code $temperature]
+        }
     }
-    set name peak_${code}_[string map {- m} $temperature]
-    set data [measure::read_wrdata [run_deck peak $name $code $temperature] {shaper}]
-    set peak [peak_ns [dict get $data x] [dict get $data shaper]]
-    puts [format "trim: code %d peaks at %.1f ns at %s C" $code $peak $temperature]
-    set peaks($code,$temperature) $peak
-    return $peak
+    foreach temperature $missing output [run_decks $runs] {
+        set data [measure::read_wrdata $output {shaper}]
+        set peaks($code,$temperature) [peak_ns [dict get $data x] [dict get $data shaper]]
+        puts [format "trim: code %d peaks at %.1f ns at %s C" $code $peaks($code,$temperature) $temperature]
+    }
+    lmap temperature $temperatures {set peaks($code,$temperature)}
 }
 
 # Middle of the peaks at both ends of the temperature range
 proc code_middle {code} {
     global cold hot
-    expr {0.5*([code_peak $cold $code] + [code_peak $hot $code])}
+    lassign [code_peaks $code [list $cold $hot]] cold_peak hot_peak
+    expr {0.5*($cold_peak + $hot_peak)}
 }
 
 # Search the code that centres the two ends on the target
@@ -80,8 +102,9 @@ lassign [measure::nearest_code code_middle $target_ns 16] code searched
 puts "trim: [dict size $searched] codes run, code $code chosen"
 measure::figure trim_code $code
 
-# Gain and baseline at the chosen code
-set data [measure::read_wrdata [run_deck event event $code $temp] {track held}]
+# Gain, baseline and pole-zero tails at the chosen code
+lassign [run_decks [list [write_deck event event $code $temp] [write_deck pz pz $code $temp]]] event_output pz_output
+set data [measure::read_wrdata $event_output {track held}]
 set times [dict get $data x]
 set held [dict get $data held]
 set base [measure::mean $times $held 3.5e-6 3.99e-6]
@@ -89,18 +112,17 @@ set step [measure::mean $times $held 4.4e-6 4.6e-6]
 lassign [measure::residual $times [dict get $data track] 3e-6 3.99e-6 $event_time {1e-6 10e-6}] baseline_pct
 
 # Peaks at the corner and at the other end, or the worse end from a middle corner
-set cold_peak [code_peak $cold $code]
-set hot_peak [code_peak $hot $code]
-if {abs($temp - $cold) < 1} {
+lassign [code_peaks $code [list $cold $hot $temp]] cold_peak hot_peak corner_peak
+if {$temp == $cold} {
     set other $hot_peak
-} elseif {abs($temp - $hot) < 1} {
+} elseif {$temp == $hot} {
     set other $cold_peak
 } elseif {abs($cold_peak - $target_ns) > abs($hot_peak - $target_ns)} {
     set other $cold_peak
 } else {
     set other $hot_peak
 }
-measure::figure peak_ns [code_peak $temp $code]
+measure::figure peak_ns $corner_peak
 measure::figure peak_other_ns $other
 measure::figure peak_cold_ns $cold_peak
 measure::figure peak_hot_ns $hot_peak
@@ -108,7 +130,7 @@ measure::figure gain_mv_fc [expr {($step - $base)*1e3/50.0}]
 measure::figure baseline_pct $baseline_pct
 
 # Pole-zero tails of fast charges with the filter bypassed
-set data [measure::read_wrdata [run_deck pz pz $code $temp] {shaper10 shaper100}]
+set data [measure::read_wrdata $pz_output {shaper10 shaper100}]
 set times [dict get $data x]
 set tails {}
 foreach charge {10 100} {

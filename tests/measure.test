@@ -288,4 +288,28 @@ test nearest-code-garbled {a figure that is not a number or a bad count fails} -
         [catch {measure::nearest_code peak_of_code 260 0}] [catch {measure::nearest_code peak_of_code 260 x}]
 } -result {1 1 1}
 
+test ngspice-together {two decks run at once and each log comes back in order} -body {
+    set first [makeFile "first\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.control\nop\necho vb = \$&v(b)\n.endc\n.end" first.sp]
+    set second [makeFile "second\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho vb = \$&v(b)\n.endc\n.end" second.sp]
+    set logs [list [file join [temporaryDirectory] first.log] [file join [temporaryDirectory] second.log]]
+    lassign [measure::run_ngspice_together test [list $first $second] $logs] one two
+    regexp -line {^vb = (\S+)} $one -> a
+    regexp -line {^vb = (\S+)} $two -> b
+    list [near $a 0.25 1e-6] [near $b 0.75 1e-6]
+} -cleanup {
+    file delete {*}$logs
+} -result {1 1}
+
+test ngspice-together-garbled {a broken or missing deck beside a good one fails} -body {
+    set good [makeFile "good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end" good.sp]
+    set broken [makeFile "broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(nonode)\n.endc\n.end" broken2.sp]
+    set logs [list [file join [temporaryDirectory] good.log] [file join [temporaryDirectory] broken2.log]]
+    list [catch {measure::run_ngspice_together test [list $good $broken] $logs}] \
+        [catch {measure::run_ngspice_together test [list $broken $good] [lreverse $logs]}] \
+        [catch {measure::run_ngspice_together test [list $good [file join [temporaryDirectory] none.sp]] $logs}] \
+        [catch {measure::run_ngspice_together test [list $good] $logs}]
+} -cleanup {
+    file delete {*}$logs
+} -result {1 1 1 1}
+
 cleanupTests

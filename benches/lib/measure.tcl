@@ -462,3 +462,40 @@ proc measure::code_figure {command name code} {
     }
     dict get $figures $code
 }
+
+# Run two decks or more at once and return their logs, checked as run_ngspice does
+proc measure::run_ngspice_together {bench decks logs} {
+    if {[llength $decks] != [llength $logs] || [llength $decks] == 0} {
+        error "$bench: give one log for each deck"
+    }
+    set channels {}
+    foreach deck $decks log $logs {
+        if {![file exists $deck]} {
+            foreach channel $channels { catch {close $channel} }
+            error "$bench: no deck '$deck'"
+        }
+        lappend channels [open |[list ngspice -b $deck >& $log] w]
+    }
+    set failures {}
+    foreach channel $channels deck $decks {
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on [file tail $deck]: $message"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "$bench: [join $failures {; }]"
+    }
+    set texts {}
+    foreach deck $decks log $logs {
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        foreach pattern {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}} {
+            if {[regexp -line -nocase $pattern $text line]} {
+                error "$bench: ngspice reported on [file tail $deck]: $line"
+            }
+        }
+        lappend texts $text
+    }
+    return $texts
+}
