@@ -1000,3 +1000,145 @@ The fit keeps the plateau and the pole-zero exact and leaves about 5% rms
 on the pulse, so the model's peak is 4 to 6% low and about 20 ns early. The
 model row compares residuals in percent of each one's own peak, and the
 model's guide lists what the model leaves out.
+
+Peaking-time trim
+-----------------
+
+Every resistor of the shaper that sets a time constant (RS, R1 and R3), and
+R2 with R3 so that the gain holds, is a base segment of 0.51 of its drawn
+value and four binary segments of 0.07, 0.14, 0.28 and 0.56. A transmission
+gate (nfet_01v8 and pfet_01v8, W 8, L 0.15) shorts each segment while its
+bit of tp_trim is 0, and two inverters of the shaper's own drive each gate
+pair. The scale is 0.51 + 0.07 code, and code 8 (1.07) is the nominal one
+that every bench but the trim bench runs. Cd and RPZ are never trimmed, so
+the zero stays at Rpz_eff Cd at every code and both stage gains are resistor
+ratios that the code leaves alone.
+
+The `trim` bench bisects the 16 codes on the middle of the gas peaks at
+-20 C and 85 C, at the corner's process, passives and supply, and then runs
+the held gain, the baseline and the pole-zero tails at the chosen code. It
+takes 4 or 5 codes (8 to 10 short runs, two at a time) and about 2 minutes
+at one corner on a loaded machine. These are its figures from
+`signoff sim signoff/laidecon.toml trim` at the three corners, and from the
+crossing configuration that `make crossings` writes for ff_passives_high
+(ff, 1.9 V, 85 C, high passives):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Peak at the corner (ns)
+     - Peak at -20 C / 85 C (ns)
+     - Gain (mV/fC)
+     - Baseline (% of peak)
+     - Pole-zero tail, 10 / 100 fC (% of peak)
+   * - tt
+     - 7
+     - 256
+     - 253 / 265
+     - 4.74
+     - 0.30
+     - -0.012 / 0.015
+   * - ss_cold
+     - 2
+     - 270
+     - 270 / 258
+     - 4.42
+     - 0.39
+     - -0.063 / -0.037
+   * - ff_hot
+     - 14
+     - 274
+     - 253 / 274
+     - 5.29
+     - 0.56
+     - 0.223 / 0.055
+   * - ff_passives_high
+     - 1
+     - 269
+     - 256 / 269
+     - 3.47
+     - 0.48
+     - 0.117 / 0.038
+
+At ff_passives_high the peak is in place but the held gain is 3.47 mV/fC,
+under the 3.75 of the function row. The shaper's gain is a resistor ratio,
+so the trim can't move it. The loss comes from the CSA's feedback capacitor
+(MIM high) and from the filter's time constants, which grow with the
+resistors of its bias and its capacitors. Before the trim that crossing gave
+3.55 mV/fC at a 355 ns peak. It needs a gain trim or a change in the CSA or
+the filter, and stays listed with the crossings.
+
+Trim range
+----------
+
+The first range was 0.64 to 1.54 with code 6 nominal. At ss_cold code 0
+still peaked at 272 ns. The peak moves only about 150 ns per unit of scale at
+tt, because the CSA, the filter and the shaper's amplifiers set about 110 ns
+of it that no resistor moves, so the kit's spread of R C needs a wider
+range. The range is now 0.51 to 1.56 with code 8 nominal, and ss_cold takes
+code 2 and ff_hot code 14.
+
+Trim search target
+------------------
+
+The first search took the code whose peak at the corner's own temperature
+was nearest 260 ns. At ff_hot it chose code 12, which peaked at 261 ns at
+85 C and 240 ns at -20 C. The two ends of temperature are 12 ns apart at tt
+and 21 ns at ff_hot, because the filter's and the CSA's time constants drift
+with the resistors of the bias as well as the shaper's own. The search now
+centres the middle of the two ends on 260 ns, so a code holds at both.
+
+Split resistors and gain
+------------------------
+
+The kit's res_high_po model puts half of the poly's capacitance to the
+substrate at each end of a device. A single long resistor between a virtual
+ground and an amplifier output hides it, and a resistor in segments puts it
+on its inner nodes. The segmented shaper had 2.4% more gain at tt at the
+same 264 ns peak. The gain is set again with R2 (see below).
+
+Shaper noise
+------------
+
+At ff_hot the shaper gave 626 uV rms at out (`make noise-breakdown
+CORNER=ff_hot` before the trim), led by R2, R1, the first amplifier's
+mirror load and pair, and the pole-zero mirrors. Two changes were tried on
+the trimmed shaper, each with the noise bench at ff_hot and the event bench
+at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Shaper at out, ff_hot (uV rms)
+     - enc_e at ff_hot
+     - Peak at tt, code 7 (ns)
+   * - none (trimmed shaper)
+     - 626
+     - 1731
+     - 264
+   * - R2 and R3 a third, C3 three units, R1 1.5 times with C1 two units, pole-zero mirrors at half current
+     - 537
+     - 1665
+     - 256
+   * - the same, and the first amplifier's tail 12 uA from the output source (18 uA), its loads W 4
+     - not run
+     - 1695
+     - 249
+
+The first change moves a factor 1.5 of gain from the second stage to the
+first, whose own resistor noise is then divided by it, scales the second
+stage's impedance down by 3 at the same R3 C3, and halves the current of the
+pole-zero divider and its replica (1 uA each, still above the 0.55 uA that
+RPZ carries at 100 fC). It draws 1.1 uA less. The second change made the
+first amplifier faster, which shortened the peak and widened the band for
+the CSA's noise, so enc_e rose and it was dropped.
+
+With the first change the peak at code 7 fell to 256 ns and the gain rose
+4%, so code 8 is nominal (264 ns at tt, as before the trim) and R2 is 6.6%
+longer (4.85 mV/fC at tt against 4.82 before). The shaper still gives more
+than 400 uV. What is left is mostly the two amplifiers' pairs and mirror
+loads and the pole-zero mirrors, which need more current than the power row
+allows.
