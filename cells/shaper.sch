@@ -96,15 +96,15 @@ C {lab_pin.sym} 720 370 0 0 {name=l48 lab=p}
 C {lab_pin.sym} 720 430 0 0 {name=l49 lab=rsa}
 C {lab_pin.sym} 700 400 0 0 {name=l50 lab=vss}
 T {Rs, Rs Cd = 100 ns at the nominal code, base segment} 740 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R1 L=85.53 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R1 L=56.70 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 370 0 0 {name=l51 lab=vg1}
 C {lab_pin.sym} 1040 430 0 0 {name=l52 lab=r1a}
 C {lab_pin.sym} 1020 400 0 0 {name=l53 lab=vss}
 T {R1, R1 C1 = 100 ns at the nominal code, base segment} 1060 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 400 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 400 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1360 370 0 0 {name=l54 lab=vg1}
 C {lab_pin.sym} 1360 430 0 0 {name=l55 lab=st1}
-T {C1, 2 units} 1380 340 0 0 0.2 0.2 {}
+T {C1, 3 units} 1380 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 600 0 0 {name=RPZ L=915 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 570 0 0 {name=l56 lab=in}
 C {lab_pin.sym} 400 630 0 0 {name=l57 lab=x}
@@ -116,18 +116,18 @@ C {lab_pin.sym} 700 600 0 0 {name=l60 lab=ib_pz}
 C {lab_pin.sym} 740 570 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 740 600 0 0 {name=l62 lab=vdd}
 T {ib_pz termination, 2 units of 1 uA} 760 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=MP1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=MP1 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 0 {name=l63 lab=x}
 C {lab_pin.sym} 1020 600 0 0 {name=l64 lab=ib_pz}
 C {lab_pin.sym} 1060 570 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1060 600 0 0 {name=l66 lab=vdd}
-T {divider bias, 1 uA, above the largest resistor current and low for the mirrors noise} 1080 540 0 0 0.2 0.2 {}
+T {divider bias, above the largest resistor current} 1080 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 600 0 0 {name=MP2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 630 0 0 {name=l67 lab=xr}
 C {lab_pin.sym} 1340 600 0 0 {name=l68 lab=ib_pz}
 C {lab_pin.sym} 1380 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1380 600 0 0 {name=l70 lab=vdd}
-T {replica bias, equal to the divider bias} 1400 540 0 0 0.2 0.2 {}
+T {replica bias, half of Ib} 1400 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=MX0 L=8 W=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=l71 lab=x}
 C {lab_pin.sym} 1660 600 0 0 {name=l72 lab=x}
@@ -152,32 +152,32 @@ C {lab_pin.sym} 2620 600 0 0 {name=l84 lab=y}
 C {lab_pin.sym} 2660 570 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2660 600 0 0 {name=l86 lab=vdd}
 T {into the Cd node} 2680 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MR0 L=8 W=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MR0 L=8 W=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l87 lab=xr}
 C {lab_pin.sym} 380 800 0 0 {name=l88 lab=xr}
 C {lab_pin.sym} 420 830 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 420 800 0 0 {name=l90 lab=vss}
-T {replica input, 10 units at the same density} 440 740 0 0 0.2 0.2 {}
+T {replica input, 5 units at the same density} 440 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MR1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 770 0 0 {name=l91 lab=p}
 C {lab_pin.sym} 700 800 0 0 {name=l92 lab=xr}
 C {lab_pin.sym} 740 830 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 740 800 0 0 {name=l94 lab=vss}
 T {removes the bias share Ib/N} 760 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=R2 L=27.16 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=R2 L=51.80 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 970 0 0 {name=l95 lab=st1}
 C {lab_pin.sym} 400 1030 0 0 {name=l96 lab=r2a}
 C {lab_pin.sym} 380 1000 0 0 {name=l97 lab=vss}
 T {R2 sets the gain R3/R2, base segment} 420 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=R3 L=56.37 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=R3 L=171.04 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 970 0 0 {name=l98 lab=vg2}
 C {lab_pin.sym} 720 1030 0 0 {name=l99 lab=r3a}
 C {lab_pin.sym} 700 1000 0 0 {name=l100 lab=vss}
 T {R3, R3 C3 = 100 ns at the nominal code, base segment} 740 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 970 0 0 {name=l101 lab=vg2}
 C {lab_pin.sym} 1040 1030 0 0 {name=l102 lab=out}
-T {C3, 3 units} 1060 940 0 0 0.2 0.2 {}
+T {C3, 1 units} 1060 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1000 0 0 {name=MB1 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 1030 0 0 {name=l103 lab=m2}
 C {lab_pin.sym} 1340 1000 0 0 {name=l104 lab=vg2}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 720 1170 0 0 {name=l125 lab=out}
 C {lab_pin.sym} 720 1230 0 0 {name=l126 lab=z2}
 C {lab_pin.sym} 700 1200 0 0 {name=l127 lab=vss}
 T {nulling resistor} 740 1140 0 0 0.2 0.2 {}
-T {Peaking-time trim: every time-setting resistor is a base of 0.51 and binary segments of 0.07, 0.14, 0.28 and 0.56 of its nominal value, each shorted by a transmission gate while its code bit is 0. Code 8 is the nominal one. Cd and RPZ are never trimmed, so the zero stays at Rpz_eff Cd.} 0 1360 0 0 0.3 0.3 {}
+T {Peaking-time trim: every time-setting resistor is a base of 0.51 and binary segments of 0.07, 0.14, 0.28 and 0.56 of its nominal value, each shorted by a transmission gate while its code bit is 0. Code 7 is nominal. Cd and RPZ are never trimmed, so the zero stays at Rpz_eff Cd.} 0 1360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPI0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1530 0 0 {name=l201 lab=tb0}
 C {lab_pin.sym} 380 1500 0 0 {name=l202 lab=tp_trim0}
@@ -357,7 +357,7 @@ C {lab_pin.sym} 3900 1800 0 0 {name=l306 lab=tq3}
 C {lab_pin.sym} 3940 1770 0 0 {name=l307 lab=vg1}
 C {lab_pin.sym} 3940 1800 0 0 {name=l308 lab=vdd}
 T {R1 segments and their switches} 400 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2000 0 0 {name=R1T0 L=10.90 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2000 0 0 {name=R1T0 L=6.95 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1970 0 0 {name=l309 lab=r1a}
 C {lab_pin.sym} 400 2030 0 0 {name=l310 lab=r1b}
 C {lab_pin.sym} 380 2000 0 0 {name=l311 lab=vss}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 1060 2030 0 0 {name=l316 lab=r1a}
 C {lab_pin.sym} 1020 2000 0 0 {name=l317 lab=tq0}
 C {lab_pin.sym} 1060 1970 0 0 {name=l318 lab=r1b}
 C {lab_pin.sym} 1060 2000 0 0 {name=l319 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2000 0 0 {name=R1T1 L=22.78 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2000 0 0 {name=R1T1 L=14.86 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 1970 0 0 {name=l320 lab=r1b}
 C {lab_pin.sym} 1360 2030 0 0 {name=l321 lab=r1c}
 C {lab_pin.sym} 1340 2000 0 0 {name=l322 lab=vss}
@@ -385,7 +385,7 @@ C {lab_pin.sym} 2020 2030 0 0 {name=l327 lab=r1b}
 C {lab_pin.sym} 1980 2000 0 0 {name=l328 lab=tq1}
 C {lab_pin.sym} 2020 1970 0 0 {name=l329 lab=r1c}
 C {lab_pin.sym} 2020 2000 0 0 {name=l330 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2000 0 0 {name=R1T2 L=46.52 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2000 0 0 {name=R1T2 L=30.69 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 1970 0 0 {name=l331 lab=r1c}
 C {lab_pin.sym} 2320 2030 0 0 {name=l332 lab=r1d}
 C {lab_pin.sym} 2300 2000 0 0 {name=l333 lab=vss}
@@ -399,7 +399,7 @@ C {lab_pin.sym} 2980 2030 0 0 {name=l338 lab=r1c}
 C {lab_pin.sym} 2940 2000 0 0 {name=l339 lab=tq2}
 C {lab_pin.sym} 2980 1970 0 0 {name=l340 lab=r1d}
 C {lab_pin.sym} 2980 2000 0 0 {name=l341 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2000 0 0 {name=R1T3 L=94.01 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2000 0 0 {name=R1T3 L=62.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 1970 0 0 {name=l342 lab=r1d}
 C {lab_pin.sym} 3280 2030 0 0 {name=l343 lab=st1}
 C {lab_pin.sym} 3260 2000 0 0 {name=l344 lab=vss}
@@ -414,115 +414,115 @@ C {lab_pin.sym} 3900 2000 0 0 {name=l350 lab=tq3}
 C {lab_pin.sym} 3940 1970 0 0 {name=l351 lab=st1}
 C {lab_pin.sym} 3940 2000 0 0 {name=l352 lab=vdd}
 T {R2 segments and their switches} 400 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2200 0 0 {name=R2T0 L=2.89 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2200 0 0 {name=R2T0 L=6.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2170 0 0 {name=l353 lab=r2a}
 C {lab_pin.sym} 400 2230 0 0 {name=l354 lab=r2b}
 C {lab_pin.sym} 380 2200 0 0 {name=l355 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=MNR20 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=MNR20 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2170 0 0 {name=l356 lab=r2a}
 C {lab_pin.sym} 700 2200 0 0 {name=l357 lab=tb0}
 C {lab_pin.sym} 740 2230 0 0 {name=l358 lab=r2b}
 C {lab_pin.sym} 740 2200 0 0 {name=l359 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2200 0 0 {name=MPR20 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2200 0 0 {name=MPR20 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2230 0 0 {name=l360 lab=r2a}
 C {lab_pin.sym} 1020 2200 0 0 {name=l361 lab=tq0}
 C {lab_pin.sym} 1060 2170 0 0 {name=l362 lab=r2b}
 C {lab_pin.sym} 1060 2200 0 0 {name=l363 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2200 0 0 {name=R2T1 L=6.75 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2200 0 0 {name=R2T1 L=13.52 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 2170 0 0 {name=l364 lab=r2b}
 C {lab_pin.sym} 1360 2230 0 0 {name=l365 lab=r2c}
 C {lab_pin.sym} 1340 2200 0 0 {name=l366 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2200 0 0 {name=MNR21 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2200 0 0 {name=MNR21 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2170 0 0 {name=l367 lab=r2b}
 C {lab_pin.sym} 1660 2200 0 0 {name=l368 lab=tb1}
 C {lab_pin.sym} 1700 2230 0 0 {name=l369 lab=r2c}
 C {lab_pin.sym} 1700 2200 0 0 {name=l370 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2200 0 0 {name=MPR21 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2200 0 0 {name=MPR21 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 2230 0 0 {name=l371 lab=r2b}
 C {lab_pin.sym} 1980 2200 0 0 {name=l372 lab=tq1}
 C {lab_pin.sym} 2020 2170 0 0 {name=l373 lab=r2c}
 C {lab_pin.sym} 2020 2200 0 0 {name=l374 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2200 0 0 {name=R2T2 L=14.47 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2200 0 0 {name=R2T2 L=28.00 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 2170 0 0 {name=l375 lab=r2c}
 C {lab_pin.sym} 2320 2230 0 0 {name=l376 lab=r2d}
 C {lab_pin.sym} 2300 2200 0 0 {name=l377 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 2200 0 0 {name=MNR22 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 2200 0 0 {name=MNR22 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2660 2170 0 0 {name=l378 lab=r2c}
 C {lab_pin.sym} 2620 2200 0 0 {name=l379 lab=tb2}
 C {lab_pin.sym} 2660 2230 0 0 {name=l380 lab=r2d}
 C {lab_pin.sym} 2660 2200 0 0 {name=l381 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2960 2200 0 0 {name=MPR22 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 2200 0 0 {name=MPR22 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 2230 0 0 {name=l382 lab=r2c}
 C {lab_pin.sym} 2940 2200 0 0 {name=l383 lab=tq2}
 C {lab_pin.sym} 2980 2170 0 0 {name=l384 lab=r2d}
 C {lab_pin.sym} 2980 2200 0 0 {name=l385 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2200 0 0 {name=R2T3 L=29.91 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2200 0 0 {name=R2T3 L=56.97 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 2170 0 0 {name=l386 lab=r2d}
 C {lab_pin.sym} 3280 2230 0 0 {name=l387 lab=vg2}
 C {lab_pin.sym} 3260 2200 0 0 {name=l388 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 2200 0 0 {name=MNR23 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 2200 0 0 {name=MNR23 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 2170 0 0 {name=l389 lab=r2d}
 C {lab_pin.sym} 3580 2200 0 0 {name=l390 lab=tb3}
 C {lab_pin.sym} 3620 2230 0 0 {name=l391 lab=vg2}
 C {lab_pin.sym} 3620 2200 0 0 {name=l392 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 2200 0 0 {name=MPR23 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3920 2200 0 0 {name=MPR23 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3940 2230 0 0 {name=l393 lab=r2d}
 C {lab_pin.sym} 3900 2200 0 0 {name=l394 lab=tq3}
 C {lab_pin.sym} 3940 2170 0 0 {name=l395 lab=vg2}
 C {lab_pin.sym} 3940 2200 0 0 {name=l396 lab=vdd}
 T {R3 segments and their switches} 400 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2400 0 0 {name=R3T0 L=6.90 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2400 0 0 {name=R3T0 L=22.64 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2370 0 0 {name=l397 lab=r3a}
 C {lab_pin.sym} 400 2430 0 0 {name=l398 lab=r3b}
 C {lab_pin.sym} 380 2400 0 0 {name=l399 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2400 0 0 {name=MNR30 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2400 0 0 {name=MNR30 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2370 0 0 {name=l400 lab=r3a}
 C {lab_pin.sym} 700 2400 0 0 {name=l401 lab=tb0}
 C {lab_pin.sym} 740 2430 0 0 {name=l402 lab=r3b}
 C {lab_pin.sym} 740 2400 0 0 {name=l403 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2400 0 0 {name=MPR30 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2400 0 0 {name=MPR30 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2430 0 0 {name=l404 lab=r3a}
 C {lab_pin.sym} 1020 2400 0 0 {name=l405 lab=tq0}
 C {lab_pin.sym} 1060 2370 0 0 {name=l406 lab=r3b}
 C {lab_pin.sym} 1060 2400 0 0 {name=l407 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2400 0 0 {name=R3T1 L=14.77 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2400 0 0 {name=R3T1 L=46.25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 2370 0 0 {name=l408 lab=r3b}
 C {lab_pin.sym} 1360 2430 0 0 {name=l409 lab=r3c}
 C {lab_pin.sym} 1340 2400 0 0 {name=l410 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2400 0 0 {name=MNR31 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2400 0 0 {name=MNR31 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2370 0 0 {name=l411 lab=r3b}
 C {lab_pin.sym} 1660 2400 0 0 {name=l412 lab=tb1}
 C {lab_pin.sym} 1700 2430 0 0 {name=l413 lab=r3c}
 C {lab_pin.sym} 1700 2400 0 0 {name=l414 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MPR31 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MPR31 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 2430 0 0 {name=l415 lab=r3b}
 C {lab_pin.sym} 1980 2400 0 0 {name=l416 lab=tq1}
 C {lab_pin.sym} 2020 2370 0 0 {name=l417 lab=r3c}
 C {lab_pin.sym} 2020 2400 0 0 {name=l418 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2400 0 0 {name=R3T2 L=30.51 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2400 0 0 {name=R3T2 L=93.47 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 2370 0 0 {name=l419 lab=r3c}
 C {lab_pin.sym} 2320 2430 0 0 {name=l420 lab=r3d}
 C {lab_pin.sym} 2300 2400 0 0 {name=l421 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 2400 0 0 {name=MNR32 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 2400 0 0 {name=MNR32 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2660 2370 0 0 {name=l422 lab=r3c}
 C {lab_pin.sym} 2620 2400 0 0 {name=l423 lab=tb2}
 C {lab_pin.sym} 2660 2430 0 0 {name=l424 lab=r3d}
 C {lab_pin.sym} 2660 2400 0 0 {name=l425 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2960 2400 0 0 {name=MPR32 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 2400 0 0 {name=MPR32 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 2430 0 0 {name=l426 lab=r3c}
 C {lab_pin.sym} 2940 2400 0 0 {name=l427 lab=tq2}
 C {lab_pin.sym} 2980 2370 0 0 {name=l428 lab=r3d}
 C {lab_pin.sym} 2980 2400 0 0 {name=l429 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2400 0 0 {name=R3T3 L=61.99 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2400 0 0 {name=R3T3 L=187.90 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 2370 0 0 {name=l430 lab=r3d}
 C {lab_pin.sym} 3280 2430 0 0 {name=l431 lab=out}
 C {lab_pin.sym} 3260 2400 0 0 {name=l432 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 2400 0 0 {name=MNR33 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 2400 0 0 {name=MNR33 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 2370 0 0 {name=l433 lab=r3d}
 C {lab_pin.sym} 3580 2400 0 0 {name=l434 lab=tb3}
 C {lab_pin.sym} 3620 2430 0 0 {name=l435 lab=out}
 C {lab_pin.sym} 3620 2400 0 0 {name=l436 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 2400 0 0 {name=MPR33 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3920 2400 0 0 {name=MPR33 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3940 2430 0 0 {name=l437 lab=r3d}
 C {lab_pin.sym} 3900 2400 0 0 {name=l438 lab=tq3}
 C {lab_pin.sym} 3940 2370 0 0 {name=l439 lab=out}

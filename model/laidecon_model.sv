@@ -31,11 +31,10 @@ module laidecon_model #(
     real value [COUNT];
     bit  seen [COUNT];
 
-    // Peaking-time code: each shaper resistor is 0.51 + 0.07 code of its drawn value
-    // The parameters are fitted at the nominal code, 8.
+    // Peaking-time code: each shaper resistor is 0.51 + 0.07 code of its value at code 7
     localparam real TRIM_BASE = 0.51;
     localparam real TRIM_STEP = 0.07;
-    localparam int TRIM_NOMINAL = 8;
+    localparam int TRIM_NOMINAL = 7;
     int tp_trim;
     real trim_scale;
 

@@ -13,11 +13,11 @@ ipz ib_pz 0 2u
 ith ib_th 0 5u
 vref vref_sh 0 0.70
 
-* hold the peaking-time code at 8, the nominal
-vtrim0 tp_trim0 0 0
-vtrim1 tp_trim1 0 0
-vtrim2 tp_trim2 0 0
-vtrim3 tp_trim3 0 1.8
+* hold the peaking-time code at 7, the nominal
+vtrim0 tp_trim0 0 1.8
+vtrim1 tp_trim1 0 1.8
+vtrim2 tp_trim2 0 1.8
+vtrim3 tp_trim3 0 0
 
 * drive a 5 ns step that decays with the 10 us tail, through 1 kOhm
 .param amp=0.25 vin_dc=0.8
