@@ -97,8 +97,8 @@ C {lab_pin.sym} 720 430 0 0 {name=l49 lab=rsa}
 C {lab_pin.sym} 700 400 0 0 {name=l50 lab=vss}
 T {Rs, Rs Cd = 100 ns at the nominal code, base segment} 740 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R1 L=56.70 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 370 0 0 {name=l51 lab=vg1}
-C {lab_pin.sym} 1040 430 0 0 {name=l52 lab=r1a}
+C {lab_pin.sym} 1040 370 0 0 {name=l51 lab=r1a}
+C {lab_pin.sym} 1040 430 0 0 {name=l52 lab=st1}
 C {lab_pin.sym} 1020 400 0 0 {name=l53 lab=vss}
 T {R1, R1 C1 = 100 ns at the nominal code, base segment} 1060 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 400 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=3 spiceprefix=X}
@@ -170,8 +170,8 @@ C {lab_pin.sym} 400 1030 0 0 {name=l96 lab=r2a}
 C {lab_pin.sym} 380 1000 0 0 {name=l97 lab=vss}
 T {R2 sets the gain R3/R2, base segment} 420 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=R3 L=171.04 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 970 0 0 {name=l98 lab=vg2}
-C {lab_pin.sym} 720 1030 0 0 {name=l99 lab=r3a}
+C {lab_pin.sym} 720 970 0 0 {name=l98 lab=r3a}
+C {lab_pin.sym} 720 1030 0 0 {name=l99 lab=out}
 C {lab_pin.sym} 700 1000 0 0 {name=l100 lab=vss}
 T {R3, R3 C3 = 100 ns at the nominal code, base segment} 740 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -401,17 +401,17 @@ C {lab_pin.sym} 2980 1970 0 0 {name=l340 lab=r1d}
 C {lab_pin.sym} 2980 2000 0 0 {name=l341 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2000 0 0 {name=R1T3 L=62.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 1970 0 0 {name=l342 lab=r1d}
-C {lab_pin.sym} 3280 2030 0 0 {name=l343 lab=st1}
+C {lab_pin.sym} 3280 2030 0 0 {name=l343 lab=vg1}
 C {lab_pin.sym} 3260 2000 0 0 {name=l344 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 2000 0 0 {name=MNR13 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1970 0 0 {name=l345 lab=r1d}
 C {lab_pin.sym} 3580 2000 0 0 {name=l346 lab=tb3}
-C {lab_pin.sym} 3620 2030 0 0 {name=l347 lab=st1}
+C {lab_pin.sym} 3620 2030 0 0 {name=l347 lab=vg1}
 C {lab_pin.sym} 3620 2000 0 0 {name=l348 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3920 2000 0 0 {name=MPR13 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3940 2030 0 0 {name=l349 lab=r1d}
 C {lab_pin.sym} 3900 2000 0 0 {name=l350 lab=tq3}
-C {lab_pin.sym} 3940 1970 0 0 {name=l351 lab=st1}
+C {lab_pin.sym} 3940 1970 0 0 {name=l351 lab=vg1}
 C {lab_pin.sym} 3940 2000 0 0 {name=l352 lab=vdd}
 T {R2 segments and their switches} 400 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 2200 0 0 {name=R2T0 L=6.27 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -515,15 +515,15 @@ C {lab_pin.sym} 2980 2370 0 0 {name=l428 lab=r3d}
 C {lab_pin.sym} 2980 2400 0 0 {name=l429 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2400 0 0 {name=R3T3 L=187.90 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 2370 0 0 {name=l430 lab=r3d}
-C {lab_pin.sym} 3280 2430 0 0 {name=l431 lab=out}
+C {lab_pin.sym} 3280 2430 0 0 {name=l431 lab=vg2}
 C {lab_pin.sym} 3260 2400 0 0 {name=l432 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 2400 0 0 {name=MNR33 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 2370 0 0 {name=l433 lab=r3d}
 C {lab_pin.sym} 3580 2400 0 0 {name=l434 lab=tb3}
-C {lab_pin.sym} 3620 2430 0 0 {name=l435 lab=out}
+C {lab_pin.sym} 3620 2430 0 0 {name=l435 lab=vg2}
 C {lab_pin.sym} 3620 2400 0 0 {name=l436 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3920 2400 0 0 {name=MPR33 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3940 2430 0 0 {name=l437 lab=r3d}
 C {lab_pin.sym} 3900 2400 0 0 {name=l438 lab=tq3}
-C {lab_pin.sym} 3940 2370 0 0 {name=l439 lab=out}
+C {lab_pin.sym} 3940 2370 0 0 {name=l439 lab=vg2}
 C {lab_pin.sym} 3940 2400 0 0 {name=l440 lab=vdd}
