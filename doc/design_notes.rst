@@ -1007,21 +1007,19 @@ Peaking-time trim
 Every resistor of the shaper that sets a time constant (RS, R1 and R3), and
 R2 with R3 so that the gain holds, is a base segment of 0.51 of its drawn
 value and four binary segments of 0.07, 0.14, 0.28 and 0.56. A transmission
-gate (nfet_01v8 and pfet_01v8, W 8, L 0.15) shorts each segment while its
-bit of tp_trim is 0, and two inverters of the shaper's own drive each gate
-pair. The scale is 0.51 + 0.07 code, and code 8 (1.07) is the nominal one
-that every bench but the trim bench runs. Cd and RPZ are never trimmed, so
-the zero stays at Rpz_eff Cd at every code and both stage gains are resistor
-ratios that the code leaves alone.
+gate (nfet_01v8 and pfet_01v8, W 8 for RS and R1, W 4 for R2 and R3, L 0.15)
+shorts each segment while its bit of tp_trim is 0, and two inverters of the
+shaper's own drive each gate pair. The scale is 0.51 + 0.07 code, and code 7
+(1.00) is the nominal one that every bench but the trim bench runs. Cd and
+RPZ are never trimmed, so the zero stays at Rpz_eff Cd at every code, and
+both stage gains are resistor ratios that the code leaves alone.
 
 The `trim` bench bisects the 16 codes on the middle of the gas peaks at
 -20 C and 85 C, at the corner's process, passives and supply, and then runs
 the held gain, the baseline and the pole-zero tails at the chosen code. It
-takes 4 or 5 codes (8 to 10 short runs, two at a time) and about 2 minutes
-at one corner on a loaded machine. These are its figures from
-`signoff sim signoff/laidecon.toml trim` at the three corners, and from the
-crossing configuration that `make crossings` writes for ff_passives_high
-(ff, 1.9 V, 85 C, high passives):
+runs 4 or 5 codes (8 to 10 short decks, two at a time) and takes about
+2 minutes at one corner on a loaded machine. These are its figures from
+`signoff sim signoff/laidecon.toml trim` at the three corners:
 
 .. list-table::
    :header-rows: 1
@@ -1035,40 +1033,39 @@ crossing configuration that `make crossings` writes for ff_passives_high
      - Pole-zero tail, 10 / 100 fC (% of peak)
    * - tt
      - 7
-     - 256
-     - 253 / 265
-     - 4.74
-     - 0.30
-     - -0.012 / 0.015
+     - 257
+     - 252 / 267
+     - 4.92
+     - 0.34
+     - 0.025 / 0.046
    * - ss_cold
-     - 2
-     - 270
-     - 270 / 258
-     - 4.42
-     - 0.39
-     - -0.063 / -0.037
+     - 3
+     - 258
+     - 258 / 269
+     - 4.04
+     - 0.46
+     - -0.029 / -0.014
    * - ff_hot
-     - 14
-     - 274
-     - 253 / 274
-     - 5.29
-     - 0.56
-     - 0.223 / 0.055
-   * - ff_passives_high
-     - 1
-     - 269
-     - 256 / 269
-     - 3.47
-     - 0.48
-     - 0.117 / 0.038
+     - 13
+     - 267
+     - 247 / 267
+     - 5.51
+     - 0.60
+     - 0.255 / 0.085
 
-At ff_passives_high the peak is in place but the held gain is 3.47 mV/fC,
-under the 3.75 of the function row. The shaper's gain is a resistor ratio,
-so the trim can't move it. The loss comes from the CSA's feedback capacitor
-(MIM high) and from the filter's time constants, which grow with the
-resistors of its bias and its capacitors. Before the trim that crossing gave
-3.55 mV/fC at a 355 ns peak. It needs a gain trim or a change in the CSA or
-the filter, and stays listed with the crossings.
+The crossing ff_passives_high (ff, 1.9 V, 85 C, high passives) was run once
+through the recipe of `make crossings`, on the intermediate shaper of the
+fifth row of the noise table below. Its search chose code 1 (256 ns at
+-20 C, 269 ns at 85 C), and the event, baseline, pz, inl_gas, inl_si,
+startup and stability benches then ran at that code from the crossing's own
+configuration (inl_gas 0.75%, inl_si 0.76%, smallest phase margin 71.6 deg).
+The peak is in place, but the held gain is 3.47 mV/fC, under the 3.75 of the
+function row. The shaper's gain is a resistor ratio, so the trim can't move
+it. The loss comes from the CSA's feedback capacitor (MIM high) and from the
+filter's time constants, which grow with its capacitors and with the
+resistors of its bias. Before the trim that crossing gave 3.55 mV/fC at a
+355 ns peak. It needs a gain trim or a change in the CSA or the filter. The
+crossings have not been rerun on the final shaper.
 
 Trim range
 ----------
@@ -1077,18 +1074,31 @@ The first range was 0.64 to 1.54 with code 6 nominal. At ss_cold code 0
 still peaked at 272 ns. The peak moves only about 150 ns per unit of scale at
 tt, because the CSA, the filter and the shaper's amplifiers set about 110 ns
 of it that no resistor moves, so the kit's spread of R C needs a wider
-range. The range is now 0.51 to 1.56 with code 8 nominal, and ss_cold takes
-code 2 and ff_hot code 14.
+range. The range is now 0.51 to 1.56, and ss_cold takes code 3 and ff_hot
+code 13.
 
 Trim search target
 ------------------
 
 The first search took the code whose peak at the corner's own temperature
-was nearest 260 ns. At ff_hot it chose code 12, which peaked at 261 ns at
-85 C and 240 ns at -20 C. The two ends of temperature are 12 ns apart at tt
-and 21 ns at ff_hot, because the filter's and the CSA's time constants drift
-with the resistors of the bias as well as the shaper's own. The search now
-centres the middle of the two ends on 260 ns, so a code holds at both.
+was nearest 260 ns. At ff_hot it chose code 12 of the first range, which
+peaked at 261 ns at 85 C and 240 ns at -20 C. The two ends of temperature
+are 15 ns apart at tt and 20 ns at ff_hot, because the filter's and the
+CSA's time constants drift with the resistors of the bias as well as the
+shaper's own. The search now centres the middle of the two ends on 260 ns,
+so a code holds at both.
+
+Switch placement
+----------------
+
+In the first segmented shaper the base of R1 and R3 sat at the virtual
+ground and the largest segment at the amplifier's output. Its gate, the one
+closed at the nominal code 7, then carried the output's swing, and its on
+resistance moved with the signal. inl_si read 1.007% at ss_cold (0.61%
+before the trim, `signoff sim` with the solid-state hold at 200 ns on the
+rising edge of a 237 ns peak). Every chain now starts at the virtual ground
+with the largest segment, so a closed gate sits where the signal is small,
+and the base segment takes the swing. inl_si at ss_cold is 0.57% again.
 
 Split resistors and gain
 ------------------------
@@ -1096,17 +1106,21 @@ Split resistors and gain
 The kit's res_high_po model puts half of the poly's capacitance to the
 substrate at each end of a device. A single long resistor between a virtual
 ground and an amplifier output hides it, and a resistor in segments puts it
-on its inner nodes. The segmented shaper had 2.4% more gain at tt at the
-same 264 ns peak. The gain is set again with R2 (see below).
+on its inner nodes, which raises the gain at the top of the band. At the
+nominal code the event bench at tt gives 4.92 mV/fC against 4.82 before the
+trim, and its gas peak at 257 ns against 264 (the fast charge's stays at
+204 ns). Code 8 would peak near 267 ns. Both function rows hold, so code 7
+was kept, the code that the trim search also picks at tt.
 
 Shaper noise
 ------------
 
 At ff_hot the shaper gave 626 uV rms at out (`make noise-breakdown
-CORNER=ff_hot` before the trim), led by R2, R1, the first amplifier's
-mirror load and pair, and the pole-zero mirrors. Two changes were tried on
-the trimmed shaper, each with the noise bench at ff_hot and the event bench
-at tt:
+CORNER=ff_hot` before the trim), led by R2, R1, the first amplifier's mirror
+load and pair, and the pole-zero mirrors. These changes were tried on the
+trimmed shaper, whose segments then ran the other way round (see Switch
+placement), with the noise bench at ff_hot, the event bench at tt and
+inl_gas at ss_cold:
 
 .. list-table::
    :header-rows: 1
@@ -1114,31 +1128,80 @@ at tt:
    * - Change
      - Shaper at out, ff_hot (uV rms)
      - enc_e at ff_hot
-     - Peak at tt, code 7 (ns)
-   * - none (trimmed shaper)
-     - 626
-     - 1731
-     - 264
-   * - R2 and R3 a third, C3 three units, R1 1.5 times with C1 two units, pole-zero mirrors at half current
+     - Gas peak at tt (ns)
+     - inl_gas at ss_cold (%)
+   * - none (trimmed shaper, code 7, as built)
+     - 626 (before the trim)
+     - 1755
+     - 257
+     - 0.50
+   * - R2 and R3 a third with C3 three units, R1 1.5 times with C1 two units
      - 537
+     - 1677
+     - not run
+     - not run
+   * - the same, and the pole-zero mirrors at half current
+     - not run
      - 1665
-     - 256
-   * - the same, and the first amplifier's tail 12 uA from the output source (18 uA), its loads W 4
+     - 256 (code 7)
+     - 1.11 (pole-zero mirrors at full current)
+   * - the same, and the first amplifier's tail 12 uA taken from the output source (18 uA), its loads W 4
      - not run
      - 1695
-     - 249
+     - 249 (code 7)
+     - not run
+   * - the third row with code 8 nominal and R2 6.6% longer
+     - 502
+     - 1637
+     - 264
+     - 1.11
+   * - R2 and R3 a third with C3 three units only, code 8
+     - not run
+     - not run
+     - 264
+     - 1.07
 
-The first change moves a factor 1.5 of gain from the second stage to the
-first, whose own resistor noise is then divided by it, scales the second
-stage's impedance down by 3 at the same R3 C3, and halves the current of the
-pole-zero divider and its replica (1 uA each, still above the 0.55 uA that
-RPZ carries at 100 fC). It draws 1.1 uA less. The second change made the
-first amplifier faster, which shortened the peak and widened the band for
-the CSA's noise, so enc_e rose and it was dropped.
+The second row moves a factor 1.5 of gain from the second stage to the
+first and scales the second stage's impedance down by 3 at the same R3 C3.
+The third also halves the current of the pole-zero divider and its replica.
+The fourth made the first amplifier faster, which shortened the peak and
+widened the band for the CSA's noise, so enc_e rose. The fifth, with the
+peak and the gain set back (4.85 mV/fC at tt), gave enc_e 1408, 1162 and
+1637 e- at tt, ss_cold and ff_hot, but inl_gas read 1.11% at ss_cold against
+the limit of 1. The last row shows that the second stage's lower impedance
+alone costs the linearity. Its 100 fC step is 10% larger than the others,
+so the held value at 260 ns grows with the charge where the pulse still
+rises at ss_cold (329 ns peak at the nominal code).
 
-With the first change the peak at code 7 fell to 256 ns and the gain rose
-4%, so code 8 is nominal (264 ns at tt, as before the trim) and R2 is 6.6%
-longer (4.85 mV/fC at tt against 4.82 before). The shaper still gives more
-than 400 uV. What is left is mostly the two amplifiers' pairs and mirror
-loads and the pole-zero mirrors, which need more current than the power row
+The shaper stays the trimmed design of the first row, and its noise is
+unchanged, above the 400 uV aimed at. A lower shaper noise needs the second
+stage's impedance down with an output stage that stays linear at ss_cold,
+or more current in the two amplifiers' pairs and loads than the power row
 allows.
+
+.. list-table:: Noise bench at the nominal code, before the trim and with it
+   :header-rows: 1
+
+   * - Corner
+     - enc_e before
+     - enc_e with the trim
+     - enc_fast_e before
+     - enc_fast_e with the trim
+   * - tt
+     - 1494
+     - 1513
+     - 601
+     - 606
+   * - ss_cold
+     - 1285
+     - 1298
+     - 540
+     - 544
+   * - ff_hot
+     - 1731
+     - 1755
+     - 660
+     - 672
+
+The trim's segments raise the gain at the top of the band (see Split
+resistors and gain), so the output noise rises about 1% more than the peak.
