@@ -1110,7 +1110,9 @@ on its inner nodes, which raises the gain at the top of the band. At the
 nominal code the event bench at tt gives 4.92 mV/fC against 4.82 before the
 trim, and its gas peak at 257 ns against 264 (the fast charge's stays at
 204 ns). Code 8 would peak near 267 ns. Both function rows hold, so code 7
-was kept, the code that the trim search also picks at tt.
+was kept, the code that the trim search also picks at tt. The same
+capacitance in R1's feedback brings the smallest phase margin to the
+shaper's first stage, 58.7 deg at tt against 64.0 before.
 
 Shaper noise
 ------------
