@@ -1054,18 +1054,18 @@ runs 4 or 5 codes (8 to 10 short decks, two at a time) and takes about
      - 0.255 / 0.085
 
 The crossing ff_passives_high (ff, 1.9 V, 85 C, high passives) was run once
-through the recipe of `make crossings`, on the intermediate shaper of the
-fifth row of the noise table below. Its search chose code 1 (256 ns at
--20 C, 269 ns at 85 C), and the event, baseline, pz, inl_gas, inl_si,
-startup and stability benches then ran at that code from the crossing's own
-configuration (inl_gas 0.75%, inl_si 0.76%, smallest phase margin 71.6 deg).
-The peak is in place, but the held gain is 3.47 mV/fC, under the 3.75 of the
-function row. The shaper's gain is a resistor ratio, so the trim can't move
-it. The loss comes from the CSA's feedback capacitor (MIM high) and from the
-filter's time constants, which grow with its capacitors and with the
-resistors of its bias. Before the trim that crossing gave 3.55 mV/fC at a
-355 ns peak. It needs a gain trim or a change in the CSA or the filter. The
-crossings have not been rerun on the final shaper.
+on the final shaper through the recipe of `make crossings`; the other four
+crossings were not run. Its search chose code 1 (257 ns at -20 C, 271 ns at
+85 C, baseline 0.53%, tails 0.145% and 0.061%), and the event, baseline,
+pz, inl_gas, inl_si, startup and stability benches then ran at that code
+from the crossing's own configuration (gas peak 265 ns, inl_gas 0.43%,
+inl_si 0.42%, smallest phase margin 68.7 deg). The peak is in place, but the
+held gain is 3.58 mV/fC, under the 3.75 of the function row. The shaper's
+gain is a resistor ratio, so the trim can't move it. The loss comes from the
+CSA's feedback capacitor (MIM high) and from the filter's time constants,
+which grow with its capacitors and with the resistors of its bias. Before
+the trim that crossing gave 3.55 mV/fC at a 355 ns peak. It needs a gain
+trim or a change in the CSA or the filter.
 
 Trim range
 ----------
