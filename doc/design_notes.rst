@@ -1176,10 +1176,10 @@ so the held value at 260 ns grows with the charge where the pulse still
 rises at ss_cold (329 ns peak at the nominal code).
 
 The shaper stays the trimmed design of the first row. Its noise is about 1%
-above that before the trim and above the 400 uV aimed at. A lower shaper noise needs the second
-stage's impedance down with an output stage that stays linear at ss_cold,
-or more current in the two amplifiers' pairs and loads than the power row
-allows.
+above that before the trim and above the 400 uV aimed at. A lower shaper
+noise needs the second stage's impedance down with an output stage that
+stays linear at ss_cold, or more current in the two amplifiers' pairs and
+loads than the power row allows.
 
 .. list-table:: Noise bench at the nominal code, before the trim and with it
    :header-rows: 1
