@@ -293,4 +293,64 @@ test largest-size-garbled {an empty list or a value that is not a number fails} 
     list [catch {measure::largest_size {}}] [catch {measure::largest_size {0.1 nan}}] [catch {measure::largest_size {0.1 x}}]
 } -result {1 1 1}
 
+test worst-magnitude {the value of largest magnitude keeps its sign, in either order} -body {
+    list [measure::worst_magnitude {0.3 -0.9}] [measure::worst_magnitude {-0.9 0.3}] \
+        [measure::worst_magnitude {0.2 -0.1}] [measure::worst_magnitude {-0.1 0.2}]
+} -result {-0.9 -0.9 0.2 0.2}
+
+test worst-magnitude-garbled {an empty list or a value that is not a number fails} -body {
+    list [catch {measure::worst_magnitude {}}] [catch {measure::worst_magnitude {0.1 abc}}]
+} -result {1 1}
+
+# A peak time of 200 ns plus 10 ns a code, counting each run
+proc peak_of_code {code} {
+    incr ::code_runs
+    expr {200.0 + 10.0*$code}
+}
+
+test nearest-code-known {the code nearest the target is found in at most six runs} -body {
+    set result {}
+    foreach target {260 263 267 199 400} {
+        set ::code_runs 0
+        lassign [measure::nearest_code peak_of_code $target 16] code figures
+        lappend result $code [expr {$::code_runs <= 6}] [dict get $figures $code]
+    }
+    set result
+} -result {6 1 260.0 6 1 260.0 7 1 270.0 0 1 200.0 15 1 350.0}
+
+test nearest-code-falling-gap {a figure with an uneven step picks the nearer side} -body {
+    lassign [measure::nearest_code {apply {{code} {expr {$code < 9 ? 240.0 + $code : 300.0 + $code}}}} 258 16] below
+    lassign [measure::nearest_code {apply {{code} {expr {$code < 9 ? 240.0 + $code : 262.0 + $code}}}} 265 16] above
+    list $below $above
+} -result {8 9}
+
+test nearest-code-garbled {a figure that is not a number or a bad count fails} -body {
+    list [catch {measure::nearest_code {apply {{code} {return nan?}}} 260 16}] \
+        [catch {measure::nearest_code peak_of_code 260 0}] [catch {measure::nearest_code peak_of_code 260 x}]
+} -result {1 1 1}
+
+test ngspice-together {two decks run at once and each log comes back in order} -body {
+    set first [makeFile "first\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.control\nop\necho vb = \$&v(b)\n.endc\n.end" first.sp]
+    set second [makeFile "second\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho vb = \$&v(b)\n.endc\n.end" second.sp]
+    set logs [list [file join [temporaryDirectory] first.log] [file join [temporaryDirectory] second.log]]
+    lassign [measure::run_ngspice_together test [list $first $second] $logs] one two
+    regexp -line {^vb = (\S+)} $one -> a
+    regexp -line {^vb = (\S+)} $two -> b
+    list [near $a 0.25 1e-6] [near $b 0.75 1e-6]
+} -cleanup {
+    file delete {*}$logs
+} -result {1 1}
+
+test ngspice-together-garbled {a broken or missing deck beside a good one fails} -body {
+    set good [makeFile "good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end" good.sp]
+    set broken [makeFile "broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(nonode)\n.endc\n.end" broken2.sp]
+    set logs [list [file join [temporaryDirectory] good.log] [file join [temporaryDirectory] broken2.log]]
+    list [catch {measure::run_ngspice_together test [list $good $broken] $logs}] \
+        [catch {measure::run_ngspice_together test [list $broken $good] [lreverse $logs]}] \
+        [catch {measure::run_ngspice_together test [list $good [file join [temporaryDirectory] none.sp]] $logs}] \
+        [catch {measure::run_ngspice_together test [list $good] $logs}]
+} -cleanup {
+    file delete {*}$logs
+} -result {1 1 1 1}
+
 cleanupTests
