@@ -6,11 +6,12 @@ CONFIG := signoff/laidecon.toml
 CELLS := bias csa deconv shaper trackhold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES := event baseline bypass noise inl_gas inl_si wake wake_si power stability startup pz sequencer
-GAS_BENCHES := event baseline noise inl_gas wake
-SI_BENCHES := event bypass inl_si wake_si
+BENCHES := event baseline bypass noise inl_gas inl_si wake wake_si range power stability startup pz sequencer
+GAS_BENCHES := event baseline noise inl_gas wake range
+SI_BENCHES := event bypass inl_si wake_si range
 MODE ?= gas
 CORNERS := tt ss_cold ff_hot
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup netlists rtl flow detector typ corners noise-breakdown enc-cdet crossings wake mismatch test layout pex layout-plot model-check model-parameters model-inl model-train datasheet clean
 
@@ -61,15 +62,15 @@ build/gates/sequencer.spice: $(FLOW_RESULTS)/6_final.v tools/gates_to_spice.tcl
 detector:
 	tclsh benches/include/make_detector.tcl
 
-# Run every bench at the typical corner
+# Run every bench at the typical corner, JOBS ngspice runs at a time
 typ: all
-	tclsh tools/sim_rows.tcl $(CONFIG) signoff/pending tt "$(BENCHES)"
+	tclsh tools/sim_rows.tcl $(CONFIG) signoff/pending tt "$(BENCHES)" "-j $(JOBS)"
 
-# Run the benches of one range at every corner
+# Run the benches of one range at every corner, the corners side by side
 corners: all
 	@case "$(MODE)" in gas) benches="$(GAS_BENCHES)";; si) benches="$(SI_BENCHES)";; \
 		*) echo "MODE must be gas or si"; exit 1;; esac; \
-	tclsh tools/sim_rows.tcl $(CONFIG) signoff/pending "$(CORNERS)" "$$benches"
+	tclsh tools/sim_rows.tcl $(CONFIG) signoff/pending "$(CORNERS)" "$$benches" "-j $(JOBS)"
 
 # Print the noise contributions by block and by device at one corner
 CORNER ?= tt
@@ -84,7 +85,7 @@ enc-cdet: all
 CROSSING_BENCHES := event baseline pz inl_gas inl_si startup stability
 crossings: all
 	@corners="$$(tclsh tools/crossings.tcl $(CONFIG) build/crossings/laidecon.toml | tail -n 1)"; \
-	tclsh tools/sim_rows.tcl build/crossings/laidecon.toml signoff/pending "$$corners" "$(CROSSING_BENCHES)" "--samples 0 --out build/crossings/run"
+	tclsh tools/sim_rows.tcl build/crossings/laidecon.toml signoff/pending "$$corners" "$(CROSSING_BENCHES)" "--samples 0 --out build/crossings/run -j $(JOBS)"
 
 # Wake from power-down to ready
 wake: all

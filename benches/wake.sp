@@ -1,33 +1,23 @@
 * laidecon wake-up, gas range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/bias.spice
-.include ../build/xschem/csa.spice
-.include ../build/xschem/deconv.spice
-.include ../build/xschem/shaper.spice
-.include ../build/xschem/trackhold.spice
-.include $ROOT/netlist/laidecon.spice
-.include $ROOT/build/gates/sequencer.spice
-.include $ROOT/netlist/wireload.spice
-.include $ROOT/benches/include/detector.spice
-.include $ROOT/benches/include/controls.spice
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/netlist/laidecon.spice
+.include @ROOT@/netlist/wireload.spice
+.include @ROOT@/benches/include/cosim_channel.spice
+.include @ROOT@/benches/include/detector.spice
+.include @ROOT@/benches/include/controls.spice
 
 vdd vdd 0 {vdd}
 
-* Tighten the time-step control for the sequencer's gates
-* With the default trtol of 7 a step can span a whole clock edge, and the
-* flops then take the data of that same edge.
-.option trtol=1
-
 * System inputs: 10 MHz clock, en rises at 1 us, gas range
 * The clock stops after 180 cycles, 1.8 us after ready, as a system that
-* needs it only while the channel wakes would stop it. Each clock edge costs
-* many time steps in the sequencer's gates.
+* needs it only while the channel wakes would stop it.
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 180)
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 vrange range 0 0
 
 * Channel waking from power-down, holding 260 ns after the event
-xwake in out hold clk en range ready tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon
+xwake in out hold clk en range ready tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 laidecon_cosim
 xdetector in 0 gas_detector q=100f start=37u
 cload out 0 2p
 vhold hold_level 0 pwl(0 0 37.26u 0 37.261u {vdd} 38.26u {vdd} 38.261u 0)

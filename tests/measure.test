@@ -252,4 +252,94 @@ test line-garbled {a value that is not a number, unequal lists or one x value fa
     list [catch {measure::line_fit {5 10 15} {550 nan 1050}}] [catch {measure::line_fit {5 10 15} {550 800}}] [catch {measure::line_fit {10 10 10} {1 2 3}}] [catch {measure::line_fit {} {}}]
 } -result {1 1 1 1}
 
+# Build a ready line that rises at 2 us, falls at 5 us and rises at 8 us
+proc ready_record {} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i*10e-9}]
+        lappend times $t
+        lappend values [expr {($t > 2e-6 && $t < 5e-6) || $t > 8e-6 ? 1.8 : 0.0}]
+    }
+    list $times $values
+}
+
+test rise-after-known {the rise after a time is the second one, not the first} -body {
+    lassign [ready_record] times values
+    list [near [measure::rise_after $times $values 0.9 0] 2.01e-6 1e-12] [near [measure::rise_after $times $values 0.9 5e-6] 8.01e-6 1e-12]
+} -result {1 1}
+
+test rise-after-none {a level that is never crossed after the time fails} -body {
+    lassign [ready_record] times values
+    list [catch {measure::rise_after $times $values 0.9 9e-6}] [catch {measure::rise_after $times $values 2.0 0}]
+} -result {1 1}
+
+# Build two held steps at 4 us: a record of a, a reference of b, on 0.3 and 0.6 V
+proc held_record {a b} {
+    set times {}
+    set out {}
+    set reference {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set t [expr {$i*10e-9}]
+        lappend times $t
+        lappend out [expr {$t > 4.26e-6 ? 0.3 + $a : 0.3}]
+        lappend reference [expr {$t > 4.26e-6 ? 0.6 + $b : 0.6}]
+    }
+    list $times $out $reference
+}
+
+test held-known {a step of 0.45 V against 0.5 V is 10 percent low} -body {
+    lassign [held_record 0.45 0.5] times out reference
+    lassign [measure::held_error $times $out $reference 4e-6] step reference_step error
+    list [near $step 0.45 1e-9] [near $reference_step 0.5 1e-9] [near $error -10.0 1e-6]
+} -result {1 1 1}
+
+test held-order {swapped records give the opposite sign and the other scale} -body {
+    lassign [held_record 0.5 0.45] times out reference
+    near [lindex [measure::held_error $times $out $reference 4e-6] 2] [expr {100.0*0.05/0.45}] 1e-6
+} -result 1
+
+test held-garbled {a reference with no step, or a record that ends too early, fails} -body {
+    lassign [held_record 0.45 0.0] times out reference
+    set one [catch {measure::held_error $times $out $reference 4e-6}]
+    lassign [held_record 0.45 0.5] times out reference
+    list $one [catch {measure::held_error $times $out $reference 5.5e-6}]
+} -result {1 1}
+
+# Build a 0.5 V pulse from 1 us as a reference, and a copy with two errors
+proc tracking_record {first second} {
+    set times {}
+    set out {}
+    set reference {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i*10e-9}]
+        set v [expr {$t >= 1e-6 && $t < 2e-6 ? 1.0 : 0.5}]
+        lappend times $t
+        lappend reference $v
+        if {abs($t - 3e-6) < 1e-12} { set v [expr {$v + $first}] }
+        if {abs($t - 6e-6) < 1e-12} { set v [expr {$v + $second}] }
+        lappend out $v
+    }
+    list $times $out $reference
+}
+
+test tracking-known {a 5 mV error on a 0.5 V pulse is 1 percent} -body {
+    lassign [tracking_record 0.005 0.0] times out reference
+    lassign [measure::tracking_error $times $out $reference 0.5e-6 9e-6] full_scale percent
+    list [near $full_scale 0.5 1e-9] [near $percent 1.0 1e-9]
+} -result {1 1}
+
+test tracking-order {the worst of a rise and a dip, in both orders} -body {
+    lassign [tracking_record 0.005 -0.0075] times out reference
+    set first [lindex [measure::tracking_error $times $out $reference 0.5e-6 9e-6] 1]
+    lassign [tracking_record -0.0075 0.005] times out reference
+    set second [lindex [measure::tracking_error $times $out $reference 0.5e-6 9e-6] 1]
+    list [near $first 1.5 1e-9] [near $second 1.5 1e-9]
+} -result {1 1}
+
+test tracking-garbled {a reference with no pulse, or a window past the record, fails} -body {
+    lassign [tracking_record 0.005 0.0] times out reference
+    list [catch {measure::tracking_error $times $out $reference 2.5e-6 9e-6}] [catch {measure::tracking_error $times $out $reference 0.5e-6 12e-6}]
+} -result {1 1}
+
 cleanupTests

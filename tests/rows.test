@@ -74,4 +74,26 @@ test mark-garbled {a netlist with cells but no subcircuit, or without its title,
     list [catch {rows::netlist_mark $runs/bypass/tt/cells.spice} one] [catch {rows::netlist_mark $runs/inl_gas/tt/cells.spice} two] $one $two
 } -match glob -result {1 1 {*holds no subcircuit} {*does not begin as a run's netlist}}
 
+test parse-unmeasured {a row whose runs gave no value is read as not measured} -body {
+    rows::parse "row range_to_si, not measured: 1 of 1 runs gave no value: at tt, the command of bench range exited with 1\nrow wake, met on the schematic: 15.26 us (at most 25) at tt"
+} -result {{range_to_si {not measured} {1 of 1 runs gave no value: at tt, the command of bench range exited with 1}} {wake met {15.26 us (at most 25) at tt}}}
+
+test share-known {eight jobs over three corners give 3, 3 and 2, and every corner gets one} -body {
+    list [rows::share 8 3] [rows::share 8 1] [rows::share 2 3] [rows::share 9 2]
+} -result {{3 3 2} 8 {1 1 1} {5 4}}
+
+test share-garbled {no jobs, no runs or a job count that is not a number fail} -body {
+    list [catch {rows::share 0 3}] [catch {rows::share 8 0}] [catch {rows::share eight 3}] [catch {rows::share 8 {}}]
+} -result {1 1 1 1}
+
+test bench-of {a row's bench comes from its figure, an unknown row has none} -body {
+    set entries [rows::spec_entries tests/cases/rows_config.toml]
+    list [rows::bench_of $entries own_row] [rows::bench_of $entries unknown]
+} -result {bench {}}
+
+test silent-benches {a bench that printed no figure line is silent, a failure line is no figure} -body {
+    set output "wake tt: ready_us=15.26, baseline_pct=0.0158\npower tt_temp_85: active_mw=0.79\nrange tt: the command of bench range exited with 1: no output\nrow wake, met: 15.26 us (at most 25) at tt"
+    list [rows::silent_benches $output {wake power range}] [rows::silent_benches $output {power wake}] [rows::silent_benches "" {wake}]
+} -result {range {} wake}
+
 cleanupTests

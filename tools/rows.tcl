@@ -3,10 +3,11 @@
 namespace eval rows {}
 
 # Read one run's verdict lines as a list of {name verdict text}
+# A row whose runs gave no value has the verdict "not measured".
 proc rows::parse {output} {
     set found {}
     foreach line [split $output \n] {
-        if {[regexp {^row (\S+), (met|missed|measured)\M[^:]*: (.*)$} $line -> name verdict text]} {
+        if {[regexp {^row (\S+), (met|missed|measured|not measured)\M[^:]*: (.*)$} $line -> name verdict text]} {
             lappend found [list $name $verdict $text]
         }
     }
@@ -158,4 +159,37 @@ proc rows::run_mark {run_dir bench corner} {
 # Tell whether a text is a finite decimal number, which nan and inf are not
 proc rows::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Share a number of jobs out among several runs, the larger shares first
+# Every run gets one job at least.
+proc rows::share {jobs count} {
+    if {![string is integer -strict $jobs] || $jobs < 1 || ![string is integer -strict $count] || $count < 1} {
+        error "rows: can't share '$jobs' jobs among '$count' runs"
+    }
+    set shares {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend shares [expr {max(1, $jobs/$count + ($i < $jobs % $count))}]
+    }
+    return $shares
+}
+
+# The bench that a row's figure comes from, or "" for a row not in the entries
+proc rows::bench_of {entries name} {
+    if {![dict exists $entries $name]} {
+        return ""
+    }
+    lindex [split [dict get $entries $name figure] .] 0
+}
+
+# The benches of a list that printed no figure line in a run's output
+# signoff prints each run's figures as 'BENCH CORNER: name=value, ...'.
+proc rows::silent_benches {output benches} {
+    set silent {}
+    foreach bench $benches {
+        if {![regexp -line "^[string map {. \\.} $bench] \[^:\]*: \\w+=\\S" $output]} {
+            lappend silent $bench
+        }
+    }
+    return $silent
 }

@@ -398,3 +398,47 @@ proc measure::decay_time {times values baseline from to} {
     }
     expr {($to - $from)/log($first/$second)}
 }
+
+# First time a signal rises through a level at or after a given time
+proc measure::rise_after {times values level from} {
+    set previous {}
+    foreach t $times v $values {
+        if {$t >= $from && $previous ne "" && $previous <= $level && $v > $level} {
+            return $t
+        }
+        set previous $v
+    }
+    error "measure: the signal never rises through $level after $from"
+}
+
+# Held step of an event against a reference channel's
+#
+# Each step is the mean from 0.5 to 1 us after the event less the mean over
+# the 0.5 us before it (the last 10 ns left out). Returns the step, the
+# reference's step and the error in percent of the reference's step.
+proc measure::held_error {times out reference event_time} {
+    set before_from [expr {$event_time - 0.5e-6}]
+    set before_to [expr {$event_time - 0.01e-6}]
+    set held_from [expr {$event_time + 0.5e-6}]
+    set held_to [expr {$event_time + 1.0e-6}]
+    if {$held_to > [lindex $times end]} {
+        error "measure: the record ends before $held_to"
+    }
+    set step [expr {[mean $times $out $held_from $held_to] - [mean $times $out $before_from $before_to]}]
+    set reference_step [expr {[mean $times $reference $held_from $held_to] - [mean $times $reference $before_from $before_to]}]
+    if {$reference_step <= 0} {
+        error "measure: the reference holds no positive step"
+    }
+    list $step $reference_step [expr {100.0*($step - $reference_step)/$reference_step}]
+}
+
+# Largest difference from a reference over a window, in percent of the
+# reference's peak over its value at the window's start
+#
+# Returns the peak and the percentage.
+proc measure::tracking_error {times out reference from to} {
+    set start [at $times $reference $from]
+    set full_scale [lindex [peak $times $reference $start $from $to] 0]
+    set worst [worst_difference $times $out $reference $from $to]
+    list $full_scale [expr {100.0*$worst/$full_scale}]
+}

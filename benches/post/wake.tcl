@@ -26,35 +26,29 @@ measure::figure ready_us [expr {($ready_time - $enable_time)*1e6}]
 
 # Compare the woken output with the active channel over 20 us
 set window_end [expr {$ready_time + 20e-6}]
-set worst [measure::worst_difference $times $out $reference $ready_time $window_end]
 if {$mode eq "gas"} {
     if {$window_end >= $event_time} {
         error "wake: the 20 us window after ready reaches the event at $event_time s"
     }
+    set worst [measure::worst_difference $times $out $reference $ready_time $window_end]
 
     # Compare the held steps, so that a late pulse reads low
-    set before_from [expr {$event_time - 0.5e-6}]
-    set before_to [expr {$event_time - 0.01e-6}]
-    set held_from [expr {$event_time + 0.5e-6}]
-    set held_to [expr {$event_time + 1.0e-6}]
-    set step [expr {[measure::mean $times $out $held_from $held_to] - [measure::mean $times $out $before_from $before_to]}]
-    set reference_step [expr {[measure::mean $times $reference $held_from $held_to] - [measure::mean $times $reference $before_from $before_to]}]
+    lassign [measure::held_error $times $out $reference $event_time] step reference_step error
     if {$reference_step <= 0.2} {
         error "wake: the active channel holds a step of $reference_step V for a full-scale event"
     }
     measure::figure event_step_mv [expr {1e3*$step}]
-    measure::figure event_error_pct [expr {100.0*($step - $reference_step)/$reference_step}]
+    measure::figure event_error_pct $error
 
     # Scale the baseline by the active channel's full-scale step (100 fC)
     measure::figure full_scale_mv [expr {1e3*$reference_step}]
     measure::figure baseline_pct [expr {100.0*$worst/$reference_step}]
 } else {
     # Scale by the active channel's peak for the full-scale 200 fC charge
-    set start [measure::at $times $reference $ready_time]
-    set full_scale [lindex [measure::peak $times $reference $start $ready_time $window_end] 0]
+    lassign [measure::tracking_error $times $out $reference $ready_time $window_end] full_scale tracking
     if {$full_scale <= 0.2} {
         error "wake: the active channel's pulse is $full_scale V for a full-scale charge"
     }
     measure::figure full_scale_mv [expr {1e3*$full_scale}]
-    measure::figure tracking_pct [expr {100.0*$worst/$full_scale}]
+    measure::figure tracking_pct $tracking
 }
