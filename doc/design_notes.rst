@@ -1000,3 +1000,168 @@ The fit keeps the plateau and the pole-zero exact and leaves about 5% rms
 on the pulse, so the model's peak is 4 to 6% low and about 20 ns early. The
 model row compares residuals in percent of each one's own peak, and the
 model's guide lists what the model leaves out.
+
+Sequencer in Icarus
+-------------------
+
+The wake, wake_si and power benches held the sequencer's routed gates as
+kit transistors, and with trtol at 1 their 10 MHz edges set the time step of
+the whole channel: 25 to 27 min for wake and wake_si at one corner and 23 min
+for power, most of CI's 29 to 34 min. The wake, wake_si and range benches now
+run the routed gate-level Verilog (build/flow/results/sky130hd/sequencer/base/6_final.v)
+in Icarus through ngspice's d_cosim, with the kit's functional cell models at
+a unit delay, as the flow's gate check does. The channel stays on
+transistors. Each of these benches is a command bench (benches/cosim.tcl)
+that compiles the gates with benches/include/sequencer_cosim.v into the run
+folder, writes its decks from the templates in benches/ with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs ngspice and then the bench's
+measurement. benches/include/cosim_channel.spice holds the channel around
+laidecon_core: adc_bridge inputs at half the supply, the d_cosim instance,
+dac_bridge outputs and the same five control_buffer instances as
+laidecon, which stays the product's view with the gate netlist.
+
+The power bench runs the channel with the sequencer in Icarus for the
+analog current, then the routed gates alone as kit transistors
+(benches/power_gates.sp) with the same clk, en and range and the five
+control buffers as their load, on a supply of their own. It adds the two
+currents in the same windows as before, and it fails when ready rises more
+than 20 ns apart in the two runs.
+
+.. list-table:: Wall time of one bench at one corner, s
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wake
+     - 31
+     - 38
+     - 35
+   * - wake_si
+     - 29
+     - 33
+     - 30
+   * - range (two decks)
+     - 83
+     - 73
+     - 73
+   * - power (tt and tt at 85 C side by side)
+     - 227
+     - not run
+     - not run
+
+These come from `signoff sim signoff/laidecon.toml BENCH --corner CORNER`
+with one ngspice run for each corner, two at a time on a machine shared with
+other work. The power bench's runs take 15 s for the channel and about 165 s
+for the gates alone.
+
+.. list-table:: Figures with the gates in Icarus against the gates as transistors (commit 578f915)
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Gates as transistors
+     - Gates in Icarus
+   * - wake.ready_us
+     - every corner
+     - 15.26
+     - 15.26
+   * - wake.baseline_pct
+     - tt / ss_cold / ff_hot
+     - 0.0181 / 0.5374 / 0.0205
+     - 0.0158 / 0.5890 / 0.0206
+   * - wake.event_error_pct
+     - tt / ss_cold / ff_hot
+     - 0.0010 / -0.0692 / 0.0400
+     - 0.0004 / -0.0879 / 0.0400
+   * - wake_si.tracking_pct
+     - tt / ss_cold / ff_hot
+     - 0.0091 / 0.3072 / 0.0266
+     - 0.0073 / 0.3482 / 0.0261
+   * - power.active_mw
+     - tt
+     - 0.7886
+     - 0.7881
+   * - power.pd_ua
+     - tt / tt at 85 C
+     - 0.04446 / 0.08274
+     - 0.04447 / 0.08281
+
+The ready times agree to the cycle. The gates in Icarus switch the control
+buffers from a bridge with a 1 ns ramp, and the analog steps are no longer
+cut at every gate edge. The largest change is at ss_cold, where the wake
+baseline reads 0.05 points and the tracking 0.04 points of full scale
+higher, about 0.2 mV at the output. With the time step held at 2 ns the same
+runs give 0.5805% and 0.3433%, and with 0.2 ns bridge edges 0.5808% and
+0.3395%, while the full-scale step itself moves by 0.3%. The remaining
+0.2 mV is at the level of the simulator's tolerance (reltol 1e-3 on an
+output near 0.2 V at ss_cold), and every figure stays far inside its row.
+
+Range change
+------------
+
+The range bench wakes the channel in one range, changes range at 18 us, and
+compares it with a channel that stayed in the new range (laidecon_core with
+bench controls) once ready rises again. Going to the gas range a 100 fC gas
+event comes 0.3 us after ready and both channels hold 260 ns after it
+(gas_error_pct, the held step against the reference's). Going to the
+solid-state range a 200 fC fast charge comes 0.3 us after ready
+(si_tracking_pct, the largest difference from ready to 20 us after the
+charge, in percent of the reference's peak). The measurement fails when the
+event does not come 0.25 to 0.35 us after ready.
+
+.. list-table:: Range change with the CSA as it stands (range bench)
+   :header-rows: 1
+
+   * - Corner
+     - ready after the change, us
+     - gas_error_pct
+     - si_tracking_pct
+   * - tt
+     - 7.26
+     - 0.049
+     - 0.364
+   * - ss_cold
+     - 7.26
+     - 0.135
+     - 2.321
+   * - ff_hot
+     - 7.26
+     - -34.29
+     - 0.084
+
+The rows range_to_gas (within 2%) and range_to_si (at most 1% of full
+scale) miss at ff_hot and ss_cold. Going to the gas range, C2's free plate
+moves from out to vss and pulls charge from the input, and the 10 cycles of
+reset in the RANGE state do not clear it. The counts are unchanged here, and
+the fix belongs to the CSA.
+
+Traps met with d_cosim and the parallel runs
+--------------------------------------------
+
+- ngspice waits for ever when d_cosim can't open its image. A first deck with
+  a missing .vvp printed "Unable to open input file" and then hung with no
+  CPU use. The benches now compile the image first, check it before ngspice
+  starts, and run ngspice under a time limit of 30 min, and a failed compile
+  leaves no old image behind.
+- Any A device makes ngspice set trtol to 1 ("Reducing trtol to 1 for xspice
+  'A' devices"), whatever the deck's options say. The channel still runs in
+  about 30 s with it, so the benches keep it.
+- The gates alone as transistors took 25 s per microsecond of clock at
+  trtol 1 (a first power run was stopped after 11 min) and 8 s at the
+  default of 7. In the whole channel at 7 the flops had taken the data of
+  their own clock edge (Sequencer gates in ngspice, above). The gates alone
+  at 7 raise ready at 16.251 us against 16.254 us in Icarus, and the power
+  bench checks that agreement on every run. Their active current reads about 4% lower than at trtol 1, which
+  is 0.2 uW of the 0.79 mW.
+- signoff sim runs a bench's extra conditions side by side, so the power
+  bench at tt (tt and tt at 85 C) takes two cores.
+- Tcl's `string is double` takes "nan", so the helper that reads a printed
+  figure matches a decimal number instead. A failed meas prints
+  "Error: measure ... out of interval", and an echo of its value prints
+  nothing, so both are caught.
+- One signoff sim over several corners judges a row with its own corners
+  (function_typical at tt) at every corner given and prints only the worst,
+  so `make typ` and `make corners` run one signoff sim for each corner, side
+  by side, with the jobs shared out among them (tools/sim_rows.tcl).

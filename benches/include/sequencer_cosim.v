@@ -1,7 +1,7 @@
 // Sequencer gates for d_cosim
-// The routed netlist carries no timescale, and Icarus gives a module without
-// one a unit of 1 s. This file is compiled first, so its timescale holds for
-// the netlist too. The port order here is the order of the bridges in
+// The routed netlist carries no timescale of its own, so the top module
+// gives one. d_cosim takes the top module's inputs and outputs in the order
+// declared here, which is the order of the bridges in
 // benches/include/cosim_channel.spice, whatever order the flow writes.
 `timescale 1ns / 1ps
 
