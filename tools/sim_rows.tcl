@@ -1,10 +1,11 @@
 # Run benches at several corners side by side and sum up the rows
 #
 # Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES [OPTIONS]
-# Each corner is one signoff sim of every bench, and the corners run at the
-# same time. OPTIONS go to signoff sim as they are, except -j N, the jobs of
-# all corners together (the machine's cores by default), and --out DIR, which
-# gets a folder for each corner (build/signoff/NAME.rows by default). Each
+# Each corner is one signoff sim of every bench, and the corners run side by
+# side, no more of them than jobs. OPTIONS go to signoff sim as they are,
+# except -j N, the jobs of all corners together (the machine's cores by
+# default), and --out DIR, which gets a folder for each corner
+# (build/signoff/NAME.rows by default). Each
 # row is marked extracted, schematic, logic or model by what its run
 # simulated (rows::run_mark). The exit status follows signoff's rule: 0 when
 # every missed row stands in PENDING, 1 when a missed row is not listed or a
@@ -39,23 +40,24 @@ for {set i 0} {$i < [llength $sim_options]} {incr i} {
     }
 }
 
-# Start one signoff sim for each corner
-set start [clock seconds]
-set running 0
-foreach corner $corners share [rows::share $jobs [llength $corners]] {
+# Run one signoff sim for each corner, as many at a time as there are jobs
+# A corner that finishes hands its jobs to the next one waiting.
+proc launch {corner share} {
+    global config benches out options output shares running
     set command [list signoff sim $config {*}$benches --corner $corner -j $share --out [file join $out $corner] {*}$options]
     puts "== $corner: [join $command]"
+    flush stdout
     set pipe [open |[concat $command [list 2>@1]] r]
     fconfigure $pipe -blocking 0
     set output($corner) ""
+    set shares($corner) $share
     fileevent $pipe readable [list collect $pipe $corner]
     incr running
 }
-flush stdout
 
 # Gather each corner's output, and its exit status at the end
 proc collect {pipe corner} {
-    global output code seconds running start
+    global output code seconds running start waiting shares
     append output($corner) [read $pipe]
     if {![eof $pipe]} {
         return
@@ -72,7 +74,23 @@ proc collect {pipe corner} {
     set seconds($corner) [expr {[clock seconds] - $start}]
     puts "== $corner finished after $seconds($corner) s, exit $code($corner)"
     flush stdout
+    if {[llength $waiting] > 0} {
+        set waiting [lassign $waiting next]
+        launch $next $shares($corner)
+    }
     incr running -1
+}
+
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "sim_rows: -j needs a whole number of jobs, got '$jobs'"
+    exit 2
+}
+set start [clock seconds]
+set running 0
+set first [expr {min($jobs, [llength $corners])}]
+set waiting [lrange $corners $first end]
+foreach corner [lrange $corners 0 $first-1] share [rows::share $jobs $first] {
+    launch $corner $share
 }
 while {$running > 0} {
     vwait running
