@@ -1145,6 +1145,11 @@ Traps met with d_cosim and the parallel runs
   CPU use. The benches now compile the image first, check it before ngspice
   starts, and run ngspice under a time limit of 30 min, and a failed compile
   leaves no old image behind.
+- d_cosim gives every output 0 at the operating point, whatever the output
+  bridge's out_undef, so reset and clamp read low there and rise to their
+  power-down level 2.5 ns into the run (a standalone run of the gates with
+  bridges). They are high well before bias_en rises at 1.25 us, and the
+  wake figures above agree with the gate-level runs.
 - Any A device makes ngspice set trtol to 1 ("Reducing trtol to 1 for xspice
   'A' devices"), whatever the deck's options say. The channel still runs in
   about 30 s with it, so the benches keep it.
