@@ -96,4 +96,21 @@ test silent-benches {a bench that printed no figure line is silent, a failure li
     list [rows::silent_benches $output {wake power range}] [rows::silent_benches $output {power wake}] [rows::silent_benches "" {wake}]
 } -result {range {} wake}
 
+test sampled-benches {a bench is sampled at its row's corners, or at tt when the row names none} -body {
+    set entries [rows::spec_entries tests/cases/rows_samples.toml]
+    list [dict get $entries baseline_mismatch samples] [dict get $entries baseline samples] \
+        [rows::sampled_benches $entries {event baseline offset gain} tt] \
+        [rows::sampled_benches $entries {event baseline offset gain} ss_cold] \
+        [rows::sampled_benches $entries {event offset} tt] [rows::sampled_benches $entries {baseline} ff_hot]
+} -result {30 0 {baseline gain} offset {} {}}
+
+test task-shares {sampled runs get half the jobs, in the order the runs stand} -body {
+    list [rows::task_shares 8 {0 1}] [rows::task_shares 8 {1 0}] [rows::task_shares 8 {0 1 0 0}] \
+        [rows::task_shares 8 {0 0 0}] [rows::task_shares 2 {0 1}] [rows::task_shares 3 {1 0 0}]
+} -result {{4 4} {4 4} {2 4 1 1} {3 3 2} {1 1} {1 1 1}}
+
+test task-shares-garbled {no runs or no jobs fail} -body {
+    list [catch {rows::task_shares 8 {}}] [catch {rows::task_shares 0 {0 1}}]
+} -result {1 1}
+
 cleanupTests

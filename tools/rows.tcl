@@ -28,8 +28,9 @@ proc rows::config_files {config} {
 }
 
 # Read the [[spec]] entries of a configuration and its includes, in the order
-# they stand, as name -> {stretch 0|1 corners LIST figure F about A unit U reason R}
-# An empty corner list means every corner; a key that the entry lacks is "".
+# they stand, as name -> {stretch 0|1 corners LIST samples N figure F about A unit U reason R}
+# An empty corner list means every corner, no samples are 0, and any other
+# key that the entry lacks is "".
 proc rows::spec_entries {config} {
     set entries [dict create]
     foreach path [config_files $config] {
@@ -42,11 +43,13 @@ proc rows::spec_entries {config} {
                 set in_spec [regexp {^\s*\[\[spec\]\]} $line]
             } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
-                dict set entries $name {stretch 0 corners {} figure {} about {} unit {} reason {}}
+                dict set entries $name {stretch 0 corners {} samples 0 figure {} about {} unit {} reason {}}
             } elseif {$name eq ""} {
                 continue
             } elseif {[regexp {^\s*stretch\s*=\s*true} $line]} {
                 dict set entries $name stretch 1
+            } elseif {[regexp {^\s*samples\s*=\s*(\d+)\s*$} $line -> count]} {
+                dict set entries $name samples $count
             } elseif {[regexp {^\s*corners\s*=\s*\[(.*)\]} $line -> list]} {
                 dict set entries $name corners [regexp -all -inline {[^",\s]+} $list]
             } elseif {[regexp {^\s*(figure|about|unit|reason)\s*=\s*"([^"]*)"} $line -> key value]} {
@@ -192,4 +195,53 @@ proc rows::silent_benches {output benches} {
         }
     }
     return $silent
+}
+
+# The benches of a list that have a row with mismatch samples at a corner
+# A sampled row runs at its own corners, or at tt when it names none.
+proc rows::sampled_benches {entries benches corner} {
+    set sampled {}
+    dict for {name entry} $entries {
+        if {[dict get $entry samples] == 0} {
+            continue
+        }
+        set corners [dict get $entry corners]
+        if {[llength $corners] == 0} {
+            set corners tt
+        }
+        set bench [lindex [split [dict get $entry figure] .] 0]
+        if {$corner in $corners && $bench in $benches && $bench ni $sampled} {
+            lappend sampled $bench
+        }
+    }
+    return $sampled
+}
+
+# Share jobs out among runs that start together, given 1 for each run of
+# sampled benches and 0 for each other run
+# The sampled runs get half the jobs and the others the rest, when there are
+# both kinds, and every run gets one job at least.
+proc rows::task_shares {jobs sampled} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "rows: can't share '$jobs' jobs"
+    }
+    set count [llength $sampled]
+    set kinds [lsort -unique $sampled]
+    if {[llength $kinds] < 2} {
+        return [share $jobs $count]
+    }
+    set sampled_count [llength [lsearch -all -exact $sampled 1]]
+    set other_count [expr {$count - $sampled_count}]
+    set sampled_shares [share [expr {max($sampled_count, $jobs/2)}] $sampled_count]
+    set other_shares [share [expr {max($other_count, $jobs - $jobs/2)}] $other_count]
+    set shares {}
+    foreach flag $sampled {
+        if {$flag} {
+            set sampled_shares [lassign $sampled_shares next]
+        } else {
+            set other_shares [lassign $other_shares next]
+        }
+        lappend shares $next
+    }
+    return $shares
 }

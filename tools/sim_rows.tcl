@@ -1,15 +1,16 @@
 # Run benches at several corners side by side and sum up the rows
 #
 # Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES [OPTIONS]
-# Each corner is one signoff sim of every bench, and the corners run side by
-# side, no more of them than jobs. OPTIONS go to signoff sim as they are,
-# except -j N, the jobs of all corners together (the machine's cores by
-# default), and --out DIR, which gets a folder for each corner
-# (build/signoff/NAME.rows by default). Each
-# row is marked extracted, schematic, logic or model by what its run
-# simulated (rows::run_mark). The exit status follows signoff's rule: 0 when
-# every missed row stands in PENDING, 1 when a missed row is not listed or a
-# bench could not run.
+# Each corner is one signoff sim of its benches, and the benches with
+# mismatch samples at that corner are another, because their samples would
+# fill signoff's pool before the long single runs start. These runs go side
+# by side, no more of them than jobs. OPTIONS go to signoff sim as they are,
+# except -j N, the jobs of all runs together (the machine's cores by
+# default), and --out DIR, which gets a folder for each run
+# (build/signoff/NAME.rows by default). Each row is marked extracted,
+# schematic, logic or model by what its run simulated (rows::run_mark). The
+# exit status follows signoff's rule: 0 when every missed row stands in
+# PENDING, 1 when a missed row is not listed or a bench could not run.
 source [file join [file dirname [info script]] rows.tcl]
 
 lassign $argv config pending corners benches sim_options
@@ -39,58 +40,77 @@ for {set i 0} {$i < [llength $sim_options]} {incr i} {
         lappend options $option
     }
 }
-
-# Run one signoff sim for each corner, as many at a time as there are jobs
-# A corner that finishes hands its jobs to the next one waiting.
-proc launch {corner share} {
-    global config benches out options output shares running
-    set command [list signoff sim $config {*}$benches --corner $corner -j $share --out [file join $out $corner] {*}$options]
-    puts "== $corner: [join $command]"
-    flush stdout
-    set pipe [open |[concat $command [list 2>@1]] r]
-    fconfigure $pipe -blocking 0
-    set output($corner) ""
-    set shares($corner) $share
-    fileevent $pipe readable [list collect $pipe $corner]
-    incr running
-}
-
-# Gather each corner's output, and its exit status at the end
-proc collect {pipe corner} {
-    global output code seconds running start waiting shares
-    append output($corner) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set code($corner) 0
-    if {[catch {close $pipe} message options]} {
-        set code($corner) 1
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
-            set code($corner) [lindex $error_code 2]
-        }
-    }
-    set seconds($corner) [expr {[clock seconds] - $start}]
-    puts "== $corner finished after $seconds($corner) s, exit $code($corner)"
-    flush stdout
-    if {[llength $waiting] > 0} {
-        set waiting [lassign $waiting next]
-        launch $next $shares($corner)
-    }
-    incr running -1
-}
-
 if {![string is integer -strict $jobs] || $jobs < 1} {
     puts stderr "sim_rows: -j needs a whole number of jobs, got '$jobs'"
     exit 2
 }
+set samples_index [lsearch -exact $options --samples]
+set sampling [expr {$samples_index < 0 || [lindex $options $samples_index+1] ne "0"}]
+
+# Split each corner's benches into the sampled ones and the rest
+set tasks {}
+foreach corner $corners {
+    set sampled [expr {$sampling ? [rows::sampled_benches $entries $benches $corner] : {}}]
+    set rest [lmap bench $benches { expr {$bench in $sampled ? [continue] : $bench} }]
+    if {[llength $rest] > 0} {
+        lappend tasks [list $corner $corner $rest]
+    }
+    if {[llength $sampled] > 0} {
+        lappend tasks [list "$corner samples" $corner.samples $sampled]
+    }
+}
+
+# Share the jobs out among the tasks that start at once
+set first [expr {min($jobs, [llength $tasks])}]
+set shares [rows::task_shares $jobs [lmap task [lrange $tasks 0 $first-1] { string match "* samples" [lindex $task 0] }]]
+
+# Run one signoff sim for each task, as many at a time as there are jobs
+# A task that finishes hands its jobs to the next one waiting.
+proc launch {task share} {
+    global config out options output task_share running
+    lassign $task name folder task_benches
+    set command [list signoff sim $config {*}$task_benches --corner [lindex $name 0] -j $share --out [file join $out $folder] {*}$options]
+    puts "== $name: [join $command]"
+    flush stdout
+    set pipe [open |[concat $command [list 2>@1]] r]
+    fconfigure $pipe -blocking 0
+    set output($name) ""
+    set task_share($name) $share
+    fileevent $pipe readable [list collect $pipe $name]
+    incr running
+}
+
+# Gather each task's output, and its exit status at the end
+proc collect {pipe name} {
+    global output code seconds running start waiting task_share
+    append output($name) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set code($name) 0
+    if {[catch {close $pipe} message options]} {
+        set code($name) 1
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+            set code($name) [lindex $error_code 2]
+        }
+    }
+    set seconds($name) [expr {[clock seconds] - $start}]
+    puts "== $name finished after $seconds($name) s, exit $code($name)"
+    flush stdout
+    if {[llength $waiting] > 0} {
+        set waiting [lassign $waiting next]
+        launch $next $task_share($name)
+    }
+    incr running -1
+}
+
 set start [clock seconds]
 set running 0
-set first [expr {min($jobs, [llength $corners])}]
-set waiting [lrange $corners $first end]
-foreach corner [lrange $corners 0 $first-1] share [rows::share $jobs $first] {
-    launch $corner $share
+set waiting [lrange $tasks $first end]
+foreach task [lrange $tasks 0 $first-1] share $shares {
+    launch $task $share
 }
 while {$running > 0} {
     vwait running
@@ -99,72 +119,75 @@ while {$running > 0} {
 set missed {}
 set unlisted {}
 set broken {}
-foreach corner $corners {
-    puts "== $corner"
-    puts [string trimright $output($corner)]
-    set run_dir [file join $out $corner]
-    set parsed [rows::parse $output($corner)]
+foreach task $tasks {
+    lassign $task name folder task_benches
+    set corner [lindex $name 0]
+    puts "== $name"
+    puts [string trimright $output($name)]
+    set run_dir [file join $out $folder]
+    set parsed [rows::parse $output($name)]
 
     # Mark the rows by the netlist that each bench simulated
     if {[llength $parsed] > 0} {
-        puts "rows at $corner:"
+        puts "rows at $name:"
     }
     set marks [dict create]
     foreach row $parsed {
-        lassign $row name verdict text
-        set bench [rows::bench_of $entries $name]
+        lassign $row row_name verdict text
+        set bench [rows::bench_of $entries $row_name]
         if {$bench eq ""} {
             set mark unmarked
-            lappend broken "$name at $corner (no bench for the row)"
+            lappend broken "$row_name at $name (no bench for the row)"
         } elseif {[dict exists $marks $bench]} {
             set mark [dict get $marks $bench]
         } elseif {[catch {rows::run_mark $run_dir $bench $corner} mark]} {
-            lappend broken "$bench at $corner ($mark)"
+            lappend broken "$bench at $name ($mark)"
             set mark unmarked
         }
         dict set marks $bench $mark
-        puts [format "  %-18s %-10s %-12s %s" $name $mark $verdict $text]
+        puts [format "  %-18s %-10s %-12s %s" $row_name $mark $verdict $text]
     }
 
     # Gather the rows that gate
     set reported 0
     foreach row $parsed {
-        lassign $row name verdict text
+        lassign $row row_name verdict text
         if {$verdict eq "not measured"} {
-            lappend broken "$name at $corner (not measured)"
+            lappend broken "$row_name at $name (not measured)"
             continue
         }
         if {$verdict eq "missed"} {
             incr reported
         }
-        if {$verdict ne "missed" || ![rows::gates $rows $name $corner]} {
+        if {$verdict ne "missed" || ![rows::gates $rows $row_name $corner]} {
             continue
         }
-        lappend missed "$name at $corner ([dict get $marks [rows::bench_of $entries $name]]): $text"
-        if {![rows::listed $design $name $keys]} {
-            lappend unlisted "$name at $corner"
+        lappend missed "$row_name at $corner ([dict get $marks [rows::bench_of $entries $row_name]]): $text"
+        if {![rows::listed $design $row_name $keys]} {
+            lappend unlisted "$row_name at $corner"
         }
     }
 
     # Count a bench with no figures, or a run that failed without a missed row, as one that could not run
-    foreach bench [rows::silent_benches $output($corner) $benches] {
-        lappend broken "$bench at $corner (no figures)"
+    foreach bench [rows::silent_benches $output($name) $task_benches] {
+        lappend broken "$bench at $name (no figures)"
     }
-    if {$code($corner) != 0 && $reported == 0} {
-        lappend broken "$corner run (exit $code($corner))"
+    if {$code($name) != 0 && $reported == 0} {
+        lappend broken "$name run (exit $code($name))"
     }
 }
 
 puts "== summary"
-foreach corner $corners {
-    puts "$corner: $seconds($corner) s"
+foreach task $tasks {
+    set name [lindex $task 0]
+    puts "$name ([join [lindex $task 2] {, }]): $seconds($name) s"
 }
 puts "wall time: [expr {[clock seconds] - $start}] s with $jobs jobs"
-puts "missed rows: [llength $missed]"
-foreach line $missed {
+puts "missed rows: [llength [lsort -unique $missed]]"
+foreach line [lsort -unique $missed] {
     puts "  $line"
 }
-foreach line $unlisted {
+foreach line [lsort -unique $unlisted] {
     puts "not in $pending: $line"
 }
 foreach line $broken {
