@@ -35,7 +35,7 @@ foreach {name substitutions} $decks {
     puts "$bench: running $name"
     flush stdout
     set start [clock seconds]
-    cosim::run $bench $deck [file join $run_dir $name.log] 1800 [list $image]
+    cosim::run $bench $deck [file join $run_dir $name.log] 1200 [list $image]
     puts "$bench: $name took [expr {[clock seconds] - $start}] s"
 }
 

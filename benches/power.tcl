@@ -15,7 +15,7 @@ foreach name {power power_gates} {
     puts "power: running $name"
     flush stdout
     set start [clock seconds]
-    lappend logs [cosim::run power $deck [file join $run_dir $name.log] 1800 [list $image]]
+    lappend logs [cosim::run power $deck [file join $run_dir $name.log] 1200 [list $image]]
     puts "power: $name took [expr {[clock seconds] - $start}] s"
 }
 lassign $logs channel gates

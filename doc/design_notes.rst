@@ -1143,8 +1143,8 @@ Traps met with d_cosim and the parallel runs
 - ngspice waits for ever when d_cosim can't open its image. A first deck with
   a missing .vvp printed "Unable to open input file" and then hung with no
   CPU use. The benches now compile the image first, check it before ngspice
-  starts, and run ngspice under a time limit of 30 min, and a failed compile
-  leaves no old image behind.
+  starts, and run ngspice under a time limit of 20 min (signoff's own is
+  30 min). A failed compile leaves no old image behind.
 - d_cosim gives every output 0 at the operating point, whatever the output
   bridge's out_undef, so reset and clamp read low there and rise to their
   power-down level 2.5 ns into the run (a standalone run of the gates with
@@ -1170,3 +1170,9 @@ Traps met with d_cosim and the parallel runs
   (function_typical at tt) at every corner given and prints only the worst,
   so `make typ` and `make corners` run one signoff sim for each corner, side
   by side, with the jobs shared out among them (tools/sim_rows.tcl).
+- signoff sim starts its runs in the order of the rows, and its pool holds
+  two runs at least, whatever -j says. In one signoff sim at tt the 30
+  baseline samples would come ahead of the power bench's two long runs, so
+  the benches with samples at a corner get a signoff sim of their own, with
+  half the jobs. A first `make corners MODE=si JOBS=2` ran two signoff sim
+  at -j 1 side by side and so held four ngspice runs at once.
