@@ -1098,6 +1098,34 @@ runs give 0.5805% and 0.3433%, and with 0.2 ns bridge edges 0.5808% and
 0.2 mV is at the level of the simulator's tolerance (reltol 1e-3 on an
 output near 0.2 V at ss_cold), and every figure stays far inside its row.
 
+`make typ` and `make corners` run one signoff sim for each corner, side by
+side, and one more for the benches with mismatch samples at tt (the
+baseline's 30 samples), with JOBS ngspice runs in all (the machine's cores
+by default). Each prints its rows as it did before, then the summary of
+missed rows. These runs were made on the shared machine with two jobs:
+
+.. list-table:: Wall time of the row summaries
+   :header-rows: 1
+
+   * - Run
+     - Jobs
+     - Wall time, s
+   * - `make corners MODE=si` (event, bypass, inl_si, wake_si, range at three corners)
+     - 2
+     - 310
+   * - every bench of `make typ` but baseline at tt, one signoff sim
+     - 1
+     - 724
+   * - baseline at tt with 2 samples (3 runs)
+     - 1
+     - 18
+
+In the 724 s at one job the power bench's two runs (tt and tt at 85 C) take
+about 230 s each, and every other bench 13 to 97 s. With 8 jobs, 6 for the
+benches and 2 for the samples, the power runs bound `make typ` at about
+4.5 min, and `make corners` takes about as long as its slowest corner's
+longest bench (range, about 100 s). Neither was run with 8 jobs here.
+
 Range change
 ------------
 
@@ -1170,9 +1198,8 @@ Traps met with d_cosim and the parallel runs
   (function_typical at tt) at every corner given and prints only the worst,
   so `make typ` and `make corners` run one signoff sim for each corner, side
   by side, with the jobs shared out among them (tools/sim_rows.tcl).
-- signoff sim starts its runs in the order of the rows, and its pool holds
-  two runs at least, whatever -j says. In one signoff sim at tt the 30
-  baseline samples would come ahead of the power bench's two long runs, so
-  the benches with samples at a corner get a signoff sim of their own, with
-  half the jobs. A first `make corners MODE=si JOBS=2` ran two signoff sim
-  at -j 1 side by side and so held four ngspice runs at once.
+- signoff sim starts its runs in the order of the rows and holds one of its
+  -j cores for each run and for each post, so in one signoff sim at tt the
+  30 baseline samples would come ahead of the power bench's two long runs.
+  The benches with samples at a corner get a signoff sim of their own, with
+  a quarter of the jobs.

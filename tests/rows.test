@@ -104,10 +104,10 @@ test sampled-benches {a bench is sampled at its row's corners, or at tt when the
         [rows::sampled_benches $entries {event offset} tt] [rows::sampled_benches $entries {baseline} ff_hot]
 } -result {30 0 {baseline gain} offset {} {}}
 
-test task-shares {sampled runs get half the jobs, in the order the runs stand} -body {
+test task-shares {sampled runs get a quarter of the jobs, in the order the runs stand} -body {
     list [rows::task_shares 8 {0 1}] [rows::task_shares 8 {1 0}] [rows::task_shares 8 {0 1 0 0}] \
-        [rows::task_shares 8 {0 0 0}] [rows::task_shares 2 {0 1}] [rows::task_shares 3 {1 0 0}]
-} -result {{4 4} {4 4} {2 4 1 1} {3 3 2} {1 1} {1 1 1}}
+        [rows::task_shares 8 {0 0 0}] [rows::task_shares 2 {0 1}] [rows::task_shares 3 {1 0 0}] [rows::task_shares 16 {1 0}]
+} -result {{6 2} {2 6} {2 2 2 2} {3 3 2} {1 1} {1 1 1} {4 12}}
 
 test task-shares-garbled {no runs or no jobs fail} -body {
     list [catch {rows::task_shares 8 {}}] [catch {rows::task_shares 0 {0 1}}]

@@ -219,8 +219,10 @@ proc rows::sampled_benches {entries benches corner} {
 
 # Share jobs out among runs that start together, given 1 for each run of
 # sampled benches and 0 for each other run
-# The sampled runs get half the jobs and the others the rest, when there are
-# both kinds, and every run gets one job at least.
+# The sampled runs get a quarter of the jobs and the others the rest, when
+# there are both kinds, and every run gets one job at least. A mismatch
+# sample of the baseline bench takes about 6 s, against 230 s for a run of
+# the power bench.
 proc rows::task_shares {jobs sampled} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "rows: can't share '$jobs' jobs"
@@ -232,8 +234,8 @@ proc rows::task_shares {jobs sampled} {
     }
     set sampled_count [llength [lsearch -all -exact $sampled 1]]
     set other_count [expr {$count - $sampled_count}]
-    set sampled_shares [share [expr {max($sampled_count, $jobs/2)}] $sampled_count]
-    set other_shares [share [expr {max($other_count, $jobs - $jobs/2)}] $other_count]
+    set sampled_shares [share [expr {max($sampled_count, $jobs/4)}] $sampled_count]
+    set other_shares [share [expr {max($other_count, $jobs - max($sampled_count, $jobs/4))}] $other_count]
     set shares {}
     foreach flag $sampled {
         if {$flag} {

@@ -2,8 +2,9 @@
 #
 # Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES [OPTIONS]
 # Each corner is one signoff sim of its benches, and the benches with
-# mismatch samples at that corner are another, because their samples would
-# fill signoff's pool before the long single runs start. These runs go side
+# mismatch samples at that corner are another, because signoff starts its
+# runs in the order of the rows and the samples would hold its cores before
+# the long single runs start. These runs go side
 # by side, no more of them than jobs. OPTIONS go to signoff sim as they are,
 # except -j N, the jobs of all runs together (the machine's cores by
 # default), and --out DIR, which gets a folder for each run
