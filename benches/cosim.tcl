@@ -1,5 +1,4 @@
 # Channel benches with the sequencer in Icarus
-source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib cosim.tcl]
 
 set bench [lindex $argv 0]
@@ -7,18 +6,18 @@ set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
 set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root]
 
-# Decks of each bench, their own placeholders, and the measurement
+# Decks of each bench and its measurement
 switch -- $bench {
     wake {
-        set decks [list wake {}]
+        set decks {wake}
         set post [list benches/post/wake.tcl gas]
     }
     wake_si {
-        set decks [list wake_si {}]
+        set decks {wake_si}
         set post [list benches/post/wake.tcl si]
     }
     range {
-        set decks [list range_gas {} range_si {}]
+        set decks {range_gas range_si}
         set post [list benches/post/range.tcl]
     }
     default {
@@ -29,9 +28,8 @@ switch -- $bench {
 # Compile the gates, then run each deck
 set image [cosim::compile $root $run_dir]
 puts "$bench: compiled the sequencer's gates into $image"
-foreach {name substitutions} $decks {
-    set template [file join $root benches $name.sp]
-    set deck [cosim::write_deck $template [file join $run_dir $name.sp] [concat $map $substitutions]]
+foreach name $decks {
+    set deck [cosim::write_deck [file join $root benches $name.sp] [file join $run_dir $name.sp] $map]
     puts "$bench: running $name"
     flush stdout
     set start [clock seconds]
