@@ -3,10 +3,11 @@
 namespace eval rows {}
 
 # Read one run's verdict lines as a list of {name verdict text}
+# A row whose runs gave no value has the verdict "not measured".
 proc rows::parse {output} {
     set found {}
     foreach line [split $output \n] {
-        if {[regexp {^row (\S+), (met|missed|measured)\M[^:]*: (.*)$} $line -> name verdict text]} {
+        if {[regexp {^row (\S+), (met|missed|measured|not measured)\M[^:]*: (.*)$} $line -> name verdict text]} {
             lappend found [list $name $verdict $text]
         }
     }
@@ -27,8 +28,9 @@ proc rows::config_files {config} {
 }
 
 # Read the [[spec]] entries of a configuration and its includes, in the order
-# they stand, as name -> {stretch 0|1 corners LIST figure F about A unit U reason R}
-# An empty corner list means every corner; a key that the entry lacks is "".
+# they stand, as name -> {stretch 0|1 corners LIST samples N figure F about A unit U reason R}
+# An empty corner list means every corner, no samples are 0, and any other
+# key that the entry lacks is "".
 proc rows::spec_entries {config} {
     set entries [dict create]
     foreach path [config_files $config] {
@@ -41,11 +43,13 @@ proc rows::spec_entries {config} {
                 set in_spec [regexp {^\s*\[\[spec\]\]} $line]
             } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
-                dict set entries $name {stretch 0 corners {} figure {} about {} unit {} reason {}}
+                dict set entries $name {stretch 0 corners {} samples 0 figure {} about {} unit {} reason {}}
             } elseif {$name eq ""} {
                 continue
             } elseif {[regexp {^\s*stretch\s*=\s*true} $line]} {
                 dict set entries $name stretch 1
+            } elseif {[regexp {^\s*samples\s*=\s*(\d+)\s*$} $line -> count]} {
+                dict set entries $name samples $count
             } elseif {[regexp {^\s*corners\s*=\s*\[(.*)\]} $line -> list]} {
                 dict set entries $name corners [regexp -all -inline {[^",\s]+} $list]
             } elseif {[regexp {^\s*(figure|about|unit|reason)\s*=\s*"([^"]*)"} $line -> key value]} {
@@ -158,4 +162,88 @@ proc rows::run_mark {run_dir bench corner} {
 # Tell whether a text is a finite decimal number, which nan and inf are not
 proc rows::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Share a number of jobs out among several runs, the larger shares first
+# Every run gets one job at least.
+proc rows::share {jobs count} {
+    if {![string is integer -strict $jobs] || $jobs < 1 || ![string is integer -strict $count] || $count < 1} {
+        error "rows: can't share '$jobs' jobs among '$count' runs"
+    }
+    set shares {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend shares [expr {max(1, $jobs/$count + ($i < $jobs % $count))}]
+    }
+    return $shares
+}
+
+# The bench that a row's figure comes from, or "" for a row not in the entries
+proc rows::bench_of {entries name} {
+    if {![dict exists $entries $name]} {
+        return ""
+    }
+    lindex [split [dict get $entries $name figure] .] 0
+}
+
+# The benches of a list that printed no figure line in a run's output
+# signoff prints each run's figures as 'BENCH CORNER: name=value, ...'.
+proc rows::silent_benches {output benches} {
+    set silent {}
+    foreach bench $benches {
+        if {![regexp -line "^[string map {. \\.} $bench] \[^:\]*: \\w+=\\S" $output]} {
+            lappend silent $bench
+        }
+    }
+    return $silent
+}
+
+# The benches of a list that have a row with mismatch samples at a corner
+# A sampled row runs at its own corners, or at tt when it names none.
+proc rows::sampled_benches {entries benches corner} {
+    set sampled {}
+    dict for {name entry} $entries {
+        if {[dict get $entry samples] == 0} {
+            continue
+        }
+        set corners [dict get $entry corners]
+        if {[llength $corners] == 0} {
+            set corners tt
+        }
+        set bench [lindex [split [dict get $entry figure] .] 0]
+        if {$corner in $corners && $bench in $benches && $bench ni $sampled} {
+            lappend sampled $bench
+        }
+    }
+    return $sampled
+}
+
+# Share jobs out among runs that start together, given 1 for each run of
+# sampled benches and 0 for each other run
+# The sampled runs get a quarter of the jobs and the others the rest, when
+# there are both kinds, and every run gets one job at least. A mismatch
+# sample of the baseline bench takes about 6 s, against 230 s for a run of
+# the power bench.
+proc rows::task_shares {jobs sampled} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "rows: can't share '$jobs' jobs"
+    }
+    set count [llength $sampled]
+    set kinds [lsort -unique $sampled]
+    if {[llength $kinds] < 2} {
+        return [share $jobs $count]
+    }
+    set sampled_count [llength [lsearch -all -exact $sampled 1]]
+    set other_count [expr {$count - $sampled_count}]
+    set sampled_shares [share [expr {max($sampled_count, $jobs/4)}] $sampled_count]
+    set other_shares [share [expr {max($other_count, $jobs - max($sampled_count, $jobs/4))}] $other_count]
+    set shares {}
+    foreach flag $sampled {
+        if {$flag} {
+            set sampled_shares [lassign $sampled_shares next]
+        } else {
+            set other_shares [lassign $other_shares next]
+        }
+        lappend shares $next
+    }
+    return $shares
 }

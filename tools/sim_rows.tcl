@@ -1,11 +1,17 @@
-# Run benches one corner at a time and sum up the rows
+# Run benches at several corners side by side and sum up the rows
 #
 # Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES [OPTIONS]
-# Every bench runs at every corner, whatever an earlier one gave. OPTIONS go
-# to signoff sim as they are. Each row is marked extracted, schematic,
-# logic or model by what its run simulated (rows::run_mark). The exit
-# status follows signoff's rule: 0 when every missed row stands in PENDING,
-# 1 when a missed row is not listed or a bench could not run.
+# Each corner is one signoff sim of its benches, and the benches with
+# mismatch samples at that corner are another, because signoff starts its
+# runs in the order of the rows and the samples would hold its cores before
+# the long single runs start. These runs go side
+# by side, no more of them than jobs. OPTIONS go to signoff sim as they are,
+# except -j N, the jobs of all runs together (the machine's cores by
+# default), and --out DIR, which gets a folder for each run
+# (build/signoff/NAME.rows by default). Each row is marked extracted,
+# schematic, logic or model by what its run simulated (rows::run_mark). The
+# exit status follows signoff's rule: 0 when every missed row stands in
+# PENDING, 1 when a missed row is not listed or a bench could not run.
 source [file join [file dirname [info script]] rows.tcl]
 
 lassign $argv config pending corners benches sim_options
@@ -14,78 +20,175 @@ if {[llength $argv] ni {4 5} || $corners eq "" || $benches eq ""} {
     exit 2
 }
 set design [file rootname [file tail $config]]
+set entries [rows::spec_entries $config]
 set rows [rows::spec_rows $config]
 set keys [rows::pending_keys $pending]
+
+# Take the job count and the output folder out of the options
+set jobs [exec nproc]
+set out [file join build signoff $design.rows]
+set options {}
+for {set i 0} {$i < [llength $sim_options]} {incr i} {
+    set option [lindex $sim_options $i]
+    if {$option in {-j --out}} {
+        incr i
+        if {$i >= [llength $sim_options]} {
+            puts stderr "sim_rows: $option needs a value"
+            exit 2
+        }
+        set [expr {$option eq "-j" ? "jobs" : "out"}] [lindex $sim_options $i]
+    } else {
+        lappend options $option
+    }
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "sim_rows: -j needs a whole number of jobs, got '$jobs'"
+    exit 2
+}
+set samples_index [lsearch -exact $options --samples]
+set sampling [expr {$samples_index < 0 || [lindex $options $samples_index+1] ne "0"}]
+
+# Split each corner's benches into the sampled ones and the rest
+set tasks {}
+foreach corner $corners {
+    set sampled [expr {$sampling ? [rows::sampled_benches $entries $benches $corner] : {}}]
+    set rest [lmap bench $benches { expr {$bench in $sampled ? [continue] : $bench} }]
+    if {[llength $rest] > 0} {
+        lappend tasks [list $corner $corner $rest]
+    }
+    if {[llength $sampled] > 0} {
+        lappend tasks [list "$corner samples" $corner.samples $sampled]
+    }
+}
+
+# Share the jobs out among the tasks that start at once
+set first [expr {min($jobs, [llength $tasks])}]
+set shares [rows::task_shares $jobs [lmap task [lrange $tasks 0 $first-1] { string match "* samples" [lindex $task 0] }]]
+
+# Run one signoff sim for each task, as many at a time as there are jobs
+# A task that finishes hands its jobs to the next one waiting.
+proc launch {task share} {
+    global config out options output task_share running
+    lassign $task name folder task_benches
+    set command [list signoff sim $config {*}$task_benches --corner [lindex $name 0] -j $share --out [file join $out $folder] {*}$options]
+    puts "== $name: [join $command]"
+    flush stdout
+    set pipe [open |[concat $command [list 2>@1]] r]
+    fconfigure $pipe -blocking 0
+    set output($name) ""
+    set task_share($name) $share
+    fileevent $pipe readable [list collect $pipe $name]
+    incr running
+}
+
+# Gather each task's output, and its exit status at the end
+proc collect {pipe name} {
+    global output code seconds running start waiting task_share
+    append output($name) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set code($name) 0
+    if {[catch {close $pipe} message options]} {
+        set code($name) 1
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+            set code($name) [lindex $error_code 2]
+        }
+    }
+    set seconds($name) [expr {[clock seconds] - $start}]
+    puts "== $name finished after $seconds($name) s, exit $code($name)"
+    flush stdout
+    if {[llength $waiting] > 0} {
+        set waiting [lassign $waiting next]
+        launch $next $task_share($name)
+    }
+    incr running -1
+}
+
+set start [clock seconds]
+set running 0
+set waiting [lrange $tasks $first end]
+foreach task [lrange $tasks 0 $first-1] share $shares {
+    launch $task $share
+}
+while {$running > 0} {
+    vwait running
+}
 
 set missed {}
 set unlisted {}
 set broken {}
-foreach bench $benches {
-    foreach corner $corners {
-        puts "== $bench at $corner"
-        flush stdout
-        set status [catch {exec signoff sim $config $bench --corner $corner {*}$sim_options 2>@1} output options]
-        puts $output
-        set code 0
-        if {$status} {
-            set code 1
-            set error_code [dict get $options -errorcode]
-            if {[lindex $error_code 0] eq "CHILDSTATUS"} {
-                set code [lindex $error_code 2]
-            }
-        }
+foreach task $tasks {
+    lassign $task name folder task_benches
+    set corner [lindex $name 0]
+    puts "== $name"
+    puts [string trimright $output($name)]
+    set run_dir [file join $out $folder]
+    set parsed [rows::parse $output($name)]
 
-        # Mark the rows by the netlist that the run simulated
-        set out_index [lsearch -exact $sim_options --out]
-        if {$out_index >= 0} {
-            set run_dir [lindex $sim_options $out_index+1]
-        } else {
-            set run_dir [file join build signoff $design.sim.$bench]
+    # Mark the rows by the netlist that each bench simulated
+    if {[llength $parsed] > 0} {
+        puts "rows at $name:"
+    }
+    set marks [dict create]
+    foreach row $parsed {
+        lassign $row row_name verdict text
+        set bench [rows::bench_of $entries $row_name]
+        if {$bench eq ""} {
+            set mark unmarked
+            lappend broken "$row_name at $name (no bench for the row)"
+        } elseif {[dict exists $marks $bench]} {
+            set mark [dict get $marks $bench]
+        } elseif {[catch {rows::run_mark $run_dir $bench $corner} mark]} {
+            lappend broken "$bench at $name ($mark)"
+            set mark unmarked
         }
-        set parsed [rows::parse $output]
-        if {[llength $parsed] > 0} {
-            if {[catch {rows::run_mark $run_dir $bench $corner} mark]} {
-                lappend broken "$bench at $corner ($mark)"
-                set mark unmarked
-            }
-            puts "rows of $bench at $corner, marked $mark:"
-            foreach row $parsed {
-                lassign $row name verdict text
-                puts [format "  %-18s %-10s %-8s %s" $name $mark $verdict $text]
-            }
-        }
+        dict set marks $bench $mark
+        puts [format "  %-18s %-10s %-12s %s" $row_name $mark $verdict $text]
+    }
 
-        # Gather the rows that gate
-        set gating 0
-        set reported 0
-        foreach row $parsed {
-            lassign $row name verdict text
-            if {$verdict eq "missed"} {
-                incr reported
-            }
-            if {$verdict ne "missed" || ![rows::gates $rows $name $corner]} {
-                continue
-            }
-            incr gating
-            lappend missed "$name at $corner ($mark): $text"
-            if {![rows::listed $design $name $keys]} {
-                lappend unlisted "$name at $corner"
-            }
+    # Gather the rows that gate
+    set reported 0
+    foreach row $parsed {
+        lassign $row row_name verdict text
+        if {$verdict eq "not measured"} {
+            lappend broken "$row_name at $name (not measured)"
+            continue
         }
+        if {$verdict eq "missed"} {
+            incr reported
+        }
+        if {$verdict ne "missed" || ![rows::gates $rows $row_name $corner]} {
+            continue
+        }
+        lappend missed "$row_name at $corner ([dict get $marks [rows::bench_of $entries $row_name]]): $text"
+        if {![rows::listed $design $row_name $keys]} {
+            lappend unlisted "$row_name at $corner"
+        }
+    }
 
-        # Count a run that failed without a missed row as one that could not run
-        if {$code != 0 && $reported == 0} {
-            lappend broken "$bench at $corner (exit $code)"
-        }
+    # Count a bench with no figures, or a run that failed without a missed row, as one that could not run
+    foreach bench [rows::silent_benches $output($name) $task_benches] {
+        lappend broken "$bench at $name (no figures)"
+    }
+    if {$code($name) != 0 && $reported == 0} {
+        lappend broken "$name run (exit $code($name))"
     }
 }
 
 puts "== summary"
-puts "missed rows: [llength $missed]"
-foreach line $missed {
+foreach task $tasks {
+    set name [lindex $task 0]
+    puts "$name ([join [lindex $task 2] {, }]): $seconds($name) s"
+}
+puts "wall time: [expr {[clock seconds] - $start}] s with $jobs jobs"
+puts "missed rows: [llength [lsort -unique $missed]]"
+foreach line [lsort -unique $missed] {
     puts "  $line"
 }
-foreach line $unlisted {
+foreach line [lsort -unique $unlisted] {
     puts "not in $pending: $line"
 }
 foreach line $broken {
