@@ -6,11 +6,11 @@ CONFIG := signoff/laidecon.toml
 CELLS := bias csa deconv shaper trackhold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES := event baseline bypass noise inl_gas inl_si wake wake_si range power stability startup pz sequencer
-GAS_BENCHES := event baseline noise inl_gas wake range
-SI_BENCHES := event bypass inl_si wake_si range
+BENCHES := event baseline bypass noise inl_gas inl_si wake wake_si range power stability startup pz csa_margin csa_range trim sequencer
+GAS_BENCHES := event baseline noise inl_gas wake range csa_margin csa_range trim
+SI_BENCHES := event bypass inl_si wake_si range csa_margin csa_range
 MODE ?= gas
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ff_hot ss_cold_rclow
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup netlists rtl flow detector typ corners noise-breakdown enc-cdet crossings wake mismatch test layout pex layout-plot model-check model-parameters model-inl model-train datasheet clean
@@ -161,7 +161,12 @@ $(MODEL_PARAMETERS):
 	$(MAKE) model-check
 
 # Refresh the tt parameters that the sequencer's testbench reads
-model-parameters: model-check
+# The bench's status is not used here, because the model_parameters row
+# fails by design when the fit has moved; the fresh file must exist instead.
+model-parameters: all
+	rm -rf $(MODEL_CHECK)
+	-signoff sim $(CONFIG) model --corner tt --out $(MODEL_CHECK) -j 1
+	@test -s $(MODEL_PARAMETERS) || { echo "model-parameters: the model bench wrote no parameters"; exit 1; }
 	cp $(MODEL_PARAMETERS) model/parameters_tt.txt
 
 # Long records on the model, with the parameters of the tt model bench
