@@ -46,7 +46,8 @@ Ports
      - Function
    * - in
      - analog in
-     - detector input, DC about 0.6 to 1.1 V over corners, positive charge
+     - detector input, positive charge; its DC is set by the CSA (0.82 V at
+       tt, 0.63 V at ss_cold, 1.03 V at ff_hot)
    * - out
      - analog out
      - tracked or held output, for a 2 pF load
@@ -62,6 +63,9 @@ Ports
    * - range
      - in
      - low gas range, high solid-state range
+   * - tp_trim0 to tp_trim3
+     - in
+     - static peaking-time code, tp_trim0 the least significant bit
    * - ready
      - out
      - high once the channel has settled in the range that ``range`` asks for
@@ -88,10 +92,12 @@ Operating conditions
    * - Input charge
      - 0 to 100 fC (gas), 0 to 200 fC (solid-state)
 
-The tables give each figure at three corners. tt is typical devices at
+The tables give each figure at four corners. tt is typical devices at
 1.8 V and 27 C. ss_cold is slow devices with resistors and capacitors high,
 at 1.7 V and -20 C. ff_hot is fast devices with resistors and capacitors
-low, at 1.9 V and 85 C.
+low, at 1.9 V and 85 C. ss_cold_rclow is slow devices with resistors and
+capacitors low, at 1.7 V and -20 C, where the CSA's feedback capacitor is
+smallest and its swing largest.
 
 Operation
 ---------
@@ -113,7 +119,38 @@ hold time does not follow.
 To change range, change ``range`` while ``clk`` runs. ``ready`` falls at
 once, without waiting for a clock edge, and the sequencer resets the CSA
 and clamps the filter for 10 cycles before it releases them as in a
-wake-up, so ``ready`` returns about 70 cycles (7 us) later.
+wake-up, so ``ready`` returns 70 cycles later (7.26 us after the change in
+the range bench, at every corner). In the gas range the free plate of the
+solid-state feedback capacitor is held on a filtered copy of the CSA's
+feedback reference, near the output's DC, so the range switch moves almost
+no charge onto the input and the channel is settled when ``ready`` rises.
+
+Set the peaking-time code ``tp_trim`` once for each part, before you wake
+the channel. Code 7 is nominal. Each step adds 0.07 of the nominal value to
+the shaper's time constants, from 0.51 at code 0 to 1.56 at code 15, and the
+pole-zero network is not trimmed, so its cancellation holds at every code.
+The CSA and the filter add about 27 ns to the gas event's peak that no code
+moves. The trim bench searches, at each corner, the code that centres the
+gas event's peak at both ends of the temperature range on 260 ns, and its
+figures (trim_code, the peaks, the gain, the baseline and the pole-zero
+tails at that code) are in the table below. Every other figure in this
+datasheet is at the nominal code.
+
+.. list-table:: Peaking-time code
+   :header-rows: 1
+
+   * - Code
+     - Shaper time constants, of nominal
+   * - 0
+     - 0.51
+   * - 3
+     - 0.72
+   * - 7 (nominal)
+     - 1.00
+   * - 11
+     - 1.28
+   * - 15
+     - 1.56
 
 Electrical characteristics
 --------------------------
@@ -129,10 +166,12 @@ run simulated:
 - model: the figure comes from the channel's real-number model;
 - logic: the sequencer's RTL alone, in Icarus Verilog.
 
-The wake and power benches run the sequencer as its routed gate netlist, on
-the kit's standard-cell transistors, so the power figures include its own
-supply current. The other channel benches drive the sequencer's outputs
-from the bench.
+The wake, wake_si and range benches run the sequencer's routed gate-level
+Verilog in Icarus through d_cosim, with the kit's cell models, and the
+channel on transistors. The power bench adds the routed gates' own supply
+current, from a run of the gates alone as the kit's standard-cell
+transistors with the same inputs. The other channel benches drive the
+sequencer's outputs from the bench.
 
 .. generated run begin
 
@@ -733,12 +772,16 @@ What is not verified
   as above.
 - ENC on the extracted netlist by block. The breakdown comes from the
   schematic netlist.
-- Mismatch at any corner but tt, and mismatch of any row but the baseline.
+- Mismatch of any row but the baseline (30 samples at tt), the gain and the
+  CSA's operating margin (30 samples at ff_hot and ss_cold).
 - Pile-up at event rates on transistors. The linearity benches space their
   second full-scale charge to clear the ion tail, and event trains at 10 kHz
   and 100 kHz run on the model only (below).
-- The sequencer's gate netlist at any corner but the three above, and its
-  reset behaviour at gate level, which only the RTL testbench checks.
+- The sequencer's gate timing inside the channel benches. Icarus runs the
+  routed gates with the kit's functional cell models, and the flow's static
+  timing covers their slow and fast corners.
+- Any code but the nominal one, except in the trim bench, which runs the
+  code it finds at each corner.
 - The solid-state range's gain over corners. No row limits it, and the
   further bench figures give it.
 

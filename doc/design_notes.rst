@@ -1519,7 +1519,7 @@ Traps met with d_cosim and the parallel runs
   is 0.2 uW of the 0.79 mW.
 - signoff sim runs a bench's extra conditions side by side, so the power
   bench at tt (tt and tt at 85 C) takes two cores.
-- Tcl's `string is double` takes "nan", so the helper that reads a printed
+- Tcl's `string is double` takes "nan", so the proc that reads a printed
   figure matches a decimal number instead. A failed meas prints
   "Error: measure ... out of interval", and an echo of its value prints
   nothing, so both are caught.

@@ -15,7 +15,7 @@ laidecon is one charge-readout channel on SKY130 1.8 V devices for the front end
 
 ## Results
 
-Every figure below comes from transistor-level simulation in ngspice, with the deconvolution filter drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low), with 30 fixed-seed mismatch samples for the baseline at tt. The wake and power benches run the sequencer as its routed gate netlist on the kit's standard cells. The model row compares the real-number model with the transistors at each corner, logic_bench comes from the sequencer's testbenches in Icarus, and logic_slack, logic_violations and logic_gates (the same testbench on the routed gates) from the OpenROAD flow. ENC is an estimate from `.noise`, because ngspice's devices are silent in transient. The table is written by `tools/results_table.tcl` from the report of the run it names.
+Every figure below comes from transistor-level simulation in ngspice, with the deconvolution filter drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low) and ss_cold_rclow (ss, 1.7 V, -20 C, resistors and capacitors low). Mismatch runs 30 fixed-seed samples for the baseline at tt, and for the gain and the CSA's operating margin at ff_hot and ss_cold. Every bench runs the nominal peaking-time code, except the trim bench, which searches its own. The wake, wake_si and range benches run the sequencer's routed gate-level Verilog in Icarus through d_cosim, with the kit's cell models, while the channel stays on transistors. The power bench adds the routed gates' own supply current, from a run of the gates alone as the kit's standard-cell SPICE with the same inputs. The model row compares the real-number model with the transistors at each corner, logic_bench comes from the sequencer's testbenches in Icarus, and logic_slack, logic_violations and logic_gates (the same testbench on the routed gates) from the OpenROAD flow. ENC is an estimate from `.noise`, because ngspice's devices are silent in transient. The table is written by `tools/results_table.tcl` from the report of the run it names.
 
 <!-- results begin: written by tools/results_table.tcl -->
 Configuration `laidecon`:
@@ -113,6 +113,7 @@ CI runs `bash .ci/run`, which installs what is missing, builds everything from s
 | clk | in | 10 MHz, needed only while waking or changing range |
 | en | in | 1 active, 0 power-down; must be 0 while vdd rises |
 | range | in | 0 gas (filter on, 0.2 pF), 1 solid-state (bypassed, 0.4 pF) |
+| tp_trim0 to tp_trim3 | in | static peaking-time code, tp_trim0 the least significant bit; 7 is nominal, and the shaper's time constants run from 0.51 (code 0) to 1.56 (code 15) of nominal |
 | ready | out | 1 once the channel has settled in the current range |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -122,8 +123,8 @@ Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge 
 
 | Target | What it does |
 |---|---|
-| `make typ` | every bench at tt, then a summary of the missed rows; the status is 0 only when every missed row stands in `signoff/pending` |
-| `make corners MODE=gas` or `MODE=si` | the benches of one range at every corner, with the same summary |
+| `make typ` | every bench at tt, side by side on `JOBS` processes (the machine's cores by default, one ngspice thread each), then a summary of the missed rows; the status is 0 only when every missed row stands in `signoff/pending` |
+| `make corners MODE=gas` or `MODE=si` | the benches of one range at the four corners, side by side, with the same summary |
 | `make wake` | power-down to ready at tt |
 | `make test` | the Tcl tests |
 | `make netlists` | xschem netlists of the cells |
@@ -133,7 +134,7 @@ Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge 
 | `make layout-plot` | `doc/deconv_layout.png` from the built GDS |
 | `make noise-breakdown CORNER=tt` | the noise at `out` by block and by device, also as e- of both ENC definitions |
 | `make mismatch` | the baseline row over 300 mismatch samples at tt (about 10 minutes, outside CI) |
-| `make crossings` | the short benches at the crossing corners (outside CI) |
+| `make crossings` | at each crossing corner, the trim search, then the short benches at the code it found (outside CI) |
 | `make model-check` | the model bench at tt: the model's and the transistors' baseline residuals 1 us after the peak, and their difference |
 | `make model-parameters` | refreshes `model/parameters_tt.txt`, the tt parameters that the sequencer's model testbench reads |
 | `make model-inl`, `make model-train` | long records on the model: INL over 41 charges in each range, and 50 fC events at 10 kHz and 100 kHz (results in doc/model.rst) |
