@@ -284,13 +284,13 @@ test drift-missing {a record that starts too late, ends too early or is empty fa
         [catch {measure::drift {} {} 4e-6 2e-6 0.5}] [catch {measure::drift $times [lrange $values 1 end] 4e-6 2e-6 0.5}]
 } -result {1 1 1 1}
 
-test largest-size {the value of largest size keeps its sign, in both orders} -body {
-    list [measure::largest_size {0.02 -0.05}] [measure::largest_size {-0.05 0.02}] \
-        [measure::largest_size {0.05 -0.02}] [measure::largest_size {-0.02 0.05}]
+test worst-magnitude-drifts {the value of largest size keeps its sign, in both orders} -body {
+    list [measure::worst_magnitude {0.02 -0.05}] [measure::worst_magnitude {-0.05 0.02}] \
+        [measure::worst_magnitude {0.05 -0.02}] [measure::worst_magnitude {-0.02 0.05}]
 } -result {-0.05 -0.05 0.05 0.05}
 
-test largest-size-garbled {an empty list or a value that is not a number fails} -body {
-    list [catch {measure::largest_size {}}] [catch {measure::largest_size {0.1 nan}}] [catch {measure::largest_size {0.1 x}}]
+test worst-magnitude-garbled-drifts {an empty list or a value that is not a number fails} -body {
+    list [catch {measure::worst_magnitude {}}] [catch {measure::worst_magnitude {0.1 nan}}] [catch {measure::worst_magnitude {0.1 x}}]
 } -result {1 1 1}
 
 test worst-magnitude {the value of largest magnitude keeps its sign, in either order} -body {

@@ -420,21 +420,6 @@ proc measure::drift {times values event_time span full_scale} {
     expr {100.0*($last - $first)/$full_scale}
 }
 
-# Value of largest size in a list, with its sign
-proc measure::largest_size {values} {
-    if {[llength $values] == 0} {
-        error "measure: largest_size needs at least one value"
-    }
-    set best {}
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "measure: value that is not a number: '$value'"
-        }
-        if {$best eq "" || abs($value) > abs($best)} { set best $value }
-    }
-    return $best
-}
-
 # Value of largest magnitude, with its sign
 proc measure::worst_magnitude {values} {
     if {[llength $values] == 0} {

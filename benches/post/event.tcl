@@ -17,4 +17,4 @@ set drifts {}
 foreach name {out_gas out_si} {
     lappend drifts [measure::drift $times [dict get $data $name] 21e-6 2e-6 0.5]
 }
-measure::figure drift_pct [measure::largest_size $drifts]
+measure::figure drift_pct [measure::worst_magnitude $drifts]

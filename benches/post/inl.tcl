@@ -28,4 +28,4 @@ set drifts {}
 foreach index {0 1 2 3 4} {
     lappend drifts [measure::drift [dict get $outputs x] [dict get $outputs $index] 21e-6 2e-6 0.5]
 }
-measure::figure drift_pct [measure::largest_size $drifts]
+measure::figure drift_pct [measure::worst_magnitude $drifts]
