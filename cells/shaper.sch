@@ -91,12 +91,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CD model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 400 370 0 0 {name=l46 lab=in}
 C {lab_pin.sym} 400 430 0 0 {name=l47 lab=p}
 T {Cd, 5 units} 420 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 400 0 0 {name=RS L=32.06 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 400 0 0 {name=RS L=32.71 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 370 0 0 {name=l48 lab=p}
 C {lab_pin.sym} 720 430 0 0 {name=l49 lab=rsa}
 C {lab_pin.sym} 700 400 0 0 {name=l50 lab=vss}
 T {Rs, Rs Cd = 100 ns at the nominal code, base segment} 740 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R1 L=56.70 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R1 L=57.83 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 370 0 0 {name=l51 lab=r1a}
 C {lab_pin.sym} 1040 430 0 0 {name=l52 lab=st1}
 C {lab_pin.sym} 1020 400 0 0 {name=l53 lab=vss}
@@ -164,12 +164,12 @@ C {lab_pin.sym} 700 800 0 0 {name=l92 lab=xr}
 C {lab_pin.sym} 740 830 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 740 800 0 0 {name=l94 lab=vss}
 T {removes the bias share Ib/N} 760 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=R2 L=51.80 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=R2 L=52.83 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 970 0 0 {name=l95 lab=st1}
 C {lab_pin.sym} 400 1030 0 0 {name=l96 lab=r2a}
 C {lab_pin.sym} 380 1000 0 0 {name=l97 lab=vss}
 T {R2 sets the gain R3/R2, base segment} 420 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=R3 L=171.04 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=R3 L=174.41 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 970 0 0 {name=l98 lab=r3a}
 C {lab_pin.sym} 720 1030 0 0 {name=l99 lab=out}
 C {lab_pin.sym} 700 1000 0 0 {name=l100 lab=vss}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 720 1170 0 0 {name=l125 lab=out}
 C {lab_pin.sym} 720 1230 0 0 {name=l126 lab=z2}
 C {lab_pin.sym} 700 1200 0 0 {name=l127 lab=vss}
 T {nulling resistor} 740 1140 0 0 0.2 0.2 {}
-T {Peaking-time trim: every time-setting resistor is a base of 0.51 and binary segments of 0.07, 0.14, 0.28 and 0.56 of its nominal value, each shorted by a transmission gate while its code bit is 0. Code 7 is nominal. Cd and RPZ are never trimmed, so the zero stays at Rpz_eff Cd.} 0 1360 0 0 0.3 0.3 {}
+T {Peaking-time trim: every time-setting resistor is a base of 0.52 and binary segments of 0.08, 0.16, 0.32 and 0.64 of its nominal value (lengths less 0.97 um for the heads), each shorted by a transmission gate while its code bit is 0. Code 6 is nominal. Cd and RPZ are never trimmed, so the zero stays at Rpz_eff Cd.} 0 1360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPI0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1530 0 0 {name=l201 lab=tb0}
 C {lab_pin.sym} 380 1500 0 0 {name=l202 lab=tp_trim0}
@@ -300,7 +300,7 @@ C {lab_pin.sym} 2660 1630 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 2660 1600 0 0 {name=l264 lab=vss}
 T {code inverters: tb is the inverted bit, tq the buffered bit} 400 1420 0 0 0.2 0.2 {}
 T {RS segments and their switches} 400 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1800 0 0 {name=RST0 L=3.56 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1800 0 0 {name=RST0 L=4.21 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1770 0 0 {name=l265 lab=rsa}
 C {lab_pin.sym} 400 1830 0 0 {name=l266 lab=rsb}
 C {lab_pin.sym} 380 1800 0 0 {name=l267 lab=vss}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 1060 1830 0 0 {name=l272 lab=rsa}
 C {lab_pin.sym} 1020 1800 0 0 {name=l273 lab=tq0}
 C {lab_pin.sym} 1060 1770 0 0 {name=l274 lab=rsb}
 C {lab_pin.sym} 1060 1800 0 0 {name=l275 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 1800 0 0 {name=RST1 L=8.10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 1800 0 0 {name=RST1 L=9.39 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 1770 0 0 {name=l276 lab=rsb}
 C {lab_pin.sym} 1360 1830 0 0 {name=l277 lab=rsc}
 C {lab_pin.sym} 1340 1800 0 0 {name=l278 lab=vss}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 2020 1830 0 0 {name=l283 lab=rsb}
 C {lab_pin.sym} 1980 1800 0 0 {name=l284 lab=tq1}
 C {lab_pin.sym} 2020 1770 0 0 {name=l285 lab=rsc}
 C {lab_pin.sym} 2020 1800 0 0 {name=l286 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 1800 0 0 {name=RST2 L=17.17 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 1800 0 0 {name=RST2 L=19.75 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 1770 0 0 {name=l287 lab=rsc}
 C {lab_pin.sym} 2320 1830 0 0 {name=l288 lab=rsd}
 C {lab_pin.sym} 2300 1800 0 0 {name=l289 lab=vss}
@@ -342,7 +342,7 @@ C {lab_pin.sym} 2980 1830 0 0 {name=l294 lab=rsc}
 C {lab_pin.sym} 2940 1800 0 0 {name=l295 lab=tq2}
 C {lab_pin.sym} 2980 1770 0 0 {name=l296 lab=rsd}
 C {lab_pin.sym} 2980 1800 0 0 {name=l297 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3280 1800 0 0 {name=RST3 L=35.30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3280 1800 0 0 {name=RST3 L=40.48 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 1770 0 0 {name=l298 lab=rsd}
 C {lab_pin.sym} 3280 1830 0 0 {name=l299 lab=vg1}
 C {lab_pin.sym} 3260 1800 0 0 {name=l300 lab=vss}
@@ -357,7 +357,7 @@ C {lab_pin.sym} 3900 1800 0 0 {name=l306 lab=tq3}
 C {lab_pin.sym} 3940 1770 0 0 {name=l307 lab=vg1}
 C {lab_pin.sym} 3940 1800 0 0 {name=l308 lab=vdd}
 T {R1 segments and their switches} 400 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2000 0 0 {name=R1T0 L=6.95 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2000 0 0 {name=R1T0 L=8.08 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1970 0 0 {name=l309 lab=r1a}
 C {lab_pin.sym} 400 2030 0 0 {name=l310 lab=r1b}
 C {lab_pin.sym} 380 2000 0 0 {name=l311 lab=vss}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 1060 2030 0 0 {name=l316 lab=r1a}
 C {lab_pin.sym} 1020 2000 0 0 {name=l317 lab=tq0}
 C {lab_pin.sym} 1060 1970 0 0 {name=l318 lab=r1b}
 C {lab_pin.sym} 1060 2000 0 0 {name=l319 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2000 0 0 {name=R1T1 L=14.86 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2000 0 0 {name=R1T1 L=17.13 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 1970 0 0 {name=l320 lab=r1b}
 C {lab_pin.sym} 1360 2030 0 0 {name=l321 lab=r1c}
 C {lab_pin.sym} 1340 2000 0 0 {name=l322 lab=vss}
@@ -385,7 +385,7 @@ C {lab_pin.sym} 2020 2030 0 0 {name=l327 lab=r1b}
 C {lab_pin.sym} 1980 2000 0 0 {name=l328 lab=tq1}
 C {lab_pin.sym} 2020 1970 0 0 {name=l329 lab=r1c}
 C {lab_pin.sym} 2020 2000 0 0 {name=l330 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2000 0 0 {name=R1T2 L=30.69 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2000 0 0 {name=R1T2 L=35.22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 1970 0 0 {name=l331 lab=r1c}
 C {lab_pin.sym} 2320 2030 0 0 {name=l332 lab=r1d}
 C {lab_pin.sym} 2300 2000 0 0 {name=l333 lab=vss}
@@ -399,7 +399,7 @@ C {lab_pin.sym} 2980 2030 0 0 {name=l338 lab=r1c}
 C {lab_pin.sym} 2940 2000 0 0 {name=l339 lab=tq2}
 C {lab_pin.sym} 2980 1970 0 0 {name=l340 lab=r1d}
 C {lab_pin.sym} 2980 2000 0 0 {name=l341 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2000 0 0 {name=R1T3 L=62.35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2000 0 0 {name=R1T3 L=71.39 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 1970 0 0 {name=l342 lab=r1d}
 C {lab_pin.sym} 3280 2030 0 0 {name=l343 lab=vg1}
 C {lab_pin.sym} 3260 2000 0 0 {name=l344 lab=vss}
@@ -414,7 +414,7 @@ C {lab_pin.sym} 3900 2000 0 0 {name=l350 lab=tq3}
 C {lab_pin.sym} 3940 1970 0 0 {name=l351 lab=vg1}
 C {lab_pin.sym} 3940 2000 0 0 {name=l352 lab=vdd}
 T {R2 segments and their switches} 400 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2200 0 0 {name=R2T0 L=6.27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2200 0 0 {name=R2T0 L=7.30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2170 0 0 {name=l353 lab=r2a}
 C {lab_pin.sym} 400 2230 0 0 {name=l354 lab=r2b}
 C {lab_pin.sym} 380 2200 0 0 {name=l355 lab=vss}
@@ -428,7 +428,7 @@ C {lab_pin.sym} 1060 2230 0 0 {name=l360 lab=r2a}
 C {lab_pin.sym} 1020 2200 0 0 {name=l361 lab=tq0}
 C {lab_pin.sym} 1060 2170 0 0 {name=l362 lab=r2b}
 C {lab_pin.sym} 1060 2200 0 0 {name=l363 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2200 0 0 {name=R2T1 L=13.52 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2200 0 0 {name=R2T1 L=15.58 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 2170 0 0 {name=l364 lab=r2b}
 C {lab_pin.sym} 1360 2230 0 0 {name=l365 lab=r2c}
 C {lab_pin.sym} 1340 2200 0 0 {name=l366 lab=vss}
@@ -442,7 +442,7 @@ C {lab_pin.sym} 2020 2230 0 0 {name=l371 lab=r2b}
 C {lab_pin.sym} 1980 2200 0 0 {name=l372 lab=tq1}
 C {lab_pin.sym} 2020 2170 0 0 {name=l373 lab=r2c}
 C {lab_pin.sym} 2020 2200 0 0 {name=l374 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2200 0 0 {name=R2T2 L=28.00 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2200 0 0 {name=R2T2 L=32.14 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 2170 0 0 {name=l375 lab=r2c}
 C {lab_pin.sym} 2320 2230 0 0 {name=l376 lab=r2d}
 C {lab_pin.sym} 2300 2200 0 0 {name=l377 lab=vss}
@@ -456,7 +456,7 @@ C {lab_pin.sym} 2980 2230 0 0 {name=l382 lab=r2c}
 C {lab_pin.sym} 2940 2200 0 0 {name=l383 lab=tq2}
 C {lab_pin.sym} 2980 2170 0 0 {name=l384 lab=r2d}
 C {lab_pin.sym} 2980 2200 0 0 {name=l385 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2200 0 0 {name=R2T3 L=56.97 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2200 0 0 {name=R2T3 L=65.25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 2170 0 0 {name=l386 lab=r2d}
 C {lab_pin.sym} 3280 2230 0 0 {name=l387 lab=vg2}
 C {lab_pin.sym} 3260 2200 0 0 {name=l388 lab=vss}
@@ -471,7 +471,7 @@ C {lab_pin.sym} 3900 2200 0 0 {name=l394 lab=tq3}
 C {lab_pin.sym} 3940 2170 0 0 {name=l395 lab=vg2}
 C {lab_pin.sym} 3940 2200 0 0 {name=l396 lab=vdd}
 T {R3 segments and their switches} 400 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2400 0 0 {name=R3T0 L=22.64 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2400 0 0 {name=R3T0 L=26.01 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2370 0 0 {name=l397 lab=r3a}
 C {lab_pin.sym} 400 2430 0 0 {name=l398 lab=r3b}
 C {lab_pin.sym} 380 2400 0 0 {name=l399 lab=vss}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 1060 2430 0 0 {name=l404 lab=r3a}
 C {lab_pin.sym} 1020 2400 0 0 {name=l405 lab=tq0}
 C {lab_pin.sym} 1060 2370 0 0 {name=l406 lab=r3b}
 C {lab_pin.sym} 1060 2400 0 0 {name=l407 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2400 0 0 {name=R3T1 L=46.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2400 0 0 {name=R3T1 L=52.99 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 2370 0 0 {name=l408 lab=r3b}
 C {lab_pin.sym} 1360 2430 0 0 {name=l409 lab=r3c}
 C {lab_pin.sym} 1340 2400 0 0 {name=l410 lab=vss}
@@ -499,7 +499,7 @@ C {lab_pin.sym} 2020 2430 0 0 {name=l415 lab=r3b}
 C {lab_pin.sym} 1980 2400 0 0 {name=l416 lab=tq1}
 C {lab_pin.sym} 2020 2370 0 0 {name=l417 lab=r3c}
 C {lab_pin.sym} 2020 2400 0 0 {name=l418 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2400 0 0 {name=R3T2 L=93.47 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2400 0 0 {name=R3T2 L=106.96 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 2370 0 0 {name=l419 lab=r3c}
 C {lab_pin.sym} 2320 2430 0 0 {name=l420 lab=r3d}
 C {lab_pin.sym} 2300 2400 0 0 {name=l421 lab=vss}
@@ -513,7 +513,7 @@ C {lab_pin.sym} 2980 2430 0 0 {name=l426 lab=r3c}
 C {lab_pin.sym} 2940 2400 0 0 {name=l427 lab=tq2}
 C {lab_pin.sym} 2980 2370 0 0 {name=l428 lab=r3d}
 C {lab_pin.sym} 2980 2400 0 0 {name=l429 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2400 0 0 {name=R3T3 L=187.90 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2400 0 0 {name=R3T3 L=214.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 2370 0 0 {name=l430 lab=r3d}
 C {lab_pin.sym} 3280 2430 0 0 {name=l431 lab=vg2}
 C {lab_pin.sym} 3260 2400 0 0 {name=l432 lab=vss}

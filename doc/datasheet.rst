@@ -126,8 +126,8 @@ feedback reference, near the output's DC, so the range switch moves almost
 no charge onto the input and the channel is settled when ``ready`` rises.
 
 Set the peaking-time code ``tp_trim`` once for each part, before you wake
-the channel. Code 7 is nominal. Each step adds 0.07 of the nominal value to
-the shaper's time constants, from 0.51 at code 0 to 1.56 at code 15, and the
+the channel. Code 6 is nominal. Each step adds 0.08 of the nominal value to
+the shaper's time constants, from 0.52 at code 0 to 1.72 at code 15, and the
 pole-zero network is not trimmed, so its cancellation holds at every code.
 The CSA and the filter add about 27 ns to the gas event's peak that no code
 moves. The trim bench searches, at each corner, the code that centres the
@@ -142,15 +142,15 @@ datasheet is at the nominal code.
    * - Code
      - Shaper time constants, of nominal
    * - 0
-     - 0.51
+     - 0.52
    * - 3
-     - 0.72
-   * - 7 (nominal)
+     - 0.76
+   * - 6 (nominal)
      - 1.00
-   * - 11
-     - 1.28
+   * - 10
+     - 1.32
    * - 15
-     - 1.56
+     - 1.72
 
 Electrical characteristics
 --------------------------

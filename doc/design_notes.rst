@@ -1532,3 +1532,20 @@ Traps met with d_cosim and the parallel runs
   30 baseline samples would come ahead of the power bench's two long runs.
   The benches with samples at a corner get a signoff sim of their own, with
   a quarter of the jobs.
+
+Trim range at ss_cold_rclow
+---------------------------
+
+The first trim ran from 0.51 to 1.56 of the shaper's time constants, code 7
+nominal. With the fourth corner in CI (the CI run of a9748dd), the trim
+bench at ss_cold_rclow took the top code and still read 239 ns at -20 C and
+256 ns at 85 C, so trim_peak missed its 240 ns by 1 ns. Low passives make
+every R C short there, and the CSA and the filter are fastest at the same
+time. The segments are now 0.08, 0.16, 0.32 and 0.64 over a base of 0.52, so
+the code runs from 0.52 to 1.72 with code 6 nominal (bits 1 and 2 set). Each
+segment is drawn 0.97 um shorter than its share, for the resistor's heads,
+as before. The trim bench at ss_cold_rclow then took code 14 and read 251 ns
+at -20 C and 267 ns at 85 C, with 5.96 mV/fC, a baseline of 0.38% and a
+pole-zero tail of -0.07% (`signoff sim signoff/laidecon.toml trim --corner
+ss_cold_rclow`). The nominal resistances are unchanged, and the model bench
+at tt moved its parameters by 0.41% at most, with residual_error_pct 0.233.

@@ -31,10 +31,10 @@ module laidecon_model #(
     real value [COUNT];
     bit  seen [COUNT];
 
-    // Peaking-time code: each shaper resistor is 0.51 + 0.07 code of its value at code 7
-    localparam real TRIM_BASE = 0.51;
-    localparam real TRIM_STEP = 0.07;
-    localparam int TRIM_NOMINAL = 7;
+    // Peaking-time code: each shaper resistor is 0.52 + 0.08 code of its value at code 6
+    localparam real TRIM_BASE = 0.52;
+    localparam real TRIM_STEP = 0.08;
+    localparam int TRIM_NOMINAL = 6;
     int tp_trim;
     real trim_scale;
 

@@ -322,14 +322,14 @@ proc trim_parameters {path} {
     model_blocks::write_parameters $path $parameters
 }
 
-test model-trim-scale {the code scales the shaper's poles, 200 ns at code 7 and by 1.56 and 0.51 at the ends} -body {
+test model-trim-scale {the code scales the shaper's poles, 200 ns at code 6 and by 1.72 and 0.52 at the ends} -body {
     set path [file join $scratch trim.txt]
     trim_parameters $path
     set nominal [trim_peak $path ""]
     set top [trim_peak $path 15]
     set bottom [trim_peak $path 0]
-    list [near $nominal 200 8] [near [expr {$top/$nominal}] 1.56 0.04] [near [expr {$bottom/$nominal}] 0.51 0.03] \
-        [expr {[trim_peak $path 7] == $nominal}]
+    list [near $nominal 200 8] [near [expr {$top/$nominal}] 1.72 0.04] [near [expr {$bottom/$nominal}] 0.52 0.03] \
+        [expr {[trim_peak $path 6] == $nominal}]
 } -result {1 1 1 1}
 
 test model-trim-range {a code outside 0 to 15 stops the model} -body {

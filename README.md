@@ -113,7 +113,7 @@ CI runs `bash .ci/run`, which installs what is missing, builds everything from s
 | clk | in | 10 MHz, needed only while waking or changing range |
 | en | in | 1 active, 0 power-down; must be 0 while vdd rises |
 | range | in | 0 gas (filter on, 0.2 pF), 1 solid-state (bypassed, 0.4 pF) |
-| tp_trim0 to tp_trim3 | in | static peaking-time code, tp_trim0 the least significant bit; 7 is nominal, and the shaper's time constants run from 0.51 (code 0) to 1.56 (code 15) of nominal |
+| tp_trim0 to tp_trim3 | in | static peaking-time code, tp_trim0 the least significant bit; 6 is nominal, and the shaper's time constants run from 0.52 (code 0) to 1.72 (code 15) of nominal |
 | ready | out | 1 once the channel has settled in the current range |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
