@@ -289,15 +289,7 @@ proc measure::run_ngspice {bench deck log {folder ""}} {
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "$bench: ngspice failed on [file tail $deck]: $message"
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach pattern {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            error "$bench: ngspice reported on [file tail $deck]: $line"
-        }
-    }
-    return $text
+    return [measure::ngspice_log $bench $deck $log]
 }
 
 # Print one figure as a signoff line
@@ -508,15 +500,7 @@ proc measure::run_ngspice_together {bench decks logs} {
     }
     set texts {}
     foreach deck $decks log $logs {
-        set handle [open $log r]
-        set text [read $handle]
-        close $handle
-        foreach pattern {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}} {
-            if {[regexp -line -nocase $pattern $text line]} {
-                error "$bench: ngspice reported on [file tail $deck]: $line"
-            }
-        }
-        lappend texts $text
+        lappend texts [measure::ngspice_log $bench $deck $log]
     }
     return $texts
 }
@@ -564,4 +548,17 @@ proc measure::tracking_error {times out reference from to} {
     set full_scale [lindex [peak $times $reference $start $from $to] 0]
     set worst [worst_difference $times $out $reference $from $to]
     list $full_scale [expr {100.0*$worst/$full_scale}]
+}
+
+# Read an ngspice log, and fail on an error, a step too small or an abort
+proc measure::ngspice_log {bench deck log} {
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}} {
+        if {[regexp -line -nocase $pattern $text line]} {
+            error "$bench: ngspice reported on [file tail $deck]: $line"
+        }
+    }
+    return $text
 }
