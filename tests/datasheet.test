@@ -65,7 +65,7 @@ test figure-missing {a figure printed nowhere, or twice, fails} -body {
 test rows-measured {every measured row gets a value at each corner it is judged at, with its mark} -body {
     lassign [sheet::characteristics tests/cases/sheet_config.toml $run tests/cases/sheet_pending] measured open
     list $measured $open
-} -result {{{gain 4.82 4.159 4.539 {at least 4} mV/fC extracted met} {gain_typical 4.82 {not judged} {not judged} {at least 4.5} mV/fC extracted met} {ratio 1.534 1.602 1.351 {no limit} none extracted {measured (stretch)}}} {{model model.error_pct {}}}}
+} -result {{{gain 4.82 4.159 4.539 {at least 4} mV/fC {extracted deconv} met} {gain_typical 4.82 {not judged} {not judged} {at least 4.5} mV/fC {extracted deconv} met} {ratio 1.534 1.602 1.351 {no limit} none {extracted deconv} {measured (stretch)}}} {{model model.error_pct {}}}}
 
 test rows-conditions {each row is defined by its about text and the reason for fewer corners} -body {
     lassign [sheet::characteristics tests/cases/sheet_config.toml $run tests/cases/sheet_pending] measured open definitions

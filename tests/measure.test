@@ -112,6 +112,62 @@ test margin-sign {the same loop with its sign flipped fails, unflipped passes} -
     list $flipped [catch {measure::phase_margin $f $m $p}]
 } -result {1 0}
 
+# Integrator crossing at 1 MHz, with a phase step of -181 degrees at 10 kHz and
+# a rise of 180 degrees spread over the decade around 100 kHz
+proc stepped_loop {extra} {
+    set frequencies {}; set magnitudes {}; set phases {}
+    for {set i 0} {$i <= 120} {incr i} {
+        set decade [expr {3.0 + $i/20.0}]
+        set f [expr {10**$decade}]
+        set phase -90.0
+        if {$decade > 4.0} { set phase [expr {$phase - 181.0}] }
+        set rise [expr {min(1.0, max(0.0, $decade - 4.5))}]
+        set phase [expr {$phase + 180.0*$rise + $extra*($decade - 3.0)/3.0}]
+        lappend frequencies $f
+        lappend magnitudes [expr {1e6/$f}]
+        lappend phases [measure::wrap_degrees $phase]
+    }
+    list $frequencies $magnitudes $phases
+}
+
+test margin-step {a phase record that steps across 180 degrees keeps its 89 degree margin} -body {
+    lassign [stepped_loop 0.0] f m p
+    lassign [measure::phase_margin $f $m $p] margin crossing
+    list [near $margin 89.0 0.01] [near $crossing 1e6 1.0]
+} -result {1 1}
+
+test margin-negative {a crossing at -200 degrees reads -20, not +20} -body {
+    lassign [stepped_loop -109.0] f m p
+    near [lindex [measure::phase_margin $f $m $p] 0] -20.0 0.01
+} -result 1
+
+test margin-coarse {a step of nearly 180 degrees across the crossing fails} -body {
+    set f {1e5 1e6 1e7}
+    measure::phase_margin $f {10.0 1.5 0.1} {-90.0 -91.0 89.0}
+} -returnCodes error -match glob -result {*too coarse*}
+
+test pileup-known {a second charge held 10 mV low on a 400 mV step reads -2.5%, one 2 mV high +0.5%} -body {
+    lassign [measure::pileup_errors 0.2 0.6 {0.59 0.602}] low high
+    list [near $low -2.5 1e-9] [near $high 0.5 1e-9]
+} -result {1 1}
+
+test pileup-falling {a falling output keeps the error's sign against its own step} -body {
+    near [measure::pileup_errors 1.0 0.6 {0.61}] -2.5 1e-9
+} -result 1
+
+test pileup-garbled {no step, no held value or a value that is not a number fails} -body {
+    list [catch {measure::pileup_errors 0.5 0.5 {0.6}}] [catch {measure::pileup_errors 0.2 0.6 {}}] [catch {measure::pileup_errors 0.2 0.6 {nan}}] [catch {measure::pileup_errors 0.2 x {0.6}}]
+} -result {1 1 1 1}
+
+test spacing-known {the spacing is the smallest from which every larger one is within the limit, in either order} -body {
+    list [measure::min_spacing {2 5 10 20} {-11.3 -1.96 -0.02 0.01} 1.0] [measure::min_spacing {20 10 5 2} {0.01 -0.02 -1.96 -11.3} 1.0] \
+        [measure::min_spacing {2 5 10 20} {0.5 1.5 0.2 0.1} 1.0] [measure::min_spacing {2 5 10 20} {0.5 0.2 0.1 0.05} 1.0]
+} -result {10 10 10 2}
+
+test spacing-none {a miss at the largest spacing gives no spacing, unequal lists fail} -body {
+    list [measure::min_spacing {2 5 10 20} {1.3 1.2 1.1 1.1} 1.0] [catch {measure::min_spacing {2 5} {1.0} 1.0}] [catch {measure::min_spacing {} {} 1.0}]
+} -result {{} 1 1}
+
 test margin-garbled {a loop gain below one, or lists of unequal length, fail} -body {
     list [catch {measure::phase_margin {1 2} {0.5 0.1} {0 -10}}] [catch {measure::phase_margin {1 2 3} {5 0.1} {0 -10 -20}}]
 } -result {1 1}

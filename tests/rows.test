@@ -50,15 +50,19 @@ test entries-include {every entry with its figure and words, the included limits
         [dict get $entries enc about] [dict get $entries power corners]
 } -result {{enc enc_stretch power own_row} bench.figure {stated at typical} {} tt}
 
-test mark-netlist {a netlist with a Magic extraction is extracted, one without is schematic} -body {
+test mark-netlist {a netlist with a Magic extraction is marked extracted with its cell, one without is schematic} -body {
     set runs tests/cases/runs/marks/spec
     list [rows::netlist_mark $runs/event/tt/cells.spice] [rows::netlist_mark $runs/event/ss_cold/cells.spice]
-} -result {extracted schematic}
+} -result {{extracted deconv} schematic}
 
 test mark-run {a run is marked by its own folder's netlist, the model bench as model} -body {
     set runs tests/cases/runs/marks
     list [rows::run_mark $runs event tt] [rows::run_mark $runs event ss_cold] [rows::run_mark $runs noise tt] [rows::run_mark $runs model tt] [rows::run_mark $runs sequencer tt] [rows::run_mark $runs power tt]
-} -result {extracted schematic extracted model logic extracted}
+} -result {{extracted deconv} schematic {extracted deconv} model logic {extracted deconv}}
+
+test mark-cells {a run with two extracted cells names both, in order} -body {
+    rows::run_mark tests/cases/runs/marks stability tt
+} -result {extracted csa, shaper}
 
 test mark-samples-disagree {mismatch samples that simulated different netlists fail} -body {
     rows::run_mark tests/cases/runs/marks baseline tt
@@ -78,14 +82,6 @@ test parse-unmeasured {a row whose runs gave no value is read as not measured} -
     rows::parse "row range_to_si, not measured: 1 of 1 runs gave no value: at tt, the command of bench range exited with 1\nrow wake, met on the schematic: 15.26 us (at most 25) at tt"
 } -result {{range_to_si {not measured} {1 of 1 runs gave no value: at tt, the command of bench range exited with 1}} {wake met {15.26 us (at most 25) at tt}}}
 
-test share-known {eight jobs over three corners give 3, 3 and 2, and every corner gets one} -body {
-    list [rows::share 8 3] [rows::share 8 1] [rows::share 2 3] [rows::share 9 2]
-} -result {{3 3 2} 8 {1 1 1} {5 4}}
-
-test share-garbled {no jobs, no runs or a job count that is not a number fail} -body {
-    list [catch {rows::share 0 3}] [catch {rows::share 8 0}] [catch {rows::share eight 3}] [catch {rows::share 8 {}}]
-} -result {1 1 1 1}
-
 test bench-of {a row's bench comes from its figure, an unknown row has none} -body {
     set entries [rows::spec_entries tests/cases/rows_config.toml]
     list [rows::bench_of $entries own_row] [rows::bench_of $entries unknown]
@@ -104,13 +100,20 @@ test sampled-benches {a bench is sampled at its row's corners, or at tt when the
         [rows::sampled_benches $entries {event offset} tt] [rows::sampled_benches $entries {baseline} ff_hot]
 } -result {30 0 {baseline gain} offset {} {}}
 
-test task-shares {sampled runs get a quarter of the jobs, in the order the runs stand} -body {
-    list [rows::task_shares 8 {0 1}] [rows::task_shares 8 {1 0}] [rows::task_shares 8 {0 1 0 0}] \
-        [rows::task_shares 8 {0 0 0}] [rows::task_shares 2 {0 1}] [rows::task_shares 3 {1 0 0}] [rows::task_shares 16 {1 0}]
-} -result {{6 2} {2 6} {2 2 2 2} {3 3 2} {1 1} {1 1 1} {4 12}}
+test task-share {a sampled run gets half the jobs or what is free, any other run one} -body {
+    list [rows::task_share 8 8 1] [rows::task_share 8 3 1] [rows::task_share 8 8 0] [rows::task_share 2 2 1] [rows::task_share 1 1 1] [rows::task_share 9 9 1]
+} -result {4 3 1 1 1 4}
 
-test task-shares-garbled {no runs or no jobs fail} -body {
-    list [catch {rows::task_shares 8 {}}] [catch {rows::task_shares 0 {0 1}}]
-} -result {1 1}
+test task-share-garbled {no jobs, no free job or a flag that is not 0 or 1 fail} -body {
+    list [catch {rows::task_share 0 1 0}] [catch {rows::task_share 8 0 1}] [catch {rows::task_share eight 1 0}] [catch {rows::task_share 8 8 yes}]
+} -result {1 1 1 1}
+
+test child-seconds {the children's user and system times add up, the shell's own line is not counted} -body {
+    rows::child_seconds "row x, met\n0m0.010s 0m0.020s\n1m30.500s 0m2.250s\n"
+} -result 92.75
+
+test child-seconds-garbled {output without the two lines of times, or with a garbled one, fails} -body {
+    list [catch {rows::child_seconds "row x, met"}] [catch {rows::child_seconds "0m0.010s 0m0.020s\n1m30.5 0m2.250s"}] [catch {rows::child_seconds ""}]
+} -result {1 1 1}
 
 cleanupTests

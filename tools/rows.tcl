@@ -106,7 +106,8 @@ proc rows::listed {design row keys} {
 }
 
 # Mark a netlist that a run simulated
-# It is extracted when it carries a cell that Magic extracted, schematic when
+# It is extracted, with the cells that Magic extracted named (extracted
+# deconv), when it carries one or more of them, schematic when
 # every cell is a schematic, and logic when it lists no cell at all, as for
 # the sequencer's testbench in Icarus.
 proc rows::netlist_mark {path} {
@@ -125,8 +126,13 @@ proc rows::netlist_mark {path} {
     if {[lsearch -regexp $lines {^\.subckt }] < 0} {
         error "rows: '$path' holds no subcircuit"
     }
-    if {[lsearch -regexp $lines {^\* \S+, extracted by Magic$}] >= 0} {
-        return extracted
+    set drawn {}
+    foreach line [lsearch -all -inline -regexp $lines {^\* \S+, extracted by Magic$}] {
+        regexp {^\* (\S+), extracted by Magic$} $line -> cell
+        lappend drawn $cell
+    }
+    if {[llength $drawn] > 0} {
+        return "extracted [join [lsort -unique $drawn] {, }]"
     }
     return schematic
 }
@@ -162,19 +168,6 @@ proc rows::run_mark {run_dir bench corner} {
 # Tell whether a text is a finite decimal number, which nan and inf are not
 proc rows::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-# Share a number of jobs out among several runs, the larger shares first
-# Every run gets one job at least.
-proc rows::share {jobs count} {
-    if {![string is integer -strict $jobs] || $jobs < 1 || ![string is integer -strict $count] || $count < 1} {
-        error "rows: can't share '$jobs' jobs among '$count' runs"
-    }
-    set shares {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend shares [expr {max(1, $jobs/$count + ($i < $jobs % $count))}]
-    }
-    return $shares
 }
 
 # The bench that a row's figure comes from, or "" for a row not in the entries
@@ -217,33 +210,32 @@ proc rows::sampled_benches {entries benches corner} {
     return $sampled
 }
 
-# Share jobs out among runs that start together, given 1 for each run of
-# sampled benches and 0 for each other run
-# The sampled runs get a quarter of the jobs and the others the rest, when
-# there are both kinds, and every run gets one job at least. A mismatch
-# sample of the baseline bench takes about 6 s, against 230 s for a run of
-# the power bench.
-proc rows::task_shares {jobs sampled} {
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "rows: can't share '$jobs' jobs"
-    }
-    set count [llength $sampled]
-    set kinds [lsort -unique $sampled]
-    if {[llength $kinds] < 2} {
-        return [share $jobs $count]
-    }
-    set sampled_count [llength [lsearch -all -exact $sampled 1]]
-    set other_count [expr {$count - $sampled_count}]
-    set sampled_shares [share [expr {max($sampled_count, $jobs/4)}] $sampled_count]
-    set other_shares [share [expr {max($other_count, $jobs - max($sampled_count, $jobs/4))}] $other_count]
-    set shares {}
-    foreach flag $sampled {
-        if {$flag} {
-            set sampled_shares [lassign $sampled_shares next]
-        } else {
-            set other_shares [lassign $other_shares next]
+# Give a run the jobs it starts with, out of those free
+# A run of sampled benches gets half of all jobs, or what is free when that
+# is less, and any other run one job: a mismatch sample of the baseline bench
+# takes about 6 s, against 230 s for one run of the power bench.
+proc rows::task_share {jobs free sampled} {
+    foreach {name value} [list jobs $jobs free $free] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "rows: can't start a run with $name '$value'"
         }
-        lappend shares $next
     }
-    return $shares
+    if {$sampled ni {0 1}} {
+        error "rows: a run is sampled or not, not '$sampled'"
+    }
+    if {!$sampled} {
+        return 1
+    }
+    return [expr {max(1, min($free, $jobs/2))}]
+}
+
+# Read the children's CPU seconds from the last two lines of bash's times
+proc rows::child_seconds {text} {
+    set lines [lrange [split [string trimright $text] \n] end-1 end]
+    set pattern {^([0-9]+)m([0-9.]+)s ([0-9]+)m([0-9.]+)s$}
+    if {[llength $lines] != 2 || ![regexp $pattern [lindex $lines 1] -> user_m user_s system_m system_s]
+            || ![regexp $pattern [lindex $lines 0]]} {
+        error "rows: no CPU times at the end of the run's output"
+    }
+    expr {60*$user_m + $user_s + 60*$system_m + $system_s}
 }

@@ -1,14 +1,12 @@
 # Run benches at several corners side by side and sum up the rows
 #
 # Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES [OPTIONS]
-# Each corner is one signoff sim of its benches, and the benches with
-# mismatch samples at that corner are another, because signoff starts its
-# runs in the order of the rows and the samples would hold its cores before
-# the long single runs start. These runs go side
-# by side, no more of them than jobs. OPTIONS go to signoff sim as they are,
-# except -j N, the jobs of all runs together (the machine's cores by
-# default), and --out DIR, which gets a folder for each run
-# (build/signoff/NAME.rows by default). Each row is marked extracted,
+# Each bench at each corner is one signoff sim, so that its CPU time can be
+# printed, and the runs go side by side while jobs are free. The runs with
+# mismatch samples start first, with several jobs each. OPTIONS go to
+# signoff sim as they are, except -j N, the jobs of all runs together (the
+# machine's cores by default), and --out DIR, which gets a folder for each
+# run (build/signoff/NAME.rows by default). Each row is marked extracted,
 # schematic, logic or model by what its run simulated (rows::run_mark). The
 # exit status follows signoff's rule: 0 when every missed row stands in
 # PENDING, 1 when a missed row is not listed or a bench could not run.
@@ -48,42 +46,51 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 set samples_index [lsearch -exact $options --samples]
 set sampling [expr {$samples_index < 0 || [lindex $options $samples_index+1] ne "0"}]
 
-# Split each corner's benches into the sampled ones and the rest
+# Make one run of each bench at each corner, the sampled ones first
 set tasks {}
+set single {}
 foreach corner $corners {
     set sampled [expr {$sampling ? [rows::sampled_benches $entries $benches $corner] : {}}]
-    set rest [lmap bench $benches { expr {$bench in $sampled ? [continue] : $bench} }]
-    if {[llength $rest] > 0} {
-        lappend tasks [list $corner $corner $rest]
-    }
-    if {[llength $sampled] > 0} {
-        lappend tasks [list "$corner samples" $corner.samples $sampled]
+    foreach bench $benches {
+        if {$bench in $sampled} {
+            lappend tasks [list "$corner $bench samples" $corner.samples/$bench $bench 1]
+        } else {
+            lappend single [list "$corner $bench" $corner/$bench $bench 0]
+        }
     }
 }
+lappend tasks {*}$single
 
-# Share the jobs out among the tasks that start at once
-set first [expr {min($jobs, [llength $tasks])}]
-set shares [rows::task_shares $jobs [lmap task [lrange $tasks 0 $first-1] { string match "* samples" [lindex $task 0] }]]
-
-# Run one signoff sim for each task, as many at a time as there are jobs
-# A task that finishes hands its jobs to the next one waiting.
+# Run one signoff sim for each task, while jobs are free
+# Bash's times after the run gives the CPU time of every process it started.
 proc launch {task share} {
-    global config out options output task_share running
-    lassign $task name folder task_benches
-    set command [list signoff sim $config {*}$task_benches --corner [lindex $name 0] -j $share --out [file join $out $folder] {*}$options]
+    global config out options output task_share running free began
+    lassign $task name folder bench
+    set command [list signoff sim $config $bench --corner [lindex $name 0] -j $share --out [file join $out $folder] {*}$options]
     puts "== $name: [join $command]"
     flush stdout
-    set pipe [open |[concat $command [list 2>@1]] r]
+    set script {"$@"; status=$?; times; exit $status}
+    set pipe [open |[concat [list bash -c $script bash] $command [list 2>@1]] r]
     fconfigure $pipe -blocking 0
     set output($name) ""
     set task_share($name) $share
+    set began($name) [clock seconds]
     fileevent $pipe readable [list collect $pipe $name]
     incr running
+    incr free -$share
 }
 
-# Gather each task's output, and its exit status at the end
+proc launch_waiting {} {
+    global waiting free jobs
+    while {[llength $waiting] > 0 && $free > 0} {
+        set waiting [lassign $waiting next]
+        launch $next [rows::task_share $jobs $free [lindex $next 3]]
+    }
+}
+
+# Gather each task's output, its exit status and its CPU time at the end
 proc collect {pipe name} {
-    global output code seconds running start waiting task_share
+    global output code seconds cpu running task_share free began
     append output($name) [read $pipe]
     if {![eof $pipe]} {
         return
@@ -97,22 +104,25 @@ proc collect {pipe name} {
             set code($name) [lindex $error_code 2]
         }
     }
-    set seconds($name) [expr {[clock seconds] - $start}]
-    puts "== $name finished after $seconds($name) s, exit $code($name)"
-    flush stdout
-    if {[llength $waiting] > 0} {
-        set waiting [lassign $waiting next]
-        launch $next $task_share($name)
+    set seconds($name) [expr {[clock seconds] - $began($name)}]
+    if {[catch {rows::child_seconds $output($name)} cpu($name)]} {
+        set cpu($name) "unknown"
+    } else {
+        set cpu($name) [format %.1f $cpu($name)]
+        set output($name) [join [lrange [split [string trimright $output($name)] \n] 0 end-2] \n]
     }
+    puts "== $name finished after $seconds($name) s, $cpu($name) s of CPU, exit $code($name)"
+    flush stdout
+    incr free $task_share($name)
+    launch_waiting
     incr running -1
 }
 
 set start [clock seconds]
 set running 0
-set waiting [lrange $tasks $first end]
-foreach task [lrange $tasks 0 $first-1] share $shares {
-    launch $task $share
-}
+set free $jobs
+set waiting $tasks
+launch_waiting
 while {$running > 0} {
     vwait running
 }
@@ -123,6 +133,9 @@ set broken {}
 foreach task $tasks {
     lassign $task name folder task_benches
     set corner [lindex $name 0]
+    if {$cpu($name) eq "unknown"} {
+        lappend broken "$name run (no CPU time)"
+    }
     puts "== $name"
     puts [string trimright $output($name)]
     set run_dir [file join $out $folder]
@@ -146,7 +159,7 @@ foreach task $tasks {
             set mark unmarked
         }
         dict set marks $bench $mark
-        puts [format "  %-18s %-10s %-12s %s" $row_name $mark $verdict $text]
+        puts [format "  %-18s %-22s %-12s %s" $row_name $mark $verdict $text]
     }
 
     # Gather the rows that gate
@@ -179,11 +192,15 @@ foreach task $tasks {
 }
 
 puts "== summary"
+set total_cpu 0.0
 foreach task $tasks {
     set name [lindex $task 0]
-    puts "$name ([join [lindex $task 2] {, }]): $seconds($name) s"
+    puts [format "%-34s %6d s wall, %8s s CPU" $name $seconds($name) $cpu($name)]
+    if {$cpu($name) ne "unknown"} {
+        set total_cpu [expr {$total_cpu + $cpu($name)}]
+    }
 }
-puts "wall time: [expr {[clock seconds] - $start}] s with $jobs jobs"
+puts "wall time: [expr {[clock seconds] - $start}] s with $jobs jobs, [format %.0f $total_cpu] s of CPU"
 puts "missed rows: [llength [lsort -unique $missed]]"
 foreach line [lsort -unique $missed] {
     puts "  $line"

@@ -204,6 +204,19 @@ proc measure::farthest {values target} {
 # Takes frequencies, magnitudes (linear) and phases (degrees) of the loop
 # gain T, written so that T is positive at low frequency (phase near 0 below
 # the first pole). Returns the margin and the unity-gain frequency.
+#
+# The margin depends on the phase at the crossing only modulo 360 degrees, so
+# the record is never unwrapped: a resonance can step the phase by nearly 180
+# degrees between two sweep points, and a running unwrap can then turn it the
+# wrong way and add 360 degrees to every later point. The crossing phase is
+# taken in (-360, 0] degrees, so a loop past -180 reads a negative margin.
+proc measure::wrap_degrees {angle} {
+    set angle [expr {fmod($angle, 360.0)}]
+    if {$angle > 180.0} { set angle [expr {$angle - 360.0}] }
+    if {$angle <= -180.0} { set angle [expr {$angle + 360.0}] }
+    return $angle
+}
+
 proc measure::phase_margin {frequencies magnitudes phases} {
     set n [llength $frequencies]
     if {$n < 2 || $n != [llength $magnitudes] || $n != [llength $phases]} {
@@ -212,24 +225,14 @@ proc measure::phase_margin {frequencies magnitudes phases} {
     if {[lindex $magnitudes 0] <= 1.0} {
         error "measure: the loop gain starts below one"
     }
-    set unwrapped {}
-    set previous {}
-    foreach p $phases {
-        if {$previous eq ""} {
-            while {$p > 180.0} { set p [expr {$p - 360.0}] }
-            while {$p <= -180.0} { set p [expr {$p + 360.0}] }
-        } else {
-            while {$p - $previous > 180.0} { set p [expr {$p - 360.0}] }
-            while {$p - $previous < -180.0} { set p [expr {$p + 360.0}] }
-        }
-        lappend unwrapped $p
-        set previous $p
-    }
 
     # Refuse a loop whose low-frequency phase says positive feedback
-    if {abs([lindex $unwrapped 0]) > 90.0} {
-        error "measure: the loop phase starts at [lindex $unwrapped 0] degrees, which is positive feedback"
+    set start [measure::wrap_degrees [lindex $phases 0]]
+    if {abs($start) > 90.0} {
+        error "measure: the loop phase starts at $start degrees, which is positive feedback"
     }
+
+    # Interpolate the phase at the first fall through one
     for {set i 1} {$i < $n} {incr i} {
         set m0 [lindex $magnitudes [expr {$i - 1}]]
         set m1 [lindex $magnitudes $i]
@@ -238,9 +241,15 @@ proc measure::phase_margin {frequencies magnitudes phases} {
             set f1 [lindex $frequencies $i]
             set share [expr {log($m0)/(log($m0) - log($m1))}]
             set crossing [expr {exp(log($f0) + $share*(log($f1) - log($f0)))}]
-            set p0 [lindex $unwrapped [expr {$i - 1}]]
-            set p1 [lindex $unwrapped $i]
-            set phase [expr {$p0 + $share*($p1 - $p0)}]
+            set p0 [measure::wrap_degrees [lindex $phases [expr {$i - 1}]]]
+            set step [measure::wrap_degrees [expr {[lindex $phases $i] - $p0}]]
+
+            # Refuse a crossing that the sweep does not resolve
+            if {abs($step) > 90.0} {
+                error "measure: the phase steps by $step degrees across the crossing at $crossing Hz, too coarse a sweep to read the margin"
+            }
+            set phase [measure::wrap_degrees [expr {$p0 + $share*$step}]]
+            if {$phase > 0.0} { set phase [expr {$phase - 360.0}] }
             return [list [expr {180.0 + $phase}] $crossing]
         }
     }
@@ -410,6 +419,40 @@ proc measure::drift {times values event_time span full_scale} {
     set first [measure::mean $times $values $start [expr {$start + $edge}]]
     set last [measure::mean $times $values [expr {$event_time - $edge}] $event_time]
     expr {100.0*($last - $first)/$full_scale}
+}
+
+# Held errors of second charges against a reference's step, in percent
+# The reference took the second charge alone, so its step is its held value
+# less its baseline before the charge.
+proc measure::pileup_errors {base reference held} {
+    foreach value [list $base $reference {*}$held] {
+        if {![string is double -strict $value]} {
+            error "measure: pile-up value '$value' is not a number"
+        }
+    }
+    set step [expr {$reference - $base}]
+    if {$step == 0 || [llength $held] == 0} {
+        error "measure: pile-up needs a reference step and held values"
+    }
+    lmap value $held { expr {100.0*($value - $reference)/$step} }
+}
+
+# Smallest spacing from which every larger one keeps the error within a limit
+# Returns "" when even the largest spacing misses the limit.
+proc measure::min_spacing {spacings errors limit} {
+    if {[llength $spacings] == 0 || [llength $spacings] != [llength $errors]} {
+        error "measure: min_spacing needs equal lists of spacings and errors"
+    }
+    set pairs [lsort -real -index 0 [lmap s $spacings e $errors { list $s $e }]]
+    set found ""
+    foreach pair [lreverse $pairs] {
+        lassign $pair spacing error
+        if {abs($error) > $limit} {
+            break
+        }
+        set found $spacing
+    }
+    return $found
 }
 
 # Value of largest magnitude, with its sign
