@@ -13,7 +13,7 @@ MODE ?= gas
 CORNERS := tt ss_cold ff_hot ss_cold_rclow
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl flow detector typ corners noise-breakdown enc-cdet crossings wake mismatch test layout pex layout-plot model-check model-parameters model-inl model-train datasheet clean
+.PHONY: all setup netlists rtl flow detector typ corners noise-breakdown enc-cdet crossings wake mismatch test layout pex layout-plot pileup model-check model-parameters model-inl model-train datasheet plots-check clean
 
 # Install the Debian packages and check the machine's tools
 setup:
@@ -100,6 +100,10 @@ crossings: all
 			"--samples 0 --out build/crossings/run_$$corner -j $(JOBS)" || status=1; \
 	done; \
 	exit $$status
+
+# Hold a second full-scale charge 2 to 20 us after the first, at tt and ss_cold_rclow
+pileup: all
+	tclsh tools/pileup.tcl $(CONFIG) build/pileup doc/pileup.rst
 
 # Wake from power-down to ready
 wake: all
@@ -188,6 +192,13 @@ datasheet: all layout-plot
 	@$(MAKE) noise-breakdown CORNER=tt > build/noise_breakdown/tt.log 2>&1 || { cat build/noise_breakdown/tt.log; exit 1; }
 	tclsh tools/datasheet.tcl $(CONFIG) $(RUN) signoff/pending build/noise_breakdown/tt.log build/noise_breakdown/tt doc/datasheet.rst
 	tclsh tools/plots.tcl $(RUN) build/plots doc/plots.gp doc/datasheet.rst
+
+# Make the datasheet's plots from the last signoff run without touching doc/
+plots-check: all
+	@test -f $(RUN)/spec/values.csv || { echo "plots-check: no run in $(RUN), so run signoff run $(CONFIG) first"; exit 1; }
+	@mkdir -p build/plots_check
+	cp doc/datasheet.rst build/plots_check/datasheet.rst
+	tclsh tools/plots.tcl $(RUN) build/plots_check/data doc/plots.gp build/plots_check/datasheet.rst
 
 clean:
 	rm -rf build spec
