@@ -11,6 +11,11 @@
 
 vdd vdd 0 {vdd}
 
+* Place the charges 4 us after the clamp opens, so the 2 us drift window before
+* them starts once the filter has recovered from the clamp's release
+.param event=5u
+.csparam event={event}
+
 * One chain a charge: gas-range CSA, bypassed filter, shaper
 * The filter is bypassed so the shaper sees the CSA's own decay with a flat
 * gain, and the CSA runs in the gas range for the full 500 mV swing.
@@ -25,25 +30,25 @@ xbias_en bias_en vdd vss control_level level={vdd}
 xgas gas vdd vss control_level level=0
 xbypass bypass vdd vss control_level level={vdd}
 xhold hold vdd vss control_level level=0
-vreset reset_level vss pwl(0 {vdd} 1u {vdd} 1.001u 0)
-xreset reset_level reset vdd vss control_buffer
-vclamp clamp_level vss pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xreset reset vdd vss control_level level=0
+vclamp clamp_level vss pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xclamp clamp_level clamp vdd vss control_buffer
 .ends
 
-* Fast charges of 10, 50 and 100 fC at 4 us
+* Fast charges of 10, 50 and 100 fC, 4 us after the clamp opens
 xchain10 in10 out10 csa10 tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 pz_chain
-xdetector10 in10 0 fast_detector q=10f start=4u
+xdetector10 in10 0 fast_detector q=10f start={event}
 xchain50 in50 out50 csa50 tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 pz_chain
-xdetector50 in50 0 fast_detector q=50f start=4u
+xdetector50 in50 0 fast_detector q=50f start={event}
 xchain100 in100 out100 csa100 tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 pz_chain
-xdetector100 in100 0 fast_detector q=100f start=4u
+xdetector100 in100 0 fast_detector q=100f start={event}
 xtrim tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd 0 trim_nominal
 
 .control
 set num_threads=1
 save v(out10) v(out50) v(out100) v(csa10) v(csa50) v(csa100)
-tran 5n 14u
+let stop = event + 10u
+tran 5n $&stop
 linearize v(out10) v(out50) v(out100) v(csa10) v(csa50) v(csa100)
 wrdata pz_out.txt v(out10) v(out50) v(out100) v(csa10) v(csa50) v(csa100)
 .endc

@@ -233,6 +233,25 @@ test ngspice-folder {a deck runs inside its folder, which then is the current on
     file delete -force [file join [temporaryDirectory] ngspice_folder]
 } -result {1 1 1 1 1}
 
+test ngspice-transient-op {a deck whose operating point falls back to a transient one fails} -body {
+    set deck [makeFile "fallback\ni1 0 1 1\nc1 1 0 1n\n.control\ntran 1n 10n\n.endc\n.end" fallback.sp]
+    measure::run_ngspice test $deck [file join [temporaryDirectory] fallback.log]
+} -cleanup {
+    file delete [file join [temporaryDirectory] fallback.log]
+} -returnCodes error -match glob -result {test: ngspice fell back to a transient operating point on fallback.sp: Note: Transient op started}
+
+test settled-start-known {a deck log with a DC operating point passes, one from a transient fails} -body {
+    set settled [makeFile "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n--------------------------\nvdd 1.8\n" settled.log]
+    set fallback [makeFile "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nInitial Transient Solution\n--------------------------\nvdd 1.8\n" fallback_op.log]
+    list [catch {measure::settled_start test $settled}] [catch {measure::settled_start test $fallback} message] $message
+} -result {0 1 {test: ngspice fell back to a transient operating point in '*fallback_op.log': Note: Transient op started}} -match glob
+
+test settled-start-garbled {a missing log, or one with no operating point, fails} -body {
+    set empty [makeFile "Circuit: empty\n" empty_op.log]
+    list [catch {measure::settled_start test [file join [temporaryDirectory] none.log]} missing] \
+        [catch {measure::settled_start test $empty} unread] $missing $unread
+} -match glob -result {1 1 {test: no ngspice log *} {test: * holds no initial transient solution}}
+
 test line-known {a line of 300 e- plus 50 e- per pF is found exactly} -body {
     lassign [measure::line_fit {5 10 15 20 25 30} {550 800 1050 1300 1550 1800}] slope intercept worst
     list [near $slope 50 1e-9] [near $intercept 300 1e-9] [near $worst 0 1e-9]

@@ -550,8 +550,18 @@ proc measure::tracking_error {times out reference from to} {
     list $full_scale [expr {100.0*$worst/$full_scale}]
 }
 
-# Read an ngspice log, and fail on an error, a step too small or an abort
+# Line with which ngspice starts a transient operating point
+#
+# Once gmin and source stepping both fail, ngspice takes the end of a short
+# transient as the operating point, which need not be a DC solution.
+namespace eval measure {
+    variable transient_op {^.*Transient op started.*$}
+}
+
+# Read an ngspice log, and fail on an error, a step too small, an abort or a
+# transient operating point
 proc measure::ngspice_log {bench deck log} {
+    variable transient_op
     set handle [open $log r]
     set text [read $handle]
     close $handle
@@ -560,5 +570,28 @@ proc measure::ngspice_log {bench deck log} {
             error "$bench: ngspice reported on [file tail $deck]: $line"
         }
     }
+    if {[regexp -line $transient_op $text line]} {
+        error "$bench: ngspice fell back to a transient operating point on [file tail $deck]: [string trim $line]"
+    }
     return $text
 }
+
+# Fail a deck bench whose transient did not start from a DC operating point
+#
+# The log is the one signoff keeps beside the deck's data (run.log).
+proc measure::settled_start {bench log} {
+    variable transient_op
+    if {![file exists $log]} {
+        error "$bench: no ngspice log '$log'"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line $transient_op $text line]} {
+        error "$bench: ngspice fell back to a transient operating point in '$log': [string trim $line]"
+    }
+    if {![regexp -line {^Initial Transient Solution} $text]} {
+        error "$bench: '$log' holds no initial transient solution"
+    }
+}
+

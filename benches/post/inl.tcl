@@ -1,6 +1,9 @@
 # Integral nonlinearity of the held output
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
+measure::settled_start inl [file join $env(SIGNOFF_DIR) run.log]
+set event 5e-6
+
 proc read_row {path} {
     set handle [open $path r]
     set row [string trim [read $handle]]
@@ -22,10 +25,10 @@ measure::figure inl_pct $percent
 measure::figure gain_mv_fc [expr {1e3*$slope}]
 measure::figure full_scale_mv [expr {1e3*$full_scale}]
 
-# Report the largest output drift of the five channels before their events at 21 us
+# Report the largest output drift of the five channels before their events, after the clamp opens
 set outputs [measure::read_wrdata [file join $env(SIGNOFF_DIR) inl_out.txt] {0 1 2 3 4}]
 set drifts {}
 foreach index {0 1 2 3 4} {
-    lappend drifts [measure::drift [dict get $outputs x] [dict get $outputs $index] 21e-6 2e-6 0.5]
+    lappend drifts [measure::drift [dict get $outputs x] [dict get $outputs $index] $event 2e-6 0.5]
 }
 measure::figure drift_pct [measure::worst_magnitude $drifts]
