@@ -82,16 +82,24 @@ enc-cdet: all
 	tclsh tools/enc_cdet.tcl $(CONFIG) build/enc_cdet doc/enc_cdet.rst
 
 # Run the short benches at the crossing corners, outside CI
-# Each crossing first gets its peaking-time code from the trim search, and its
-# benches then run at that code from a configuration of its own.
+# They run first at the nominal code. Each crossing then gets its
+# peaking-time code from the trim search, and its benches run again at that
+# code from a configuration of its own.
 CROSSING_BENCHES := event baseline pz inl_gas inl_si startup stability
 crossings: all
 	@corners="$$(tclsh tools/crossings.tcl $(CONFIG) build/crossings/laidecon.toml | tail -n 1)"; \
 	status=0; \
+	echo "== every crossing at the nominal code"; \
+	tclsh tools/sim_rows.tcl build/crossings/laidecon.toml signoff/pending "$$corners" "$(CROSSING_BENCHES)" \
+		"--samples 0 --out build/crossings/nominal -j $(JOBS)" || status=1; \
+	echo "== trim search at every crossing, side by side"; \
+	for corner in $$corners; do \
+		signoff sim build/crossings/laidecon.toml trim --corner $$corner --out build/crossings/trim_$$corner \
+			> build/crossings/trim_$$corner.log 2>&1 & \
+	done; \
+	wait; \
 	for corner in $$corners; do \
 		echo "== trim at $$corner"; \
-		signoff sim build/crossings/laidecon.toml trim --corner $$corner --out build/crossings/trim_$$corner \
-			> build/crossings/trim_$$corner.log 2>&1; \
 		cat build/crossings/trim_$$corner.log; \
 		code="$$(sed -n 's/^trim [^:]*: trim_code=\([0-9][0-9]*\),.*/\1/p' build/crossings/trim_$$corner.log)"; \
 		if [ -z "$$code" ]; then echo "crossings: the trim search gave no code at $$corner"; status=1; continue; fi; \

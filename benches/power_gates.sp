@@ -12,6 +12,9 @@ vbuffers vbuffers 0 {vdd}
 * at 7. The bench checks that ready rises with the channel's run, so a flop
 * that took the data of its own clock edge would fail it.
 * System inputs of benches/power.sp
+* The gates hold no slow node, so both power-down windows follow soon after
+* en falls, and the run ends at 23 us. The channel's run keeps its own later
+* windows, because its bias settles slowly in power-down.
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 200)
 ven en 0 pwl(0 0 1u 0 1.001u {vdd} 20.5u {vdd} 20.501u 0)
 vrange range 0 0
@@ -27,11 +30,11 @@ xbuf_ready ready_g ready vbuffers 0 control_buffer
 .control
 set num_threads=1
 save i(vlogic) v(ready)
-tran 10n 43u
+tran 10n 23u
 meas tran ready_at when v(ready)=0.9 rise=1
 meas tran active_current avg i(vlogic) from=15.5u to=20u
-meas tran early_current avg i(vlogic) from=31u to=33u
-meas tran down_current avg i(vlogic) from=41u to=43u
+meas tran early_current avg i(vlogic) from=21u to=22u
+meas tran down_current avg i(vlogic) from=22u to=23u
 echo "gates_ready_at = $&ready_at"
 echo "gates_active_current = $&active_current"
 echo "gates_early_current = $&early_current"

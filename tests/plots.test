@@ -9,18 +9,18 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# A 250 mV pulse at 4 us on 0.3 V, with a 5 mV step from 7 us on
+# A 250 mV pulse at 5 us on 0.3 V, with a 5 mV step from 8 us on
 proc step_pulse {step} {
     set times {}
     set values {}
     for {set i 0} {$i <= 1200} {incr i} {
         set t [expr {$i*10e-9}]
         set v 0.3
-        if {$t >= 4e-6} {
-            set x [expr {($t - 4e-6)/100e-9}]
+        if {$t >= 5e-6} {
+            set x [expr {($t - 5e-6)/100e-9}]
             set v [expr {$v + 0.25*($x*$x/2.0)*exp(-$x)/(2.0*exp(-2.0))}]
         }
-        if {$t >= 7e-6} {
+        if {$t >= 8e-6} {
             set v [expr {$v + $step}]
         }
         lappend times $t
@@ -60,7 +60,7 @@ test residual-sign {a step down reads negative} -body {
 test pulse-known {a pulse is shifted to its event in us and to its baseline in mV} -body {
     lassign [step_pulse 0.0] times values
     lassign [plots::pulse $times $values] x y
-    list [near [lindex $x 0] -4.0 1e-9] [near [lindex $x 420] 0.2 1e-9] [near [lindex $y 0] 0 1e-9] [near [lindex $y 420] 250 0.01]
+    list [near [lindex $x 0] -5.0 1e-9] [near [lindex $x 520] 0.2 1e-9] [near [lindex $y 0] 0 1e-9] [near [lindex $y 520] 250 0.01]
 } -result {1 1 1 1}
 
 test columns-break {a charge that does not rise starts a new line, and only when breaks are asked for} -body {

@@ -4,7 +4,7 @@ source [file join $tools .. benches lib measure.tcl]
 source [file join $tools datasheet.tcl]
 
 namespace eval plots {
-    variable event_time 4e-6
+    variable event_time 5e-6
     variable largest_png 60000
 }
 
@@ -94,7 +94,7 @@ proc plots::prepare {run_dir data_dir} {
             write_columns [file join $data_dir ${bench}_$corner.dat] [pulse [dict get $data x] [dict get $data out]]
             write_columns [file join $data_dir ${bench}_residual_$corner.dat] [residual [dict get $data x] [dict get $data out]]
         }
-        set data [measure::read_wrdata [sheet::run_file $run_dir event $corner event_shaper.txt] {gas si}]
+        set data [measure::read_wrdata [sheet::run_file $run_dir event $corner event_shaper.txt] {gas si out_gas out_si}]
         foreach range {gas si} {
             write_columns [file join $data_dir event_${range}_$corner.dat] [pulse [dict get $data x] [dict get $data $range]]
         }

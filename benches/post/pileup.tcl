@@ -1,6 +1,8 @@
 # Pile-up error of a second full-scale charge
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
+measure::settled_start pileup [file join $env(SIGNOFF_DIR) run.log]
+
 set path [file join $env(SIGNOFF_DIR) pileup_held.txt]
 set handle [open $path r]
 set lines [split [string trim [read $handle]] \n]

@@ -136,7 +136,7 @@ Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge 
 
 | Target | What it does |
 |---|---|
-| `make typ` | every bench at tt, side by side on `JOBS` processes (the machine's cores by default, one ngspice thread each), then a summary of the missed rows; the status is 0 only when every missed row stands in `signoff/pending` |
+| `make typ` | every bench at tt, each its own run, side by side on `JOBS` processes (the machine's cores by default, one ngspice thread each), then a summary of the missed rows with each run's wall and CPU time; a row is marked extracted with the blocks that ran as drawn and extracted; the status is 0 only when every missed row stands in `signoff/pending` |
 | `make corners MODE=gas` or `MODE=si` | the benches of one range at the four corners, side by side, with the same summary |
 | `make wake` | power-down to ready at tt |
 | `make test` | the Tcl tests |
@@ -147,12 +147,14 @@ Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge 
 | `make layout-plot` | `doc/deconv_layout.png` from the built GDS |
 | `make noise-breakdown CORNER=tt` | the noise at `out` by block and by device, also as e- of both ENC definitions |
 | `make mismatch` | the baseline row over 300 mismatch samples at tt (about 10 minutes, outside CI) |
-| `make crossings` | at each crossing corner, the trim search, then the short benches at the code it found (outside CI) |
+| `make crossings` | the short benches at every crossing corner at the nominal code, then at each crossing the trim search and the short benches again at the code it found (outside CI) |
+| `make pileup` | a second full-scale charge 2, 5, 10 and 20 us after the first, in both ranges, at tt and ss_cold_rclow, with the smallest spacing for a 1% error (doc/pileup.rst, outside CI) |
 | `make model-check` | the model bench at tt: the model's and the transistors' baseline residuals 1 us after the peak, and their difference |
 | `make model-parameters` | refreshes `model/parameters_tt.txt`, the tt parameters that the sequencer's model testbench reads |
 | `make model-inl`, `make model-train` | long records on the model: INL over 41 charges in each range, and 50 fC events at 10 kHz and 100 kHz (results in doc/model.rst) |
 | `make enc-cdet` | ENC against detector capacitance, 5 to 30 pF at tt, and its slope in e- per pF (doc/enc_cdet.rst) |
 | `make datasheet` | the datasheet's tables and plots from the last `signoff run`, `make enc-cdet` and `make noise-breakdown` |
+| `make plots-check` | the datasheet's plots from the last `signoff run` into `build/plots_check`, leaving `doc/` as it is; CI runs it on its own run |
 
 ## Files
 
