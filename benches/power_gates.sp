@@ -12,9 +12,10 @@ vbuffers vbuffers 0 {vdd}
 * at 7. The bench checks that ready rises with the channel's run, so a flop
 * that took the data of its own clock edge would fail it.
 * System inputs of benches/power.sp
-* The gates hold no slow node, so both power-down windows follow soon after
-* en falls, and the run ends at 23 us. The channel's run keeps its own later
-* windows, because its bias settles slowly in power-down.
+* Both power-down windows follow soon after en falls, and the run ends at
+* 23 us. The gates' leakage then reads about 0.2 nA above its value 20 us
+* later (1.62 against 1.41 nA at tt), which errs on the safe side. The
+* channel's run keeps its own later windows, because its bias settles slowly.
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 200)
 ven en 0 pwl(0 0 1u 0 1.001u {vdd} 20.5u {vdd} 20.501u 0)
 vrange range 0 0
