@@ -312,6 +312,12 @@ C {lab_pin.sym} 1580 2340 0 0 {name=l_m46_g lab=in}
 C {lab_pin.sym} 1620 2310 0 0 {name=l_m46_s lab=clamp_up}
 C {lab_pin.sym} 1620 2340 0 0 {name=l_m46_b lab=vdd}
 T {conducts from fold into in only while fold sits a threshold over in, so in is too low} 1640 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2540 0 0 {name=M98 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2510 0 0 {name=l_m98_d lab=clamp_up}
+C {lab_pin.sym} 1580 2540 0 0 {name=l_m98_g lab=reset_b}
+C {lab_pin.sym} 1620 2570 0 0 {name=l_m98_s lab=vss}
+C {lab_pin.sym} 1620 2540 0 0 {name=l_m98_b lab=vss}
+T {minimum size: holds clamp_up at vss while reset is low, so XM46 sits at Vgs 0 instead of leaking the charge left on clamp_up into in for tens of microseconds} 1640 2520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2340 0 0 {name=M60 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2370 0 0 {name=l_m60_d lab=sink_bias}
 C {lab_pin.sym} 1980 2340 0 0 {name=l_m60_g lab=reset_b}

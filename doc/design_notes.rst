@@ -1073,10 +1073,10 @@ the unit's offset current through the same 42 MOhm, which takes tau_f.
 The settled DC now spreads with a sigma of 36 mV at ff_hot, and at the
 settled DC every signal-path device keeps 50 mV over Vdsat in every sample.
 The move barely reaches out, because
-the shaper's pole-zero cancels a decay with tau_f: the event, baseline,
-bypass and inl benches now place their events 20 us after the reset opens,
-and print drift_pct, the change of out over the 2 us before the event,
-which reads -0.0003% at ff_hot and -0.0025% at ss_cold_rclow.
+the shaper's pole-zero cancels a decay with tau_f. The event, baseline,
+bypass, inl and pz benches start from the channel's operating point with
+the reset already released (see "Decks from the operating point" below),
+and print drift_pct, the change of out over the 2 us before the event.
 
 The range-change block bench (csa_range) drives reset, clamp and range_q
 as bench levels through kit inverters with the sequencer's RANGE (1 us),
@@ -1103,9 +1103,9 @@ changed channel with one that stayed in the new range.
      - +0.093%
      - 0.055% of full scale
 
-The event bench's maximum time step is 5 ns during the 20 us wait. Runs at
-2 ns and 5 ns agree within 0.01% on the gain, and the earlier 1 ns step
-read 1.1% lower at ff_hot.
+The event bench's maximum time step is 5 ns. Runs at 2 ns and 5 ns agreed
+within 0.01% on the gain, and the earlier 1 ns step read 1.1% lower at
+ff_hot.
 
 Solid-state linearity at ss_cold
 --------------------------------
@@ -1561,3 +1561,94 @@ the event, baseline and inl benches now wait 20 us after reset release and
 the 30-sample rows (baseline at tt, function_mismatch and csa_dc_margin at
 ff_hot and ss_cold) run 150 of those longer decks. On a 2-core machine the
 same CPU time comes to about 71 minutes of wall time, inside CI's limit.
+
+Decks from the operating point
+------------------------------
+
+The event, baseline, bypass, inl_gas, inl_si and pz decks used to release
+the reset at 1 us and wait 20 us for the CSA's DC to settle with tau_f. They
+now hold the reset low from t = 0, so the operating point is the settled
+channel itself. The clamp stays closed through the operating point and
+opens at 1 us, because the filter's summing node has no DC path while it is
+open. With both low from t = 0 the operating point had put deconv_out at
+0.13 V instead of 0.70 V at ff_hot, and the gain then read 5.46 against
+4.81 mV/fC with zero drift.
+
+The first cut fired the events at 3 us. The filter rings for about 1.3 mV
+after the clamp opens and recovers with about 0.3 to 0.4 us at ff_hot, so
+the 2 us drift window that starts at the release read -0.26% at ff_hot and
+-0.33% at ss_cold_rclow, against 0.1%. The events now come at 5 us. Each
+post script fails the run when ngspice fell back to a transient operating
+point ("Transient op started" in its log) or when the log holds no initial
+transient solution, and the Tcl-driven benches fail on the same line.
+
+The table compares each deck before and after at ff_hot, without mismatch
+samples (``signoff sim signoff/laidecon.toml BENCH --corner ff_hot
+--samples 0``). CPU is ngspice's own user time.
+
+.. list-table:: Old and new decks at ff_hot
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - 20 us after reset
+     - From the operating point
+     - CPU, s (old, new)
+   * - event
+     - gain_mv_fc, si_gain_mv_fc
+     - 4.8389, 3.5296
+     - 4.8400, 3.5296
+     - 25.6, 13.4
+   * - event
+     - drift_pct
+     - -0.0003
+     - 0.0150
+     -
+   * - baseline
+     - residual_pct
+     - 0.3236
+     - 0.3429
+     - 14.8, 9.5
+   * - bypass
+     - residual_pct
+     - 6.144
+     - 6.146
+     - 15.2, 11.7
+   * - inl_gas
+     - inl_pct
+     - 0.2706
+     - 0.2741
+     - 156.1, 142.0
+   * - inl_si
+     - inl_pct
+     - 0.1640
+     - 0.1652
+     - 106.2, 71.9
+   * - pz
+     - tail_pct at 10, 50, 100 fC
+     - 0.115, 0.102, 0.099
+     - 0.122, 0.104, 0.100
+     - 35.3, 37.4
+
+At ff_hot the gas channel still creeps by about 75 uV over the drift window,
+seven times inside the drift row. inl_gas saves little, because its second
+charge still comes 60 us after the first. The pz bench's three decay times
+now agree within 1.5% (8.48, 8.38 and 8.36 us), where the old start on a
+moving CSA DC gave 5.0, 7.6 and 7.9 us. At ss_cold_rclow the event's gain
+reads 4.1375 against 4.1552 from the old deck, because the old deck's CSA
+had settled for two tau_f only. The trim bench's decks hold the reset low
+from t = 0 in the same way and open the clamp at 1 us, 3 us before their
+event, because they measure the peak time and the baseline 1 to 10 us
+after the peak rather than a drift.
+
+Floating up-clamp node
+----------------------
+
+With the reset low, the node between the up clamp XM46 and its reset switch
+XM54 had no DC path. The operating point put it at 1.24 V by leakage, and
+20 us after a reset it still held 0.62 V. A minimum NMOS (XM98) now holds
+it at vss while the reset is low, so XM46 sits at a Vgs of 0 in use. The
+event bench at ss_cold_rclow read 4.1374 mV/fC with it against 4.1375
+without (``signoff sim signoff/laidecon.toml event --corner ss_cold_rclow
+--samples 0``), so the node had not reached out, and the state after a reset
+and the operating point are now the same.

@@ -22,11 +22,12 @@ vhold_held hold_held_level 0 pwl(0 0 4.26u 0 4.261u {vdd})
 xhold_held hold_held_level hold_held vdd 0 control_buffer
 @TRIM@
 
-* Shared controls: reset opens at 1 us and clamp at 2 us, active, gas range
+* Shared controls: reset released from the start, clamp opens at 1 us, active, gas range
+* The CSA starts from its settled operating point. The clamp stays closed
+* through it, because the filter's summing node has no DC path while it is open.
 xbias_en bias_en vdd 0 control_level level={vdd}
-vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-xreset reset_level reset vdd 0 control_buffer
-vclamp clamp_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xreset reset vdd 0 control_level level=0
+vclamp clamp_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xclamp clamp_level clamp vdd 0 control_buffer
 xrange range_q vdd 0 control_level level=0
 

@@ -14,11 +14,12 @@ xdetector in 0 gas_detector q=50f start=4u
 cload out 0 2p
 @TRIM@
 
-* Controls: reset opens at 1 us and clamp at 2 us, active, tracking, gas range
+* Controls: reset released from the start, clamp opens at 1 us, active, tracking, gas range
+* The CSA starts from its settled operating point. The clamp stays closed
+* through it, because the filter's summing node has no DC path while it is open.
 xbias_en bias_en vdd 0 control_level level={vdd}
-vreset reset_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-xreset reset_level reset vdd 0 control_buffer
-vclamp clamp_level 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xreset reset vdd 0 control_level level=0
+vclamp clamp_level 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xclamp clamp_level clamp vdd 0 control_buffer
 xhold hold vdd 0 control_level level=0
 xrange range_q vdd 0 control_level level=0

@@ -19,9 +19,8 @@ xbias_en bias_en vdd vss control_level level={vdd}
 xgas gas vdd vss control_level level=0
 xbypass bypass vdd vss control_level level={vdd}
 xhold hold vdd vss control_level level=0
-vreset reset_level vss pwl(0 {vdd} 1u {vdd} 1.001u 0)
-xreset reset_level reset vdd vss control_buffer
-vclamp clamp_level vss pwl(0 {vdd} 2u {vdd} 2.001u 0)
+xreset reset vdd vss control_level level=0
+vclamp clamp_level vss pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xclamp clamp_level clamp vdd vss control_buffer
 .ends
 
