@@ -31,13 +31,13 @@ C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=in}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=holdb}
 C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=ch}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
-T {lvt switch, no dead zone at 1.7 V} 1080 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MSP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt switch, W 4 carries in up to about 0.9 V at ss 1.7 V -20 C} 1080 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MSP L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 30 0 0 {name=l13 lab=ch}
-C {lab_pin.sym} 1340 0 0 0 {name=l14 lab=hold}
+C {lab_pin.sym} 1340 0 0 0 {name=l14 lab=holdi}
 C {lab_pin.sym} 1380 -30 0 0 {name=l15 lab=in}
 C {lab_pin.sym} 1380 0 0 0 {name=l16 lab=vdd}
-T {channel charge near that of MSN} 1400 -60 0 0 0.2 0.2 {}
+T {W 8 conducts where MSN fades, near 1 V at ss 1.7 V -20 C} 1400 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=CH model=cap_mim_m3_1 W=10 L=10 MF=6 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 0 {name=l17 lab=ch}
 C {lab_pin.sym} 1680 30 0 0 {name=l18 lab=vss}
@@ -99,3 +99,40 @@ C {lab_pin.sym} 1020 400 0 0 {name=l209 lab=bias_en_b}
 C {lab_pin.sym} 1060 430 0 0 {name=l210 lab=vss}
 C {lab_pin.sym} 1060 400 0 0 {name=l211 lab=vss}
 T {sink gate to vss in power-down} 1080 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MI3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=l300 lab=holdi}
+C {lab_pin.sym} 380 600 0 0 {name=l301 lab=holdb}
+C {lab_pin.sym} 420 570 0 0 {name=l302 lab=vdd}
+C {lab_pin.sym} 420 600 0 0 {name=l303 lab=vdd}
+T {holdi inverter, W 4 for the MSP gate} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MI4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 570 0 0 {name=l304 lab=holdi}
+C {lab_pin.sym} 700 600 0 0 {name=l305 lab=holdb}
+C {lab_pin.sym} 740 630 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 740 600 0 0 {name=l307 lab=vss}
+T {holdi inverter, W 2 for the MSP gate} 760 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=MI5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 630 0 0 {name=l308 lab=holdd}
+C {lab_pin.sym} 1020 600 0 0 {name=l309 lab=holdi}
+C {lab_pin.sym} 1060 570 0 0 {name=l310 lab=vdd}
+C {lab_pin.sym} 1060 600 0 0 {name=l311 lab=vdd}
+T {holdd inverter, drives MDP only} 1080 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 600 0 0 {name=MI6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 570 0 0 {name=l312 lab=holdd}
+C {lab_pin.sym} 1340 600 0 0 {name=l313 lab=holdi}
+C {lab_pin.sym} 1380 630 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 1380 600 0 0 {name=l315 lab=vss}
+T {holdd inverter, drives MDP only} 1400 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 600 0 0 {name=MDN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 570 0 0 {name=l316 lab=ch}
+C {lab_pin.sym} 1660 600 0 0 {name=l317 lab=holdi}
+C {lab_pin.sym} 1700 630 0 0 {name=l318 lab=ch}
+C {lab_pin.sym} 1700 600 0 0 {name=l319 lab=vss}
+T {half of MSN, takes back its charge on ch} 1720 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MDP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 630 0 0 {name=l320 lab=ch}
+C {lab_pin.sym} 1980 600 0 0 {name=l321 lab=holdd}
+C {lab_pin.sym} 2020 570 0 0 {name=l322 lab=ch}
+C {lab_pin.sym} 2020 600 0 0 {name=l323 lab=vdd}
+T {half of MSP, takes back its charge on ch} 2040 540 0 0 0.2 0.2 {}
+T {The switches open before either dummy closes: holdb opens MSN, holdi opens MSP and then closes MDN, and holdd closes MDP last. A dummy that closed while a switch was still on would draw its charge from in and cancel nothing.} 0 -360 0 0 0.3 0.3 {}
