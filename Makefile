@@ -6,7 +6,8 @@ CONFIG := signoff/laidecon.toml
 CELLS := bias csa deconv shaper trackhold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES := event baseline bypass noise inl_gas inl_si wake wake_si range power stability startup pz csa_margin csa_range trim sequencer
+# Longest first, so that the last runs to start are short ones
+BENCHES := power inl_gas range inl_si trim csa_range wake wake_si noise event baseline bypass csa_margin stability pz startup sequencer
 GAS_BENCHES := event baseline noise inl_gas wake range csa_margin csa_range trim
 SI_BENCHES := event bypass inl_si wake_si range csa_margin csa_range
 MODE ?= gas

@@ -100,13 +100,20 @@ test sampled-benches {a bench is sampled at its row's corners, or at tt when the
         [rows::sampled_benches $entries {event offset} tt] [rows::sampled_benches $entries {baseline} ff_hot]
 } -result {30 0 {baseline gain} offset {} {}}
 
-test task-share {a sampled run gets half the jobs or what is free, any other run one} -body {
-    list [rows::task_share 8 8 1] [rows::task_share 8 3 1] [rows::task_share 8 8 0] [rows::task_share 2 2 1] [rows::task_share 1 1 1] [rows::task_share 9 9 1]
-} -result {4 3 1 1 1 4}
+test task-share {a sampled run gets half the jobs or what is free, any other run one for itself and each condition} -body {
+    list [rows::task_share 8 8 1 0] [rows::task_share 8 3 1 0] [rows::task_share 8 8 0 0] [rows::task_share 2 2 1 0] \
+        [rows::task_share 1 1 1 0] [rows::task_share 9 9 1 0] [rows::task_share 8 8 0 1] [rows::task_share 8 1 0 2]
+} -result {4 3 1 1 1 4 2 1}
 
-test task-share-garbled {no jobs, no free job or a flag that is not 0 or 1 fail} -body {
-    list [catch {rows::task_share 0 1 0}] [catch {rows::task_share 8 0 1}] [catch {rows::task_share eight 1 0}] [catch {rows::task_share 8 8 yes}]
-} -result {1 1 1 1}
+test task-share-garbled {no jobs, no free job, a flag that is not 0 or 1 or a negative count fail} -body {
+    list [catch {rows::task_share 0 1 0 0}] [catch {rows::task_share 8 0 1 0}] [catch {rows::task_share eight 1 0 0}] \
+        [catch {rows::task_share 8 8 yes 0}] [catch {rows::task_share 8 8 0 -1}]
+} -result {1 1 1 1 1}
+
+test bench-conditions {a bench's conditions come from its rows' at tables, counted by value} -body {
+    set entries [rows::spec_entries tests/cases/rows_samples.toml]
+    list [rows::bench_conditions $entries offset] [rows::bench_conditions $entries event] [rows::bench_conditions $entries gain]
+} -result {2 0 1}
 
 test child-seconds {the children's user and system times add up, the shell's own line is not counted} -body {
     rows::child_seconds "row x, met\n0m0.010s 0m0.020s\n1m30.500s 0m2.250s\n"

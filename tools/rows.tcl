@@ -28,8 +28,9 @@ proc rows::config_files {config} {
 }
 
 # Read the [[spec]] entries of a configuration and its includes, in the order
-# they stand, as name -> {stretch 0|1 corners LIST samples N figure F about A unit U reason R}
-# An empty corner list means every corner, no samples are 0, and any other
+# they stand, as name -> {stretch 0|1 corners LIST samples N conditions N figure F about A unit U reason R}
+# An empty corner list means every corner, no samples are 0, conditions
+# counts the values of an 'at' table (at = {vdd = [1.7]} is 1), and any other
 # key that the entry lacks is "".
 proc rows::spec_entries {config} {
     set entries [dict create]
@@ -43,13 +44,19 @@ proc rows::spec_entries {config} {
                 set in_spec [regexp {^\s*\[\[spec\]\]} $line]
             } elseif {$in_spec && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> value]} {
                 set name $value
-                dict set entries $name {stretch 0 corners {} samples 0 figure {} about {} unit {} reason {}}
+                dict set entries $name {stretch 0 corners {} samples 0 conditions 0 figure {} about {} unit {} reason {}}
             } elseif {$name eq ""} {
                 continue
             } elseif {[regexp {^\s*stretch\s*=\s*true} $line]} {
                 dict set entries $name stretch 1
             } elseif {[regexp {^\s*samples\s*=\s*(\d+)\s*$} $line -> count]} {
                 dict set entries $name samples $count
+            } elseif {[regexp {^\s*at\s*=\s*\{(.*)\}\s*$} $line -> table]} {
+                set count 0
+                foreach {- values} [regexp -all -inline {\[([^\]]*)\]} $table] {
+                    incr count [llength [regexp -all -inline {[^,\s]+} $values]]
+                }
+                dict set entries $name conditions $count
             } elseif {[regexp {^\s*corners\s*=\s*\[(.*)\]} $line -> list]} {
                 dict set entries $name corners [regexp -all -inline {[^",\s]+} $list]
             } elseif {[regexp {^\s*(figure|about|unit|reason)\s*=\s*"([^"]*)"} $line -> key value]} {
@@ -211,22 +218,32 @@ proc rows::sampled_benches {entries benches corner} {
 }
 
 # Give a run the jobs it starts with, out of those free
-# A run of sampled benches gets half of all jobs, or what is free when that
-# is less, and any other run one job: a mismatch sample of the baseline bench
-# takes about 6 s, against 230 s for one run of the power bench.
-proc rows::task_share {jobs free sampled} {
+# A run of sampled benches wants half of all jobs, and any other run one job
+# for itself and one for each extra condition of its rows (at = {temp =
+# [85]}), which signoff runs side by side. A mismatch sample of the baseline
+# bench takes about 6 s, against 230 s for one run of the power bench.
+proc rows::task_share {jobs free sampled conditions} {
     foreach {name value} [list jobs $jobs free $free] {
         if {![string is integer -strict $value] || $value < 1} {
             error "rows: can't start a run with $name '$value'"
         }
     }
-    if {$sampled ni {0 1}} {
-        error "rows: a run is sampled or not, not '$sampled'"
+    if {$sampled ni {0 1} || ![string is integer -strict $conditions] || $conditions < 0} {
+        error "rows: can't start a run that is sampled '$sampled' with '$conditions' conditions"
     }
-    if {!$sampled} {
-        return 1
+    set want [expr {$sampled ? $jobs/2 : 1 + $conditions}]
+    return [expr {max(1, min($free, $want))}]
+}
+
+# The largest count of extra conditions among the rows of a bench
+proc rows::bench_conditions {entries bench} {
+    set most 0
+    dict for {name entry} $entries {
+        if {[lindex [split [dict get $entry figure] .] 0] eq $bench} {
+            set most [expr {max($most, [dict get $entry conditions])}]
+        }
     }
-    return [expr {max(1, min($free, $jobs/2))}]
+    return $most
 }
 
 # Read the children's CPU seconds from the last two lines of bash's times

@@ -3,7 +3,8 @@
 # Usage: tclsh tools/sim_rows.tcl CONFIG PENDING CORNERS BENCHES [OPTIONS]
 # Each bench at each corner is one signoff sim, so that its CPU time can be
 # printed, and the runs go side by side while jobs are free. The runs with
-# mismatch samples start first, with several jobs each. OPTIONS go to
+# mismatch samples start first, with several jobs each, and a bench with no
+# sampled row at a corner runs there without samples. OPTIONS go to
 # signoff sim as they are, except -j N, the jobs of all runs together (the
 # machine's cores by default), and --out DIR, which gets a folder for each
 # run (build/signoff/NAME.rows by default). Each row is marked extracted,
@@ -52,10 +53,11 @@ set single {}
 foreach corner $corners {
     set sampled [expr {$sampling ? [rows::sampled_benches $entries $benches $corner] : {}}]
     foreach bench $benches {
+        set conditions [rows::bench_conditions $entries $bench]
         if {$bench in $sampled} {
-            lappend tasks [list "$corner $bench samples" $corner.samples/$bench $bench 1]
+            lappend tasks [list "$corner $bench samples" $corner.samples/$bench $bench 1 $conditions]
         } else {
-            lappend single [list "$corner $bench" $corner/$bench $bench 0]
+            lappend single [list "$corner $bench" $corner/$bench $bench 0 $conditions]
         }
     }
 }
@@ -65,8 +67,11 @@ lappend tasks {*}$single
 # Bash's times after the run gives the CPU time of every process it started.
 proc launch {task share} {
     global config out options output task_share running free began
-    lassign $task name folder bench
+    lassign $task name folder bench sampled
     set command [list signoff sim $config $bench --corner [lindex $name 0] -j $share --out [file join $out $folder] {*}$options]
+    if {!$sampled && "--samples" ni $options} {
+        lappend command --samples 0
+    }
     puts "== $name: [join $command]"
     flush stdout
     set script {"$@"; status=$?; times; exit $status}
@@ -84,7 +89,7 @@ proc launch_waiting {} {
     global waiting free jobs
     while {[llength $waiting] > 0 && $free > 0} {
         set waiting [lassign $waiting next]
-        launch $next [rows::task_share $jobs $free [lindex $next 3]]
+        launch $next [rows::task_share $jobs $free {*}[lrange $next 3 4]]
     }
 }
 

@@ -22,3 +22,15 @@ name = "gain_spread"
 figure = "gain.gain_db"
 max = 1
 samples = 20
+
+[[spec]]
+name = "offset_hot"
+figure = "offset.offset_mv"
+max = 5
+at = {temp = [85, 125]}
+
+[[spec]]
+name = "gain_low"
+figure = "gain.gain_db"
+max = 1
+at = {vdd = [1.7]}
