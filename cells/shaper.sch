@@ -164,11 +164,11 @@ C {lab_pin.sym} 700 800 0 0 {name=l92 lab=xr}
 C {lab_pin.sym} 740 830 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 740 800 0 0 {name=l94 lab=vss}
 T {removes the bias share Ib/N} 760 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=R2 L=56.60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=R2 L=52.83 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 970 0 0 {name=l95 lab=st1}
 C {lab_pin.sym} 400 1030 0 0 {name=l96 lab=r2a}
 C {lab_pin.sym} 380 1000 0 0 {name=l97 lab=vss}
-T {R2 sets the gain R3/R2, base segment, 7% longer to hold the gain of the wider second stage} 420 940 0 0 0.2 0.2 {}
+T {R2 sets the gain R3/R2, base segment} 420 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=R3 L=174.41 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 970 0 0 {name=l98 lab=r3a}
 C {lab_pin.sym} 720 1030 0 0 {name=l99 lab=out}
@@ -423,8 +423,8 @@ C {lab_pin.sym} 3940 2030 0 0 {name=l349 lab=r1d}
 C {lab_pin.sym} 3900 2000 0 0 {name=l350 lab=tq3}
 C {lab_pin.sym} 3940 1970 0 0 {name=l351 lab=vg1}
 C {lab_pin.sym} 3940 2000 0 0 {name=l352 lab=vdd}
-T {R2 segments and their switches, 7% longer with the base} 400 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2200 0 0 {name=R2T0 L=7.88 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R2 segments and their switches} 400 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2200 0 0 {name=R2T0 L=7.30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2170 0 0 {name=l353 lab=r2a}
 C {lab_pin.sym} 400 2230 0 0 {name=l354 lab=r2b}
 C {lab_pin.sym} 380 2200 0 0 {name=l355 lab=vss}
@@ -438,7 +438,7 @@ C {lab_pin.sym} 1060 2230 0 0 {name=l360 lab=r2a}
 C {lab_pin.sym} 1020 2200 0 0 {name=l361 lab=tq0}
 C {lab_pin.sym} 1060 2170 0 0 {name=l362 lab=r2b}
 C {lab_pin.sym} 1060 2200 0 0 {name=l363 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2200 0 0 {name=R2T1 L=16.74 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 2200 0 0 {name=R2T1 L=15.58 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 2170 0 0 {name=l364 lab=r2b}
 C {lab_pin.sym} 1360 2230 0 0 {name=l365 lab=r2c}
 C {lab_pin.sym} 1340 2200 0 0 {name=l366 lab=vss}
@@ -452,7 +452,7 @@ C {lab_pin.sym} 2020 2230 0 0 {name=l371 lab=r2b}
 C {lab_pin.sym} 1980 2200 0 0 {name=l372 lab=tq1}
 C {lab_pin.sym} 2020 2170 0 0 {name=l373 lab=r2c}
 C {lab_pin.sym} 2020 2200 0 0 {name=l374 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2200 0 0 {name=R2T2 L=34.46 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 2200 0 0 {name=R2T2 L=32.14 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 2170 0 0 {name=l375 lab=r2c}
 C {lab_pin.sym} 2320 2230 0 0 {name=l376 lab=r2d}
 C {lab_pin.sym} 2300 2200 0 0 {name=l377 lab=vss}
@@ -466,7 +466,7 @@ C {lab_pin.sym} 2980 2230 0 0 {name=l382 lab=r2c}
 C {lab_pin.sym} 2940 2200 0 0 {name=l383 lab=tq2}
 C {lab_pin.sym} 2980 2170 0 0 {name=l384 lab=r2d}
 C {lab_pin.sym} 2980 2200 0 0 {name=l385 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2200 0 0 {name=R2T3 L=69.89 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3280 2200 0 0 {name=R2T3 L=65.25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 2170 0 0 {name=l386 lab=r2d}
 C {lab_pin.sym} 3280 2230 0 0 {name=l387 lab=vg2}
 C {lab_pin.sym} 3260 2200 0 0 {name=l388 lab=vss}

@@ -1652,3 +1652,94 @@ event bench at ss_cold_rclow read 4.1374 mV/fC with it against 4.1375
 without (``signoff sim signoff/laidecon.toml event --corner ss_cold_rclow
 --samples 0``), so the node had not reached out, and the state after a reset
 and the operating point are now the same.
+
+Track-and-hold switch over the swing
+------------------------------------
+
+At ss 1.7 V -20 C the hold capacitor lagged shaper_out at the hold by
+0.35 mV at 20 fC, 12.9 mV at 100 fC and 17 mV at 200 fC, so inl_si read
+1.19% at ss_cold and 1.37% at ss_cold_rclow, and inl_gas 1.32% at
+ss_cold_rclow. As shaper_out crossed about 0.95 to 1.15 V, the NMOS switch
+XMSN ran out of overdrive, and the PMOS XMSP (W 2, L 0.35) was too weak to
+take over. XMSP is now W 8, driven from a phase made inside the cell, and a
+half-size dummy on the hold capacitor's side cancels each switch's charge.
+A chain of local inverters opens XMSN, then XMSP, and closes the dummies
+after both, so no dummy takes charge while a switch still conducts. The
+hold port now drives one inverter only, so the hold edge no longer depends
+on how many channels share a driver.
+
+The block bench (``signoff sim signoff/laidecon.toml trackhold --corner C``)
+drives 15 track-and-holds from a 1 kOhm source with pulses shaped like the
+solid-state pulse at ss_cold (starting 40 ns after the event, peaking at
+250 ns, hold at 200 ns) on baselines of 0.3, 0.6 and 0.9 V, and DC levels up
+to 1.5 V. It prints the lag at the hold, the residual of the held error
+against amplitude, the pedestal on ch at five levels and its bend (the worst
+best-fit residual over three neighbouring levels), and the droop over the
+200 ns after the hold.
+
+.. list-table:: Track-and-hold block bench, new switch (old switch)
+   :header-rows: 1
+
+   * - Corner
+     - Worst lag, mV
+     - Held error residual, % of 500 mV
+     - Pedestal span, mV
+     - Pedestal bend, mV
+     - Droop, mV per 200 ns
+   * - tt
+     - 4.5 (11.3)
+     - 0.066 (0.507)
+     - 2.71 (4.36)
+     - 0.24 (0.31)
+     - 0.001
+   * - ss_cold
+     - 6.2 (18.6)
+     - 0.175 (0.545)
+     - 1.69 (3.79)
+     - 0.43 (0.14)
+     - -0.001
+   * - ss_cold_rclow
+     - 4.8 (13.4)
+     - 0.168 (0.366)
+     - 2.17 (4.86)
+     - 0.55 (0.18)
+     - 0.002
+   * - ff_hot
+     - 3.3 (8.0)
+     - 0.021 (0.232)
+     - 3.77 (6.29)
+     - 0.34 (0.28)
+     - 0.008
+   * - ff_hot at 1.7 V
+     - 3.8
+     - 0.061
+     - 3.87
+     - 0.30
+     - -0.012
+
+The bend stays under 0.55 mV, 0.11% of 500 mV. Most of the span is a
+straight slope, a gain term that the INL fit removes. The dummies
+under-cancel at the top of the swing, because from a 1 kOhm source a
+switch's charge splits about 70:30 towards ch rather than evenly.
+
+With this switch alone, inl_si read 0.53% at ss_cold and 0.75% at
+ss_cold_rclow, and inl_gas 0.82% at ss_cold_rclow, with the gas gain at
+ss_cold 4.26 against 4.15 mV/fC. An ideal 50 Ohm switch in a copy of the
+deck gave inl_si 0.60% and inl_gas 0.94% at ss_cold_rclow, so the rest
+there comes from the shaper, and the real switch's small lag partly offsets
+the shaper's expansion in the gas range.
+
+These tries failed:
+
+- A block pulse with a 120 ns time constant from the event gave 0.17% for
+  the old switch, against 1.19% in the channel. A probed channel run showed
+  shaper_out starting about 40 ns late and peaking at 252 ns, and the
+  bench's pulse now has that shape.
+- With the switches driven from the shared hold net and the dummies on
+  hold and holdb, W 8 and 32 gave a 22.6 mV change over the hold at 1.5 V,
+  and W 4 and 16 a pedestal of -3.1 mV there, because the hold edge slowed
+  with the load on one inverter. The local phase mended it.
+- For XMSP at W 16 the pedestal at 1.5 V read 16.7 mV with a minimum dummy,
+  5.2 mV with a half-size one and -6.6 mV with a full-size one.
+- Wider pairs (W 8 and 16, W 8 and 12, NMOS at 12 to 16) tracked no better
+  over the swing and bent the pedestal by up to 1 mV within 0.6 V.
