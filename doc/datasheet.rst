@@ -694,6 +694,20 @@ channel left out.
 
 .. include:: enc_cdet.rst
 
+Pile-up
+-------
+
+A second charge that comes while the channel still carries the tail of the
+first is held off its own value. In the solid-state range the CSA output
+starts lower on the first charge's tail, and in the gas range the first
+event's ion tail, which the filter cancels only to within the baseline row,
+adds to the second. The table gives the held error of a second full-scale
+charge against the same charge alone, by its spacing after the first, and
+the smallest spacing that keeps the error within 1%. Keep your events at
+least that far apart, or accept the error.
+
+.. include:: pileup.rst
+
 Typical curves
 --------------
 
@@ -774,9 +788,9 @@ What is not verified
   schematic netlist.
 - Mismatch of any row but the baseline (30 samples at tt), the gain and the
   CSA's operating margin (30 samples at ff_hot and ss_cold).
-- Pile-up at event rates on transistors. The linearity benches space their
-  second full-scale charge to clear the ion tail, and event trains at 10 kHz
-  and 100 kHz run on the model only (below).
+- Pile-up of more than two charges on transistors. The pile-up table
+  covers one second full-scale charge at tt and ss_cold_rclow only, and
+  event trains at 10 kHz and 100 kHz run on the model only (below).
 - The sequencer's gate timing inside the channel benches. Icarus runs the
   routed gates with the kit's functional cell models, and the flow's static
   timing covers their slow and fast corners.

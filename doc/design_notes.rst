@@ -1743,3 +1743,76 @@ These tries failed:
   5.2 mV with a half-size one and -6.6 mV with a full-size one.
 - Wider pairs (W 8 and 16, W 8 and 12, NMOS at 12 to 16) tracked no better
   over the swing and bent the pedestal by up to 1 mV within 0.6 V.
+
+Shaper's second stage at 1.7 V and 85 C
+---------------------------------------
+
+At ff 1.7 V 85 C inl_si read 1.62%, with held steps of 158.8, 154.7, 148.3
+and 132.4 mV, and the 200 fC shaper output peaked at 1.469 V. XMB5 never ran
+short of current there (32 down to 20 uA). The second stage's input pair
+(low-Vt, weak inversion, 4 uA a side) was driven out of its linear range:
+its input moved by -95 mV on a 200 fC pulse, -50 mV at ss_cold. A second
+stage four times stronger, power aside, gave 0.19% of peak nonlinearity
+there, and the same change to the first stage 0.91%, so the second stage
+was the cause.
+
+The pair's sources now sit on two res_high_po degeneration resistors (RD1
+and RD2, L 12, gm R near 2). The Miller capacitor CC2 is a third of its two
+units to follow the lower gm, XMB5 is W 20 L 1 so that it loads o2 a quarter
+as much and the stage keeps its margin, and the nulling resistor RZ2 is L 20.
+The supply current is unchanged. A first cut also made R2 7% longer, which
+cost the gain at ss_cold_rclow (3.66 mV/fC against 3.75) and left inl_gas
+there at 1.065%, so R2 is back at its length.
+
+.. list-table:: Rows with both changes, R2 at its length (``signoff sim ... --samples 0``)
+   :header-rows: 1
+
+   * - Row
+     - ss_cold_rclow
+     - ff_hot
+     - ff_hot at 1.7 V
+   * - inl_si, %
+     - 0.87
+     - 0.37
+     - 0.59
+   * - inl_gas, %
+     - 0.90
+     - 0.24
+     - 0.28
+   * - event gain, mV/fC
+     - 3.93
+     - 4.81
+     -
+   * - stability, smallest margin, deg
+     - 55.2
+     - 62.2
+     -
+
+With R2 7% longer inl_si read 0.66% at ss_cold_rclow and inl_gas 1.065%,
+so the rows at ss_cold_rclow trade against each other through the gain.
+Degeneration of L 6 and L 8 gave 0.90 and 0.89% for inl_si there, 0.92
+and 0.91% for inl_gas, and 0.66 and 0.63% for inl_si at ff 1.7 V, no
+better. The shaper's own peak per fC still grows by about 3% from 50 to
+150 fC at ss_cold. That growth comes from upstream: at 40 ns deconv_out for
+200 fC runs 56 mV ahead of ten times the 20 fC case, while the settled steps
+agree within 0.5%, and the early area adds about 18 mV at the shaper's
+peak. Both linearity rows now hold at every corner, but at ss_cold_rclow
+with about 0.1 points of margin rather than the 0.6% aimed at.
+
+These tries failed:
+
+- A 32 uA stage-2 tail with nothing else scaled collapsed the DC point
+  (shaper_out at 0.012 V), because the L 8 mirror at 16 uA pulls o2 high.
+- Degeneration with CC2 at a third and the old XMB5 gave 0.62% at ff 1.7 V,
+  but the second stage's margin fell to 42.0 deg at ss_cold_rclow, and
+  RZ2 at L 20 only moved it to 42.8 deg. The o2 pole at XMB5's gate set
+  it, so XMB5 is smaller.
+- Stronger degeneration (L 24) with CC2 at a quarter or a third, or L 12
+  with CC2 at half, gave 0.33, 0.49 and 0.61% of peak nonlinearity at
+  ff 1.7 V. The linearity follows the second stage's bandwidth.
+- 4 uA taken from XMS2 into the stage-2 tail left ss_cold_rclow at 0.79%
+  and raised the output DC by 20 mV at ff. Doubling XMS2 changed nothing at
+  ss_cold (0.53%), so XMB5's falling current is not the expansion's cause.
+- A lower output DC has no room: the follower drops about 0.55 V, and an
+  output baseline of 138 mV was already found too close to its sink's
+  Vdsat (see "Output baseline at ss_cold"), so vref_sh stays at 0.80 V.

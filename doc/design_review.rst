@@ -336,3 +336,57 @@ now in the design and the bench or test that covers it.
      - The CSA keeps every signal-path device 50 mV above Vdsat over that
        swing, and that crossing is a fourth corner, ss_cold_rclow.
      - Every row at ss_cold_rclow.
+   * - inl_si read 1.19% at ss_cold and 1.37% at ss_cold_rclow, and inl_gas
+       1.32% at ss_cold_rclow. The hold capacitor lagged shaper_out by up to
+       17 mV at the hold, because as shaper_out crossed 0.95 to 1.15 V at
+       1.7 V and -20 C the NMOS switch ran out of overdrive and the PMOS
+       (W 2) was too weak to take over. The shaper's peak per fC also grew
+       3.3% from 20 to 200 fC at ss_cold.
+     - serious
+     - A complementary switch with the PMOS at W 8 on a local phase, and
+       half-size dummies that close after both switches open. The shaper's
+       second stage has a degenerated input pair.
+     - inl_gas and inl_si at the four corners. The trackhold block bench
+       prints the lag, the pedestal and its bend, and the droop over the
+       hold at every corner.
+   * - At ff 1.7 V 85 C inl_si read 1.62% (held steps 158.8, 154.7, 148.3
+       and 132.4 mV), because the shaper's second-stage pair left its
+       linear range on a 200 fC pulse that peaks at 1.469 V.
+     - serious
+     - The second stage's input pair is source degenerated, with its Miller
+       capacitor, driver and nulling resistor sized to keep its margin.
+     - inl_si_low_supply and inl_gas_low_supply, the inl rows at ff_hot
+       with vdd at 1.7 V.
+   * - A second full-scale charge on the tail of the first reads low in the
+       solid-state range (11.3% at 2 us at ss_cold_rclow) and high in the
+       gas range, and no event rate was stated.
+     - minor
+     - The datasheet states the pile-up error by spacing and the smallest
+       spacing for a 1% error.
+     - make pileup at tt and ss_cold_rclow, recorded in the datasheet.
+   * - The event, baseline, bypass and inl decks waited 20 us after the reset
+       for the CSA's DC, and 150 of them ran under mismatch, so CI took
+       127 min of CPU. Both reset and clamp low from t = 0 put deconv_out
+       at 0.13 V instead of 0.70 V at ff_hot with zero drift.
+     - minor
+     - Those decks and the pz and trim decks start from the operating point
+       with the reset low and the clamp closed until 1 us, and fire at 5 us
+       (4 us for trim). A run whose operating point fell back to a
+       transient one fails.
+     - drift_pct at every corner (drift row). Tcl tests of the fallback
+       check, including a deck that falls back. CI's CPU time.
+   * - The stability bench's running unwrap turned a step of nearly 180
+       deg the wrong way (pm_csa_reset_gas_deg 463.6 deg at ss_cold), and
+       the pz bench fired 3 us after the reset on a moving CSA DC.
+     - minor
+     - The margin is read from the crossing phase modulo 360 deg, and a
+       crossing that the sweep does not resolve fails. The pz bench starts
+       from the operating point and prints its drift.
+     - Tcl tests margin-step, margin-negative and margin-coarse. pz at every
+       corner with drift_pct.
+   * - make datasheet stopped after CI, because the plots read the event
+       bench's file as two vectors when it writes four.
+     - minor
+     - The plots read the four vectors at the decks' event time, and CI
+       makes the plots from its own run.
+     - CI (make plots-check).
