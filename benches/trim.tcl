@@ -123,6 +123,12 @@ if {$temp == $cold} {
     set other $hot_peak
 }
 measure::figure peak_ns $corner_peak
+
+# Peak at the nominal code, code 6 of trim_nominal, on the tracking channel
+# The event bench's channels hold at 260 and 200 ns, and the hold kicks
+# shaper_out by a few mV, so their shaper peaks are not read there.
+lassign [code_peaks 6 [list $temp]] nominal_peak
+measure::figure nominal_peak_ns $nominal_peak
 measure::figure peak_other_ns $other
 measure::figure peak_cold_ns $cold_peak
 measure::figure peak_hot_ns $hot_peak

@@ -175,7 +175,7 @@ sequencer's outputs from the bench.
 
 .. generated run begin
 
-The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 578f915, whose last simulation ended 2026-12-23 08:09 UTC (verdict OPEN).
+The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit a122424, whose last simulation ended 2026-12-23 23:57 UTC (verdict OPEN).
 
 .. generated run end
 
@@ -197,92 +197,92 @@ judged at fewer corners says why in the table of conditions.
      - Netlist
      - Status
    * - function_typical
-     - 4.82
+     - 5.029
      - not judged
      - not judged
      - at least 4.5, at most 5.5
      - mV/fC
-     - extracted
+     - extracted deconv
      - met
    * - function
-     - 4.82
-     - 4.159
-     - 4.539
+     - 5.029
+     - 4.514
+     - 4.812
      - at least 3.75, at most 6.25
      - mV/fC
-     - extracted
+     - extracted deconv
      - met
    * - enc
-     - 1494
-     - 1285
-     - 1730
+     - 1618
+     - 1379
+     - 1927
      - at most 1200
      - e- rms
-     - extracted
+     - extracted deconv
      - missed (pending)
    * - enc_stretch
-     - 1494
-     - 1285
-     - 1730
+     - 1618
+     - 1379
+     - 1927
      - at most 800
      - e- rms
-     - extracted
+     - extracted deconv
      - missed (stretch)
    * - baseline
-     - 0.3487
-     - 0.4276
-     - 0.4514
+     - 0.2162
+     - 0.631
+     - 0.3329
      - at most 2
      - % of peak
-     - extracted
+     - extracted deconv
      - met
    * - baseline_mismatch
-     - 0.1847 to 0.9426 (30 samples)
+     - 0.1659 to 0.444 (30 samples)
      - not judged
      - not judged
      - at most 2
      - % of peak
-     - extracted
+     - extracted deconv
      - met
    * - baseline_stretch
-     - 0.3487
+     - 0.2162
      - not judged
      - not judged
      - at most 1
      - % of peak
-     - extracted
+     - extracted deconv
      - met (stretch)
    * - baseline_bypass
-     - 7.3
-     - 8.661
-     - 6.304
+     - 7.006
+     - 8.253
+     - 5.945
      - no limit
      - % of peak
-     - extracted
+     - extracted deconv
      - measured (stretch)
    * - inl_gas
-     - 0.1488
-     - 0.4186
-     - 0.658
+     - 0.2213
+     - 0.6599
+     - 0.2354
      - at most 1
      - % of full scale
-     - extracted
+     - extracted deconv
      - met
    * - inl_si
-     - 0.1409
-     - 0.6128
-     - 0.2797
+     - 0.2472
+     - 0.5691
+     - 0.3683
      - at most 1
      - % of full scale
-     - extracted
+     - extracted deconv
      - met
    * - gain_ratio
-     - 1.534
-     - 1.602
+     - 1.501
+     - 1.607
      - 1.351
      - no limit
      - none
-     - extracted
+     - extracted deconv
      - measured (stretch)
    * - wake
      - 15.26
@@ -290,47 +290,47 @@ judged at fewer corners says why in the table of conditions.
      - 15.26
      - at most 25
      - us
-     - extracted
+     - extracted deconv
      - met
    * - wake_baseline
-     - 0.0181
-     - 0.5374
-     - 0.0205
+     - 0.2025
+     - 0.347
+     - 0.1501
      - at most 1
      - % of full scale
-     - extracted
+     - extracted deconv
      - met
    * - active_power
-     - 0.7886
+     - 0.7885
      - not judged
      - not judged
      - at most 0.8
      - mW
-     - extracted
+     - extracted deconv
      - met
    * - powerdown
-     - 0.04446
+     - 0.04645
      - not judged
      - not judged
      - at most 1
      - uA
-     - extracted
+     - extracted deconv
      - met
    * - powerdown_hot
-     - 0.08274 (temp=85)
+     - 0.1225 (temp=85)
      - not judged
      - not judged
      - no limit
      - uA
-     - extracted
+     - extracted deconv
      - measured (stretch)
    * - stability
-     - 64.01
-     - 66.02
-     - 68.29
+     - 59.11
+     - 61.43
+     - 62.25
      - at least 45
      - deg
-     - extracted
+     - extracted deconv
      - met
    * - startup
      - 1
@@ -341,9 +341,9 @@ judged at fewer corners says why in the table of conditions.
      - schematic
      - met
    * - model
-     - 0.2002
-     - 0.2155
-     - 0.2344
+     - 0.228
+     - 0.2836
+     - 0.1799
      - at most 0.5
      - % of peak
      - model
@@ -378,47 +378,63 @@ judged at fewer corners says why in the table of conditions.
      - 15.26
      - at most 25
      - us
-     - extracted
+     - extracted deconv
      - met
    * - wake_si_tracking
-     - 0.009102
-     - 0.3072
-     - 0.02656
+     - 0.04092
+     - 0.3925
+     - 0.03584
      - at most 1
      - % of full scale
-     - extracted
+     - extracted deconv
      - met
    * - wake_event
-     - 0.001018
-     - -0.06924
-     - 0.04004
+     - 0.06278
+     - -0.2254
+     - 0.07518
      - at least -2, at most 2
      - %
-     - extracted
+     - extracted deconv
+     - met
+   * - range_to_gas
+     - 0.03635
+     - -0.2163
+     - 0.1893
+     - at least -2, at most 2
+     - %
+     - extracted deconv
+     - met
+   * - range_to_si
+     - 0.04453
+     - 0.1409
+     - 0.06201
+     - at most 1
+     - % of full scale
+     - extracted deconv
      - met
    * - pz_tail_10
-     - 0.02544
-     - -0.03911
-     - 0.1951
+     - 0.07643
+     - 0.0124
+     - 0.1173
      - at least -0.5, at most 0.5
      - % of peak
-     - extracted
+     - extracted deconv
      - met
    * - pz_tail_50
-     - 0.03314
-     - -0.03396
-     - 0.08231
+     - 0.06543
+     - -0.02488
+     - 0.1001
      - at least -0.5, at most 0.5
      - % of peak
-     - extracted
+     - extracted deconv
      - met
    * - pz_tail_100
-     - 0.04688
-     - -0.01905
-     - 0.06556
+     - 0.06395
+     - -0.03914
+     - 0.09557
      - at least -0.5, at most 0.5
      - % of peak
-     - extracted
+     - extracted deconv
      - met
    * - model_parameters
      - 0
@@ -436,14 +452,118 @@ judged at fewer corners says why in the table of conditions.
      - failures
      - logic
      - met
+   * - drift
+     - 0.01362
+     - 0.01926
+     - 0.01484
+     - at least -0.1, at most 0.1
+     - % of full scale
+     - extracted deconv
+     - met
+   * - function_mismatch
+     - not judged
+     - 4.302 to 4.662 (30 samples)
+     - 4.735 to 4.927 (30 samples)
+     - at least 3.75, at most 6.25
+     - mV/fC
+     - extracted deconv
+     - met
+   * - csa_dc_margin
+     - not judged
+     - 89.5 to 115 (30 samples)
+     - 105.1 to 136.3 (30 samples)
+     - at least 50
+     - mV
+     - extracted deconv
+     - met
+   * - csa_swing_margin
+     - 105.4
+     - 99.28
+     - 115.9
+     - at least 50
+     - mV
+     - extracted deconv
+     - met
+   * - range_event
+     - -0.01556
+     - -0.05838
+     - 0.08957
+     - at least -2, at most 2
+     - %
+     - extracted deconv
+     - met
+   * - range_tracking
+     - 0.01591
+     - 0.09816
+     - 0.05823
+     - at most 1
+     - % of full scale
+     - extracted deconv
+     - met
    * - enc_fast
-     - 600.9
-     - 540.4
-     - 665.7
+     - 644.8
+     - 576.3
+     - 731.6
      - no limit
      - e- rms
-     - extracted
+     - extracted deconv
      - measured (stretch)
+   * - trim_peak
+     - 260
+     - 254
+     - 266
+     - at least 240, at most 280
+     - ns
+     - extracted deconv
+     - met
+   * - trim_peak_other
+     - 269
+     - 266
+     - 247
+     - at least 240, at most 280
+     - ns
+     - extracted deconv
+     - met
+   * - trim_gain
+     - 5.137
+     - 4.281
+     - 5.915
+     - at least 3.75, at most 6.25
+     - mV/fC
+     - extracted deconv
+     - met
+   * - trim_baseline
+     - 0.2439
+     - 0.5613
+     - 0.4494
+     - at most 2
+     - % of peak
+     - extracted deconv
+     - met
+   * - trim_pz
+     - 0.08038
+     - -0.03178
+     - 0.1644
+     - at least -0.5, at most 0.5
+     - % of peak
+     - extracted deconv
+     - met
+   * - inl_si_low_supply
+     - not judged
+     - not judged
+     - 0.5874 (vdd=1.7)
+     - at most 1
+     - % of full scale
+     - extracted deconv
+     - met
+   * - inl_gas_low_supply
+     - not judged
+     - not judged
+     - 0.2811 (vdd=1.7)
+     - at most 1
+     - % of full scale
+     - extracted deconv
+     - met
 
 .. list-table:: Conditions of each row
    :header-rows: 1
@@ -526,6 +646,12 @@ judged at fewer corners says why in the table of conditions.
    * - wake_event
      - ``wake.event_error_pct``
      - 100 fC gas event about 21 us after ready, held step against an active channel's, both held 260 ns after the event
+   * - range_to_gas
+     - ``range.gas_error_pct``
+     - range change from solid-state to gas: 100 fC gas event 0.3 us after ready, held step against a channel that stayed in the gas range, both held 260 ns after the event
+   * - range_to_si
+     - ``range.si_tracking_pct``
+     - range change from gas to solid-state: output against a channel that stayed in the solid-state range, from ready to 20 us after a 200 fC charge 0.3 us after ready
    * - pz_tail_10
      - ``pz.tail_pct_10``
      - shaper tail 2 to 8 us after the peak of a 10 fC fast charge, gas-range CSA, filter bypassed
@@ -541,9 +667,48 @@ judged at fewer corners says why in the table of conditions.
    * - logic_gates
      - ``flow.gate_failures``
      - the sequencer's testbench on the flow's routed gate netlist, kit cell models at a unit delay, 10 ns to settle after each edge (the routed gate netlist runs in Icarus, with no analog corner)
+   * - drift
+     - ``event.drift_pct``
+     - change of out over the 2 us before each event, in percent of 500 mV, the larger of the two ranges
+   * - function_mismatch
+     - ``event.gain_mv_fc``
+     - held output step per charge, 50 fC gas event 4 us after the clamp opens, from the settled operating point, every one of 30 mismatch samples (the CSA output DC is set by its feedback units' mismatch, and its headroom is smallest at these two corners)
+   * - csa_dc_margin
+     - ``csa_margin.dc_margin_mv``
+     - smallest Vds over Vdsat of the CSA's input, sink, cascode and load at the settled DC, both ranges (the CSA output DC is set by its feedback units' mismatch, and its headroom is smallest at these two corners)
+   * - csa_swing_margin
+     - ``csa_margin.swing_margin_mv``
+     - the same at the bottom of 100 fC (gas) and of 200 fC on a 10% tail (solid-state), on the corner's own Cf
+   * - range_event
+     - ``csa_range.gas_error_pct``
+     - solid-state to gas with the sequencer's RANGE, CSA and SETTLE times: 100 fC gas event 0.3 us after ready, held step against a channel that stayed in the gas range
+   * - range_tracking
+     - ``csa_range.si_tracking_pct``
+     - gas to solid-state: output against a channel that stayed in the solid-state range, 200 fC fast charge 0.3 us after ready
    * - enc_fast
      - ``noise.enc_fast_e``
      - reported: the same estimate referred to a fast 20 fC charge, the usual delta-charge ENC
+   * - trim_peak
+     - ``trim.peak_ns``
+     - gas event's shaper peak at the corner, with the peaking-time code that the trim search chose there
+   * - trim_peak_other
+     - ``trim.peak_other_ns``
+     - the same code at the other end of the temperature range (both ends from tt), the one farther from 260 ns
+   * - trim_gain
+     - ``trim.gain_mv_fc``
+     - held output step per charge at the chosen code, 50 fC gas event, hold 260 ns after its start
+   * - trim_baseline
+     - ``trim.baseline_pct``
+     - largest baseline excursion from 1 to 10 us after the peak at the chosen code, 50 fC gas event
+   * - trim_pz
+     - ``trim.pz_pct``
+     - shaper tail 2 to 8 us after the peak at the chosen code, filter bypassed, the larger of the 10 fC and 100 fC fast charges
+   * - inl_si_low_supply
+     - ``inl_si.inl_pct``
+     - integral nonlinearity, 0 to 200 fC, solid-state range, ff at 1.7 V and 85 C with low passives (fast devices at 85 C on the lowest supply leave the shaper's output stage the least headroom over the solid-state full scale)
+   * - inl_gas_low_supply
+     - ``inl_gas.inl_pct``
+     - integral nonlinearity, 0 to 100 fC, gas range, ff at 1.7 V and 85 C with low passives (the same crossing in the gas range)
 
 .. generated characteristics end
 
@@ -561,53 +726,53 @@ The benches print further figures that no row judges.
      - Unit
      - Netlist
    * - Gas event peaking time
-     - 264
-     - 305
-     - 217
+     - 261
+     - 298
+     - 208
      - ns
-     - extracted
+     - extracted deconv
    * - Fast charge peaking time
-     - 204
-     - 237
-     - 175
+     - 201
+     - 241
+     - 201
      - ns
-     - extracted
+     - extracted deconv
    * - Solid-state gain, 100 fC, hold at 200 ns
-     - 3.142
-     - 2.596
-     - 3.359
+     - 3.352
+     - 2.809
+     - 3.562
      - mV/fC
-     - extracted
+     - extracted deconv
    * - Gas-range full scale, 0 to 100 fC
-     - 484.8
-     - 420
-     - 468.8
+     - 508.5
+     - 463.1
+     - 486
      - mV
-     - extracted
+     - extracted deconv
    * - Solid-state full scale, 0 to 200 fC
-     - 635.2
-     - 523.7
-     - 683.3
+     - 679.2
+     - 575.6
+     - 725.5
      - mV
-     - extracted
+     - extracted deconv
    * - Baseline 1 us after the peak, filter on
-     - -0.1096
-     - -0.4253
-     - 0.3951
+     - -0.1607
+     - -0.631
+     - 0.2787
      - % of peak
-     - extracted
+     - extracted deconv
    * - Baseline 1 us after the peak, filter bypassed
-     - 7.3
-     - 8.661
-     - 6.304
+     - 7.006
+     - 8.253
+     - 5.945
      - % of peak
-     - extracted
+     - extracted deconv
    * - Output noise, track mode
-     - 1153
-     - 921.2
-     - 1349
+     - 1308
+     - 1041
+     - 1655
      - uV rms
-     - extracted
+     - extracted deconv
    * - Reference current
      - 11.33
      - 9.351
@@ -622,13 +787,13 @@ Peaking time and range gain
 
 .. generated peaking begin
 
-A gas event's shaper output peaks 264 ns after the event at tt, from 217 ns at ff_hot to 305 ns at ss_cold. A fast charge's shaper output peaks 204 ns after the event at tt, from 175 ns at ff_hot to 237 ns at ss_cold.
+A gas event's shaper output peaks 261 ns after the event at tt, from 208 ns at ff_hot to 298 ns at ss_cold. A fast charge's shaper output peaks 201 ns after the event at tt, from 201 ns at tt to 241 ns at ss_cold.
 
 .. generated peaking end
 
 .. generated gain_ratio begin
 
-Before any trim, the gas range's gain is 1.534 times the solid-state range's at tt, from 1.351 at ff_hot to 1.602 at ss_cold (event bench, each range held at its own peaking time).
+Before any trim, the gas range's gain is 1.501 times the solid-state range's at tt, from 1.351 at ff_hot to 1.607 at ss_cold (event bench, each range held at its own peaking time).
 
 .. generated gain_ratio end
 
@@ -662,27 +827,27 @@ simulated.
      - enc_e share (e-)
      - enc_fast_e share (e-)
    * - csa
-     - 958
-     - 1240
-     - 495
+     - 1001
+     - 1235
+     - 489
    * - shaper
-     - 526
-     - 680
-     - 272
-   * - deconv
-     - 296
-     - 383
-     - 153
+     - 721
+     - 889
+     - 352
    * - bias
-     - 246
-     - 318
-     - 127
+     - 332
+     - 409
+     - 162
+   * - deconv
+     - 317
+     - 391
+     - 155
    * - trackhold
      - 89
-     - 115
-     - 46
+     - 109
+     - 43
 
-The blocks add in quadrature to 1162 uV rms, which is 1500 e- of enc_e and 600 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 578f915, run 2026-12-23 08:16 UTC on the schematic netlist.
+The blocks add in quadrature to 1319 uV rms, which is 1627 e- of enc_e and 644 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit a122424, run 2026-12-24 00:02 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
@@ -713,37 +878,37 @@ Typical curves
 
 .. generated plots begin
 
-The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 578f915, whose last simulation ended 2026-12-23 08:09 UTC (verdict OPEN).
+The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit a122424, whose last simulation ended 2026-12-23 23:57 UTC (verdict OPEN).
 
 .. figure:: event_gas.png
    :width: 90%
 
-   Output of a 50 fC gas event at tt, against its baseline, with the filter on (baseline bench, gas range) and bypassed (bypass bench, solid-state range). Without the filter only the fast part of the charge reaches the peak through Cf 0.4 pF, and the ion tail stays on the baseline. Netlist: extracted.
+   Output of a 50 fC gas event at tt, against its baseline, with the filter on (baseline bench, gas range) and bypassed (bypass bench, solid-state range). Without the filter only the fast part of the charge reaches the peak through Cf 0.4 pF, and the ion tail stays on the baseline. Netlist: extracted deconv.
 
 .. figure:: baseline_residual.png
    :width: 90%
 
-   Output against its baseline after the peak of a 50 fC gas event, in percent of the peak, with the filter on at every corner and bypassed at tt (baseline and bypass benches). The baseline row is judged from 1 to 10 us, at most 2%. Netlist: extracted.
+   Output against its baseline after the peak of a 50 fC gas event, in percent of the peak, with the filter on at every corner and bypassed at tt (baseline and bypass benches). The baseline row is judged from 1 to 10 us, at most 2%. Netlist: extracted deconv.
 
 .. figure:: pulses.png
    :width: 90%
 
-   Shaper output for a 50 fC gas event (gas range) and a 100 fC fast charge (solid-state range) at every corner (event bench). The output is tracked, so the hold times of 260 and 200 ns can be read off against each corner's peak. Netlist: extracted.
+   Shaper output for a 50 fC gas event (gas range) and a 100 fC fast charge (solid-state range) at every corner (event bench). The output is tracked, so the hold times of 260 and 200 ns can be read off against each corner's peak. Netlist: extracted deconv.
 
 .. figure:: inl.png
    :width: 90%
 
-   Held output against the best line through the charges of each range, in percent of full scale, at every corner (inl_gas and inl_si benches). The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first. Netlist: extracted.
+   Held output against the best line through the charges of each range, in percent of full scale, at every corner (inl_gas and inl_si benches). The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first. Netlist: extracted deconv.
 
 .. figure:: noise_density.png
    :width: 90%
 
-   Output noise density at out in track mode, gas range, 10 pF detector, at every corner (noise bench, .noise). Netlist: extracted.
+   Output noise density at out in track mode, gas range, 10 pF detector, at every corner (noise bench, .noise). Netlist: extracted deconv.
 
 .. figure:: wake.png
    :width: 90%
 
-   Wake-up from power-down at tt: en rises at 1 us, ready follows, and a 100 fC gas event comes at 37 us on the woken channel (out) and on an active reference channel (out_ref) (wake bench). Netlist: extracted.
+   Wake-up from power-down at tt: en rises at 1 us, ready follows, and a 100 fC gas event comes at 37 us on the woken channel (out) and on an active reference channel (out_ref) (wake bench). Netlist: extracted deconv.
 
 .. generated plots end
 
@@ -796,6 +961,10 @@ What is not verified
   timing covers their slow and fast corners.
 - Any code but the nominal one, except in the trim bench, which runs the
   code it finds at each corner.
+- The fast charge's peaking time. Every solid-state channel of the benches
+  holds at 200 ns, and the hold kicks shaper_out by about 7 mV, so its
+  shaper peak is not read. The gas event's peaking time comes from the trim
+  bench's tracking channel at the nominal code.
 - The solid-state range's gain over corners. No row limits it, and the
   further bench figures give it.
 
@@ -812,7 +981,7 @@ in the run above.
      - In this run
    * - enc
      - ``noise.enc_e``
-     - 1730 e- rms at ff_hot
+     - 1927 e- rms at ff_hot
 
 .. generated open end
 
@@ -826,8 +995,8 @@ The pending list holds these entries in all:
    * - Key
      - Reason
    * - ``laidecon:spec:enc``
-     - 1285 to 1730 e- (ss_cold to ff_hot, 1494 at tt) against 1200, estimates from .noise after five recorded attempts; the CSA input device and folding sink at 241 uA, its feedback units and the shaper's resistors set the floor within 0.8 mW
-   * - ``crossing_misses``
-     - five crossings run (design notes); missed: function 3.55 mV/fC at ff 1.9 V 85 C with high passives, inl_si 1.39% at ff 1.7 V 85 C and 2.12% at ss 1.7 V -20 C with low passives, wake_si_tracking 1.41% at the latter (scaled by 0.5 V, before full scale became the active channel's own 200 fC output)
+     - 1379 to 1927 e- (ss_cold to ff_hot, 1618 at tt, 1507 at ss_cold_rclow; CI run of 7d5d6ed) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, and the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%
+   * - ``ci_cpu``
+     - CI on a clean clone took 117 min of CPU against 90 (1183 s of wall time on 8 cores, CI run of 7d5d6ed); the 120 mismatch runs of event and csa_margin take 27 min, and inl_gas, range and power 35 min
 
 .. generated pending end

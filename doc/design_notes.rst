@@ -1816,3 +1816,101 @@ These tries failed:
 - A lower output DC has no room: the follower drops about 0.55 V, and an
   output baseline of 138 mV was already found too close to its sink's
   Vdsat (see "Output baseline at ss_cold"), so vref_sh stays at 0.80 V.
+
+Noise cost of the degenerated second stage
+------------------------------------------
+
+The degeneration resistors of the shaper's second stage add their own
+thermal noise and lower the stage's transconductance, so its input noise
+grows. enc_e reads 1618 e- at tt, 1379 at ss_cold, 1927 at ff_hot and 1507
+at ss_cold_rclow (CI run of 7d5d6ed), against 1491, 1269, 1756 and 1406
+before (CI run of a5d418b), 7 to 10% higher. enc_fast_e reads 645 e- at tt
+against 597. The enc row was already out of reach, with the CSA's input
+device and folding sink alone above 1200 e- at ff_hot, so the trade keeps
+inl_si met at ff 1.7 V 85 C at the cost of a row that no design within the
+power budget meets. In the noise breakdown at tt (``make noise-breakdown
+CORNER=tt`` on a122424) the shaper gives 721 uV rms at out against 526 before,
+889 e- of enc_e against 680. The second stage's NMOS mirror XMB4 and XMB3
+gives 311 and 252 uV of it and the degeneration resistors 142 uV each,
+because the mirror's noise current is now referred to the input through the
+pair's lower transconductance. Degenerating the mirror's sources as well
+would cut that share, and was not tried. A weaker degeneration (L 6) was
+tried for linearity only (see "Shaper's second stage at 1.7 V and 85 C"),
+and its noise was not run.
+
+CI time after the decks moved to the operating point
+----------------------------------------------------
+
+CI on a clean clone of 7d5d6ed took 1183 s of wall time and 117 min of CPU
+(114 min 49 s user) on 8 cores, against 1238 s and 141 min for a5d418b. It
+meets the 20-minute wall-time target and still misses the 90-minute CPU
+target. The table gives each bench's share, read from its run folders'
+times (wall time of runs that each hold one core, so close to their CPU
+time).
+
+.. list-table:: CPU by bench in the CI run of 7d5d6ed
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - event
+     - 64
+     - 14.7
+   * - inl_gas
+     - 5
+     - 14.4
+   * - csa_margin
+     - 64
+     - 12.2
+   * - range
+     - 4
+     - 11.2
+   * - power
+     - 2
+     - 9.4
+   * - csa_range
+     - 4
+     - 7.9
+   * - trim
+     - 4
+     - 7.8
+   * - inl_si
+     - 5
+     - 6.5
+   * - model
+     - 4
+     - 6.1
+   * - baseline
+     - 34
+     - 5.0
+   * - wake_si, wake, pz, noise, stability
+     - 20
+     - 15.9
+   * - flow, bypass, sequencer, startup
+     - 10
+     - 2.6
+
+The mismatch samples of event and csa_margin (60 each at ff_hot and
+ss_cold) take 27 minutes together. About 3 s of each run is the kit's model
+library being read and the operating point, so the samples cost about as
+much as their decks' transients. inl_gas still holds its second
+full-scale charge 60 us after the first, and the power bench's run of the
+sequencer's gates as transistors takes about 270 s of it. The gates' run
+keeps its 10 ns step: a 50 ns step moved ready from 16.25 to 9.85 us, and
+reltol 0.01 moved it and saved nothing.
+
+Hold kick on the shaper output
+------------------------------
+
+When the track-and-hold opens its switches, the part of their channel charge
+that goes to the source side kicks shaper_out by +3.7 mV in the gas range
+and +7.4 mV in the solid-state range at tt, with about 30 ns of ringing
+(event bench of the CI run of 7d5d6ed). The held value on ch is not
+affected, but the event bench's shaper peak times then read the kick
+whenever the hold comes before the peak: 261 ns at tt, against 249 ns on the
+trim bench's tracking channel at the nominal code. The degenerated second
+stage made the shaper about 5% faster, so at tt the trim bench now picks
+code 7 (260 ns), and the nominal code 6 holds 11 ns after the peak. The event bench no longer reports peak times, and the trim
+bench reports the nominal code's peak on its tracking channel
+(nominal_peak_ns) for the datasheet.

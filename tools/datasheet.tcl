@@ -438,8 +438,7 @@ proc sheet::blocks {root config run_dir pending_path breakdown_path breakdown_di
 
     # Tabulate bench figures that no row judges
     set figures {}
-    lappend figures [figure_row $run_dir "Gas event peaking time" event peak_ns ns]
-    lappend figures [figure_row $run_dir "Fast charge peaking time" event si_peak_ns ns]
+    lappend figures [figure_row $run_dir "Gas event peaking time, nominal code" trim nominal_peak_ns ns]
     lappend figures [figure_row $run_dir "Solid-state gain, 100 fC, hold at 200 ns" event si_gain_mv_fc mV/fC]
     lappend figures [figure_row $run_dir "Gas-range full scale, 0 to 100 fC" inl_gas full_scale_mv mV]
     lappend figures [figure_row $run_dir "Solid-state full scale, 0 to 200 fC" inl_si full_scale_mv mV]
@@ -449,21 +448,17 @@ proc sheet::blocks {root config run_dir pending_path breakdown_path breakdown_di
     lappend figures [figure_row $run_dir "Reference current" startup iref_ua uA]
     dict set blocks figures [list_table "Further bench figures" {Figure tt ss_cold ff_hot Unit Netlist} $figures]
 
-    # Spread the peaking times and gain ratio over corners
-    foreach name {peak_ns si_peak_ns gain_ratio} {
+    # Spread the peaking time and gain ratio over corners
+    foreach {name bench} {nominal_peak_ns trim gain_ratio event} {
         set pairs {}
         foreach corner $corners {
-            lappend pairs [list $corner [bench_figure $run_dir event $corner $name]]
+            lappend pairs [list $corner [bench_figure $run_dir $bench $corner $name]]
         }
         set spread($name) [spread $pairs]
-        set typical($name) [bench_figure $run_dir event tt $name]
+        set typical($name) [bench_figure $run_dir $bench tt $name]
     }
-    set sentences {}
-    foreach name {peak_ns si_peak_ns} what {"A gas event's shaper output peaks" "A fast charge's shaper output peaks"} {
-        lassign $spread($name) least greatest
-        lappend sentences "$what [number $typical($name)] ns after the event at tt, from [number [lindex $least 1]] ns at [lindex $least 0] to [number [lindex $greatest 1]] ns at [lindex $greatest 0]."
-    }
-    dict set blocks peaking [join $sentences " "]
+    lassign $spread(nominal_peak_ns) least greatest
+    dict set blocks peaking "At the nominal code a gas event's shaper output peaks [number $typical(nominal_peak_ns)] ns after the event at tt, from [number [lindex $least 1]] ns at [lindex $least 0] to [number [lindex $greatest 1]] ns at [lindex $greatest 0] (trim bench, tracking channel)."
     lassign $spread(gain_ratio) least greatest
     dict set blocks gain_ratio "Before any trim, the gas range's gain is [number $typical(gain_ratio)] times the solid-state range's at tt, from [number [lindex $least 1]] at [lindex $least 0] to [number [lindex $greatest 1]] at [lindex $greatest 0] (event bench, each range held at its own peaking time)."
 

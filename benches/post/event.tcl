@@ -1,4 +1,4 @@
-# Event peaking time
+# Event drift
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
 measure::settled_start event [file join $env(SIGNOFF_DIR) run.log]
@@ -6,14 +6,6 @@ set event 5e-6
 
 set data [measure::read_wrdata [file join $env(SIGNOFF_DIR) event_shaper.txt] {gas si out_gas out_si}]
 set times [dict get $data x]
-
-# Time each shaper peak from the start of its event
-foreach range {gas si} name {peak_ns si_peak_ns} {
-    set values [dict get $data $range]
-    set baseline [measure::mean $times $values [expr {$event - 0.5e-6}] [expr {$event - 0.01e-6}]]
-    lassign [measure::peak $times $values $baseline $event [lindex $times end]] height when
-    measure::figure $name [expr {($when - $event)*1e9}]
-}
 
 # Report the larger output drift of the two channels after the clamp opens
 set drifts {}

@@ -22,59 +22,61 @@ Configuration `laidecon`:
 
 | Row | Status | Figure |
 |---|---|---|
-| function_typical | pass | 4.91082 mV/fC (at least 4.5, at most 5.5) at tt |
-| function | pass | 4.15452 mV/fC (at least 3.75, at most 6.25) at ss_cold; 4 values from 4.1545 to 4.9108 |
-| enc | fail | 1755.75 e- rms (at most 1200) at ff_hot; 4 values from 1269.2 to 1755.8, 4 outside |
-| baseline | pass | 0.625116 % of peak (at most 2) at ss_cold; 4 values from 0.20015 to 0.62512 |
-| baseline_mismatch | pass | 0.422668 % of peak (at most 2) at tt sample 15; 30 values from 0.18176 to 0.42267 |
-| inl_gas | fail | 1.31727 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.19384 to 1.3173, 1 outside |
-| inl_si | fail | 1.36772 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.16404 to 1.3677, 2 outside |
+| function_typical | pass | 5.0291 mV/fC (at least 4.5, at most 5.5) at tt |
+| function | pass | 3.93108 mV/fC (at least 3.75, at most 6.25) at ss_cold_rclow; 4 values from 3.9311 to 5.0291 |
+| enc | fail | 1926.74 e- rms (at most 1200) at ff_hot; 4 values from 1378.9 to 1926.7, 4 outside |
+| baseline | pass | 0.631 % of peak (at most 2) at ss_cold; 4 values from 0.21621 to 0.631 |
+| baseline_mismatch | pass | 0.444043 % of peak (at most 2) at tt sample 28; 30 values from 0.16586 to 0.44404 |
+| inl_gas | pass | 0.90031 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.22133 to 0.90031 |
+| inl_si | pass | 0.866409 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.24725 to 0.86641 |
 | wake | pass | 15.26 us (at most 25) at tt; 4 values from 15.26 to 15.26 |
-| wake_baseline | pass | 0.378462 % of full scale (at most 1) at ss_cold; 4 values from 0.091757 to 0.37846 |
-| active_power | pass | 0.788493 mW (at most 0.8) at tt |
-| powerdown | pass | 0.0457745 uA (at most 1) at tt |
-| stability | pass | 54.6742 deg (at least 45) at ss_cold_rclow; 4 values from 54.674 to 68.147 |
+| wake_baseline | pass | 0.38811 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.15011 to 0.38811 |
+| active_power | pass | 0.788527 mW (at most 0.8) at tt |
+| powerdown | pass | 0.046453 uA (at most 1) at tt |
+| stability | pass | 55.1587 deg (at least 45) at ss_cold_rclow; 4 values from 55.159 to 62.245 |
 | startup | pass | 1 (at least 0.95, at most 1.05) at tt; 4 values from 1 to 1 |
-| model | pass | 0.308953 % of peak (at most 0.5) at ss_cold_rclow; 4 values from 0.18333 to 0.30895 |
+| model | pass | 0.296174 % of peak (at most 0.5) at ss_cold_rclow; 4 values from 0.17993 to 0.29617 |
 | logic_bench | pass | 0 (at most 0) at tt |
 | logic_slack | pass | 0.1669 ns (at least 0) at tt |
 | logic_violations | pass | 0 (at most 0) at tt |
 | wake_si | pass | 15.26 us (at most 25) at tt; 4 values from 15.26 to 15.26 |
-| wake_si_tracking | pass | 0.33095 % of full scale (at most 1) at ss_cold; 4 values from 0.035607 to 0.33095 |
-| wake_event | pass | -0.240377 % (at least -2, at most 2) at ss_cold; 4 values from -0.24038 to 0.17556 |
-| range_to_gas | pass | -0.24746 % (at least -2, at most 2) at ss_cold; 4 values from -0.24746 to 0.17152 |
-| range_to_si | pass | 0.116731 % of full scale (at most 1) at ss_cold; 4 values from 0.038537 to 0.11673 |
-| pz_tail_10 | pass | 0.114522 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.044864 to 0.11452 |
-| pz_tail_50 | pass | 0.101728 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.070145 to 0.10173 |
-| pz_tail_100 | pass | 0.0994525 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.042437 to 0.099452 |
+| wake_si_tracking | pass | 0.392451 % of full scale (at most 1) at ss_cold; 4 values from 0.035845 to 0.39245 |
+| wake_event | pass | -0.22538 % (at least -2, at most 2) at ss_cold; 4 values from -0.22538 to 0.21053 |
+| range_to_gas | pass | -0.216336 % (at least -2, at most 2) at ss_cold; 4 values from -0.21634 to 0.18931 |
+| range_to_si | pass | 0.140895 % of full scale (at most 1) at ss_cold; 4 values from 0.044531 to 0.14089 |
+| pz_tail_10 | pass | 0.117277 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from 0.012112 to 0.11728 |
+| pz_tail_50 | pass | 0.100127 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.059623 to 0.10013 |
+| pz_tail_100 | pass | 0.0955711 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.039145 to 0.095571 |
 | model_parameters | pass | 0 % (at most 1) at tt |
 | logic_gates | pass | 0 failures (at most 0) at tt |
-| drift | pass | -0.00250295 % of full scale (at least -0.1, at most 0.1) at ss_cold_rclow; 4 values from -0.0025029 to -0.00032252 |
-| function_mismatch | pass | 3.84913 mV/fC (at least 3.75, at most 6.25) at ss_cold sample 15; 60 values from 3.8491 to 4.9316 |
-| csa_dc_margin | pass | 89.0271 mV (at least 50) at ss_cold sample 4; 60 values from 89.027 to 136.77 |
-| csa_swing_margin | pass | 99.2789 mV (at least 50) at ss_cold; 4 values from 99.279 to 115.95 |
-| range_event | pass | 0.0931278 % (at least -2, at most 2) at ff_hot; 4 values from -0.058927 to 0.093128 |
-| range_tracking | pass | 0.0833052 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.016533 to 0.083305 |
-| trim_peak | pass | 251 ns (at least 240, at most 280) at ss_cold_rclow; 4 values from 251 to 265 |
-| trim_peak_other | pass | 245 ns (at least 240, at most 280) at ff_hot; 4 values from 245 to 268 |
-| trim_gain | pass | 3.9437 mV/fC (at least 3.75, at most 6.25) at ss_cold; 4 values from 3.9437 to 5.9621 |
-| trim_baseline | pass | 0.644206 % of peak (at most 2) at ff_hot; 4 values from 0.37787 to 0.64421 |
-| trim_pz | pass | 0.151755 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.070749 to 0.15176 |
+| drift | pass | 0.0192562 % of full scale (at least -0.1, at most 0.1) at ss_cold; 4 values from -0.0025213 to 0.019256 |
+| function_mismatch | pass | 4.30245 mV/fC (at least 3.75, at most 6.25) at ss_cold sample 29; 60 values from 4.3025 to 4.9268 |
+| csa_dc_margin | pass | 89.4971 mV (at least 50) at ss_cold sample 4; 60 values from 89.497 to 136.25 |
+| csa_swing_margin | pass | 99.2793 mV (at least 50) at ss_cold; 4 values from 99.279 to 115.95 |
+| range_event | pass | 0.0895699 % (at least -2, at most 2) at ff_hot; 4 values from -0.058376 to 0.08957 |
+| range_tracking | pass | 0.0981584 % of full scale (at most 1) at ss_cold; 4 values from 0.015912 to 0.098158 |
+| trim_peak | pass | 249 ns (at least 240, at most 280) at ss_cold_rclow; 4 values from 249 to 266 |
+| trim_peak_other | pass | 247 ns (at least 240, at most 280) at ff_hot; 4 values from 247 to 269 |
+| trim_gain | pass | 6.02841 mV/fC (at least 3.75, at most 6.25) at ss_cold_rclow; 4 values from 4.2808 to 6.0284 |
+| trim_baseline | pass | 0.561257 % of peak (at most 2) at ss_cold; 4 values from 0.24387 to 0.56126 |
+| trim_pz | pass | 0.164365 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.031783 to 0.16437 |
+| inl_si_low_supply | pass | 0.58737 % of full scale (at most 1) at ff_hot vdd=1.7 |
+| inl_gas_low_supply | pass | 0.281073 % of full scale (at most 1) at ff_hot vdd=1.7 |
 
 | Stretch or reported row | Figure |
 |---|---|
-| enc_stretch | missed on the schematic: 1755.75 e- rms (at most 800) at ff_hot; 4 values from 1269.2 to 1755.8, 4 outside |
-| baseline_stretch | met on the schematic: 0.200148 % of peak (at most 1) at tt |
-| baseline_bypass | measured on the schematic: 7.22597 % of peak (no limit) at tt; 4 values from 5.1649 to 8.5453 |
-| gain_ratio | measured on the schematic: 1.52591 (no limit) at tt; 4 values from 1.2801 to 1.6556 |
-| powerdown_hot | measured on the schematic: 0.108701 uA (no limit) at tt temp=85 |
-| enc_fast | measured on the schematic: 597.329 e- rms (no limit) at tt; 4 values from 517.66 to 671.95 |
+| enc_stretch | missed on the schematic: 1926.74 e- rms (at most 800) at ff_hot; 4 values from 1378.9 to 1926.7, 4 outside |
+| baseline_stretch | met on the schematic: 0.216211 % of peak (at most 1) at tt |
+| baseline_bypass | measured on the schematic: 7.00608 % of peak (no limit) at tt; 4 values from 5.0861 to 8.2532 |
+| gain_ratio | measured on the schematic: 1.50055 (no limit) at tt; 4 values from 1.2734 to 1.6069 |
+| powerdown_hot | measured on the schematic: 0.122534 uA (no limit) at tt temp=85 |
+| enc_fast | measured on the schematic: 644.791 e- rms (no limit) at tt; 4 values from 551 to 731.63 |
 
 Configuration `deconv`:
 
 | Row | Status | Figure |
 |---|---|---|
-| baseline | pass | 0.625116 % of peak (at most 2) at ss_cold; 3 values from 0.20015 to 0.62512 |
+| baseline | pass | 0.631 % of peak (at most 2) at ss_cold; 3 values from 0.21621 to 0.631 |
 | corners | pass | tt, ss_cold, ff_hot |
 
 | Configuration | Check | Status |
@@ -84,7 +86,7 @@ Configuration `deconv`:
 | laidecon | liberty | n/a |
 | laidecon | arcs | n/a |
 | laidecon | reference | n/a |
-| laidecon | spec | fail |
+| laidecon | spec | open |
 | laidecon | rebuilt | n/a |
 | laidecon | goals | n/a |
 | laidecon | faults | pass |
@@ -98,9 +100,9 @@ Configuration `deconv`:
 | deconv | goals | n/a |
 | deconv | faults | pass |
 
-Verdicts of that run: laidecon: FAIL, deconv: PASS.
+Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit a5d418b on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners). Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 1238 s of wall time and 140 min 49 s of CPU time (138 min 21 s user, 2 min 28 s system) on 8 cores, so it meets the 20-minute wall-time target and misses the 90-minute CPU target. It ended SIGNOFF FAIL, because inl_gas missed at ss_cold_rclow; that row and the new inl_si figure were then added to signoff/pending, with no other change, so the same figures now give SIGNOFF OPEN. Rows marked fail are listed in signoff/pending with their reasons.
+Run: `bash .ci/run` on a clean clone of commit 7d5d6ed on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), then `make plots-check` on the same run. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 1183 s of wall time and 117 min 2 s of CPU time (114 min 49 s user, 2 min 13 s system) on 8 cores, so it meets the 20-minute wall-time target and misses the 90-minute CPU target. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
 <!-- results end -->
 
 ## Set-up
