@@ -175,7 +175,7 @@ sequencer's outputs from the bench.
 
 .. generated run begin
 
-The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit a122424, whose last simulation ended 2026-12-23 23:57 UTC (verdict OPEN).
+The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 62df765, whose last simulation ended 2026-12-24 00:56 UTC (verdict OPEN).
 
 .. generated run end
 
@@ -725,16 +725,10 @@ The benches print further figures that no row judges.
      - ff_hot
      - Unit
      - Netlist
-   * - Gas event peaking time
-     - 261
-     - 298
-     - 208
-     - ns
-     - extracted deconv
-   * - Fast charge peaking time
-     - 201
-     - 241
-     - 201
+   * - Gas event peaking time, nominal code
+     - 249
+     - 301
+     - 210
      - ns
      - extracted deconv
    * - Solid-state gain, 100 fC, hold at 200 ns
@@ -787,7 +781,7 @@ Peaking time and range gain
 
 .. generated peaking begin
 
-A gas event's shaper output peaks 261 ns after the event at tt, from 208 ns at ff_hot to 298 ns at ss_cold. A fast charge's shaper output peaks 201 ns after the event at tt, from 201 ns at tt to 241 ns at ss_cold.
+At the nominal code a gas event's shaper output peaks 249 ns after the event at tt, from 210 ns at ff_hot to 301 ns at ss_cold (trim bench, tracking channel).
 
 .. generated peaking end
 
@@ -847,7 +841,7 @@ simulated.
      - 109
      - 43
 
-The blocks add in quadrature to 1319 uV rms, which is 1627 e- of enc_e and 644 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit a122424, run 2026-12-24 00:02 UTC on the schematic netlist.
+The blocks add in quadrature to 1319 uV rms, which is 1627 e- of enc_e and 644 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 62df765, run 2026-12-24 01:01 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
@@ -878,7 +872,7 @@ Typical curves
 
 .. generated plots begin
 
-The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit a122424, whose last simulation ended 2026-12-23 23:57 UTC (verdict OPEN).
+The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 62df765, whose last simulation ended 2026-12-24 00:56 UTC (verdict OPEN).
 
 .. figure:: event_gas.png
    :width: 90%
@@ -995,8 +989,10 @@ The pending list holds these entries in all:
    * - Key
      - Reason
    * - ``laidecon:spec:enc``
-     - 1379 to 1927 e- (ss_cold to ff_hot, 1618 at tt, 1507 at ss_cold_rclow; CI run of 7d5d6ed) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, and the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%
+     - 1379 to 1927 e- (ss_cold to ff_hot, 1618 at tt, 1507 at ss_cold_rclow; CI run of c301d2e) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, and the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%
    * - ``ci_cpu``
-     - CI on a clean clone took 117 min of CPU against 90 (1183 s of wall time on 8 cores, CI run of 7d5d6ed); the 120 mismatch runs of event and csa_margin take 27 min, and inl_gas, range and power 35 min
+     - CI on a clean clone took 109 min of CPU against 90 (1058 s of wall time on 8 cores, CI run of c301d2e); in the CI run of 7d5d6ed the 120 mismatch runs of event and csa_margin took 27 min, and inl_gas, range and power 35 min
+   * - ``typ_time``
+     - make typ on a fresh clone took 439 s of wall time and 37 min of CPU on 7 jobs (commit 7d5d6ed) against 5 minutes: the flow and the netlists take about 100 s, and the power bench's run of the sequencer's gates as transistors holds the benches at 317 s
 
 .. generated pending end

@@ -1914,3 +1914,13 @@ stage made the shaper about 5% faster, so at tt the trim bench now picks
 code 7 (260 ns), and the nominal code 6 holds 11 ns after the peak. The event bench no longer reports peak times, and the trim
 bench reports the nominal code's peak on its tracking channel
 (nominal_peak_ns) for the datasheet.
+
+The CI run of 62df765 took 1210 s of wall time and 118 min of CPU, 10 s over
+the 20-minute target. CI now runs ``make test`` beside the sign-off instead
+of before it. Building the flow and the filter's layout side by side with
+``make -j2`` failed at once: the jobserver reached the stock OpenROAD
+makefile inside flow/run.sh, which stopped on a missing floorplan rule, so
+CI builds one target at a time.
+The CI run of c301d2e, with the tests beside the sign-off, took 1058 s of
+wall time and 109 min of CPU, so the wall-time target holds and the CPU
+target of 90 minutes is still missed.

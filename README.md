@@ -102,7 +102,7 @@ Configuration `deconv`:
 
 Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit 7d5d6ed on 2026-12-23, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), then `make plots-check` on the same run. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 1183 s of wall time and 117 min 2 s of CPU time (114 min 49 s user, 2 min 13 s system) on 8 cores, so it meets the 20-minute wall-time target and misses the 90-minute CPU target. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
+Run: `bash .ci/run` on a clean clone of commit c301d2e on 2026-12-24, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them, then `make plots-check` on the same run. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 1058 s of wall time and 108 min 44 s of CPU time (106 min 33 s user, 2 min 11 s system) on 8 cores, so it meets the 20-minute wall-time target and misses the 90-minute CPU target. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
 <!-- results end -->
 
 ## Set-up
