@@ -300,7 +300,7 @@ test settled-start-known {a deck log with a DC operating point passes, one from 
     set settled [makeFile "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n--------------------------\nvdd 1.8\n" settled.log]
     set fallback [makeFile "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nInitial Transient Solution\n--------------------------\nvdd 1.8\n" fallback_op.log]
     list [catch {measure::settled_start test $settled}] [catch {measure::settled_start test $fallback} message] $message
-} -result {0 1 {test: ngspice fell back to a transient operating point in '*fallback_op.log': Note: Transient op started}} -match glob
+} -result {0 1 {test: ngspice fell back to a transient operating point on fallback_op.log: Note: Transient op started}} -match glob
 
 test settled-start-garbled {a missing log, or one with no operating point, fails} -body {
     set empty [makeFile "Circuit: empty\n" empty_op.log]

@@ -1,5 +1,6 @@
 # Sequencer co-simulation in Icarus
 package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval cosim {
     # Routed netlist of the flow, and the wrapper compiled ahead of it
@@ -77,16 +78,7 @@ proc cosim::run {bench deck log seconds {needs {}}} {
         }
         error "$bench: ngspice failed on [file tail $deck]: $message"
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach pattern {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}
-            {^.*Unable to open input file.*$} {^.*d_cosim.*(error|fail).*$}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            error "$bench: ngspice reported on [file tail $deck]: $line"
-        }
-    }
-    return $text
+    measure::ngspice_log $bench $deck $log {{^.*Unable to open input file.*$} {^.*d_cosim.*(error|fail).*$}}
 }
 
 # A finite number that a deck printed as 'name = value'

@@ -601,14 +601,17 @@ namespace eval measure {
     variable transient_op {^.*Transient op started.*$}
 }
 
-# Read an ngspice log, and fail on an error, a step too small, an abort or a
-# transient operating point
-proc measure::ngspice_log {bench deck log} {
+# Read an ngspice log, and fail on an error, a step too small, an abort, any
+# further pattern a bench names, or a transient operating point
+proc measure::ngspice_log {bench deck log {patterns {}}} {
     variable transient_op
+    if {![file exists $log]} {
+        error "$bench: no ngspice log '$log'"
+    }
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    foreach pattern {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}} {
+    foreach pattern [concat {{^Error.*$} {^.*Timestep too small.*$} {^.*simulation\(s\) aborted.*$}} $patterns] {
         if {[regexp -line -nocase $pattern $text line]} {
             error "$bench: ngspice reported on [file tail $deck]: $line"
         }
@@ -623,16 +626,7 @@ proc measure::ngspice_log {bench deck log} {
 #
 # The log is the one signoff keeps beside the deck's data (run.log).
 proc measure::settled_start {bench log} {
-    variable transient_op
-    if {![file exists $log]} {
-        error "$bench: no ngspice log '$log'"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line $transient_op $text line]} {
-        error "$bench: ngspice fell back to a transient operating point in '$log': [string trim $line]"
-    }
+    set text [measure::ngspice_log $bench $log $log]
     if {![regexp -line {^Initial Transient Solution} $text]} {
         error "$bench: '$log' holds no initial transient solution"
     }
