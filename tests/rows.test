@@ -110,10 +110,10 @@ test task-share-garbled {no jobs, no free job, a flag that is not 0 or 1 or a ne
         [catch {rows::task_share 8 8 yes 0}] [catch {rows::task_share 8 8 0 -1}]
 } -result {1 1 1 1 1}
 
-test bench-conditions {a bench's conditions come from its rows' at tables, counted by value} -body {
+test bench-conditions {a bench's conditions come from its rows' at tables, counted by combination} -body {
     set entries [rows::spec_entries tests/cases/rows_samples.toml]
     list [rows::bench_conditions $entries offset] [rows::bench_conditions $entries event] [rows::bench_conditions $entries gain]
-} -result {2 0 1}
+} -result {2 0 2}
 
 test child-seconds {the children's user and system times add up, the shell's own line is not counted} -body {
     rows::child_seconds "row x, met\n0m0.010s 0m0.020s\n1m30.500s 0m2.250s\n"

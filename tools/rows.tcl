@@ -30,8 +30,9 @@ proc rows::config_files {config} {
 # Read the [[spec]] entries of a configuration and its includes, in the order
 # they stand, as name -> {stretch 0|1 corners LIST samples N conditions N figure F about A unit U reason R}
 # An empty corner list means every corner, no samples are 0, conditions
-# counts the values of an 'at' table (at = {vdd = [1.7]} is 1), and any other
-# key that the entry lacks is "".
+# counts the combinations of an 'at' table (at = {vdd = [1.7]} is 1, and
+# at = {temp = [85], vdd = [1.7, 1.9]} is 2), and any other key that the
+# entry lacks is "".
 proc rows::spec_entries {config} {
     set entries [dict create]
     foreach path [config_files $config] {
@@ -52,9 +53,9 @@ proc rows::spec_entries {config} {
             } elseif {[regexp {^\s*samples\s*=\s*(\d+)\s*$} $line -> count]} {
                 dict set entries $name samples $count
             } elseif {[regexp {^\s*at\s*=\s*\{(.*)\}\s*$} $line -> table]} {
-                set count 0
+                set count 1
                 foreach {- values} [regexp -all -inline {\[([^\]]*)\]} $table] {
-                    incr count [llength [regexp -all -inline {[^,\s]+} $values]]
+                    set count [expr {$count*[llength [regexp -all -inline {[^,\s]+} $values]]}]
                 }
                 dict set entries $name conditions $count
             } elseif {[regexp {^\s*corners\s*=\s*\[(.*)\]} $line -> list]} {

@@ -34,3 +34,9 @@ name = "gain_low"
 figure = "gain.gain_db"
 max = 1
 at = {vdd = [1.7]}
+
+[[spec]]
+name = "gain_hot"
+figure = "gain.gain_db"
+max = 1
+at = {temp = [85], vdd = [1.7, 1.9]}
