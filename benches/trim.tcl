@@ -124,10 +124,11 @@ if {$temp == $cold} {
 }
 measure::figure peak_ns $corner_peak
 
-# Peak at the nominal code, code 6 of trim_nominal, on the tracking channel
+# Peak at the nominal code of trim_nominal, on the tracking channel
 # The event bench's channels hold at 260 and 200 ns, and the hold kicks
 # shaper_out by a few mV, so their shaper peaks are not read there.
-lassign [code_peaks 6 [list $temp]] nominal_peak
+set nominal [measure::nominal_code [file join $root benches include controls.spice]]
+lassign [code_peaks $nominal [list $temp]] nominal_peak
 measure::figure nominal_peak_ns $nominal_peak
 measure::figure peak_other_ns $other
 measure::figure peak_cold_ns $cold_peak

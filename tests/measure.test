@@ -168,6 +168,17 @@ test spacing-none {a miss at the largest spacing gives no spacing, unequal lists
     list [measure::min_spacing {2 5 10 20} {1.3 1.2 1.1 1.1} 1.0] [catch {measure::min_spacing {2 5} {1.0} 1.0}] [catch {measure::min_spacing {} {} 1.0}]
 } -result {{} 1 1}
 
+test nominal-code-known {the committed trim_nominal holds code 6, and bits read in their own places} -body {
+    set path [makeFile ".subckt trim_nominal tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss\nxbit0 tp_trim0 vdd vss control_level level={vdd}\nxbit1 tp_trim1 vdd vss control_level level={vdd}\nxbit2 tp_trim2 vdd vss control_level level=0\nxbit3 tp_trim3 vdd vss control_level level=0\n.ends\n" code3.spice]
+    list [measure::nominal_code benches/include/controls.spice] [measure::nominal_code $path]
+} -result {6 3}
+
+test nominal-code-garbled {a missing file, a missing bit or an odd level fails} -body {
+    set short [makeFile ".subckt trim_nominal tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss\nxbit0 tp_trim0 vdd vss control_level level=0\n.ends\n" short.spice]
+    set odd [makeFile ".subckt trim_nominal tp_trim0 tp_trim1 tp_trim2 tp_trim3 vdd vss\nxbit0 tp_trim0 vdd vss control_level level=0.9\nxbit1 tp_trim1 vdd vss control_level level=0\nxbit2 tp_trim2 vdd vss control_level level=0\nxbit3 tp_trim3 vdd vss control_level level=0\n.ends\n" odd.spice]
+    list [catch {measure::nominal_code nokit.spice}] [catch {measure::nominal_code $short}] [catch {measure::nominal_code $odd}]
+} -result {1 1 1}
+
 test margin-garbled {a loop gain below one, or lists of unequal length, fail} -body {
     list [catch {measure::phase_margin {1 2} {0.5 0.1} {0 -10}}] [catch {measure::phase_margin {1 2 3} {5 0.1} {0 -10 -20}}]
 } -result {1 1}

@@ -421,6 +421,32 @@ proc measure::drift {times values event_time span full_scale} {
     expr {100.0*($last - $first)/$full_scale}
 }
 
+# The peaking-time code that a trim_nominal subcircuit holds
+# Bit k is set when xbitk drives its tp_trimk at {vdd}, and clear at 0.
+proc measure::nominal_code {path} {
+    if {![file exists $path]} {
+        error "measure: no control file '$path'"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\.subckt trim_nominal [^\n]*\n(.*?)\.ends} $text -> body]} {
+        error "measure: '$path' holds no trim_nominal subcircuit"
+    }
+    set code 0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {![regexp -line "^xbit$bit tp_trim$bit vdd vss control_level level=(\\S+)\$" $body -> level]} {
+            error "measure: trim_nominal in '$path' has no line for bit $bit"
+        }
+        switch -- $level {
+            0 {}
+            \{vdd\} { set code [expr {$code | (1 << $bit)}] }
+            default { error "measure: trim_nominal bit $bit is driven at '$level'" }
+        }
+    }
+    return $code
+}
+
 # Held errors of second charges against a reference's step, in percent
 # The reference took the second charge alone, so its step is its held value
 # less its baseline before the charge.
