@@ -175,7 +175,7 @@ sequencer's outputs from the bench.
 
 .. generated run begin
 
-The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 62df765, whose last simulation ended 2026-12-24 00:56 UTC (verdict OPEN).
+The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 6d33a15, whose last simulation ended 2026-12-24 01:25 UTC (verdict OPEN).
 
 .. generated run end
 
@@ -841,7 +841,7 @@ simulated.
      - 109
      - 43
 
-The blocks add in quadrature to 1319 uV rms, which is 1627 e- of enc_e and 644 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 62df765, run 2026-12-24 01:01 UTC on the schematic netlist.
+The blocks add in quadrature to 1319 uV rms, which is 1627 e- of enc_e and 644 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 6d33a15, run 2026-12-24 01:31 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
@@ -872,7 +872,7 @@ Typical curves
 
 .. generated plots begin
 
-The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 62df765, whose last simulation ended 2026-12-24 00:56 UTC (verdict OPEN).
+The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 6d33a15, whose last simulation ended 2026-12-24 01:25 UTC (verdict OPEN).
 
 .. figure:: event_gas.png
    :width: 90%
@@ -989,10 +989,28 @@ The pending list holds these entries in all:
    * - Key
      - Reason
    * - ``laidecon:spec:enc``
-     - 1379 to 1927 e- (ss_cold to ff_hot, 1618 at tt, 1507 at ss_cold_rclow; CI run of c301d2e) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, and the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%
+     - 1379 to 1927 e- (ss_cold to ff_hot, 1618 at tt, 1507 at ss_cold_rclow; CI run of c6f971c) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, and the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%
    * - ``ci_cpu``
-     - CI on a clean clone took 109 min of CPU against 90 (1058 s of wall time on 8 cores, CI run of c301d2e); in the CI run of 7d5d6ed the 120 mismatch runs of event and csa_margin took 27 min, and inl_gas, range and power 35 min
+     - CI on a clean clone took 119 min of CPU against 90 (1127 s of wall time on 8 cores, CI run of c6f971c; 109 min in the CI run of c301d2e); in the CI run of 7d5d6ed the 120 mismatch runs of event and csa_margin took 27 min, and inl_gas, range and power 35 min
    * - ``typ_time``
      - make typ on a fresh clone took 439 s of wall time and 37 min of CPU on 7 jobs (commit 7d5d6ed) against 5 minutes: the flow and the netlists take about 100 s, and the power bench's run of the sequencer's gates as transistors holds the benches at 317 s
+   * - ``csa:spec:function``
+     - not built yet: signoff/csa.toml, the drawn and extracted CSA's own row, waits for its layout; the CSA runs as its schematic in every laidecon row
+   * - ``shaper:spec:baseline``
+     - not built yet: signoff/shaper.toml waits for the shaper's layout; the shaper runs as its schematic in every laidecon row
+   * - ``trackhold:spec:inl_si``
+     - not built yet: signoff/trackhold.toml waits for the track-and-hold's layout; it runs as its schematic in every laidecon row
+   * - ``bias:spec:startup``
+     - not built yet: signoff/bias.toml waits for the reference's layout; it runs as its schematic in every laidecon row
+   * - ``csa``
+     - cell not drawn yet: only the deconvolution filter has a Magic layout
+   * - ``shaper``
+     - cell not drawn yet: only the deconvolution filter has a Magic layout
+   * - ``trackhold``
+     - cell not drawn yet: only the deconvolution filter has a Magic layout
+   * - ``bias``
+     - cell not drawn yet: only the deconvolution filter has a Magic layout
+   * - ``laidecon16``
+     - not built yet: the sixteen-channel array (signoff/laidecon16.toml, its netlist, mux, output buffer and readout logic) is later work; its locked limits hold corners and no rows
 
 .. generated pending end

@@ -1924,3 +1924,6 @@ CI builds one target at a time.
 The CI run of c301d2e, with the tests beside the sign-off, took 1058 s of
 wall time and 109 min of CPU, so the wall-time target holds and the CPU
 target of 90 minutes is still missed.
+The CI run of c6f971c, in a fresh temporary folder, took 1127 s of wall time
+and 119 min of CPU. The same benches thus take 109 to 119 min of CPU from
+one run to the next on this machine, with the CPU target missed in each.

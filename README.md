@@ -81,7 +81,7 @@ Configuration `deconv`:
 
 | Configuration | Check | Status |
 |---|---|---|
-| laidecon | lock | pass |
+| laidecon | lock | n/a |
 | laidecon | logic | n/a |
 | laidecon | liberty | n/a |
 | laidecon | arcs | n/a |
@@ -90,7 +90,7 @@ Configuration `deconv`:
 | laidecon | rebuilt | n/a |
 | laidecon | goals | n/a |
 | laidecon | faults | pass |
-| deconv | lock | pass |
+| deconv | lock | n/a |
 | deconv | drc | pass |
 | deconv | lvs | pass |
 | deconv | pex | pass |
@@ -102,7 +102,7 @@ Configuration `deconv`:
 
 Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit c301d2e on 2026-12-24, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them, then `make plots-check` on the same run. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 1058 s of wall time and 108 min 44 s of CPU time (106 min 33 s user, 2 min 11 s system) on 8 cores, so it meets the 20-minute wall-time target and misses the 90-minute CPU target. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
+Run: `bash .ci/run` on a clean clone of commit c6f971c in a fresh temporary folder on 2026-12-24, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them (229 passed, 0 failed), then `make plots-check` on the same run. With no shared folder beside the clone, signoff's lock check was not applicable there. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 1127 s of wall time and 118 min 41 s of CPU time (116 min 20 s user, 2 min 22 s system) on 8 cores, so it meets the 20-minute wall-time target and misses the 90-minute CPU target. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
 <!-- results end -->
 
 ## Set-up
