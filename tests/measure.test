@@ -493,6 +493,49 @@ test held-garbled {a reference with no step, or a record that ends too early, fa
     list $one [catch {measure::held_error $times $out $reference 5.5e-6}]
 } -result {1 1}
 
+test held-step-known {a 0.45 V step held from 0.4 to 0.6 us after the event reads 0.45 V over its tracked level} -body {
+    lassign [held_record 0.45 -0.2] times out reference
+    list [near [measure::held_step $times $out 4e-6 0.4e-6 0.6e-6] 0.45 1e-9] [near [measure::held_step $times $reference 4e-6 0.4e-6 0.6e-6] -0.2 1e-9]
+} -result {1 1}
+
+test held-step-window {a window that still includes the edge reads less than the step} -body {
+    lassign [held_record 0.45 0.5] times out reference
+    expr {[measure::held_step $times $out 4e-6 0.2e-6 0.6e-6] < 0.45}
+} -result 1
+
+test held-step-garbled {an empty window, a record that starts too late or ends too early fails} -body {
+    lassign [held_record 0.45 0.5] times out reference
+    list [catch {measure::held_step $times $out 4e-6 0.6e-6 0.4e-6}] [catch {measure::held_step $times $out 0.3e-6 0.4e-6 0.6e-6}] [catch {measure::held_step $times $out 4e-6 0.4e-6 2.5e-6}]
+} -result {1 1 1}
+
+test write-deck-known {every key of the map is replaced in the written deck} -setup {
+    set folder [file join [tcltest::temporaryDirectory] write_deck]
+    file mkdir $folder
+    set handle [open [file join $folder template.sp] w]
+    puts $handle "* deck\n.include @HEADER@\ntran 2n @STOP@"
+    close $handle
+} -body {
+    set deck [measure::write_deck bench [file join $folder template.sp] [file join $folder deck.sp] {@HEADER@ h.spice @STOP@ 5.7u}]
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    string trim $text
+} -cleanup {
+    file delete -force $folder
+} -result "* deck\n.include h.spice\ntran 2n 5.7u"
+
+test write-deck-garbled {a placeholder left in the deck, or a missing template, fails} -setup {
+    set folder [file join [tcltest::temporaryDirectory] write_deck]
+    file mkdir $folder
+    set handle [open [file join $folder template.sp] w]
+    puts $handle "tran 2n @STOP@ @DATA@"
+    close $handle
+} -body {
+    list [catch {measure::write_deck bench [file join $folder template.sp] [file join $folder deck.sp] {@STOP@ 5.7u}} message] [string match "*@DATA@*" $message] [catch {measure::write_deck bench [file join $folder none.sp] [file join $folder deck.sp] {}}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1}
+
 # Build a 0.5 V pulse from 1 us as a reference, and a copy with two errors
 proc tracking_record {first second} {
     set times {}

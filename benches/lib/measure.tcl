@@ -575,6 +575,23 @@ proc measure::run_ngspice_together {bench decks logs} {
 }
 
 
+# Write a deck from its template, with every @KEY@ of the map replaced
+proc measure::write_deck {bench template deck map} {
+    if {![file exists $template]} {
+        error "$bench: no template '$template'"
+    }
+    set handle [open $template r]
+    set text [string map $map [read $handle]]
+    close $handle
+    if {[regexp {@[A-Z_]+@} $text missing]} {
+        error "$bench: [file tail $template] keeps the placeholder $missing"
+    }
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    return $deck
+}
+
 # First time a signal rises through a level at or after a given time
 proc measure::rise_after {times values level from} {
     set previous {}
@@ -587,21 +604,28 @@ proc measure::rise_after {times values level from} {
     error "measure: the signal never rises through $level after $from"
 }
 
+# Held step of an event: the mean over a window after the event less the
+# mean over the 0.5 us before it, the last 10 ns left out
+proc measure::held_step {times values event_time from to} {
+    if {$from >= $to} {
+        error "measure: the held window $from to $to is empty"
+    }
+    set before_from [expr {$event_time - 0.5e-6}]
+    set held_to [expr {$event_time + $to}]
+    if {$before_from < [lindex $times 0] || $held_to > [lindex $times end]} {
+        error "measure: the record does not cover $before_from to $held_to"
+    }
+    expr {[mean $times $values [expr {$event_time + $from}] $held_to]
+        - [mean $times $values $before_from [expr {$event_time - 0.01e-6}]]}
+}
+
 # Held step of an event against a reference channel's
 #
-# Each step is the mean from 0.5 to 1 us after the event less the mean over
-# the 0.5 us before it (the last 10 ns left out). Returns the step, the
-# reference's step and the error in percent of the reference's step.
+# Each step is held_step from 0.5 to 1 us after the event. Returns the step,
+# the reference's step and the error in percent of the reference's step.
 proc measure::held_error {times out reference event_time} {
-    set before_from [expr {$event_time - 0.5e-6}]
-    set before_to [expr {$event_time - 0.01e-6}]
-    set held_from [expr {$event_time + 0.5e-6}]
-    set held_to [expr {$event_time + 1.0e-6}]
-    if {$held_to > [lindex $times end]} {
-        error "measure: the record ends before $held_to"
-    }
-    set step [expr {[mean $times $out $held_from $held_to] - [mean $times $out $before_from $before_to]}]
-    set reference_step [expr {[mean $times $reference $held_from $held_to] - [mean $times $reference $before_from $before_to]}]
+    set step [held_step $times $out $event_time 0.5e-6 1.0e-6]
+    set reference_step [held_step $times $reference $event_time 0.5e-6 1.0e-6]
     if {$reference_step <= 0} {
         error "measure: the reference holds no positive step"
     }
