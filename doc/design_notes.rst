@@ -1927,3 +1927,39 @@ target of 90 minutes is still missed.
 The CI run of c6f971c, in a fresh temporary folder, took 1127 s of wall time
 and 119 min of CPU. The same benches thus take 109 to 119 min of CPU from
 one run to the next on this machine, with the CPU target missed in each.
+
+Trim gates off the virtual ground
+---------------------------------
+
+Over 21 gas charges at ss_cold_rclow, inl_gas read 1.43% of full scale
+(``signoff sim`` of the inl_gas bench on 7de8b81), against 0.90% from five
+charges. The held step per 5 fC rose from 18.2 to 21.6 mV at mid-range and
+fell again, and the shaper peaked 80 ns before the hold, so its falling edge
+doubled the error.
+
+The shaper alone, driven by a scaled copy of a small event's deconv_out,
+gave the same curve, with st1 and both virtual grounds linear within 0.1%.
+At code 6 the gate that shorts R3's 0.08 segment sat next to the base
+segment, and its node rose from 0.74 V to 1.03 V on a 100 fC event. At ss,
+1.7 V and -20 C a standard transmission gate of W 4 goes from 1.6 kOhm at
+0.75 V to 56 kOhm at 0.95 V, so the segment came back into R3 at large
+swings and the gain grew by about 3.4%. R2's gate on the falling side moved
+the other way and added to it.
+
+Each chain now runs from the virtual ground through the 0.64, 0.08, 0.16
+and 0.32 segments to its base, so both gates that code 6 closes sit at the
+virtual ground. Every trim gate is low-Vt, with the PMOS twice as wide at
+L 0.35, so that a closed gate off the virtual ground at another code still
+conducts: at the same corner it stays under 2.2 kOhm over 0.5 to 1.35 V.
+The new order alone would have put code 3 (ss_cold's trim) into the same
+band, with an 11% gain error between 5 and 100 fC in the shaper alone, and
+low-Vt gates bring that to 0.7%. Gates two and four times wider made it
+worse, because their capacitance on the chain nodes slowed the stages.
+
+At ss_cold_rclow (``signoff sim`` on the schematic with the filter
+extracted) inl_gas now reads 0.42% and inl_si 0.38%, the event gain 3.81
+mV/fC against 3.93, since the expansion no longer lifts the 50 fC event,
+and the smallest phase margin 53.4 deg (shaper first stage) against 55.2.
+The shaper's time constants at tt moved by 0.9%, so model/parameters_tt.txt
+was refreshed. What remains of the INL is the filter's own expansion at
+small charges, which reads as 0.42% at 0 fC.

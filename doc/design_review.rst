@@ -390,3 +390,9 @@ now in the design and the bench or test that covers it.
      - The plots read the four vectors at the decks' event time, and CI
        makes the plots from its own run.
      - CI (make plots-check).
+   * - inl_gas read 1.43% at ss_cold_rclow over 21 charges, because a
+       closed trim gate in R3 lost conduction at large swings.
+     - serious
+     - The gates that code 6 closes sit at the virtual ground, and every
+       trim gate is low-Vt.
+     - inl_gas and inl_si over 21 charges.
