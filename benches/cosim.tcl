@@ -29,7 +29,7 @@ switch -- $bench {
 set image [cosim::compile $root $run_dir]
 puts "$bench: compiled the sequencer's gates into $image"
 foreach name $decks {
-    set deck [cosim::write_deck [file join $root benches $name.sp] [file join $run_dir $name.sp] $map]
+    set deck [measure::write_deck cosim [file join $root benches $name.sp] [file join $run_dir $name.sp] $map]
     puts "$bench: running $name"
     flush stdout
     set start [clock seconds]

@@ -67,22 +67,15 @@ set again [expr {$event + $spacing}]
 lappend runs [write_held again [list $full] [list $event $again]]
 
 # Run two decks at a time, and check that each started from its operating point
-set done {}
-while {[llength $runs] > 0} {
-    set batch [lrange $runs 0 1]
-    set runs [lrange $runs 2 end]
-    puts "inl: running [join [lmap run $batch {file rootname [file tail [lindex $run 0]]}] { and }]"
-    measure::run_ngspice_together inl [lmap run $batch {lindex $run 0}] [lmap run $batch {lindex $run 1}]
-    foreach run $batch {
-        measure::settled_start inl [lindex $run 1]
-        lappend done $run
-    }
+measure::run_pairs inl $runs
+foreach run $runs {
+    measure::settled_start inl [lindex $run 1]
 }
 
 # Held steps against each channel's tracked output before its event, and the drift before it
 set steps {}
 set drifts {}
-foreach run $done {
+foreach run $runs {
     lassign $run deck log data channels
     set names {}
     for {set index 0} {$index < $channels} {incr index} { lappend names out$index }

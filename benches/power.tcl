@@ -11,7 +11,7 @@ set image [cosim::compile $root $run_dir]
 puts "power: compiled the sequencer's gates into $image"
 set logs {}
 foreach name {power power_gates} {
-    set deck [cosim::write_deck [file join $root benches $name.sp] [file join $run_dir $name.sp] $map]
+    set deck [measure::write_deck cosim [file join $root benches $name.sp] [file join $run_dir $name.sp] $map]
     puts "power: running $name"
     flush stdout
     set start [clock seconds]

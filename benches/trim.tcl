@@ -47,15 +47,8 @@ proc write_deck {template name code temperature} {
 
 # Run decks two at a time and return their outputs
 proc run_decks {runs} {
-    set outputs {}
-    while {[llength $runs] > 0} {
-        set batch [lrange $runs 0 1]
-        set runs [lrange $runs 2 end]
-        puts "trim: running [join [lmap run $batch {file rootname [file tail [lindex $run 0]]}] { and }]"
-        measure::run_ngspice_together trim [lmap run $batch {lindex $run 0}] [lmap run $batch {lindex $run 1}]
-        lappend outputs {*}[lmap run $batch {lindex $run 2}]
-    }
-    return $outputs
+    measure::run_pairs trim $runs
+    lmap run $runs {lindex $run 2}
 }
 
 # Peak time of a shaper record after the event, in ns

@@ -115,22 +115,6 @@ test run-error {an error in the log, such as a failed measure, fails} -body {
     file delete -force [file join [temporaryDirectory] cosim_error]
 } -result {1 1}
 
-test deck-placeholders {every placeholder is replaced, and one left over fails} -body {
-    set folder [file join [temporaryDirectory] cosim_deck]
-    file mkdir $folder
-    set handle [open [file join $folder template.sp] w]
-    puts $handle "* deck\n.include @HEADER@\n.include @ROOT@/x.spice"
-    close $handle
-    cosim::write_deck [file join $folder template.sp] [file join $folder deck.sp] {@HEADER@ h.spice @ROOT@ /r}
-    set handle [open [file join $folder deck.sp] r]
-    set text [read $handle]
-    close $handle
-    list $text [catch {cosim::write_deck [file join $folder template.sp] [file join $folder other.sp] {@ROOT@ /r}} message] $message \
-        [catch {cosim::write_deck [file join $folder none.sp] [file join $folder other.sp] {}}]
-} -cleanup {
-    file delete -force [file join [temporaryDirectory] cosim_deck]
-} -result [list "* deck\n.include h.spice\n.include /r/x.spice\n" 1 {cosim: template.sp keeps the placeholder @HEADER@} 1]
-
 test value-garbled {a name that is missing or not a number fails} -body {
     set text "active = -4.3e-4\nempty = \nword = nan"
     list [cosim::value test $text active] [catch {cosim::value test $text empty}] [catch {cosim::value test $text word}] [catch {cosim::value test $text none}]

@@ -439,6 +439,32 @@ test ngspice-together-garbled {a broken or missing deck beside a good one fails}
     file delete {*}$logs
 } -result {1 1 1 1}
 
+test run-pairs-known {three decks run two at a time, and each leaves its own log} -body {
+    set runs {}
+    foreach name {pair_a pair_b pair_c} value {1 2 3} {
+        set deck [makeFile "$name\nv1 a 0 $value\nr1 a 0 1k\n.control\nop\necho va = \$&v(a)\n.endc\n.end" $name.sp]
+        lappend runs [list $deck [file join [temporaryDirectory] $name.log]]
+    }
+    measure::run_pairs test $runs
+    lmap run $runs {
+        set handle [open [lindex $run 1] r]
+        regexp -line {^va = (\S+)} [read $handle] -> value
+        close $handle
+        expr {round($value)}
+    }
+} -cleanup {
+    foreach run $runs { file delete [lindex $run 1] }
+} -result {1 2 3}
+
+test run-pairs-garbled {a broken deck in the second pair fails} -body {
+    set good [makeFile "good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end" pair_good.sp]
+    set broken [makeFile "broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(nonode)\n.endc\n.end" pair_broken.sp]
+    set log [file join [temporaryDirectory] pair.log]
+    catch {measure::run_pairs test [list [list $good $log.1] [list $good $log.2] [list $broken $log.3]]}
+} -cleanup {
+    file delete $log.1 $log.2 $log.3
+} -result 1
+
 # Build a ready line that rises at 2 us, falls at 5 us and rises at 8 us
 proc ready_record {} {
     set times {}

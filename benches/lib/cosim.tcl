@@ -38,23 +38,6 @@ proc cosim::compile {root run_dir} {
     return $target
 }
 
-# Write a deck from its template, with every @KEY@ replaced
-proc cosim::write_deck {template deck map} {
-    if {![file exists $template]} {
-        error "cosim: no template '$template'"
-    }
-    set handle [open $template r]
-    set text [string map $map [read $handle]]
-    close $handle
-    if {[regexp {@[A-Z_]+@} $text missing]} {
-        error "cosim: [file tail $template] keeps the placeholder $missing"
-    }
-    set handle [open $deck w]
-    puts -nonewline $handle $text
-    close $handle
-    return $deck
-}
-
 # Run ngspice on a deck inside its own folder, within a time limit
 # ngspice waits for ever on a d_cosim image that it can't open, so every
 # file in needs must be there first, and the time limit stops any other hang.

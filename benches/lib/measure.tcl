@@ -575,6 +575,18 @@ proc measure::run_ngspice_together {bench decks logs} {
 }
 
 
+# Run decks two at a time, each checked as run_ngspice_together checks it
+#
+# Each run is a list that starts with its deck and its log.
+proc measure::run_pairs {bench runs} {
+    while {[llength $runs] > 0} {
+        set batch [lrange $runs 0 1]
+        set runs [lrange $runs 2 end]
+        puts "$bench: running [join [lmap run $batch {file rootname [file tail [lindex $run 0]]}] { and }]"
+        run_ngspice_together $bench [lmap run $batch {lindex $run 0}] [lmap run $batch {lindex $run 1}]
+    }
+}
+
 # Write a deck from its template, with every @KEY@ of the map replaced
 proc measure::write_deck {bench template deck map} {
     if {![file exists $template]} {

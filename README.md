@@ -167,7 +167,7 @@ Hold at 260 ns after the start of a gas event and at 200 ns after a fast charge 
 | netlist/ | the channel above the cells, its control buffers and estimated wire loads |
 | rtl/ | the wake-up sequencer |
 | flow/ | the OpenROAD flow's configuration, constraints and run script for the sequencer |
-| benches/ | ngspice decks, their Tcl measurements (`benches/post`, `benches/lib`), the stability, start-up and model benches, and the sequencer's testbenches (reset and sequence checks, and the sequencer around the channel model) |
+| benches/ | ngspice decks, their Tcl measurements (`benches/post`, `benches/lib`), the stability, start-up, linearity and model benches, and the sequencer's testbenches (reset and sequence checks, and the sequencer around the channel model) |
 | benches/blocks/ | block benches used while designing each cell, among them the track-and-hold's bench of lag, pedestal and droop (`signoff sim signoff/laidecon.toml trackhold`) |
 | model/ | the channel's real-number SystemVerilog model, its block fits and long records, and the ion-tail fit routine |
 | tools/ | the row summary of `make typ`, the noise breakdown, the crossing corners, the gate netlist's SPICE writer, the datasheet's tables, plots, ENC sweep and pile-up table, and the README's results table |
