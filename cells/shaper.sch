@@ -227,7 +227,7 @@ C {lab_pin.sym} 1360 1170 0 0 {name=l503 lab=tail2}
 C {lab_pin.sym} 1360 1230 0 0 {name=l504 lab=s2b}
 C {lab_pin.sym} 1340 1200 0 0 {name=l505 lab=vss}
 T {matches RD1} 1380 1140 0 0 0.2 0.2 {}
-T {Peaking-time trim: every time-setting resistor is a base of 0.52 and binary segments of 0.08, 0.16, 0.32 and 0.64 of its nominal value (lengths less 0.97 um for the heads), each shorted by a transmission gate while its code bit is 0. Code 6 is nominal. From the virtual ground each chain runs through the 0.64, 0.08, 0.16 and 0.32 segments to its base, so the two gates that code 6 closes carry no swing. The gates are low-Vt, the PMOS twice as wide at its 0.35 um minimum length, because standard devices at 1.7 V and -20 C leave a band near 0.95 V where neither conducts, and a closed gate there adds its resistance to the chain at large swings. Cd and RPZ are never trimmed, so the zero stays at Rpz_eff Cd.} 0 1360 0 0 0.3 0.3 {}
+T {Peaking-time trim: every time-setting resistor is a base of 0.52 and binary segments of 0.08, 0.16, 0.32 and 0.64 of its nominal value (lengths less 0.97 um for the heads), each shorted by a transmission gate while its code bit is 0. Code 6 is nominal. From the virtual ground each chain runs through the 0.64, 0.08, 0.16 and 0.32 segments to its base, so the two gates that code 6 closes carry no swing. The gates are low-Vt (the PMOS at its 0.35 um minimum length), because standard devices at 1.7 V and -20 C leave a band near 0.95 V where neither conducts, and a closed gate there at another code adds its resistance to the chain at large swings. Cd and RPZ are never trimmed, so the zero stays at Rpz_eff Cd.} 0 1360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPI0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1530 0 0 {name=l201 lab=tb0}
 C {lab_pin.sym} 380 1500 0 0 {name=l202 lab=tp_trim0}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 2660 1770 0 0 {name=l268 lab=rsc}
 C {lab_pin.sym} 2620 1800 0 0 {name=l269 lab=tb0}
 C {lab_pin.sym} 2660 1830 0 0 {name=l270 lab=rsd}
 C {lab_pin.sym} 2660 1800 0 0 {name=l271 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 1800 0 0 {name=MPRS0 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 1800 0 0 {name=MPRS0 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2980 1830 0 0 {name=l272 lab=rsc}
 C {lab_pin.sym} 2940 1800 0 0 {name=l273 lab=tq0}
 C {lab_pin.sym} 2980 1770 0 0 {name=l274 lab=rsd}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 1700 1770 0 0 {name=l279 lab=rsb}
 C {lab_pin.sym} 1660 1800 0 0 {name=l280 lab=tb1}
 C {lab_pin.sym} 1700 1830 0 0 {name=l281 lab=rsc}
 C {lab_pin.sym} 1700 1800 0 0 {name=l282 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPRS1 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPRS1 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1830 0 0 {name=l283 lab=rsb}
 C {lab_pin.sym} 1980 1800 0 0 {name=l284 lab=tq1}
 C {lab_pin.sym} 2020 1770 0 0 {name=l285 lab=rsc}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 740 1770 0 0 {name=l290 lab=rsa}
 C {lab_pin.sym} 700 1800 0 0 {name=l291 lab=tb2}
 C {lab_pin.sym} 740 1830 0 0 {name=l292 lab=rsb}
 C {lab_pin.sym} 740 1800 0 0 {name=l293 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1800 0 0 {name=MPRS2 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1800 0 0 {name=MPRS2 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l294 lab=rsa}
 C {lab_pin.sym} 1020 1800 0 0 {name=l295 lab=tq2}
 C {lab_pin.sym} 1060 1770 0 0 {name=l296 lab=rsb}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 3620 1770 0 0 {name=l301 lab=rsd}
 C {lab_pin.sym} 3580 1800 0 0 {name=l302 lab=tb3}
 C {lab_pin.sym} 3620 1830 0 0 {name=l303 lab=vg1}
 C {lab_pin.sym} 3620 1800 0 0 {name=l304 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 1800 0 0 {name=MPRS3 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 1800 0 0 {name=MPRS3 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3940 1830 0 0 {name=l305 lab=rsd}
 C {lab_pin.sym} 3900 1800 0 0 {name=l306 lab=tq3}
 C {lab_pin.sym} 3940 1770 0 0 {name=l307 lab=vg1}
@@ -376,7 +376,7 @@ C {lab_pin.sym} 2660 1970 0 0 {name=l312 lab=r1c}
 C {lab_pin.sym} 2620 2000 0 0 {name=l313 lab=tb0}
 C {lab_pin.sym} 2660 2030 0 0 {name=l314 lab=r1d}
 C {lab_pin.sym} 2660 2000 0 0 {name=l315 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 2000 0 0 {name=MPR10 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 2000 0 0 {name=MPR10 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2980 2030 0 0 {name=l316 lab=r1c}
 C {lab_pin.sym} 2940 2000 0 0 {name=l317 lab=tq0}
 C {lab_pin.sym} 2980 1970 0 0 {name=l318 lab=r1d}
@@ -390,7 +390,7 @@ C {lab_pin.sym} 1700 1970 0 0 {name=l323 lab=r1b}
 C {lab_pin.sym} 1660 2000 0 0 {name=l324 lab=tb1}
 C {lab_pin.sym} 1700 2030 0 0 {name=l325 lab=r1c}
 C {lab_pin.sym} 1700 2000 0 0 {name=l326 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=MPR11 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=MPR11 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2030 0 0 {name=l327 lab=r1b}
 C {lab_pin.sym} 1980 2000 0 0 {name=l328 lab=tq1}
 C {lab_pin.sym} 2020 1970 0 0 {name=l329 lab=r1c}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 740 1970 0 0 {name=l334 lab=r1a}
 C {lab_pin.sym} 700 2000 0 0 {name=l335 lab=tb2}
 C {lab_pin.sym} 740 2030 0 0 {name=l336 lab=r1b}
 C {lab_pin.sym} 740 2000 0 0 {name=l337 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2000 0 0 {name=MPR12 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2000 0 0 {name=MPR12 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2030 0 0 {name=l338 lab=r1a}
 C {lab_pin.sym} 1020 2000 0 0 {name=l339 lab=tq2}
 C {lab_pin.sym} 1060 1970 0 0 {name=l340 lab=r1b}
@@ -418,7 +418,7 @@ C {lab_pin.sym} 3620 1970 0 0 {name=l345 lab=r1d}
 C {lab_pin.sym} 3580 2000 0 0 {name=l346 lab=tb3}
 C {lab_pin.sym} 3620 2030 0 0 {name=l347 lab=vg1}
 C {lab_pin.sym} 3620 2000 0 0 {name=l348 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 2000 0 0 {name=MPR13 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 2000 0 0 {name=MPR13 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3940 2030 0 0 {name=l349 lab=r1d}
 C {lab_pin.sym} 3900 2000 0 0 {name=l350 lab=tq3}
 C {lab_pin.sym} 3940 1970 0 0 {name=l351 lab=vg1}
@@ -433,7 +433,7 @@ C {lab_pin.sym} 2660 2170 0 0 {name=l356 lab=r2c}
 C {lab_pin.sym} 2620 2200 0 0 {name=l357 lab=tb0}
 C {lab_pin.sym} 2660 2230 0 0 {name=l358 lab=r2d}
 C {lab_pin.sym} 2660 2200 0 0 {name=l359 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 2200 0 0 {name=MPR20 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 2200 0 0 {name=MPR20 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2980 2230 0 0 {name=l360 lab=r2c}
 C {lab_pin.sym} 2940 2200 0 0 {name=l361 lab=tq0}
 C {lab_pin.sym} 2980 2170 0 0 {name=l362 lab=r2d}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 1700 2170 0 0 {name=l367 lab=r2b}
 C {lab_pin.sym} 1660 2200 0 0 {name=l368 lab=tb1}
 C {lab_pin.sym} 1700 2230 0 0 {name=l369 lab=r2c}
 C {lab_pin.sym} 1700 2200 0 0 {name=l370 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2200 0 0 {name=MPR21 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2200 0 0 {name=MPR21 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2230 0 0 {name=l371 lab=r2b}
 C {lab_pin.sym} 1980 2200 0 0 {name=l372 lab=tq1}
 C {lab_pin.sym} 2020 2170 0 0 {name=l373 lab=r2c}
@@ -461,7 +461,7 @@ C {lab_pin.sym} 740 2170 0 0 {name=l378 lab=r2a}
 C {lab_pin.sym} 700 2200 0 0 {name=l379 lab=tb2}
 C {lab_pin.sym} 740 2230 0 0 {name=l380 lab=r2b}
 C {lab_pin.sym} 740 2200 0 0 {name=l381 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2200 0 0 {name=MPR22 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2200 0 0 {name=MPR22 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2230 0 0 {name=l382 lab=r2a}
 C {lab_pin.sym} 1020 2200 0 0 {name=l383 lab=tq2}
 C {lab_pin.sym} 1060 2170 0 0 {name=l384 lab=r2b}
@@ -475,7 +475,7 @@ C {lab_pin.sym} 3620 2170 0 0 {name=l389 lab=r2d}
 C {lab_pin.sym} 3580 2200 0 0 {name=l390 lab=tb3}
 C {lab_pin.sym} 3620 2230 0 0 {name=l391 lab=vg2}
 C {lab_pin.sym} 3620 2200 0 0 {name=l392 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 2200 0 0 {name=MPR23 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 2200 0 0 {name=MPR23 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3940 2230 0 0 {name=l393 lab=r2d}
 C {lab_pin.sym} 3900 2200 0 0 {name=l394 lab=tq3}
 C {lab_pin.sym} 3940 2170 0 0 {name=l395 lab=vg2}
@@ -490,7 +490,7 @@ C {lab_pin.sym} 2660 2370 0 0 {name=l400 lab=r3c}
 C {lab_pin.sym} 2620 2400 0 0 {name=l401 lab=tb0}
 C {lab_pin.sym} 2660 2430 0 0 {name=l402 lab=r3d}
 C {lab_pin.sym} 2660 2400 0 0 {name=l403 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 2400 0 0 {name=MPR30 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 2400 0 0 {name=MPR30 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2980 2430 0 0 {name=l404 lab=r3c}
 C {lab_pin.sym} 2940 2400 0 0 {name=l405 lab=tq0}
 C {lab_pin.sym} 2980 2370 0 0 {name=l406 lab=r3d}
@@ -504,7 +504,7 @@ C {lab_pin.sym} 1700 2370 0 0 {name=l411 lab=r3b}
 C {lab_pin.sym} 1660 2400 0 0 {name=l412 lab=tb1}
 C {lab_pin.sym} 1700 2430 0 0 {name=l413 lab=r3c}
 C {lab_pin.sym} 1700 2400 0 0 {name=l414 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2400 0 0 {name=MPR31 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2400 0 0 {name=MPR31 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2430 0 0 {name=l415 lab=r3b}
 C {lab_pin.sym} 1980 2400 0 0 {name=l416 lab=tq1}
 C {lab_pin.sym} 2020 2370 0 0 {name=l417 lab=r3c}
@@ -518,7 +518,7 @@ C {lab_pin.sym} 740 2370 0 0 {name=l422 lab=r3a}
 C {lab_pin.sym} 700 2400 0 0 {name=l423 lab=tb2}
 C {lab_pin.sym} 740 2430 0 0 {name=l424 lab=r3b}
 C {lab_pin.sym} 740 2400 0 0 {name=l425 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2400 0 0 {name=MPR32 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2400 0 0 {name=MPR32 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2430 0 0 {name=l426 lab=r3a}
 C {lab_pin.sym} 1020 2400 0 0 {name=l427 lab=tq2}
 C {lab_pin.sym} 1060 2370 0 0 {name=l428 lab=r3b}
@@ -532,7 +532,7 @@ C {lab_pin.sym} 3620 2370 0 0 {name=l433 lab=r3d}
 C {lab_pin.sym} 3580 2400 0 0 {name=l434 lab=tb3}
 C {lab_pin.sym} 3620 2430 0 0 {name=l435 lab=vg2}
 C {lab_pin.sym} 3620 2400 0 0 {name=l436 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 2400 0 0 {name=MPR33 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 2400 0 0 {name=MPR33 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3940 2430 0 0 {name=l437 lab=r3d}
 C {lab_pin.sym} 3900 2400 0 0 {name=l438 lab=tq3}
 C {lab_pin.sym} 3940 2370 0 0 {name=l439 lab=vg2}

@@ -1948,18 +1948,26 @@ the other way and added to it.
 
 Each chain now runs from the virtual ground through the 0.64, 0.08, 0.16
 and 0.32 segments to its base, so both gates that code 6 closes sit at the
-virtual ground. Every trim gate is low-Vt, with the PMOS twice as wide at
+virtual ground. Every trim gate is low-Vt at its former width, the PMOS at
 L 0.35, so that a closed gate off the virtual ground at another code still
-conducts: at the same corner it stays under 2.2 kOhm over 0.5 to 1.35 V.
-The new order alone would have put code 3 (ss_cold's trim) into the same
-band, with an 11% gain error between 5 and 100 fC in the shaper alone, and
-low-Vt gates bring that to 0.7%. Gates two and four times wider made it
-worse, because their capacitance on the chain nodes slowed the stages.
+conducts: at the same corner a W 4 gate stays under 4.0 kOhm over 0.5 to
+1.35 V. The new order alone would have put code 3 (ss_cold's trim) into the
+same band, with an 11% gain error between 5 and 100 fC in the shaper alone,
+and low-Vt gates bring that to 0.8%. Gates two and four times wider made
+codes 3 and 9 worse, because their capacitance on the chain nodes slowed
+the stages.
+
+The gates' capacitance at the two virtual grounds costs noise. The noise
+bench at ff_hot reads enc_e 1958 e- with these gates, 1940 e- with standard
+gates in the new order, 2003 e- with low-Vt PMOS gates twice as wide, and
+1927 e- before the change.
 
 At ss_cold_rclow (``signoff sim`` on the schematic with the filter
-extracted) inl_gas now reads 0.42% and inl_si 0.38%, the event gain 3.81
-mV/fC against 3.93, since the expansion no longer lifts the 50 fC event,
-and the smallest phase margin 53.4 deg (shaper first stage) against 55.2.
-The shaper's time constants at tt moved by 0.9%, so model/parameters_tt.txt
-was refreshed. What remains of the INL is the filter's own expansion at
-small charges, which reads as 0.42% at 0 fC.
+extracted) inl_gas now reads 0.42%, the event gain 3.79 mV/fC against 3.93,
+since the expansion no longer lifts the 50 fC event, and the smallest phase
+margin 54.4 deg (shaper first stage) against 55.2. That leaves the function
+row 1% above its limit there, and a higher shaper gain is not open, because
+the trim bench's gain at ff_hot and ss_cold_rclow already reads 6.1 to 6.2
+mV/fC against 6.25. The shaper's time constants at tt moved by 0.6%, so
+model/parameters_tt.txt was refreshed. What remains of the INL is the
+filter's own expansion at small charges, which reads as 0.42% at 0 fC.
