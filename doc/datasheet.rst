@@ -175,7 +175,7 @@ sequencer's outputs from the bench.
 
 .. generated run begin
 
-The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 6d33a15, whose last simulation ended 2026-12-24 01:25 UTC (verdict OPEN).
+The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 0e3de8f, whose last simulation ended 2026-12-24 18:17 UTC (verdict OPEN).
 
 .. generated run end
 
@@ -197,7 +197,7 @@ judged at fewer corners says why in the table of conditions.
      - Netlist
      - Status
    * - function_typical
-     - 5.029
+     - 5.019
      - not judged
      - not judged
      - at least 4.5, at most 5.5
@@ -205,39 +205,39 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met
    * - function
-     - 5.029
-     - 4.514
-     - 4.812
+     - 5.019
+     - 4.499
+     - 4.82
      - at least 3.75, at most 6.25
      - mV/fC
      - extracted deconv
      - met
    * - enc
-     - 1618
-     - 1379
-     - 1927
+     - 1643
+     - 1406
+     - 1958
      - at most 1200
      - e- rms
      - extracted deconv
      - missed (pending)
    * - enc_stretch
-     - 1618
-     - 1379
-     - 1927
+     - 1643
+     - 1406
+     - 1958
      - at most 800
      - e- rms
      - extracted deconv
      - missed (stretch)
    * - baseline
-     - 0.2162
-     - 0.631
-     - 0.3329
+     - 0.217
+     - 0.6387
+     - 0.3332
      - at most 2
      - % of peak
      - extracted deconv
      - met
    * - baseline_mismatch
-     - 0.1659 to 0.444 (30 samples)
+     - 0.1661 to 0.4458 (30 samples)
      - not judged
      - not judged
      - at most 2
@@ -245,7 +245,7 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met
    * - baseline_stretch
-     - 0.2162
+     - 0.217
      - not judged
      - not judged
      - at most 1
@@ -253,33 +253,33 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met (stretch)
    * - baseline_bypass
-     - 7.006
-     - 8.253
-     - 5.945
+     - 7.02
+     - 8.261
+     - 5.955
      - no limit
      - % of peak
      - extracted deconv
      - measured (stretch)
    * - inl_gas
-     - 0.2213
-     - 0.6599
-     - 0.2354
+     - 0.154
+     - 0.2347
+     - 0.2637
      - at most 1
      - % of full scale
      - extracted deconv
      - met
    * - inl_si
-     - 0.2472
-     - 0.5691
-     - 0.3683
+     - 0.2566
+     - 0.6284
+     - 0.4027
      - at most 1
      - % of full scale
      - extracted deconv
      - met
    * - gain_ratio
-     - 1.501
-     - 1.607
-     - 1.351
+     - 1.502
+     - 1.606
+     - 1.352
      - no limit
      - none
      - extracted deconv
@@ -293,9 +293,9 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met
    * - wake_baseline
-     - 0.2025
-     - 0.347
-     - 0.1501
+     - 0.2041
+     - 0.3547
+     - 0.1502
      - at most 1
      - % of full scale
      - extracted deconv
@@ -309,7 +309,7 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met
    * - powerdown
-     - 0.04645
+     - 0.04646
      - not judged
      - not judged
      - at most 1
@@ -325,9 +325,9 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - measured (stretch)
    * - stability
-     - 59.11
-     - 61.43
-     - 62.25
+     - 57.65
+     - 60.93
+     - 61.25
      - at least 45
      - deg
      - extracted deconv
@@ -341,9 +341,9 @@ judged at fewer corners says why in the table of conditions.
      - schematic
      - met
    * - model
-     - 0.228
-     - 0.2836
-     - 0.1799
+     - 0.2262
+     - 0.2721
+     - 0.1747
      - at most 0.5
      - % of peak
      - model
@@ -381,57 +381,57 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met
    * - wake_si_tracking
-     - 0.04092
-     - 0.3925
-     - 0.03584
+     - 0.04114
+     - 0.4165
+     - 0.03593
      - at most 1
      - % of full scale
      - extracted deconv
      - met
    * - wake_event
-     - 0.06278
-     - -0.2254
-     - 0.07518
+     - 0.06394
+     - -0.2285
+     - 0.07578
      - at least -2, at most 2
      - %
      - extracted deconv
      - met
    * - range_to_gas
-     - 0.03635
-     - -0.2163
-     - 0.1893
+     - 0.03558
+     - -0.2045
+     - 0.1882
      - at least -2, at most 2
      - %
      - extracted deconv
      - met
    * - range_to_si
-     - 0.04453
-     - 0.1409
-     - 0.06201
+     - 0.04529
+     - 0.1509
+     - 0.06224
      - at most 1
      - % of full scale
      - extracted deconv
      - met
    * - pz_tail_10
-     - 0.07643
-     - 0.0124
-     - 0.1173
+     - 0.07652
+     - 0.01242
+     - 0.1174
      - at least -0.5, at most 0.5
      - % of peak
      - extracted deconv
      - met
    * - pz_tail_50
-     - 0.06543
-     - -0.02488
-     - 0.1001
+     - 0.06576
+     - -0.02533
+     - 0.1003
      - at least -0.5, at most 0.5
      - % of peak
      - extracted deconv
      - met
    * - pz_tail_100
-     - 0.06395
-     - -0.03914
-     - 0.09557
+     - 0.06436
+     - -0.04008
+     - 0.09588
      - at least -0.5, at most 0.5
      - % of peak
      - extracted deconv
@@ -453,17 +453,17 @@ judged at fewer corners says why in the table of conditions.
      - logic
      - met
    * - drift
-     - 0.01362
-     - 0.01926
-     - 0.01484
+     - 0.01366
+     - 0.0193
+     - 0.01486
      - at least -0.1, at most 0.1
      - % of full scale
      - extracted deconv
      - met
    * - function_mismatch
      - not judged
-     - 4.302 to 4.662 (30 samples)
-     - 4.735 to 4.927 (30 samples)
+     - 4.329 to 4.608 (30 samples)
+     - 4.746 to 4.927 (30 samples)
      - at least 3.75, at most 6.25
      - mV/fC
      - extracted deconv
@@ -485,65 +485,65 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met
    * - range_event
-     - -0.01556
-     - -0.05838
-     - 0.08957
+     - -0.01589
+     - -0.06168
+     - 0.08936
      - at least -2, at most 2
      - %
      - extracted deconv
      - met
    * - range_tracking
-     - 0.01591
-     - 0.09816
-     - 0.05823
+     - 0.01593
+     - 0.106
+     - 0.05877
      - at most 1
      - % of full scale
      - extracted deconv
      - met
    * - enc_fast
-     - 644.8
-     - 576.3
-     - 731.6
+     - 654.4
+     - 585.9
+     - 743.4
      - no limit
      - e- rms
      - extracted deconv
      - measured (stretch)
    * - trim_peak
      - 260
-     - 254
-     - 266
+     - 252
+     - 265
      - at least 240, at most 280
      - ns
      - extracted deconv
      - met
    * - trim_peak_other
-     - 269
-     - 266
-     - 247
+     - 270
+     - 265
+     - 246
      - at least 240, at most 280
      - ns
      - extracted deconv
      - met
    * - trim_gain
-     - 5.137
-     - 4.281
-     - 5.915
+     - 5.138
+     - 4.349
+     - 6.02
      - at least 3.75, at most 6.25
      - mV/fC
      - extracted deconv
      - met
    * - trim_baseline
-     - 0.2439
-     - 0.5613
-     - 0.4494
+     - 0.2441
+     - 0.5554
+     - 0.4426
      - at most 2
      - % of peak
      - extracted deconv
      - met
    * - trim_pz
-     - 0.08038
-     - -0.03178
-     - 0.1644
+     - 0.08044
+     - -0.03141
+     - 0.161
      - at least -0.5, at most 0.5
      - % of peak
      - extracted deconv
@@ -551,7 +551,7 @@ judged at fewer corners says why in the table of conditions.
    * - inl_si_low_supply
      - not judged
      - not judged
-     - 0.5874 (vdd=1.7)
+     - 0.4879 (vdd=1.7)
      - at most 1
      - % of full scale
      - extracted deconv
@@ -559,7 +559,7 @@ judged at fewer corners says why in the table of conditions.
    * - inl_gas_low_supply
      - not judged
      - not judged
-     - 0.2811 (vdd=1.7)
+     - 0.3405 (vdd=1.7)
      - at most 1
      - % of full scale
      - extracted deconv
@@ -727,44 +727,44 @@ The benches print further figures that no row judges.
      - Netlist
    * - Gas event peaking time, nominal code
      - 249
-     - 301
+     - 297
      - 210
      - ns
      - extracted deconv
    * - Solid-state gain, 100 fC, hold at 200 ns
-     - 3.352
-     - 2.809
-     - 3.562
+     - 3.341
+     - 2.802
+     - 3.565
      - mV/fC
      - extracted deconv
    * - Gas-range full scale, 0 to 100 fC
-     - 508.5
-     - 463.1
-     - 486
+     - 505.1
+     - 453.5
+     - 486.3
      - mV
      - extracted deconv
    * - Solid-state full scale, 0 to 200 fC
-     - 679.2
-     - 575.6
-     - 725.5
+     - 675.8
+     - 571.6
+     - 724.5
      - mV
      - extracted deconv
    * - Baseline 1 us after the peak, filter on
-     - -0.1607
-     - -0.631
-     - 0.2787
+     - -0.1614
+     - -0.6387
+     - 0.2786
      - % of peak
      - extracted deconv
    * - Baseline 1 us after the peak, filter bypassed
-     - 7.006
-     - 8.253
-     - 5.945
+     - 7.02
+     - 8.261
+     - 5.955
      - % of peak
      - extracted deconv
    * - Output noise, track mode
-     - 1308
-     - 1041
-     - 1655
+     - 1326
+     - 1051
+     - 1680
      - uV rms
      - extracted deconv
    * - Reference current
@@ -781,13 +781,13 @@ Peaking time and range gain
 
 .. generated peaking begin
 
-At the nominal code a gas event's shaper output peaks 249 ns after the event at tt, from 210 ns at ff_hot to 301 ns at ss_cold (trim bench, tracking channel).
+At the nominal code a gas event's shaper output peaks 249 ns after the event at tt, from 210 ns at ff_hot to 297 ns at ss_cold (trim bench, tracking channel).
 
 .. generated peaking end
 
 .. generated gain_ratio begin
 
-Before any trim, the gas range's gain is 1.501 times the solid-state range's at tt, from 1.351 at ff_hot to 1.607 at ss_cold (event bench, each range held at its own peaking time).
+Before any trim, the gas range's gain is 1.502 times the solid-state range's at tt, from 1.352 at ff_hot to 1.606 at ss_cold (event bench, each range held at its own peaking time).
 
 .. generated gain_ratio end
 
@@ -821,27 +821,27 @@ simulated.
      - enc_e share (e-)
      - enc_fast_e share (e-)
    * - csa
-     - 1001
-     - 1235
-     - 489
+     - 1003
+     - 1240
+     - 490
    * - shaper
-     - 721
-     - 889
-     - 352
+     - 744
+     - 919
+     - 364
    * - bias
-     - 332
-     - 409
-     - 162
+     - 344
+     - 425
+     - 168
    * - deconv
      - 317
-     - 391
+     - 392
      - 155
    * - trackhold
-     - 89
+     - 88
      - 109
      - 43
 
-The blocks add in quadrature to 1319 uV rms, which is 1627 e- of enc_e and 644 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 6d33a15, run 2026-12-24 01:31 UTC on the schematic netlist.
+The blocks add in quadrature to 1337 uV rms, which is 1652 e- of enc_e and 653 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 0e3de8f, run 2026-12-24 18:31 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
@@ -872,7 +872,7 @@ Typical curves
 
 .. generated plots begin
 
-The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 6d33a15, whose last simulation ended 2026-12-24 01:25 UTC (verdict OPEN).
+The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 0e3de8f, whose last simulation ended 2026-12-24 18:17 UTC (verdict OPEN).
 
 .. figure:: event_gas.png
    :width: 90%
@@ -892,7 +892,7 @@ The plots come from ``signoff run signoff/laidecon.toml`` on the sources of comm
 .. figure:: inl.png
    :width: 90%
 
-   Held output against the best line through the charges of each range, in percent of full scale, at every corner (inl_gas and inl_si benches). The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first. Netlist: extracted deconv.
+   Held step of each of 21 charges evenly spread over each range against the least-squares line through them, in percent of full scale, at every corner (inl_gas and inl_si benches). Each step is read against the channel's tracked output before its event. The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first. Netlist: extracted deconv.
 
 .. figure:: noise_density.png
    :width: 90%
@@ -975,7 +975,7 @@ in the run above.
      - In this run
    * - enc
      - ``noise.enc_e``
-     - 1927 e- rms at ff_hot
+     - 1958 e- rms at ff_hot
 
 .. generated open end
 
@@ -989,9 +989,11 @@ The pending list holds these entries in all:
    * - Key
      - Reason
    * - ``laidecon:spec:enc``
-     - 1379 to 1927 e- (ss_cold to ff_hot, 1618 at tt, 1507 at ss_cold_rclow; CI run of c6f971c) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, and the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%
+     - 1406 to 1958 e- (ss_cold to ff_hot, 1643 at tt, 1549 at ss_cold_rclow; CI run of 0e3de8f) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%, and the low-Vt trim gates that keep inl_gas met at ss_cold_rclow add 1.6 to 2.8%
    * - ``ci_cpu``
-     - CI on a clean clone took 119 min of CPU against 90 (1127 s of wall time on 8 cores, CI run of c6f971c; 109 min in the CI run of c301d2e); in the CI run of 7d5d6ed the 120 mismatch runs of event and csa_margin took 27 min, and inl_gas, range and power 35 min
+     - CI on a clean clone took 252 min of CPU against 90 (CI run of 0e3de8f, 8 cores); on this machine the event bench at tt takes 31 to 34 s of CPU at 8869ee1 and at 5e5f14d alike, against 13.8 s a run in the CI run of 7d5d6ed, so most of the rise from the 119 min of the CI run of c6f971c is the machine; the 120 mismatch runs of event and csa_margin and the inl, trim, range and power benches take most of it
+   * - ``ci_wall``
+     - CI on a clean clone took 2188 s of wall time against 20 minutes on 8 cores (CI run of 0e3de8f), on the slower machine of the ci_cpu row; the CI run of c6f971c took 1127 s there
    * - ``typ_time``
      - make typ on a fresh clone took 439 s of wall time and 37 min of CPU on 7 jobs (commit 7d5d6ed) against 5 minutes: the flow and the netlists take about 100 s, and the power bench's run of the sequencer's gates as transistors holds the benches at 317 s
    * - ``csa:spec:function``

@@ -1971,3 +1971,13 @@ the trim bench's gain at ff_hot and ss_cold_rclow already reads 6.1 to 6.2
 mV/fC against 6.25. The shaper's time constants at tt moved by 0.6%, so
 model/parameters_tt.txt was refreshed. What remains of the INL is the
 filter's own expansion at small charges, which reads as 0.42% at 0 fC.
+
+In the CI run of 0e3de8f, enc_e reads 1643, 1406, 1958 and 1549 e- at tt,
+ss_cold, ff_hot and ss_cold_rclow, 1.6 to 2.8% above the CI run of c6f971c,
+inl_gas 0.15 to 0.42% and inl_si 0.26 to 0.63% over 21 charges. That run
+took 2188 s of wall time and 252 min of CPU against 1127 s and 119 min for
+c6f971c. On the machine that ran it, the event bench at tt takes 31 to 34 s
+of CPU at 8869ee1 and at 5e5f14d alike, against 13.8 s a run in the CI run
+of 7d5d6ed, so most of that rise is the machine. The new linearity benches
+take about 5 min of CPU at one corner there, against 5.5 min for the
+five-channel decks.

@@ -22,61 +22,61 @@ Configuration `laidecon`:
 
 | Row | Status | Figure |
 |---|---|---|
-| function_typical | pass | 5.0291 mV/fC (at least 4.5, at most 5.5) at tt |
-| function | pass | 3.93108 mV/fC (at least 3.75, at most 6.25) at ss_cold_rclow; 4 values from 3.9311 to 5.0291 |
-| enc | fail | 1926.74 e- rms (at most 1200) at ff_hot; 4 values from 1378.9 to 1926.7, 4 outside |
-| baseline | pass | 0.631 % of peak (at most 2) at ss_cold; 4 values from 0.21621 to 0.631 |
-| baseline_mismatch | pass | 0.444043 % of peak (at most 2) at tt sample 28; 30 values from 0.16586 to 0.44404 |
-| inl_gas | pass | 0.90031 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.22133 to 0.90031 |
-| inl_si | pass | 0.866409 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.24725 to 0.86641 |
+| function_typical | pass | 5.0191 mV/fC (at least 4.5, at most 5.5) at tt |
+| function | pass | 3.78964 mV/fC (at least 3.75, at most 6.25) at ss_cold_rclow; 4 values from 3.7896 to 5.0191 |
+| enc | fail | 1958.21 e- rms (at most 1200) at ff_hot; 4 values from 1406.1 to 1958.2, 4 outside |
+| baseline | pass | 0.638671 % of peak (at most 2) at ss_cold; 4 values from 0.21696 to 0.63867 |
+| baseline_mismatch | pass | 0.445773 % of peak (at most 2) at tt sample 28; 30 values from 0.16609 to 0.44577 |
+| inl_gas | pass | 0.42484 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.15396 to 0.42484 |
+| inl_si | pass | 0.628362 % of full scale (at most 1) at ss_cold; 4 values from 0.2566 to 0.62836 |
 | wake | pass | 15.26 us (at most 25) at tt; 4 values from 15.26 to 15.26 |
-| wake_baseline | pass | 0.38811 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.15011 to 0.38811 |
+| wake_baseline | pass | 0.412523 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.15022 to 0.41252 |
 | active_power | pass | 0.788527 mW (at most 0.8) at tt |
-| powerdown | pass | 0.046453 uA (at most 1) at tt |
-| stability | pass | 55.1587 deg (at least 45) at ss_cold_rclow; 4 values from 55.159 to 62.245 |
+| powerdown | pass | 0.0464561 uA (at most 1) at tt |
+| stability | pass | 54.3797 deg (at least 45) at ss_cold_rclow; 4 values from 54.38 to 61.25 |
 | startup | pass | 1 (at least 0.95, at most 1.05) at tt; 4 values from 1 to 1 |
-| model | pass | 0.296174 % of peak (at most 0.5) at ss_cold_rclow; 4 values from 0.17993 to 0.29617 |
+| model | pass | 0.289975 % of peak (at most 0.5) at ss_cold_rclow; 4 values from 0.17471 to 0.28997 |
 | logic_bench | pass | 0 (at most 0) at tt |
 | logic_slack | pass | 0.1669 ns (at least 0) at tt |
 | logic_violations | pass | 0 (at most 0) at tt |
 | wake_si | pass | 15.26 us (at most 25) at tt; 4 values from 15.26 to 15.26 |
-| wake_si_tracking | pass | 0.392451 % of full scale (at most 1) at ss_cold; 4 values from 0.035845 to 0.39245 |
-| wake_event | pass | -0.22538 % (at least -2, at most 2) at ss_cold; 4 values from -0.22538 to 0.21053 |
-| range_to_gas | pass | -0.216336 % (at least -2, at most 2) at ss_cold; 4 values from -0.21634 to 0.18931 |
-| range_to_si | pass | 0.140895 % of full scale (at most 1) at ss_cold; 4 values from 0.044531 to 0.14089 |
-| pz_tail_10 | pass | 0.117277 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from 0.012112 to 0.11728 |
-| pz_tail_50 | pass | 0.100127 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.059623 to 0.10013 |
-| pz_tail_100 | pass | 0.0955711 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.039145 to 0.095571 |
+| wake_si_tracking | pass | 0.416478 % of full scale (at most 1) at ss_cold; 4 values from 0.035927 to 0.41648 |
+| wake_event | pass | -0.228503 % (at least -2, at most 2) at ss_cold; 4 values from -0.2285 to 0.22441 |
+| range_to_gas | pass | -0.204481 % (at least -2, at most 2) at ss_cold; 4 values from -0.20448 to 0.18825 |
+| range_to_si | pass | 0.15091 % of full scale (at most 1) at ss_cold; 4 values from 0.04529 to 0.15091 |
+| pz_tail_10 | pass | 0.117389 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from 0.012143 to 0.11739 |
+| pz_tail_50 | pass | 0.100335 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.061326 to 0.10033 |
+| pz_tail_100 | pass | 0.0958796 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.040075 to 0.09588 |
 | model_parameters | pass | 0 % (at most 1) at tt |
 | logic_gates | pass | 0 failures (at most 0) at tt |
-| drift | pass | 0.0192562 % of full scale (at least -0.1, at most 0.1) at ss_cold; 4 values from -0.0025213 to 0.019256 |
-| function_mismatch | pass | 4.30245 mV/fC (at least 3.75, at most 6.25) at ss_cold sample 29; 60 values from 4.3025 to 4.9268 |
+| drift | pass | 0.0192971 % of full scale (at least -0.1, at most 0.1) at ss_cold; 4 values from -0.0025303 to 0.019297 |
+| function_mismatch | pass | 4.32916 mV/fC (at least 3.75, at most 6.25) at ss_cold sample 29; 60 values from 4.3292 to 4.9271 |
 | csa_dc_margin | pass | 89.4971 mV (at least 50) at ss_cold sample 4; 60 values from 89.497 to 136.25 |
 | csa_swing_margin | pass | 99.2793 mV (at least 50) at ss_cold; 4 values from 99.279 to 115.95 |
-| range_event | pass | 0.0895699 % (at least -2, at most 2) at ff_hot; 4 values from -0.058376 to 0.08957 |
-| range_tracking | pass | 0.0981584 % of full scale (at most 1) at ss_cold; 4 values from 0.015912 to 0.098158 |
-| trim_peak | pass | 249 ns (at least 240, at most 280) at ss_cold_rclow; 4 values from 249 to 266 |
-| trim_peak_other | pass | 247 ns (at least 240, at most 280) at ff_hot; 4 values from 247 to 269 |
-| trim_gain | pass | 6.02841 mV/fC (at least 3.75, at most 6.25) at ss_cold_rclow; 4 values from 4.2808 to 6.0284 |
-| trim_baseline | pass | 0.561257 % of peak (at most 2) at ss_cold; 4 values from 0.24387 to 0.56126 |
-| trim_pz | pass | 0.164365 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.031783 to 0.16437 |
-| inl_si_low_supply | pass | 0.58737 % of full scale (at most 1) at ff_hot vdd=1.7 |
-| inl_gas_low_supply | pass | 0.281073 % of full scale (at most 1) at ff_hot vdd=1.7 |
+| range_event | pass | 0.0893608 % (at least -2, at most 2) at ff_hot; 4 values from -0.061679 to 0.089361 |
+| range_tracking | pass | 0.106024 % of full scale (at most 1) at ss_cold; 4 values from 0.015932 to 0.10602 |
+| trim_peak | pass | 249 ns (at least 240, at most 280) at ss_cold_rclow; 4 values from 249 to 265 |
+| trim_peak_other | pass | 246 ns (at least 240, at most 280) at ff_hot; 4 values from 246 to 270 |
+| trim_gain | pass | 6.03072 mV/fC (at least 3.75, at most 6.25) at ss_cold_rclow; 4 values from 4.349 to 6.0307 |
+| trim_baseline | pass | 0.555419 % of peak (at most 2) at ss_cold; 4 values from 0.24406 to 0.55542 |
+| trim_pz | pass | 0.161028 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from -0.031406 to 0.16103 |
+| inl_si_low_supply | pass | 0.487927 % of full scale (at most 1) at ff_hot vdd=1.7 |
+| inl_gas_low_supply | pass | 0.340522 % of full scale (at most 1) at ff_hot vdd=1.7 |
 
 | Stretch or reported row | Figure |
 |---|---|
-| enc_stretch | missed on the schematic: 1926.74 e- rms (at most 800) at ff_hot; 4 values from 1378.9 to 1926.7, 4 outside |
-| baseline_stretch | met on the schematic: 0.216211 % of peak (at most 1) at tt |
-| baseline_bypass | measured on the schematic: 7.00608 % of peak (no limit) at tt; 4 values from 5.0861 to 8.2532 |
-| gain_ratio | measured on the schematic: 1.50055 (no limit) at tt; 4 values from 1.2734 to 1.6069 |
-| powerdown_hot | measured on the schematic: 0.122534 uA (no limit) at tt temp=85 |
-| enc_fast | measured on the schematic: 644.791 e- rms (no limit) at tt; 4 values from 551 to 731.63 |
+| enc_stretch | missed on the schematic: 1958.21 e- rms (at most 800) at ff_hot; 4 values from 1406.1 to 1958.2, 4 outside |
+| baseline_stretch | met on the schematic: 0.216956 % of peak (at most 1) at tt |
+| baseline_bypass | measured on the schematic: 7.01959 % of peak (no limit) at tt; 4 values from 5.1247 to 8.2615 |
+| gain_ratio | measured on the schematic: 1.50211 (no limit) at tt; 4 values from 1.3027 to 1.6058 |
+| powerdown_hot | measured on the schematic: 0.122493 uA (no limit) at tt temp=85 |
+| enc_fast | measured on the schematic: 654.385 e- rms (no limit) at tt; 4 values from 565.72 to 743.43 |
 
 Configuration `deconv`:
 
 | Row | Status | Figure |
 |---|---|---|
-| baseline | pass | 0.631 % of peak (at most 2) at ss_cold; 3 values from 0.21621 to 0.631 |
+| baseline | pass | 0.638671 % of peak (at most 2) at ss_cold; 3 values from 0.21696 to 0.63867 |
 | corners | pass | tt, ss_cold, ff_hot |
 
 | Configuration | Check | Status |
@@ -102,7 +102,7 @@ Configuration `deconv`:
 
 Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit c6f971c in a fresh temporary folder on 2026-12-24, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them (229 passed, 0 failed), then `make plots-check` on the same run. With no shared folder beside the clone, signoff's lock check was not applicable there. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 1127 s of wall time and 118 min 41 s of CPU time (116 min 20 s user, 2 min 22 s system) on 8 cores, so it meets the 20-minute wall-time target and misses the 90-minute CPU target. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
+Run: `bash .ci/run` on a clean clone of commit 0e3de8f in a fresh temporary folder on 2026-12-24, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them (235 passed, 0 failed), then `make plots-check` on the same run. With no shared folder beside the clone, signoff's lock check was not applicable there. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 2188 s of wall time and 252 min of CPU time (249 min user, 3 min system) on 8 cores, so it misses the 20-minute wall-time target and the 90-minute CPU target, both listed in signoff/pending. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
 <!-- results end -->
 
 ## Set-up
