@@ -99,9 +99,7 @@ lappend charges $full
 lappend steps $again_step
 
 # Fit a line, and take full scale as its swing over the charge range
-lassign [measure::inl $charges $steps 1.0] unused slope intercept
-set full_scale [expr {abs($slope)*$full}]
-lassign [measure::inl $charges $steps $full_scale] percent
+lassign [measure::inl_over_range $charges $steps] percent slope full_scale
 measure::figure inl_pct $percent
 measure::figure gain_mv_fc [expr {1e3*$slope}]
 measure::figure full_scale_mv [expr {1e3*$full_scale}]

@@ -14,20 +14,11 @@ set event_time 40e-6
 # Write a deck from its template and run it
 proc run_deck {name substitutions} {
     global root run_dir header netlist vdd
-    set handle [open [file join $root benches model $name.sp] r]
-    set template [read $handle]
-    close $handle
     set map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VDD@ $vdd]
     foreach {key value} $substitutions {
         lappend map @$key@ $value
     }
-    set deck [file join $run_dir $name.sp]
-    set handle [open $deck w]
-    puts $handle [string map $map $template]
-    close $handle
-    if {[regexp {@[A-Z_]+@} [string map $map $template] missing]} {
-        error "model: deck $name keeps the placeholder $missing"
-    }
+    set deck [measure::write_deck model [file join $root benches model $name.sp] [file join $run_dir $name.sp] $map]
     puts "model: running $name"
     return [measure::run_ngspice model $deck [file join $run_dir $name.log]]
 }

@@ -22,9 +22,6 @@ if {abs($temp - $cold) < 1} {
 # Write a deck from its template, returning its deck, log and output
 proc write_deck {template name code temperature} {
     global root run_dir header netlist
-    set handle [open [file join $root benches trim $template.sp] r]
-    set text [read $handle]
-    close $handle
     set bits {}
     for {set bit 0} {$bit < 4} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
@@ -33,14 +30,7 @@ proc write_deck {template name code temperature} {
     set output [file join $run_dir $name.txt]
     set map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @TRIM@ [join $bits \n] \
         @TEMP@ $temperature @OUTPUT@ $output]
-    set text [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $text missing]} {
-        error "trim: deck $template keeps the placeholder $missing"
-    }
-    set deck [file join $run_dir $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
+    set deck [measure::write_deck trim [file join $root benches trim $template.sp] [file join $run_dir $name.sp] $map]
     file delete $output
     list $deck [file join $run_dir $name.log] $output
 }

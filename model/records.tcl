@@ -64,9 +64,7 @@ if {$kind eq "inl"} {
         lappend held [measure::mean $times $values [expr {$hold_rise + 0.14e-6}] [expr {$hold_rise + 0.34e-6}]]
         if {$i % 10 == 0} { puts "records: $setting charge [expr {$charge*1e15}] fC held [lindex $held end] V" }
     }
-    lassign [measure::inl $charges $held 1.0] unused slope
-    set full_scale [expr {abs($slope)*[lindex $charges end]}]
-    lassign [measure::inl $charges $held $full_scale] percent
+    lassign [measure::inl_over_range $charges $held] percent slope full_scale
     measure::figure inl_pct $percent
     measure::figure gain_mv_fc [expr {1e3*$slope}]
     measure::figure full_scale_mv [expr {1e3*$full_scale}]

@@ -534,6 +534,21 @@ test held-step-garbled {an empty window, a record that starts too late or ends t
     list [catch {measure::held_step $times $out 4e-6 0.6e-6 0.4e-6}] [catch {measure::held_step $times $out 0.3e-6 0.4e-6 0.6e-6}] [catch {measure::held_step $times $out 4e-6 0.4e-6 2.5e-6}]
 } -result {1 1 1}
 
+test inl-over-range-known {one point 1 mV off a line of 1 mV per fC over 0 to 100 fC reads 0.8% of its full scale} -body {
+    lassign [measure::inl_over_range {0 25 50 75 100} {0.300 0.325 0.351 0.375 0.400}] percent slope full_scale
+    list [near $percent 0.8 1e-9] [near $slope 0.001 1e-9] [near $full_scale 0.1 1e-9]
+} -result {1 1 1}
+
+test inl-over-range-order {a falling output and inputs in another order give the same figure} -body {
+    set one [lindex [measure::inl_over_range {0 25 50 75 100} {0.400 0.375 0.349 0.325 0.300}] 0]
+    lassign [measure::inl_over_range {100 0 50 25 75} {0.300 0.400 0.349 0.375 0.325}] two slope full_scale
+    list [near $one 0.8 1e-9] [near $two 0.8 1e-9] [expr {$slope < 0}] [near $full_scale 0.1 1e-9]
+} -result {1 1 1 1}
+
+test inl-over-range-garbled {a flat output, too few points or a value that is not a number fails} -body {
+    list [catch {measure::inl_over_range {0 50 100} {0.3 0.3 0.3}}] [catch {measure::inl_over_range {0 100} {0.3 0.4}}] [catch {measure::inl_over_range {0 50 100} {0.3 x 0.4}}]
+} -result {1 1 1}
+
 test write-deck-known {every key of the map is replaced in the written deck} -setup {
     set folder [file join [tcltest::temporaryDirectory] write_deck]
     file mkdir $folder

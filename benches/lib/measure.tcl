@@ -146,6 +146,21 @@ proc measure::inl {inputs outputs full_scale} {
     list [expr {100.0*$worst/$full_scale}] $slope $intercept
 }
 
+# Integral nonlinearity over a range of inputs, with full scale taken as the
+# least-squares line's swing over that range
+#
+# Returns the largest deviation in percent of full scale, the slope and the
+# full scale.
+proc measure::inl_over_range {inputs outputs} {
+    lassign [inl $inputs $outputs 1.0] unused slope
+    set sorted [lsort -real $inputs]
+    set full_scale [expr {abs($slope)*([lindex $sorted end] - [lindex $sorted 0])}]
+    if {$full_scale == 0} {
+        error "measure: the outputs do not change over the inputs"
+    }
+    list [lindex [inl $inputs $outputs $full_scale] 0] $slope $full_scale
+}
+
 # Straight line through points by least squares
 #
 # Returns the slope, the intercept and the largest deviation from the line.
