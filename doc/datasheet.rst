@@ -175,7 +175,7 @@ sequencer's outputs from the bench.
 
 .. generated run begin
 
-The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 0e3de8f, whose last simulation ended 2026-12-24 18:17 UTC (verdict OPEN).
+The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit fc36957, whose last simulation ended 2026-12-24 19:44 UTC (verdict OPEN).
 
 .. generated run end
 
@@ -841,7 +841,7 @@ simulated.
      - 109
      - 43
 
-The blocks add in quadrature to 1337 uV rms, which is 1652 e- of enc_e and 653 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 0e3de8f, run 2026-12-24 18:31 UTC on the schematic netlist.
+The blocks add in quadrature to 1337 uV rms, which is 1652 e- of enc_e and 653 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit fc36957, run 2026-12-24 19:57 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
@@ -872,7 +872,7 @@ Typical curves
 
 .. generated plots begin
 
-The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 0e3de8f, whose last simulation ended 2026-12-24 18:17 UTC (verdict OPEN).
+The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit fc36957, whose last simulation ended 2026-12-24 19:44 UTC (verdict OPEN).
 
 .. figure:: event_gas.png
    :width: 90%
@@ -989,11 +989,11 @@ The pending list holds these entries in all:
    * - Key
      - Reason
    * - ``laidecon:spec:enc``
-     - 1406 to 1958 e- (ss_cold to ff_hot, 1643 at tt, 1549 at ss_cold_rclow; CI run of 0e3de8f) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%, and the low-Vt trim gates that keep inl_gas met at ss_cold_rclow add 1.6 to 2.8%
+     - 1406 to 1958 e- (ss_cold to ff_hot, 1643 at tt, 1549 at ss_cold_rclow; CI runs of 0e3de8f and fc36957) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%, and the low-Vt trim gates that keep inl_gas met at ss_cold_rclow add 1.6 to 2.8%
    * - ``ci_cpu``
-     - CI on a clean clone took 252 min of CPU against 90 (CI run of 0e3de8f, 8 cores); on this machine the event bench at tt takes 31 to 34 s of CPU at 8869ee1 and at 5e5f14d alike, against 13.8 s a run in the CI run of 7d5d6ed, so most of the rise from the 119 min of the CI run of c6f971c is the machine; the 120 mismatch runs of event and csa_margin and the inl, trim, range and power benches take most of it
+     - CI on a clean clone took 334 min of CPU against 90 (CI run of fc36957, 8 cores; 252 min for the same benches in the CI run of 0e3de8f); on this machine the event bench at tt takes 31 to 34 s of CPU at 8869ee1 and at 5e5f14d alike, against 13.8 s a run in the CI run of 7d5d6ed, so most of the rise from the 119 min of the CI run of c6f971c is the machine; the 120 mismatch runs of event and csa_margin and the inl, trim, range and power benches take most of it
    * - ``ci_wall``
-     - CI on a clean clone took 2188 s of wall time against 20 minutes on 8 cores (CI run of 0e3de8f), on the slower machine of the ci_cpu row; the CI run of c6f971c took 1127 s there
+     - CI on a clean clone took 2823 s of wall time against 20 minutes on 8 cores (CI run of fc36957; 2188 s for 0e3de8f), on the slower machine of the ci_cpu row; the CI run of c6f971c took 1127 s there
    * - ``typ_time``
      - make typ on a fresh clone took 439 s of wall time and 37 min of CPU on 7 jobs (commit 7d5d6ed) against 5 minutes: the flow and the netlists take about 100 s, and the power bench's run of the sequencer's gates as transistors holds the benches at 317 s
    * - ``csa:spec:function``

@@ -1981,3 +1981,7 @@ of CPU at 8869ee1 and at 5e5f14d alike, against 13.8 s a run in the CI run
 of 7d5d6ed, so most of that rise is the machine. The new linearity benches
 take about 5 min of CPU at one corner there, against 5.5 min for the
 five-channel decks.
+The CI run of fc36957, which changes only how the benches write their decks
+and compute the INL figure, gave the same figures in 2823 s of wall time and
+334 min of CPU on the same machine, so its run time varies by about a third
+from one run to the next.

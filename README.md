@@ -102,7 +102,7 @@ Configuration `deconv`:
 
 Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit 0e3de8f in a fresh temporary folder on 2026-12-24, with `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them (235 passed, 0 failed), then `make plots-check` on the same run. With no shared folder beside the clone, signoff's lock check was not applicable there. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 2188 s of wall time and 252 min of CPU time (249 min user, 3 min system) on 8 cores, so it misses the 20-minute wall-time target and the 90-minute CPU target, both listed in signoff/pending. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
+Run: `bash .ci/run` on a clean clone of commit fc36957 in a fresh temporary folder on 2026-12-24, with an empty HOME, running `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them (238 passed, 0 failed), then `make plots-check` on the same run. With no shared folder beside the clone, signoff's lock check was not applicable there. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 2823 s of wall time and 334 min of CPU time (330 min user, 4 min system) on 8 cores, so it misses the 20-minute wall-time target and the 90-minute CPU target, both listed in signoff/pending. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
 <!-- results end -->
 
 ## Set-up
