@@ -56,7 +56,10 @@ Ports
      - high holds the output, low tracks
    * - clk
      - in
-     - 10 MHz, needed only while the channel wakes or changes range
+     - 10 MHz, needed only while the channel wakes or changes range. Stop
+       ``clk`` while ``en`` is low. The power-down current (powerdown) is
+       with ``clk`` stopped, and with ``clk`` running at 10 MHz it exceeds
+       the 1 uA limit.
    * - en
      - in
      - high active, low power-down
@@ -103,11 +106,16 @@ Operation
 ---------
 
 Keep ``en`` low while vdd rises, so the sequencer starts from power-down.
+The wake-up figures hold from a settled power-down. If you raise ``en``
+within microseconds of vdd reaching its level, the baseline can still be
+more than 1% of full scale off when ``ready`` rises.
 When you raise ``en`` with ``clk`` running, the sequencer enables the bias,
 holds the CSA in reset and the filter clamped for 90 clock cycles, releases
 the reset for 20 cycles, opens the clamp and waits 40 more, then raises
 ``ready``. At 10 MHz that is about 15 us. Lowering ``en`` powers the channel
-down at once, with or without a clock.
+down at once, with or without a clock. Stop ``clk`` while ``en`` is low. The
+power-down current (powerdown) is with ``clk`` stopped, and with ``clk``
+running at 10 MHz it exceeds the 1 uA limit.
 
 Give the channel its events only while ``ready`` is high. Drive ``hold``
 high at the channel's peaking time after the event starts, 260 ns for a gas

@@ -89,7 +89,7 @@ model, which ngspice refuses. It is now 0.5 um wide.
 
 The first wake bench put its 100 fC event at 32 us, inside the 20 us window
 after ready once the bias interval grew to 60 cycles, and the window then
-measured the event itself. The event now comes at 34 us.
+measured the event itself. The event now comes after the window.
 
 In the solid-state range a full-scale charge 1 us after ready gives the same
 peak as an active channel, but about 10 ns later at ss_cold, so the

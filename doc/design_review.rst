@@ -20,8 +20,8 @@ now in the design and the bench or test that covers it.
      - serious
      - The clamp closes the summing OTA in unity gain and ties the lowpass
        outputs to it, so every feedback charge is zero at release.
-     - wake: baseline_pct against an active channel's DC, and event_error_pct
-       for a 100 fC gas event after the window.
+     - wake: baseline_pct against the woken output's own settled value, and
+       event_error_pct for a 100 fC gas event after the window.
    * - en reaches OFF only through the synchroniser, so with the clock
        stopped bias_en stays high and the channel draws about 357 uA.
      - serious
@@ -396,3 +396,8 @@ now in the design and the bench or test that covers it.
      - The gates that code 6 closes sit at the virtual ground, and every
        trim gate is low-Vt.
      - inl_gas and inl_si over 21 charges.
+   * - wake_baseline read out against an active channel, which settles to
+       another DC.
+     - minor
+     - out is read against its own value 60 us after ready.
+     - wake: settle_drift_pct over the last 10 us, which fails above 0.05%.

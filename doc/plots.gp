@@ -78,7 +78,7 @@ set ylabel "out (V)"
 set y2label "ready (V)"
 set ytics nomirror
 set y2tics
-set xrange [0:39]
+set xrange [0:80]
 set y2range [-0.1:2]
 set arrow 1 from 1, graph 0 to 1, graph 1 nohead ls 4
 set label 1 "en rises" at 1.6, graph 0.95

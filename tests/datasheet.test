@@ -72,6 +72,18 @@ test rows-conditions {each row is defined by its about text and the reason for f
     lrange $definitions 0 1
 } -result {{gain ``event.gain_mv_fc`` {held step per charge}} {gain_typical ``event.gain_mv_fc`` {typical target}}}
 
+test conditions-notes {a figure's note follows the about text and comes before the reason, and a row without a note keeps its own text} -body {
+    set notes {power.pd_ua {with clk stopped} inl_gas.inl_pct {least-squares line}}
+    list [sheet::conditions {name pd figure power.pd_ua about {} reason {at typical}} $notes] \
+        [sheet::conditions {name inl figure inl_gas.inl_pct about {0 to 100 fC} reason {}} $notes] \
+        [sheet::conditions {name inl_low figure inl_gas.inl_pct about {0 to 100 fC} reason {the crossing}} $notes] \
+        [sheet::conditions {name gain figure event.gain_mv_fc about {held step} reason {}} $notes]
+} -result {{with clk stopped (at typical)} {0 to 100 fC; least-squares line} {0 to 100 fC; least-squares line (the crossing)} {held step}}
+
+test conditions-empty {a row with neither about nor reason fails, even with no note} -body {
+    sheet::conditions {name pd figure event.gain_mv_fc about {} reason {}} {power.pd_ua {with clk stopped}}
+} -returnCodes error -result {sheet: row pd has neither about nor reason}
+
 test rows-not-pending {a row with no figure that is not pending fails} -body {
     set pending [makeFile "flow  the flow is not built yet" pending_short]
     sheet::characteristics tests/cases/sheet_config.toml $run $pending

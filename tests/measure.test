@@ -370,6 +370,69 @@ test drift-missing {a record that starts too late, ends too early or is empty fa
         [catch {measure::drift {} {} 4e-6 2e-6 0.5}] [catch {measure::drift $times [lrange $values 1 end] 4e-6 2e-6 0.5}]
 } -result {1 1 1 1}
 
+# Build an output that settles from ready at 16 us toward 0.21 V by an
+# exponential of a given step and 12 us, after a level of 0.1 V before ready
+proc settling {step {spike_time 0}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 700} {incr i} {
+        set t [expr {10e-6 + $i*0.1e-6}]
+        lappend times $t
+        if {$t < 16e-6} {
+            set v 0.1
+        } else {
+            set v [expr {0.21 - $step*exp(-($t - 16e-6)/12e-6)}]
+        }
+        if {abs($t - $spike_time) < 1e-9} {
+            set v [expr {$v + 0.05}]
+        }
+        lappend values $v
+    }
+    list $times $values
+}
+
+test settled-known {an output 2.74 mV below its settled value at ready reads 0.6006 percent of 453 mV, and still rises by 0.00475 percent} -body {
+    lassign [settling 2.74e-3] times values
+    lassign [measure::settled_excursion $times $values 16e-6 76e-6 10e-6 0.453 0.05] excursion movement
+    list [near $excursion 0.6006 0.002] [near $movement 0.00475 0.0002]
+} -result {1 1}
+
+test settled-sign {an output settling from above reads the same excursion, with a falling movement} -body {
+    lassign [settling -2.74e-3] times values
+    lassign [measure::settled_excursion $times $values 16e-6 76e-6 10e-6 0.453 0.05] excursion movement
+    list [near $excursion 0.6006 0.002] [near $movement -0.00475 0.0002]
+} -result {1 1}
+
+test settled-moving {an output still rising or falling by 1 mV over the last 10 us fails} -body {
+    set results {}
+    foreach slope {100.0 -100.0} {
+        set times {}
+        set values {}
+        for {set i 0} {$i <= 650} {incr i} {
+            set t [expr {16e-6 + $i*0.1e-6}]
+            lappend times $t
+            lappend values [expr {0.21 + $slope*($t - 16e-6)}]
+        }
+        lappend results [catch {measure::settled_excursion $times $values 16e-6 76e-6 10e-6 0.453 0.05} message]
+    }
+    lappend results $message
+} -result {1 1 {measure: the signal still moves by -0.199% of full scale over the 10 us before 76 us, more than 0.05%}}
+
+test settled-window {a 50 mV spike just before the window is left out, and one just inside it counts} -body {
+    lassign [settling 0 15.9e-6] times values
+    lassign [measure::settled_excursion $times $values 16e-6 76e-6 10e-6 0.5 0.05] before
+    lassign [settling 0 16.5e-6] times values
+    lassign [measure::settled_excursion $times $values 16e-6 76e-6 10e-6 0.5 0.05] inside
+    list [near $before 0 1e-9] [near $inside 10.0 1e-6]
+} -result {1 1}
+
+test settled-missing {a record that ends before the window, an empty one or a zero full scale fails} -body {
+    lassign [settling 2.74e-3] times values
+    list [catch {measure::settled_excursion $times $values 16e-6 90e-6 10e-6 0.453 0.05}] \
+        [catch {measure::settled_excursion {} {} 16e-6 76e-6 10e-6 0.453 0.05}] \
+        [catch {measure::settled_excursion $times $values 16e-6 76e-6 10e-6 0 0.05}]
+} -result {1 1 1}
+
 test worst-magnitude-drifts {the value of largest size keeps its sign, in both orders} -body {
     list [measure::worst_magnitude {0.02 -0.05}] [measure::worst_magnitude {-0.05 0.02}] \
         [measure::worst_magnitude {0.05 -0.02}] [measure::worst_magnitude {-0.02 0.05}]

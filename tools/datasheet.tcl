@@ -6,6 +6,13 @@ source [file join [file dirname [file normalize [info script]]] rows.tcl]
 namespace eval sheet {
     variable corners {tt ss_cold ff_hot}
     variable sources {benches cells netlist rtl layout model flow signoff/laidecon.toml signoff/laidecon.limits.toml}
+
+    # How the benches measure a figure, where the rows' own text leaves it out
+    variable inl_line "largest deviation from the least-squares line through 21 charges evenly spread over the range, in percent of the line's span"
+    variable figure_notes [list \
+        power.pd_ua "power-down current with clk stopped" \
+        inl_gas.inl_pct $inl_line \
+        inl_si.inl_pct $inl_line]
 }
 
 # Read a generated file's lines after its header line
@@ -294,11 +301,33 @@ proc sheet::check_inputs {root inputs} {
     return $checked
 }
 
+# Give a row's conditions: its about text, the bench's note on its figure,
+# then the reason for fewer corners in brackets
+proc sheet::conditions {spec notes} {
+    set parts {}
+    if {[dict get $spec about] ne ""} {
+        lappend parts [dict get $spec about]
+    }
+    if {[dict exists $notes [dict get $spec figure]]} {
+        lappend parts [dict get $notes [dict get $spec figure]]
+    }
+    set conditions [join $parts "; "]
+    set reason [dict get $spec reason]
+    if {$reason ne ""} {
+        set conditions [expr {$conditions eq "" ? $reason : "$conditions ($reason)"}]
+    }
+    if {$conditions eq ""} {
+        error "sheet: row [dict get $spec name] has neither about nor reason"
+    }
+    return $conditions
+}
+
 # Gather the rows of the electrical characteristics and those left open
 # Every row of the configuration is measured in the run or stands in the
 # pending list, and anything else fails.
 proc sheet::characteristics {config run_dir pending_path} {
     variable corners
+    variable figure_notes
     set design [file rootname [file tail $config]]
     set values [read_values [file join $run_dir spec values.csv]]
     set table [read_table [file join $run_dir spec table.md]]
@@ -309,15 +338,7 @@ proc sheet::characteristics {config run_dir pending_path} {
     set definitions {}
     foreach spec [spec_list $config] {
         set name [dict get $spec name]
-        set conditions [dict get $spec about]
-        set reason [dict get $spec reason]
-        if {$reason ne ""} {
-            set conditions [expr {$conditions eq "" ? $reason : "$conditions ($reason)"}]
-        }
-        if {$conditions eq ""} {
-            error "sheet: row $name has neither about nor reason"
-        }
-        lappend definitions [list $name "``[dict get $spec figure]``" $conditions]
+        lappend definitions [list $name "``[dict get $spec figure]``" [conditions $spec $figure_notes]]
         set key [expr {[dict get $spec about] ne "" ? [dict get $spec about] : $name}]
         set bench [lindex [split [dict get $spec figure] .] 0]
         set status "not measured"
@@ -443,6 +464,7 @@ proc sheet::blocks {root config run_dir pending_path breakdown_path breakdown_di
     lappend figures [figure_row $run_dir "Gas-range full scale, 0 to 100 fC" inl_gas full_scale_mv mV]
     lappend figures [figure_row $run_dir "Solid-state full scale, 0 to 200 fC" inl_si full_scale_mv mV]
     lappend figures [figure_row $run_dir "Baseline 1 us after the peak, filter on" baseline at1us_pct "% of peak"]
+    lappend figures [figure_row $run_dir "Woken output's movement over the last 10 us of the 60 us after ready" wake settle_drift_pct "% of full scale"]
     lappend figures [figure_row $run_dir "Baseline 1 us after the peak, filter bypassed" bypass at1us_pct "% of peak"]
     lappend figures [figure_row $run_dir "Output noise, track mode" noise out_noise_uv "uV rms"]
     lappend figures [figure_row $run_dir "Reference current" startup iref_ua uA]

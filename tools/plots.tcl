@@ -118,9 +118,9 @@ proc plots::figures {} {
         event_gas.png {baseline bypass} "Output of a 50 fC gas event at tt, against its baseline, with the filter on (baseline bench, gas range) and bypassed (bypass bench, solid-state range). Without the filter only the fast part of the charge reaches the peak through Cf 0.4 pF, and the ion tail stays on the baseline."
         baseline_residual.png {baseline bypass} "Output against its baseline after the peak of a 50 fC gas event, in percent of the peak, with the filter on at every corner and bypassed at tt (baseline and bypass benches). The baseline row is judged from 1 to 10 us, at most 2%."
         pulses.png event "Shaper output for a 50 fC gas event (gas range) and a 100 fC fast charge (solid-state range) at every corner (event bench). The output is tracked, so the hold times of 260 and 200 ns can be read off against each corner's peak."
-        inl.png {inl_gas inl_si} "Held step of each of 21 charges evenly spread over each range against the least-squares line through them, in percent of full scale, at every corner (inl_gas and inl_si benches). Each step is read against the channel's tracked output before its event. The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first."
+        inl.png {inl_gas inl_si} "Held step of each of 21 charges evenly spread over each range against the least-squares line through them, in percent of the line's span, at every corner (inl_gas and inl_si benches). The INL rows take the largest deviation. Each step is read against the channel's tracked output before its event. The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first."
         noise_density.png noise "Output noise density at out in track mode, gas range, 10 pF detector, at every corner (noise bench, .noise)."
-        wake.png wake "Wake-up from power-down at tt: en rises at 1 us, ready follows, and a 100 fC gas event comes at 37 us on the woken channel (out) and on an active reference channel (out_ref) (wake bench)."
+        wake.png wake "Wake-up from power-down at tt: en rises at 1 us, ready follows, the woken output settles over the 60 us after ready, and a 100 fC gas event comes at 78 us on the woken channel (out) and on an active reference channel (out_ref) (wake bench)."
     }
 }
 

@@ -436,6 +436,23 @@ proc measure::drift {times values event_time span full_scale} {
     expr {100.0*($last - $first)/$full_scale}
 }
 
+# Largest excursion of a signal from its own settled value over a window,
+# in percent of full scale
+#
+# The settled value is the mean over the last tenth of the span before the
+# window's end, and the movement is the drift over that span. A signal that
+# still moves by more than the limit there has no settled value, and fails.
+# Returns the excursion and the movement, both in percent of full scale.
+proc measure::settled_excursion {times values from to span full_scale limit} {
+    set movement [drift $times $values $to $span $full_scale]
+    if {abs($movement) > $limit} {
+        error "measure: the signal still moves by [format %.3g $movement]% of full scale over the [format %.3g [expr {$span*1e6}]] us before [format %.4g [expr {$to*1e6}]] us, more than $limit%"
+    }
+    set settled [mean $times $values [expr {$to - $span/10.0}] $to]
+    set worst [worst_difference $times $values [lrepeat [llength $times] $settled] $from $to]
+    list [expr {100.0*$worst/$full_scale}] $movement
+}
+
 # The peaking-time code that a trim_nominal subcircuit holds
 # Bit k is set when xbitk drives its tp_trimk at {vdd}, and clear at 0.
 proc measure::nominal_code {path} {

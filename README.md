@@ -125,7 +125,7 @@ CI runs `bash .ci/run`, which installs what is missing, builds everything from s
 | in | analog in | detector input, positive charge; its DC is set by the CSA (0.82 V at tt, 0.63 V at ss_cold, 1.03 V at ff_hot) |
 | out | analog out | tracked or held output, for a 2 pF load |
 | hold | in | 1 holds the output, at the event's peaking time |
-| clk | in | 10 MHz, needed only while waking or changing range |
+| clk | in | 10 MHz, needed only while waking or changing range. Stop clk while en is low. The power-down current (powerdown) is with clk stopped, and with clk running at 10 MHz it exceeds the 1 uA limit. |
 | en | in | 1 active, 0 power-down; must be 0 while vdd rises |
 | range | in | 0 gas (filter on, 0.2 pF), 1 solid-state (bypassed, 0.4 pF) |
 | tp_trim0 to tp_trim3 | in | static peaking-time code, tp_trim0 the least significant bit; 6 is nominal, and the shaper's time constants run from 0.52 (code 0) to 1.72 (code 15) of nominal |
