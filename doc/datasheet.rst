@@ -183,7 +183,7 @@ sequencer's outputs from the bench.
 
 .. generated run begin
 
-The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit fc36957, whose last simulation ended 2026-12-24 19:44 UTC (verdict OPEN).
+The tables of this section and the next come from ``signoff run signoff/laidecon.toml`` on the sources of commit 31bb67e, whose last simulation ended 2026-12-24 22:00 UTC (verdict OPEN).
 
 .. generated run end
 
@@ -301,9 +301,9 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met
    * - wake_baseline
-     - 0.2041
-     - 0.3547
-     - 0.1502
+     - 0.3665
+     - 0.6073
+     - 0.2884
      - at most 1
      - % of full scale
      - extracted deconv
@@ -397,9 +397,9 @@ judged at fewer corners says why in the table of conditions.
      - extracted deconv
      - met
    * - wake_event
-     - 0.06394
-     - -0.2285
-     - 0.07578
+     - -0.04083
+     - 0.04887
+     - -0.02072
      - at least -2, at most 2
      - %
      - extracted deconv
@@ -605,10 +605,10 @@ judged at fewer corners says why in the table of conditions.
      - reported: the same measure with the deconvolution filter bypassed
    * - inl_gas
      - ``inl_gas.inl_pct``
-     - integral nonlinearity, 0 to 100 fC, gas range
+     - integral nonlinearity, 0 to 100 fC, gas range; largest deviation from the least-squares line through 21 charges evenly spread over the range, in percent of the line's span
    * - inl_si
      - ``inl_si.inl_pct``
-     - integral nonlinearity, 0 to 200 fC, solid-state range
+     - integral nonlinearity, 0 to 200 fC, solid-state range; largest deviation from the least-squares line through 21 charges evenly spread over the range, in percent of the line's span
    * - gain_ratio
      - ``event.gain_ratio``
      - reported before trim: gas-range gain over solid-state-range gain
@@ -623,10 +623,10 @@ judged at fewer corners says why in the table of conditions.
      - the specification states power at typical
    * - powerdown
      - ``power.pd_ua``
-     - the specification states power-down current at typical
+     - power-down current with clk stopped (the specification states power-down current at typical)
    * - powerdown_hot
      - ``power.pd_ua``
-     - reported at 85 C
+     - power-down current with clk stopped (reported at 85 C)
    * - stability
      - ``stability.pm_min_deg``
      - smallest phase margin over every feedback loop, in both ranges
@@ -653,7 +653,7 @@ judged at fewer corners says why in the table of conditions.
      - woken output against an active channel, both given a 200 fC charge 40 ns after ready
    * - wake_event
      - ``wake.event_error_pct``
-     - 100 fC gas event about 21 us after ready, held step against an active channel's, both held 260 ns after the event
+     - 100 fC gas event about 62 us after ready, held step against an active channel's, both held 260 ns after the event
    * - range_to_gas
      - ``range.gas_error_pct``
      - range change from solid-state to gas: 100 fC gas event 0.3 us after ready, held step against a channel that stayed in the gas range, both held 260 ns after the event
@@ -713,10 +713,10 @@ judged at fewer corners says why in the table of conditions.
      - shaper tail 2 to 8 us after the peak at the chosen code, filter bypassed, the larger of the 10 fC and 100 fC fast charges
    * - inl_si_low_supply
      - ``inl_si.inl_pct``
-     - integral nonlinearity, 0 to 200 fC, solid-state range, ff at 1.7 V and 85 C with low passives (fast devices at 85 C on the lowest supply leave the shaper's output stage the least headroom over the solid-state full scale)
+     - integral nonlinearity, 0 to 200 fC, solid-state range, ff at 1.7 V and 85 C with low passives; largest deviation from the least-squares line through 21 charges evenly spread over the range, in percent of the line's span (fast devices at 85 C on the lowest supply leave the shaper's output stage the least headroom over the solid-state full scale)
    * - inl_gas_low_supply
      - ``inl_gas.inl_pct``
-     - integral nonlinearity, 0 to 100 fC, gas range, ff at 1.7 V and 85 C with low passives (the same crossing in the gas range)
+     - integral nonlinearity, 0 to 100 fC, gas range, ff at 1.7 V and 85 C with low passives; largest deviation from the least-squares line through 21 charges evenly spread over the range, in percent of the line's span (the same crossing in the gas range)
 
 .. generated characteristics end
 
@@ -762,6 +762,12 @@ The benches print further figures that no row judges.
      - -0.6387
      - 0.2786
      - % of peak
+     - extracted deconv
+   * - Woken output's movement over the last 10 us of the 60 us after ready
+     - -0.001743
+     - 0.0006156
+     - -0.002388
+     - % of full scale
      - extracted deconv
    * - Baseline 1 us after the peak, filter bypassed
      - 7.02
@@ -849,7 +855,7 @@ simulated.
      - 109
      - 43
 
-The blocks add in quadrature to 1337 uV rms, which is 1652 e- of enc_e and 653 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit fc36957, run 2026-12-24 19:57 UTC on the schematic netlist.
+The blocks add in quadrature to 1337 uV rms, which is 1652 e- of enc_e and 653 e- of enc_fast_e. These figures come from ``make noise-breakdown CORNER=tt`` on the sources of commit 31bb67e, run 2026-12-24 22:13 UTC on the schematic netlist.
 
 .. generated noise_breakdown end
 
@@ -880,7 +886,7 @@ Typical curves
 
 .. generated plots begin
 
-The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit fc36957, whose last simulation ended 2026-12-24 19:44 UTC (verdict OPEN).
+The plots come from ``signoff run signoff/laidecon.toml`` on the sources of commit 31bb67e, whose last simulation ended 2026-12-24 22:00 UTC (verdict OPEN).
 
 .. figure:: event_gas.png
    :width: 90%
@@ -900,7 +906,7 @@ The plots come from ``signoff run signoff/laidecon.toml`` on the sources of comm
 .. figure:: inl.png
    :width: 90%
 
-   Held step of each of 21 charges evenly spread over each range against the least-squares line through them, in percent of full scale, at every corner (inl_gas and inl_si benches). Each step is read against the channel's tracked output before its event. The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first. Netlist: extracted deconv.
+   Held step of each of 21 charges evenly spread over each range against the least-squares line through them, in percent of the line's span, at every corner (inl_gas and inl_si benches). The INL rows take the largest deviation. Each step is read against the channel's tracked output before its event. The second point at full scale is a second charge 60 us (gas) or 20 us (solid-state) after the first. Netlist: extracted deconv.
 
 .. figure:: noise_density.png
    :width: 90%
@@ -910,7 +916,7 @@ The plots come from ``signoff run signoff/laidecon.toml`` on the sources of comm
 .. figure:: wake.png
    :width: 90%
 
-   Wake-up from power-down at tt: en rises at 1 us, ready follows, and a 100 fC gas event comes at 37 us on the woken channel (out) and on an active reference channel (out_ref) (wake bench). Netlist: extracted deconv.
+   Wake-up from power-down at tt: en rises at 1 us, ready follows, the woken output settles over the 60 us after ready, and a 100 fC gas event comes at 78 us on the woken channel (out) and on an active reference channel (out_ref) (wake bench). Netlist: extracted deconv.
 
 .. generated plots end
 
@@ -999,9 +1005,9 @@ The pending list holds these entries in all:
    * - ``laidecon:spec:enc``
      - 1406 to 1958 e- (ss_cold to ff_hot, 1643 at tt, 1549 at ss_cold_rclow; CI runs of 0e3de8f and fc36957) against 1200, estimates from .noise, out of reach after five recorded attempts (doc/attempts); the CSA input device and folding sink at 241 uA set the floor within 0.8 mW, the shaper's degenerated second stage, which keeps inl_si met at ff 1.7 V 85 C, adds 7 to 10%, and the low-Vt trim gates that keep inl_gas met at ss_cold_rclow add 1.6 to 2.8%
    * - ``ci_cpu``
-     - CI on a clean clone took 334 min of CPU against 90 (CI run of fc36957, 8 cores; 252 min for the same benches in the CI run of 0e3de8f); on this machine the event bench at tt takes 31 to 34 s of CPU at 8869ee1 and at 5e5f14d alike, against 13.8 s a run in the CI run of 7d5d6ed, so most of the rise from the 119 min of the CI run of c6f971c is the machine; the 120 mismatch runs of event and csa_margin and the inl, trim, range and power benches take most of it
+     - CI on a clean clone took 308 min of CPU against 90 (CI run of 31bb67e, 8 cores; 334 min in the CI run of fc36957 and 252 min in that of 0e3de8f, on the same machine; the wake bench, whose deck now runs to 80 us against 39 us, took 238 to 244 s a corner against 165 to 180 s); on this machine the event bench at tt takes 31 to 34 s of CPU at 8869ee1 and at 5e5f14d alike, against 13.8 s a run in the CI run of 7d5d6ed, so most of the rise from the 119 min of the CI run of c6f971c is the machine; the 120 mismatch runs of event and csa_margin and the inl, trim, range and power benches take most of it
    * - ``ci_wall``
-     - CI on a clean clone took 2823 s of wall time against 20 minutes on 8 cores (CI run of fc36957; 2188 s for 0e3de8f), on the slower machine of the ci_cpu row; the CI run of c6f971c took 1127 s there
+     - CI on a clean clone took 2650 s of wall time against 20 minutes on 8 cores (CI run of 31bb67e; 2823 s for fc36957, 2188 s for 0e3de8f), on the slower machine of the ci_cpu row; the CI run of c6f971c took 1127 s there
    * - ``typ_time``
      - make typ on a fresh clone took 439 s of wall time and 37 min of CPU on 7 jobs (commit 7d5d6ed) against 5 minutes: the flow and the netlists take about 100 s, and the power bench's run of the sequencer's gates as transistors holds the benches at 317 s
    * - ``csa:spec:function``

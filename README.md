@@ -30,7 +30,7 @@ Configuration `laidecon`:
 | inl_gas | pass | 0.42484 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.15396 to 0.42484 |
 | inl_si | pass | 0.628362 % of full scale (at most 1) at ss_cold; 4 values from 0.2566 to 0.62836 |
 | wake | pass | 15.26 us (at most 25) at tt; 4 values from 15.26 to 15.26 |
-| wake_baseline | pass | 0.412523 % of full scale (at most 1) at ss_cold_rclow; 4 values from 0.15022 to 0.41252 |
+| wake_baseline | pass | 0.607322 % of full scale (at most 1) at ss_cold; 4 values from 0.28843 to 0.60732 |
 | active_power | pass | 0.788527 mW (at most 0.8) at tt |
 | powerdown | pass | 0.0464561 uA (at most 1) at tt |
 | stability | pass | 54.3797 deg (at least 45) at ss_cold_rclow; 4 values from 54.38 to 61.25 |
@@ -41,7 +41,7 @@ Configuration `laidecon`:
 | logic_violations | pass | 0 (at most 0) at tt |
 | wake_si | pass | 15.26 us (at most 25) at tt; 4 values from 15.26 to 15.26 |
 | wake_si_tracking | pass | 0.416478 % of full scale (at most 1) at ss_cold; 4 values from 0.035927 to 0.41648 |
-| wake_event | pass | -0.228503 % (at least -2, at most 2) at ss_cold; 4 values from -0.2285 to 0.22441 |
+| wake_event | pass | 0.371285 % (at least -2, at most 2) at ss_cold_rclow; 4 values from -0.040832 to 0.37128 |
 | range_to_gas | pass | -0.204481 % (at least -2, at most 2) at ss_cold; 4 values from -0.20448 to 0.18825 |
 | range_to_si | pass | 0.15091 % of full scale (at most 1) at ss_cold; 4 values from 0.04529 to 0.15091 |
 | pz_tail_10 | pass | 0.117389 % of peak (at least -0.5, at most 0.5) at ff_hot; 4 values from 0.012143 to 0.11739 |
@@ -102,7 +102,7 @@ Configuration `deconv`:
 
 Verdicts of that run: laidecon: OPEN, deconv: PASS.
 
-Run: `bash .ci/run` on a clean clone of commit fc36957 in a fresh temporary folder on 2026-12-24, with an empty HOME, running `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them (238 passed, 0 failed), then `make plots-check` on the same run. With no shared folder beside the clone, signoff's lock check was not applicable there. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 2823 s of wall time and 334 min of CPU time (330 min user, 4 min system) on 8 cores, so it misses the 20-minute wall-time target and the 90-minute CPU target, both listed in signoff/pending. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
+Run: `bash .ci/run` on a clean clone of commit 31bb67e in a fresh temporary folder on 2026-12-24, with an empty HOME, running `signoff run` on signoff/laidecon.toml and signoff/deconv.toml at tt, ss_cold, ff_hot and ss_cold_rclow (the filter's own configuration at its three locked corners), `make test` beside them (245 passed, 0 failed), then `make plots-check` on the same run. With no shared folder beside the clone, signoff's lock check was not applicable there. Each figure is the worst over the corners and over the mismatch samples where a row has them. The run took 2650 s of wall time and 308 min of CPU time (304 min user, 4 min system) on 8 cores, so it misses the 20-minute wall-time target and the 90-minute CPU target, both listed in signoff/pending. It ended SIGNOFF OPEN for laidecon and SIGNOFF PASS for deconv. The one row marked fail, enc, is listed in signoff/pending as out of reach.
 <!-- results end -->
 
 ## Set-up
